@@ -1,0 +1,50 @@
+PYTHON ?= python3
+VENV := .venv
+HDL21_VENV := .venv-hdl21
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+
+CELLS := inverter_pair_test
+CONFIGS := primitives nbti_sensor
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LIBRARY := $(shell find tabcell -name '*.py' -o -name '*.toml')
+
+.PHONY: all test signoff check clean
+
+all: $(VENV)/installed $(HDL21_VENV)/installed $(GDS) $(NETLISTS)
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+$(HDL21_VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[netlist]'
+	touch $@
+
+build/gds/%.gds: tools/draw.py $(LIBRARY) $(VENV)/installed
+	$(VENV)/bin/python -m tabcell.cells check $*
+	klayout -zz -r tools/draw.py -rd cell=$* -rd output=$@
+
+build/netlist/%.spice: tools/netlist.py $(LIBRARY) $(HDL21_VENV)/installed
+	$(HDL21_VENV)/bin/python tools/netlist.py $* $@
+
+test: all
+	$(VENV)/bin/python -m pytest -q
+
+signoff: all
+	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml &&) true
+
+check:
+	@tools/timed build $(MAKE) --no-print-directory all
+	@tools/timed pytest $(MAKE) --no-print-directory test
+	@tools/timed signoff-primitives signoff run signoff/primitives.toml
+	@tools/timed signoff-nbti_sensor signoff run signoff/nbti_sensor.toml
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf build

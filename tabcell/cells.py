@@ -1,0 +1,63 @@
+from tabcell import kits, params
+from tabcell.primitives import inverter_pair
+
+# test cell: (primitive module, parameter table)
+TEST_CELLS = {
+    "inverter_pair_test": (inverter_pair, "inverter_pair"),
+}
+
+
+def _load(name):
+    if name not in TEST_CELLS:
+        raise KeyError(f"unknown cell {name}; known cells: {', '.join(sorted(TEST_CELLS))}")
+    primitive, table = TEST_CELLS[name]
+    data = params.read(params.PARAMS_DIR / f"{name}.toml")
+    kit = kits.load(data["kit"])
+    return primitive, kit, primitive.parameters(data, kit, table)
+
+
+def layout(name):
+    """The test cell drawn into a new layout, with its ports labelled in the top cell."""
+    import klayout.db as db
+    from tabcell.primitives.painter import Painter
+
+    primitive, kit, values = _load(name)
+    drawing = db.Layout()
+    drawing.dbu = kit.DBU
+    drawing.technology_name = kit.TECHNOLOGY
+    inner, labels = primitive.draw(drawing, kit, values, name=primitive.__name__.rsplit(".", 1)[1])
+    top = drawing.create_cell(name)
+    top.insert(db.DCellInstArray(inner.cell_index(), db.DTrans()))
+    paint = Painter(drawing, top, kit)
+    for port in primitive.PORTS:
+        layer, x, y = labels[port]
+        paint.label(f"{layer}.text", port, x, y)
+    return drawing, top
+
+
+def schematic(name):
+    """Hdl21 module of the test cell, with the primitive's ports."""
+    import hdl21 as h
+
+    primitive, kit, values = _load(name)
+    inner = primitive.schematic(values, kit, name=primitive.__name__.rsplit(".", 1)[1])
+    top = h.Module(name=name)
+    ports = {port: top.add(h.Port(name=port)) for port in primitive.PORTS}
+    top.add(inner(**ports), name="pair")
+    return top
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] != "check":
+        raise SystemExit("usage: python -m tabcell.cells check CELL")
+    try:
+        _load(argv[1])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"{argv[1]}: {error}") from None
+    print(f"{argv[1]}: parameters are drawable")
+
+
+if __name__ == "__main__":
+    import sys
+
+    main(sys.argv[1:])

@@ -1,0 +1,94 @@
+import json
+import os
+from functools import lru_cache
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+DBU = 0.001
+GRID = 0.005
+
+# (layer, datatype) of every layer that tabcell draws
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "Substrate": (40, 0),
+    "TEXT": (63, 0),
+    "prBoundary": (189, 0),
+}
+
+# PCell names and the spice models that they stand for
+PCELLS = {"nmos": "nmos", "pmos": "pmos", "ptap": "ptap1", "ntap": "ntap1", "via": "via_stack"}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# drawable range of the low-voltage MOS PCells, in um
+MOS_MIN_LENGTH = 0.13
+MOS_MAX_LENGTH = 10.0
+MOS_MAX_WIDTH = 10.0
+
+# The PCells draw a finger below 0.3 um without contacts unless its width is on the
+# 10 nm grid, so tabcell keeps every finger on that grid and at 0.3 um or more.
+FINGER_MIN_WIDTH = 0.30
+FINGER_GRID = 0.01
+
+
+def root():
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(pdk_root) / NAME
+    if not path.is_dir():
+        raise RuntimeError(f"kit folder {path} does not exist")
+    return path
+
+
+def klayout_path():
+    return root() / "libs.tech" / "klayout"
+
+
+@lru_cache(maxsize=1)
+def _tech_params():
+    path = klayout_path() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    with open(path) as handle:
+        return json.load(handle)["techParams"]
+
+
+def rule(name):
+    """Design rule in um from the kit's technology file, by its manual name (M1.b)."""
+    key = name.replace(".", "_")
+    params = _tech_params()
+    if key not in params:
+        raise KeyError(f"rule {name} is not in the kit's technology file")
+    return float(params[key])
+
+
+def length(um):
+    """Length as the PCells want it: a string with its unit."""
+    return f"{round(um * 1000)}n"
+
+
+def mos_pcell_parameters(width, length_um, fingers):
+    """PCell parameters of one MOS device whose fingers are each `width` wide."""
+    return {"w": length(width * fingers), "l": length(length_um), "ng": str(fingers)}
+
+
+def hdl21_devices():
+    """Hdl21 external modules of the kit's devices, from ihp-hdl21."""
+    from ihp_hdl21.pdk_data import IhpMosParams
+    from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+
+    return {"nmos": LV_NMOS, "pmos": LV_PMOS, "mos_params": IhpMosParams}

@@ -1,0 +1,64 @@
+import os
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from tabcell import kits
+from tabcell.primitives import inverter_pair
+
+KIT = kits.load("ihp-sg13g2")
+HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+
+
+@pytest.fixture(scope="module")
+def pair_gds(tmp_path_factory):
+    output = tmp_path_factory.mktemp("gds") / "inverter_pair_test.gds"
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT.klayout_path()))
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"),
+                    "-rd", "cell=inverter_pair_test", "-rd", f"output={output}"],
+                   check=True, env=environment, cwd=ROOT)
+    layout = db.Layout()
+    layout.read(str(output))
+    return layout
+
+
+def test_ports_are_labelled_in_the_top_cell(pair_gds):
+    top = pair_gds.top_cell()
+    assert top.name == "inverter_pair_test"
+    found = {}
+    for index in pair_gds.layer_indexes():
+        info = pair_gds.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (info.layer, info.datatype)
+    assert set(found) == set(inverter_pair.PORTS)
+    metal = {KIT.LAYERS[name] for name in ("Metal1.text", "Metal3.text")}
+    assert set(found.values()) <= metal
+
+
+def test_each_like_pair_sits_in_its_own_cell(pair_gds):
+    names = {cell.name for cell in pair_gds.each_cell()}
+    assert {"inverter_pair_nmos", "inverter_pair_pmos"} <= names
+
+
+def test_bad_parameter_stops_before_klayout(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "tabcell.cells", "check", "no_such_cell"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no_such_cell" in result.stderr
+
+
+def test_netlist_sizes_carry_their_prefix(tmp_path):
+    output = tmp_path / "pair.spice"
+    subprocess.run([str(HDL21_PYTHON), str(ROOT / "tools" / "netlist.py"), "inverter_pair_test", str(output)],
+                   check=True, cwd=ROOT)
+    text = output.read_text()
+    sizes = re.findall(r"\b([wl])='([^']*)'", text)
+    assert len(sizes) == 2 * 8
+    for name, value in sizes:
+        assert re.fullmatch(r"[0-9.]+[nu]", value), f"{name}={value} has no prefix"
+    assert "w='1000n' l='130n' ng='2'" in text
