@@ -37,9 +37,12 @@ def section(data, name, fields, source="parameters"):
     values = {}
     for field, kind in fields.items():
         value = table[field]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if kind is str:
+            if not isinstance(value, str):
+                raise ParameterError(f"{name}.{field} must be a string, not {value!r}")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ParameterError(f"{name}.{field} must be a number, not {value!r}")
-        if kind is int and value != int(value):
+        elif kind is int and value != int(value):
             raise ParameterError(f"{name}.{field} must be a whole number, not {value!r}")
         values[field] = kind(value)
     return values

@@ -92,3 +92,27 @@ def hdl21_devices():
     from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
     return {"nmos": LV_NMOS, "pmos": LV_PMOS, "mos_params": IhpMosParams}
+
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def spice_init_lines():
+    """.spiceinit lines that load the kit's compiled device models into ngspice."""
+    folder = root() / "libs.tech" / "ngspice" / "osdi"
+    return [f"osdi {folder / name}" for name in OSDI_MODELS]
+
+
+def spice_model_lines(process="tt", res="typ", cap="typ"):
+    """Model library lines of one corner: MOS process tt, ss, ff, sf or fs, passives typ, bcs or wcs."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"MOS process '{process}' is not one of tt, ss, ff, sf, fs")
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in ("typ", "bcs", "wcs"):
+            raise ValueError(f"{name} corner '{value}' is not one of typ, bcs, wcs")
+    models = root() / "libs.tech" / "ngspice" / "models"
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+    ]

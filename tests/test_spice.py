@@ -1,0 +1,50 @@
+import pytest
+
+from conftest import ROOT
+from tabcell import spice
+from tabcell.spice import SimulationError
+
+
+def test_figures_are_read_from_measure_and_echo_lines():
+    log = "\n".join([
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "rise_a              =  3.986934e-11 targ=  5.627447e-10 trig=  5.228754e-10",
+        "skew_pct = 0.5",
+        "Stack = 0 bytes.",
+        "Total analysis time (seconds) = 0.348888",
+    ])
+    assert spice.parse_figures(log) == {"rise_a": 3.986934e-11, "skew_pct": 0.5}
+
+
+def test_a_figure_printed_twice_is_refused():
+    with pytest.raises(SimulationError, match="more than once"):
+        spice.parse_figures("gain = 1\ngain = 2\n")
+
+
+def test_a_failed_measurement_is_refused():
+    with pytest.raises(SimulationError, match="rise_a"):
+        spice.parse_figures("rise_a = failed\n")
+
+
+def test_the_schematic_pair_rises_within_a_gate_delay(tmp_path):
+    body = "\n".join([
+        "xdut vdd 0 in in outa outb inverter_pair_test",
+        "Vdd vdd 0 {vdd}",
+        "Vin in 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)",
+        "Cloada outa 0 10f",
+        "Cloadb outb 0 10f",
+        ".tran 0.1p 1n 0 0.2p",
+        ".meas tran rise_a trig v(outa) val='0.1*vdd' rise=1 targ v(outa) val='0.9*vdd' rise=1",
+    ])
+    figures = spice.run(body, tmp_path, netlists=[ROOT / "build" / "netlist" / "inverter_pair_test.spice"])
+    assert 10e-12 < figures["rise_a"] < 200e-12
+
+
+def test_a_broken_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run("xdut a b no_such_cell\n.tran 1p 10p", tmp_path)
+
+
+def test_an_unknown_corner_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="process"):
+        spice.run(".op", tmp_path, process="xx")
