@@ -1,9 +1,10 @@
 from tabcell import kits, params
-from tabcell.primitives import inverter_pair
+from tabcell.primitives import current_mirror, inverter_pair
 
 # test cell: (primitive module, parameter table)
 TEST_CELLS = {
     "inverter_pair_test": (inverter_pair, "inverter_pair"),
+    "current_mirror_test": (current_mirror, "current_mirror"),
 }
 
 
@@ -29,7 +30,7 @@ def layout(name):
     top = drawing.create_cell(name)
     top.insert(db.DCellInstArray(inner.cell_index(), db.DTrans()))
     paint = Painter(drawing, top, kit)
-    for port in primitive.PORTS:
+    for port in primitive.ports(values):
         layer, x, y = labels[port]
         paint.label(f"{layer}.text", port, x, y)
     return drawing, top
@@ -40,10 +41,11 @@ def schematic(name):
     import hdl21 as h
 
     primitive, kit, values = _load(name)
-    inner = primitive.schematic(values, kit, name=primitive.__name__.rsplit(".", 1)[1])
+    short = primitive.__name__.rsplit(".", 1)[1]
+    inner = primitive.schematic(values, kit, name=short)
     top = h.Module(name=name)
-    ports = {port: top.add(h.Port(name=port)) for port in primitive.PORTS}
-    top.add(inner(**ports), name="pair")
+    ports = {port: top.add(h.Port(name=port)) for port in primitive.ports(values)}
+    top.add(inner(**ports), name=short)
     return top
 
 
