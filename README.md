@@ -7,7 +7,8 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | part | state |
 | --- | --- |
 | matched inverter pair (`inverter_pair_test`) | drawn, DRC and LVS clean, `pair_skew` met at all five corners after extraction |
-| current mirror, cap_cmim unit array, rppd resistor string, isolated NMOS guard ring | not built |
+| current mirror (`current_mirror_test`) | drawn, DRC and LVS clean, `mirror_ratio` met at all five corners after extraction |
+| cap_cmim unit array, rppd resistor string, isolated NMOS guard ring | not built |
 | `nbti_sensor` | specification and configuration only; no schematic or layout yet |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
@@ -45,9 +46,19 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. A val
 | `nmos_fingers`, `pmos_fingers` | fingers of each of the A and B devices | even, at least 2; half of them may be at most 10 um wide in all |
 | `dummies` | dummy fingers at each end of a row | at least 1; at most 10 um wide |
 
+| parameter of `current_mirror` | meaning | drawable range |
+| --- | --- | --- |
+| `device` | `nmos` (sources on VSS) or `pmos` (sources on VDD) | |
+| `width`, `length`, `fingers` | finger width, gate length and fingers of one unit | as for the inverter pair; one unit at most 10 um wide |
+| `order` | the units from left to right, A for the diode-connected input and B for the output | reads the same from both ends |
+| `ratio` | output current over input current | whole number, equal to the count of B over the count of A |
+| `dummies` | dummy fingers at each end of the row | at least 1; at most 10 um wide |
+
 ## Layout
 
 The pair is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices as halves in the order A B B A, with dummies at both ends whose gates are tied to the ring. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled.
+
+The current mirror is one such row in its own ring, with the units in the given order. The drains of the input units run to the outer Metal2 track, which a Metal3 strap joins to the gate track, and the drains of the output units run to the inner track.
 
 ## Documents
 
