@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from tabcell.params import ParameterError, section
-from tabcell.primitives.mos_row import RING_WIDTH, TRACK_WIDTH, Unit, draw_ring, draw_row
+from tabcell.primitives.mos_row import RING_WIDTH, TRACK_WIDTH, Unit, check_device, draw_ring, draw_row
 
 FIELDS = {
     "device": str,
@@ -31,25 +31,11 @@ def ports(p):
     return (RAILS[p.device], "IN", "OUT")
 
 
-def _on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
-
-
 def check(p, kit):
     """Refuse, by name, any parameter that the kit's PCells can't draw or that breaks the centroid."""
     if p.device not in RAILS:
         raise ParameterError(f"device = {p.device!r} must be one of {', '.join(sorted(RAILS))}")
-    if p.width < kit.FINGER_MIN_WIDTH - 1e-9:
-        raise ParameterError(f"width = {p.width} um is below the finger minimum of {kit.FINGER_MIN_WIDTH} um")
-    if not _on_grid(p.width, kit.FINGER_GRID):
-        raise ParameterError(f"width = {p.width} um is not on the {kit.FINGER_GRID * 1000:.0f} nm grid")
-    if p.length < kit.MOS_MIN_LENGTH - 1e-9:
-        raise ParameterError(f"length = {p.length} um is below the kit minimum of {kit.MOS_MIN_LENGTH} um")
-    if p.length > kit.MOS_MAX_LENGTH + 1e-9:
-        raise ParameterError(f"length = {p.length} um is above the kit maximum of {kit.MOS_MAX_LENGTH} um")
-    if not _on_grid(p.length, kit.FINGER_GRID):
-        raise ParameterError(f"length = {p.length} um is not on the {kit.FINGER_GRID * 1000:.0f} nm grid")
+    check_device(kit, p.width, p.length, "width", "length")
     if p.fingers < 1:
         raise ParameterError(f"fingers = {p.fingers} must be at least 1")
     if p.width * p.fingers > kit.MOS_MAX_WIDTH + 1e-9:

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from tabcell.params import ParameterError, section
-from tabcell.primitives.mos_row import RING_WIDTH, TRACK_WIDTH, WELL_ENCLOSURE, WELL_SPACE, Unit, draw_ring, draw_row
+from tabcell.primitives.mos_row import RING_WIDTH, TRACK_WIDTH, WELL_ENCLOSURE, WELL_SPACE, Unit, check_device, draw_ring, draw_row
 
 FIELDS = {
     "nmos_width": float,
@@ -34,27 +34,13 @@ def ports(p):
     return PORTS
 
 
-def _on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
-
-
 def check(p, kit):
     """Refuse, by name, any parameter that the kit's PCells can't draw."""
     for device in ("nmos", "pmos"):
         width = getattr(p, f"{device}_width")
         length = getattr(p, f"{device}_length")
         fingers = getattr(p, f"{device}_fingers")
-        if width < kit.FINGER_MIN_WIDTH - 1e-9:
-            raise ParameterError(f"{device}_width = {width} um is below the finger minimum of {kit.FINGER_MIN_WIDTH} um")
-        if not _on_grid(width, kit.FINGER_GRID):
-            raise ParameterError(f"{device}_width = {width} um is not on the {kit.FINGER_GRID * 1000:.0f} nm grid")
-        if length < kit.MOS_MIN_LENGTH - 1e-9:
-            raise ParameterError(f"{device}_length = {length} um is below the kit minimum of {kit.MOS_MIN_LENGTH} um")
-        if length > kit.MOS_MAX_LENGTH + 1e-9:
-            raise ParameterError(f"{device}_length = {length} um is above the kit maximum of {kit.MOS_MAX_LENGTH} um")
-        if not _on_grid(length, kit.FINGER_GRID):
-            raise ParameterError(f"{device}_length = {length} um is not on the {kit.FINGER_GRID * 1000:.0f} nm grid")
+        check_device(kit, width, length, f"{device}_width", f"{device}_length")
         # each device is drawn as two halves in the order A B B A
         if fingers < 2 or fingers % 2:
             raise ParameterError(f"{device}_fingers = {fingers} must be even and at least 2, one half on each side of the pair")

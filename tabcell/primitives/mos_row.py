@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from tabcell.params import ParameterError
+
 # placement in um
 DEVICE_GAP = 0.34
 TRACK_WIDTH = 0.30
@@ -19,6 +21,25 @@ class Unit:
     drain: str
     gate: str
     fingers: int
+
+
+def on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def check_device(kit, width, length, width_name, length_name):
+    """Refuse a finger width or gate length that the kit's MOS PCells can't draw."""
+    if width < kit.FINGER_MIN_WIDTH - 1e-9:
+        raise ParameterError(f"{width_name} = {width} um is below the finger minimum of {kit.FINGER_MIN_WIDTH} um")
+    if not on_grid(width, kit.FINGER_GRID):
+        raise ParameterError(f"{width_name} = {width} um is not on the {kit.FINGER_GRID * 1000:.0f} nm grid")
+    if length < kit.MOS_MIN_LENGTH - 1e-9:
+        raise ParameterError(f"{length_name} = {length} um is below the kit minimum of {kit.MOS_MIN_LENGTH} um")
+    if length > kit.MOS_MAX_LENGTH + 1e-9:
+        raise ParameterError(f"{length_name} = {length} um is above the kit maximum of {kit.MOS_MAX_LENGTH} um")
+    if not on_grid(length, kit.FINGER_GRID):
+        raise ParameterError(f"{length_name} = {length} um is not on the {kit.FINGER_GRID * 1000:.0f} nm grid")
 
 
 def _boxes(layout, cell, layer):
