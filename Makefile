@@ -4,7 +4,7 @@ HDL21_VENV := .venv-hdl21
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-CELLS := inverter_pair_test
+CELLS := inverter_pair_test resistor_string_test
 CONFIGS := primitives nbti_sensor
 
 GDS := $(CELLS:%=build/gds/%.gds)

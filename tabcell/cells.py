@@ -1,9 +1,10 @@
 from tabcell import kits, params
-from tabcell.primitives import inverter_pair
+from tabcell.primitives import inverter_pair, resistor_string
 
 # test cell: (primitive module, parameter table)
 TEST_CELLS = {
     "inverter_pair_test": (inverter_pair, "inverter_pair"),
+    "resistor_string_test": (resistor_string, "resistor_string"),
 }
 
 

@@ -116,3 +116,79 @@ def spice_model_lines(process="tt", res="typ", cap="typ"):
         f".lib {models / 'cornerRES.lib'} res_{res}",
         f".lib {models / 'cornerCAP.lib'} cap_{cap}",
     ]
+
+
+# rppd resistor segments
+RPPD_PCELL = "rppd"
+RPPD_MODEL = "rppd"
+
+# The rppd PCell draws a straight segment (no bends) with a contact head on GatPoly at
+# each end. Its ends are in the ngspice model as rzspec / w (resistors_mod.lib).
+RPPD_STRAIGHT = {"b": "0", "SegmentConnection": "None"}
+
+
+def _tech_length(key):
+    """A length of the technology file that is written with its unit ('0.50u'), in um."""
+    text = str(_tech_params()[key]).strip()
+    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
+    if text[-1] in scale:
+        return round(float(text[:-1]) * scale[text[-1]], 6)
+    return round(float(text) * 1e6, 6)
+
+
+def rppd_min_width():
+    return _tech_length("rppd_minW")
+
+
+def rppd_min_length():
+    return _tech_length("rppd_minL")
+
+
+def rppd_min_gap():
+    """Least body-to-body gap of two rppd segments whose implants and blocks stay apart.
+
+    Each segment carries its own SalBlock, pSD and EXTBlock around the body, so two
+    segments are either drawn far enough apart for those layers to keep their spacing
+    rules or so close that they merge. tabcell only draws the first kind.
+    """
+    salicide = 2 * rule("Sal.c") + rule("Sal.b")
+    implant = 2 * rule("Rppd.b") + rule("pSD.b")
+    block = 2 * rule("Rppd.b") + rule("EXTB.b")
+    return round(max(salicide, implant, block, _tech_length("rppd_minPS")), 6)
+
+
+def rppd_pcell_parameters(width, length_um, segments, pitch):
+    """PCell parameters of a row of `segments` straight rppd segments on `pitch`."""
+    return {"w": length(width), "l": length(length_um), "ps": _tech_params()["rppd_minPS"],
+            "NumberOfSegments": segments, "SegmentSpacing": length(pitch), **RPPD_STRAIGHT}
+
+
+def rppd_model_constants(res="typ"):
+    """Sheet resistance, end resistance and width offset of the ngspice rppd model.
+
+    Returns (rsh in ohm per square, rzspec in ohm m, width offset in um) of one corner,
+    read from cornerRES.lib and the rppd subcircuit of resistors_mod.lib. The model
+    widens the drawn w twice, by the subcircuit's weff and by xw of its r3_cmc card.
+    """
+    import re
+
+    models = root() / "libs.tech" / "ngspice" / "models"
+    corners = (models / "cornerRES.lib").read_text()
+    block = re.search(rf"\.LIB res_{res}\b(.*?)\.ENDL", corners, re.S | re.I)
+    if block is None:
+        raise KeyError(f"res_{res} is not in cornerRES.lib")
+    sheet = float(re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", block.group(1)).group(1))
+    body = (models / "resistors_mod.lib").read_text()
+    subcircuit = re.search(r"\.subckt rppd\b(.*?)\.ends rppd", body, re.S).group(1)
+    ends = float(re.search(r"\+rzspec=([0-9.eE+-]+)", subcircuit).group(1))
+    widening = float(re.search(r"\+weff=w\+([0-9.eE+-]+)", subcircuit).group(1)) * 1e6
+    widening += float(re.search(r"\+xw=([0-9.eE+-]+)", subcircuit).group(1))
+    return sheet, ends, round(widening, 6)
+
+
+def hdl21_resistors():
+    """Hdl21 external module of the rppd resistor and its parameters, from ihp-hdl21."""
+    from ihp_hdl21.pdk_data import IhpResParams
+    from ihp_hdl21.primitives import RPPD
+
+    return {"rppd": RPPD, "res_params": IhpResParams}
