@@ -120,7 +120,7 @@ def spice_model_lines(process="tt", res="typ", cap="typ"):
 
 # rppd resistor segments
 RPPD_PCELL = "rppd"
-RPPD_MODEL = "rppd"
+LAYERS["PolyRes"] = (128, 0)
 
 # The rppd PCell draws a straight segment (no bends) with a contact head on GatPoly at
 # each end. Its ends are in the ngspice model as rzspec / w (resistors_mod.lib).
