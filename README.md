@@ -7,7 +7,8 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | part | state |
 | --- | --- |
 | matched inverter pair (`inverter_pair_test`) | drawn, DRC and LVS clean, `pair_skew` met at all five corners after extraction |
-| current mirror, cap_cmim unit array, rppd resistor string, isolated NMOS guard ring | not built |
+| rppd resistor string (`resistor_string_test`) | drawn, DRC and LVS clean, `res_ratio` met at all five corners after extraction with wire resistance |
+| current mirror, cap_cmim unit array, isolated NMOS guard ring | not built |
 | `nbti_sensor` | specification and configuration only; no schematic or layout yet |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
@@ -45,9 +46,35 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. A val
 | `nmos_fingers`, `pmos_fingers` | fingers of each of the A and B devices | even, at least 2; half of them may be at most 10 um wide in all |
 | `dummies` | dummy fingers at each end of a row | at least 1; at most 10 um wide |
 
+| parameter of `resistor_string` | meaning | drawable range |
+| --- | --- | --- |
+| `width`, `length` | width and length of one straight rppd segment | at least the kit's `rppd_minW` and `rppd_minL` (0.5 um), on the 5 nm drawing grid |
+| `gap` | space between the bodies of neighbouring segments | at least 0.82 um (see below), on the 5 nm drawing grid |
+| `segments` | segments of each of the resistors A and B | at least 1; the 2 x `segments` segments must be a whole number of repeats of `interleaving` |
+| `interleaving` | order of A and B segments, repeated along the row | A and B only, equal counts, common centroid, joints that Metal1 can nest |
+| `dummies` | dummy segments at each end of the row | at least 1 |
+
 ## Layout
 
 The pair is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices as halves in the order A B B A, with dummies at both ends whose gates are tied to the ring. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled.
+
+### Resistor string
+
+The string is one row of straight segments from a single rppd PCell of SG13_dev (`b = 0`, `SegmentConnection = None`), with the dummies at both ends and the A and B segments in the order of `interleaving` repeated. The test cell uses 0.5 um by 2 um segments, four for each resistor in the order A B B A A B B A, which gives about 4.7 kOhm each, near the R1 of the sensor. The segments sit in a subcell, and a ptap ring on VSS is drawn around it in the parent. VSS is the only substrate tie, and each segment's bulk is VSS in the schematic.
+
+Each chain starts at the bottom head of its first segment and turns at alternate ends, so the joints of A and B alternate between the top and the bottom of the row. Neighbouring heads are joined at head level. A joint that spans other segments runs on a Metal1 track above or below the heads, one level above the joints that it spans. A pattern whose joints at one end overlap without nesting can't be wired in Metal1 alone and is refused. Both heads of every dummy run straight to the ring. The ends A1, A2, B1 and B2 are labelled on their contact heads, and VSS on the ring.
+
+The segments are kept apart far enough for the SalBlock, pSD and EXTBlock that the PCell draws around each of them to keep their own spacing rules, which sets the least gap to 2 Sal.c + Sal.b = 0.82 um. Closer segments, whose blocks would merge, are not drawn.
+
+| port | description |
+| --- | --- |
+| A1, A2 | ends of resistor A, on Metal1 |
+| B1, B2 | ends of resistor B, on Metal1 |
+| VSS | tap ring, dummies and substrate |
+
+The schematic has one rppd instance of ihp-hdl21 for each segment, in series, and one for each dummy with all of its terminals on VSS. The `resistors` bench applies VDD across each resistor and prints `r_a`, `r_b` and `ratio_error_pct`. With `parasitics = "rc"` the extracted netlist carries the resistance of the contact heads and of the Metal1 joints.
+
+The ngspice model widens the drawn width twice, by 6 nm in the rppd subcircuit (`weff`) and by `xw` = 6 nm in its r3_cmc card, and adds `rzspec / w` (35e-6 ohm m) at each contact head. A segment is therefore rsh x l / (w + 12 nm) + 2 rzspec / w, with rsh = 260 ohm per square at `res_typ` (`rsh_rppd` in cornerRES.lib). `tests/test_resistor_string.py` holds the schematic's R_A at tt to this sum.
 
 ## Documents
 
