@@ -122,8 +122,7 @@ def spice_model_lines(process="tt", res="typ", cap="typ"):
 RPPD_PCELL = "rppd"
 LAYERS["PolyRes"] = (128, 0)
 
-# The rppd PCell draws a straight segment (no bends) with a contact head on GatPoly at
-# each end. Its ends are in the ngspice model as rzspec / w (resistors_mod.lib).
+# tabcell draws straight segments only and joins them with its own Metal1
 RPPD_STRAIGHT = {"b": "0", "SegmentConnection": "None"}
 
 
@@ -169,6 +168,8 @@ def rppd_model_constants(res="typ"):
     Returns (rsh in ohm per square, rzspec in ohm m, width offset in um) of one corner,
     read from cornerRES.lib and the rppd subcircuit of resistors_mod.lib. The model
     widens the drawn w twice, by the subcircuit's weff and by xw of its r3_cmc card.
+    xw is read in um, which is how ngspice applies it: a 0.5 um by 2 um segment of
+    the schematic simulates at 260 * 2 / 0.512 + 140 ohm.
     """
     import re
 
