@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from functools import lru_cache
 from pathlib import Path
@@ -116,3 +117,86 @@ def spice_model_lines(process="tt", res="typ", cap="typ"):
         f".lib {models / 'cornerRES.lib'} res_{res}",
         f".lib {models / 'cornerCAP.lib'} cap_{cap}",
     ]
+
+
+# cap_cmim unit array
+LAYERS.update({
+    "Metal5": (67, 0),
+    "MIM": (36, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.text": (134, 25),
+})
+PCELLS["cmim"] = "cmim"
+MODELS["cmim"] = "cap_cmim"
+
+# the cmim PCell places its Vmim cuts at this distance, which is not in the technology file
+CMIM_VIA_DISTANCE = 0.84
+
+_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _quantity(text):
+    text = str(text).strip()
+    prefix = text[-1] if text[-1] in _PREFIXES and not text[-1].isdigit() else ""
+    return float(text[: len(text) - len(prefix)]) * _PREFIXES[prefix]
+
+
+def cmim_min_side():
+    """Smallest side of a cmim in um, as the PCell allows it."""
+    return _quantity(_tech_params()["cmim_minLW"]) * 1e6
+
+
+def cmim_max_side():
+    return _quantity(_tech_params()["cmim_maxLW"]) * 1e6
+
+
+def cmim_area_capacitance():
+    """Area capacitance of cap_cmim in fF/um2."""
+    return _quantity(_tech_params()["cmim_caspec"]) * 1e3
+
+
+def cmim_perimeter_capacitance():
+    """Perimeter capacitance of cap_cmim in fF/um."""
+    return _quantity(_tech_params()["cmim_cpspec"]) * 1e9
+
+
+def cmim_pcell_parameters(side):
+    """PCell parameters of one square cmim unit."""
+    size = f"{round(side * 1000) / 1000:g}u"
+    return {"w": size, "l": size}
+
+
+def cmim_top_plate(side):
+    """(start, end) of the TopMetal1 plate that the cmim PCell draws along one side of a square unit, in um.
+
+    The PCell fits as many Vmim cuts as the side takes and covers them with TopMetal1 by TV1.d,
+    so a small unit gets a plate narrower than the MIM.
+    """
+    enclosure = rule("Mim.d")
+    cut = rule("TV1.a")
+    cover = rule("TV1.d")
+    pitch = cut + CMIM_VIA_DISTANCE
+    count = int((side - 2 * enclosure + CMIM_VIA_DISTANCE) / pitch + 1e-3)
+    if count < 1:
+        return None
+    span = count * pitch - CMIM_VIA_DISTANCE + 2 * enclosure
+    offset = math.floor((side - span) / 2 / GRID + 1e-6) * GRID
+    start = enclosure - cover + offset
+    end = enclosure + offset + (count - 1) * pitch + cut + cover
+    return round(start, 4), round(end, 4)
+
+
+def mim_gap():
+    """Space between the MIM of neighbouring units whose Metal5 plates are drawn apart, in um."""
+    return round(2 * rule("Mim.c") + rule("Mn.b"), 4)
+
+
+def hdl21_capacitor():
+    """Hdl21 external module of cap_cmim and its parameter class, from ihp-hdl21."""
+    from ihp_hdl21.pdk_data import IhpCapParams
+    from ihp_hdl21.primitives import CAP_CMIM
+
+    return CAP_CMIM, IhpCapParams
