@@ -4,7 +4,7 @@ HDL21_VENV := .venv-hdl21
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-CELLS := inverter_pair_test
+CELLS := inverter_pair_test cap_array_test
 CONFIGS := primitives nbti_sensor
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -1,9 +1,10 @@
 from tabcell import kits, params
-from tabcell.primitives import inverter_pair
+from tabcell.primitives import cap_array, inverter_pair
 
 # test cell: (primitive module, parameter table)
 TEST_CELLS = {
     "inverter_pair_test": (inverter_pair, "inverter_pair"),
+    "cap_array_test": (cap_array, "cap_array"),
 }
 
 
