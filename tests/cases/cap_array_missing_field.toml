@@ -1,0 +1,7 @@
+kit = "ihp-sg13g2"
+
+[cap_array]
+unit = 3.0
+rows = 1
+columns = 8
+dummy_ring = 1
