@@ -7,7 +7,8 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | part | state |
 | --- | --- |
 | matched inverter pair (`inverter_pair_test`) | drawn, DRC and LVS clean, `pair_skew` met at all five corners after extraction |
-| current mirror, cap_cmim unit array, rppd resistor string, isolated NMOS guard ring | not built |
+| cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
+| current mirror, rppd resistor string, isolated NMOS guard ring | not built |
 | `nbti_sensor` | specification and configuration only; no schematic or layout yet |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
@@ -45,9 +46,26 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. A val
 | `nmos_fingers`, `pmos_fingers` | fingers of each of the A and B devices | even, at least 2; half of them may be at most 10 um wide in all |
 | `dummies` | dummy fingers at each end of a row | at least 1; at most 10 um wide |
 
+| parameter of `cap_array` | meaning | drawable range |
+| --- | --- | --- |
+| `unit` | side of one square cmim unit | on the 5 nm grid, from the cmim minimum to its maximum, and at least 2.4 um so that the PCell draws a top plate that takes a TopVia2 |
+| `rows`, `columns` | size of the array without its dummies | at least 1 each |
+| `assignment` | the units of A and B, one string of A and B for each row, top row first, rows separated by spaces | as many A as B, the same centroid for both, and one capacitor in each column |
+| `dummy_ring` | a ring of dummy units around the array | 0 or 1 |
+
 ## Layout
 
 The pair is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices as halves in the order A B B A, with dummies at both ends whose gates are tied to the ring. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled.
+
+The cap_cmim unit array is a grid of square cmim PCells of library SG13_dev. Every unit's bottom plate lies on one Metal5 sheet, which is VSS, the common node of A and B. The top plates are the PCells' TopMetal1, and a TopVia2 on each one joins it to a TopMetal2 line over its column. The lines of A run down to a bar below the array and those of B up to a bar above it, where A and B are labelled. Each dummy top plate is tied to the Metal5 sheet through TopVia1 cuts on a TopMetal1 tab that leaves the array outwards. A ptap ring under the edge of the sheet ties the substrate to VSS, and a via stack on each side joins it to the sheet. The pitch is the unit plus the plan's 1.41 um, widened where the TopMetal1 plates or the TopMetal2 lines need more space.
+
+| port of `cap_array` | layer | description |
+| --- | --- | --- |
+| A | TopMetal2 | top plates of capacitor A |
+| B | TopMetal2 | top plates of capacitor B |
+| VSS | Metal1 | bottom plates of both capacitors, dummy units and substrate tie |
+
+The test cell is one row in the order ABBABAAB with a dummy ring, about 56 fF for each capacitor. A half turn of the layout maps A onto B, so both see the same dummies and the same wiring.
 
 ## Documents
 
