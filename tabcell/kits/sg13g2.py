@@ -135,13 +135,15 @@ MODELS["cmim"] = "cap_cmim"
 # the cmim PCell places its Vmim cuts at this distance, which is not in the technology file
 CMIM_VIA_DISTANCE = 0.84
 
-_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def _quantity(text):
+    """A number of the technology file, such as '1.14u', in SI units."""
     text = str(text).strip()
-    prefix = text[-1] if text[-1] in _PREFIXES and not text[-1].isdigit() else ""
-    return float(text[: len(text) - len(prefix)]) * _PREFIXES[prefix]
+    if text[-1] in _PREFIXES:
+        return float(text[:-1]) * _PREFIXES[text[-1]]
+    return float(text)
 
 
 def cmim_min_side():
@@ -179,9 +181,7 @@ def cmim_top_plate(side):
     cut = rule("TV1.a")
     cover = rule("TV1.d")
     pitch = cut + CMIM_VIA_DISTANCE
-    count = int((side - 2 * enclosure + CMIM_VIA_DISTANCE) / pitch + 1e-3)
-    if count < 1:
-        return None
+    count = max(1, int((side - 2 * enclosure + CMIM_VIA_DISTANCE) / pitch + 1e-3))
     span = count * pitch - CMIM_VIA_DISTANCE + 2 * enclosure
     offset = math.floor((side - span) / 2 / GRID + 1e-6) * GRID
     start = enclosure - cover + offset
