@@ -51,7 +51,7 @@ def pitch(kit, unit):
     return math.ceil(needed / kit.GRID - 1e-6) * kit.GRID
 
 
-def grid(p):
+def assignment_rows(p):
     """The assignment as rows of letters, top row first."""
     return p.assignment.split()
 
@@ -81,7 +81,7 @@ def check(p, kit):
 
 
 def _check_assignment(p):
-    rows = grid(p)
+    rows = assignment_rows(p)
     if len(rows) != p.rows or any(len(row) != p.columns for row in rows):
         raise ParameterError(f"assignment '{p.assignment}' is not {p.rows} rows of {p.columns} units")
     letters = set("".join(rows))
@@ -110,7 +110,7 @@ def parameters(data, kit, table="cap_array"):
 def units(p):
     """(row, column, net) of every unit, row 0 at the bottom, dummies included."""
     ring = p.dummy_ring
-    rows = grid(p)
+    rows = assignment_rows(p)
     total_rows = p.rows + 2 * ring
     total_columns = p.columns + 2 * ring
     placed = []
@@ -134,8 +134,8 @@ def draw(layout, kit, p, name="cap_array"):
     check(p, kit)
     cell = layout.create_cell(name)
     paint = Painter(layout, cell, kit)
-    unit = layout.create_cell(kit.PCELLS["cmim"], kit.PCELL_LIBRARY, kit.cmim_pcell_parameters(p.unit))
-    if unit is None:
+    cmim = layout.create_cell(kit.PCELLS["cmim"], kit.PCELL_LIBRARY, kit.cmim_pcell_parameters(p.unit))
+    if cmim is None:
         raise RuntimeError(f"PCell {kit.PCELLS['cmim']} of {kit.PCELL_LIBRARY} is not available; set KLAYOUT_PATH to the kit's klayout folder")
 
     step = pitch(kit, p.unit)
@@ -148,7 +148,7 @@ def draw(layout, kit, p, name="cap_array"):
 
     # units
     for row, column, _ in placed:
-        cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(column * step, row * step))))
+        cell.insert(db.DCellInstArray(cmim.cell_index(), db.DTrans(db.DVector(column * step, row * step))))
 
     # dummy top plates to the bottom plate, outwards through TopVia1
     cut = kit.rule("TV1.a")
@@ -176,7 +176,7 @@ def draw(layout, kit, p, name="cap_array"):
             paint.box("TopMetal1", plate, y + start, edge + outward * reach, y + end)
             for offset in offsets:
                 paint.square("TopVia1", edge + outward * (TAB_CLEARANCE + cut / 2), y + offset, cut)
-    tab = reach if p.dummy_ring else 0.0
+    border = max(reach if p.dummy_ring else 0.0, kit.rule("Mim.c"))
 
     # column lines on TopMetal2, A down to its bar and B up to its bar
     columns = {"A": [], "B": []}
@@ -187,24 +187,25 @@ def draw(layout, kit, p, name="cap_array"):
             columns[net].append((x, y))
     bottom_b = min(y for _, y in columns["B"]) - line / 2
     top_a = max(y for _, y in columns["A"]) + line / 2
-    below = min(-max(tab, kit.rule("Mim.c")), bottom_b - kit.rule("TM2.b")) - BAR_CLEARANCE
-    above = max(height + max(tab, kit.rule("Mim.c")), top_a + kit.rule("TM2.b")) + BAR_CLEARANCE
+    below = min(-border, bottom_b - kit.rule("TM2.b")) - BAR_CLEARANCE
+    above = max(height + border, top_a + kit.rule("TM2.b")) + BAR_CLEARANCE
     bars = {"A": (below - line, below), "B": (above, above + line)}
+    # Both bars span every column, so that A and B get the same bar whatever the assignment.
+    left = p.dummy_ring * step + centre - line / 2
+    right = (p.dummy_ring + p.columns - 1) * step + centre + line / 2
     labels = {}
     for net in ("A", "B"):
-        xs = sorted({x for x, _ in columns[net]})
         low, high = bars[net]
-        for x in xs:
+        for x in sorted({x for x, _ in columns[net]}):
             if net == "A":
                 paint.box("TopMetal2", x - line / 2, low, x + line / 2, top_a)
             else:
                 paint.box("TopMetal2", x - line / 2, bottom_b, x + line / 2, high)
-        paint.box("TopMetal2", xs[0] - line / 2, low, xs[-1] + line / 2, high)
-        labels[net] = ("TopMetal2", (xs[0] + xs[-1]) / 2, (low + high) / 2)
+        paint.box("TopMetal2", left, low, right, high)
+        labels[net] = ("TopMetal2", (left + right) / 2, (low + high) / 2)
 
     # ptap ring on VSS, and a Metal5 sheet across it that joins every bottom plate
     # The sheet stops short of the bars, which would otherwise add their area to both capacitors.
-    border = max(tab, kit.rule("Mim.c"))
     inner = (-border - SHEET_MARGIN, bars["A"][0] - SHEET_MARGIN,
              width + border + SHEET_MARGIN, bars["B"][1] + SHEET_MARGIN)
     outer = paint.tap_ring(inner, RING_WIDTH, implant="pSD")

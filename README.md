@@ -57,7 +57,7 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. A val
 
 The pair is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices as halves in the order A B B A, with dummies at both ends whose gates are tied to the ring. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled.
 
-The cap_cmim unit array is a grid of square cmim PCells of library SG13_dev. Every unit's bottom plate lies on one Metal5 sheet, which is VSS, the common node of A and B. The top plates are the PCells' TopMetal1, and a TopVia2 on each one joins it to a TopMetal2 line over its column. The lines of A run down to a bar below the array and those of B up to a bar above it, where A and B are labelled. Each dummy top plate is tied to the Metal5 sheet through TopVia1 cuts on a TopMetal1 tab that leaves the array outwards. A ptap ring under the edge of the sheet ties the substrate to VSS, and a via stack on each side joins it to the sheet. The pitch is the unit plus the plan's 1.41 um, widened where the TopMetal1 plates or the TopMetal2 lines need more space.
+The cap_cmim unit array is a grid of square cmim PCells of library SG13_dev. Every unit's bottom plate lies on one Metal5 sheet, which is VSS, the common node of A and B. The top plates are the PCells' TopMetal1, and a TopVia2 on each one joins it to a TopMetal2 line over its column. The lines of A run down to a bar below the array and those of B up to a bar above it, where A and B are labelled. Both bars span every column, so they load A and B alike. Each dummy top plate is tied to the Metal5 sheet through TopVia1 cuts on a TopMetal1 tab that leaves the array outwards. A ptap ring under the edge of the sheet ties the substrate to VSS, and a via stack on each side joins it to the sheet. The pitch is the unit plus the plan's 1.41 um, widened where the TopMetal1 plates or the TopMetal2 lines need more space.
 
 | port of `cap_array` | layer | description |
 | --- | --- | --- |
@@ -65,7 +65,7 @@ The cap_cmim unit array is a grid of square cmim PCells of library SG13_dev. Eve
 | B | TopMetal2 | top plates of capacitor B |
 | VSS | Metal1 | bottom plates of both capacitors, dummy units and substrate tie |
 
-The test cell is one row in the order ABBABAAB with a dummy ring, about 56 fF for each capacitor. A half turn of the layout maps A onto B, so both see the same dummies and the same wiring.
+The test cell is one row in the order ABBABAAB with a dummy ring, about 56 fF for each capacitor. A half turn of the layout maps A onto B, so both see the same dummies and the same wiring. Only an assignment that a half turn maps onto its complement has this property. In ABBA, for example, both outer column lines belong to A and run beside the dummy column, so A gets more wiring capacitance to VSS than B.
 
 ## Documents
 
