@@ -155,16 +155,6 @@ def cmim_max_side():
     return _quantity(_tech_params()["cmim_maxLW"]) * 1e6
 
 
-def cmim_area_capacitance():
-    """Area capacitance of cap_cmim in fF/um2."""
-    return _quantity(_tech_params()["cmim_caspec"]) * 1e3
-
-
-def cmim_perimeter_capacitance():
-    """Perimeter capacitance of cap_cmim in fF/um."""
-    return _quantity(_tech_params()["cmim_cpspec"]) * 1e9
-
-
 def cmim_pcell_parameters(side):
     """PCell parameters of one square cmim unit."""
     size = f"{round(side * 1000) / 1000:g}u"
