@@ -1,11 +1,12 @@
 from tabcell import kits, params
-from tabcell.primitives import current_mirror, inverter_pair, resistor_string
+from tabcell.primitives import cap_array, current_mirror, inverter_pair, resistor_string
 
 # test cell: (primitive module, parameter table)
 TEST_CELLS = {
     "inverter_pair_test": (inverter_pair, "inverter_pair"),
     "current_mirror_test": (current_mirror, "current_mirror"),
     "resistor_string_test": (resistor_string, "resistor_string"),
+    "cap_array_test": (cap_array, "cap_array"),
 }
 
 

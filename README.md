@@ -9,7 +9,8 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | matched inverter pair (`inverter_pair_test`) | drawn, DRC and LVS clean, `pair_skew` met at all five corners after extraction |
 | current mirror (`current_mirror_test`) | drawn, DRC and LVS clean, `mirror_ratio` met at all five corners after extraction |
 | rppd resistor string (`resistor_string_test`) | drawn, DRC and LVS clean, `res_ratio` met at all five corners after extraction with wire resistance |
-| cap_cmim unit array, isolated NMOS guard ring | not built |
+| cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
+| isolated NMOS guard ring | not built |
 | `nbti_sensor` | specification and configuration only; no schematic or layout yet |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
@@ -63,6 +64,13 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. A val
 | `interleaving` | order of A and B segments, repeated along the row | A and B only, equal counts, common centroid, joints that Metal1 can nest |
 | `dummies` | dummy segments at each end of the row | at least 1 |
 
+| parameter of `cap_array` | meaning | drawable range |
+| --- | --- | --- |
+| `unit` | side of one square cmim unit | on the 5 nm grid, from the cmim minimum to its maximum, and at least 2.4 um so that the PCell draws a top plate that takes a TopVia2 |
+| `rows`, `columns` | size of the array without its dummies | at least 1 each |
+| `assignment` | the units of A and B, one string of A and B for each row, top row first, rows separated by spaces | as many A as B, the same centroid for both, and one capacitor in each column |
+| `dummy_ring` | a ring of dummy units around the array | 0 or 1 |
+
 ## Layout
 
 ### Inverter pair
@@ -90,6 +98,18 @@ The segments are kept apart far enough for the SalBlock, pSD and EXTBlock that t
 The schematic has one rppd instance of ihp-hdl21 for each segment, in series, and one for each dummy with all of its terminals on VSS. The `resistors` bench applies VDD across each resistor and prints `r_a`, `r_b` and `ratio_error_pct`. With `parasitics = "rc"` the extracted netlist carries the resistance of the contact heads and of the Metal1 joints.
 
 The ngspice model widens the drawn width twice, by 6 nm in the rppd subcircuit (`weff`) and by `xw` = 6 nm in its r3_cmc card, and adds `rzspec / w` (35e-6 ohm m) at each contact head. A segment is therefore rsh x l / (w + 12 nm) + 2 rzspec / w, with rsh = 260 ohm per square at `res_typ` (`rsh_rppd` in cornerRES.lib). `tests/test_resistor_string.py` holds the schematic's R_A at tt to this sum.
+
+### cap_cmim unit array
+
+The cap_cmim unit array is a grid of square cmim PCells of library SG13_dev. Every unit's bottom plate lies on one Metal5 sheet, which is VSS, the common node of A and B. The top plates are the PCells' TopMetal1, and a TopVia2 on each one joins it to a TopMetal2 line over its column. The lines of A run down to a bar below the array and those of B up to a bar above it, where A and B are labelled. Both bars span every column, so they load A and B alike. Each dummy top plate is tied to the Metal5 sheet through TopVia1 cuts on a TopMetal1 tab that leaves the array outwards. A ptap ring under the edge of the sheet ties the substrate to VSS, and a via stack on each side joins it to the sheet. The pitch is the unit plus the plan's 1.41 um, widened where the TopMetal1 plates or the TopMetal2 lines need more space.
+
+| port of `cap_array` | layer | description |
+| --- | --- | --- |
+| A | TopMetal2 | top plates of capacitor A |
+| B | TopMetal2 | top plates of capacitor B |
+| VSS | Metal1 | bottom plates of both capacitors, dummy units and substrate tie |
+
+The test cell is one row in the order ABBABAAB with a dummy ring, about 56 fF for each capacitor. A half turn of the layout maps A onto B, so both see the same dummies and the same wiring. Only an assignment that a half turn maps onto its complement has this property. In ABBA, for example, both outer column lines belong to A and run beside the dummy column, so A gets more wiring capacitance to VSS than B.
 
 ## Documents
 
