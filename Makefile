@@ -4,14 +4,15 @@ HDL21_VENV := .venv-hdl21
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-CELLS := inverter_pair_test current_mirror_test
+CELLS := inverter_pair_test current_mirror_test guard_ring_test
 CONFIGS := primitives nbti_sensor
+RING_CELLS := inverter_pair_test current_mirror_test
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBRARY := $(shell find tabcell -name '*.py' -o -name '*.toml')
 
-.PHONY: all test signoff check clean
+.PHONY: all test check-rings signoff check clean
 
 all: $(VENV)/installed $(HDL21_VENV)/installed $(GDS) $(NETLISTS)
 
@@ -35,11 +36,15 @@ build/netlist/%.spice: tools/netlist.py $(LIBRARY) $(HDL21_VENV)/installed
 test: all
 	$(VENV)/bin/python -m pytest -q
 
+check-rings: $(RING_CELLS:%=build/gds/%.gds) $(VENV)/installed
+	$(VENV)/bin/python -m tabcell.checks.rings $(RING_CELLS:%=build/gds/%.gds)
+
 signoff: all
 	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml &&) true
 
 check:
 	@tools/timed build $(MAKE) --no-print-directory all
+	@tools/timed check-rings $(MAKE) --no-print-directory check-rings
 	@tools/timed pytest $(MAKE) --no-print-directory test
 	@tools/timed signoff-primitives signoff run signoff/primitives.toml
 	@tools/timed signoff-nbti_sensor signoff run signoff/nbti_sensor.toml

@@ -1,10 +1,11 @@
 from tabcell import kits, params
-from tabcell.primitives import current_mirror, inverter_pair
+from tabcell.primitives import current_mirror, guard_ring, inverter_pair
 
 # test cell: (primitive module, parameter table)
 TEST_CELLS = {
     "inverter_pair_test": (inverter_pair, "inverter_pair"),
     "current_mirror_test": (current_mirror, "current_mirror"),
+    "guard_ring_test": (guard_ring, "guard_ring"),
 }
 
 

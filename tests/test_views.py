@@ -42,7 +42,7 @@ def test_ports_are_labelled_in_the_top_cell(pair_gds):
 
 def test_each_like_pair_sits_in_its_own_cell(pair_gds):
     names = {cell.name for cell in pair_gds.each_cell()}
-    assert {"inverter_pair_nmos", "inverter_pair_pmos"} <= names
+    assert {"inverter_pair_nmos_matched", "inverter_pair_pmos_matched"} <= names
 
 
 def test_bad_parameter_stops_before_klayout(tmp_path):

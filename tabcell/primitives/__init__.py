@@ -1,0 +1,3 @@
+# Every cell that holds a matched group of devices ends in this suffix, so that the
+# closed-ring check can find it in a flat GDS hierarchy.
+MATCHED_SUFFIX = "_matched"

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from tabcell.params import ParameterError
+from tabcell.primitives import MATCHED_SUFFIX
 
 # placement in um
 DEVICE_GAP = 0.34
@@ -71,7 +72,7 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
     import klayout.db as db
     from tabcell.primitives.painter import Painter
 
-    cell = layout.create_cell(name)
+    cell = layout.create_cell(name + MATCHED_SUFFIX)
     paint = Painter(layout, cell, kit)
     dummy = _device(layout, kit, device, width, length, dummies)
     variants = {}

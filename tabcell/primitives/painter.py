@@ -23,6 +23,11 @@ class Painter:
         half = size / 2
         self.box(layer, x - half, y - half, x + half, y + half)
 
+    def ring(self, layer, inner, outer):
+        """A closed ring of one layer between two boxes."""
+        region = db.Region(db.DBox(*outer).to_itype(self.layout.dbu)) - db.Region(db.DBox(*inner).to_itype(self.layout.dbu))
+        self.cell.shapes(self.layer(layer)).insert(region)
+
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layer(layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
