@@ -1,5 +1,5 @@
 from tabcell import kits, params
-from tabcell.primitives import cap_array, current_mirror, inverter_pair, resistor_string
+from tabcell.primitives import cap_array, current_mirror, guard_ring, inverter_pair, resistor_string
 
 # test cell: (primitive module, parameter table)
 TEST_CELLS = {
@@ -7,6 +7,7 @@ TEST_CELLS = {
     "current_mirror_test": (current_mirror, "current_mirror"),
     "resistor_string_test": (resistor_string, "resistor_string"),
     "cap_array_test": (cap_array, "cap_array"),
+    "guard_ring_test": (guard_ring, "guard_ring"),
 }
 
 

@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT
 from tabcell import kits, params, spice
 from tabcell.params import ParameterError
+from tabcell.checks import rings
 from tabcell.primitives import resistor_string
 
 KIT = kits.load("ihp-sg13g2")
@@ -95,14 +96,19 @@ def test_unreadable_parameter_file(cases, case, message):
 
 
 @pytest.fixture(scope="module")
-def string_gds(tmp_path_factory):
+def string_gds_path(tmp_path_factory):
     output = tmp_path_factory.mktemp("gds") / "resistor_string_test.gds"
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT.klayout_path()))
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"),
                     "-rd", "cell=resistor_string_test", "-rd", f"output={output}"],
                    check=True, env=environment, cwd=ROOT)
+    return output
+
+
+@pytest.fixture(scope="module")
+def string_gds(string_gds_path):
     layout = db.Layout()
-    layout.read(str(output))
+    layout.read(str(string_gds_path))
     return layout
 
 
@@ -119,16 +125,9 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(string_gds):
     assert set(found.values()) == {KIT.LAYERS["Metal1.text"]}
 
 
-def test_segments_sit_inside_the_tap_ring(string_gds):
-    segments = string_gds.cell("resistor_string_segments")
-    string = string_gds.cell("resistor_string")
-    assert segments is not None and string is not None
-    activ = db.Region(string.shapes(string_gds.layer(*KIT.LAYERS["Activ"]))).merged()
-    assert activ.count() == 1 and activ[0].holes() == 1
-    hole = db.Polygon(list(activ[0].each_point_hole(0)))
-    body = db.Region(segments.begin_shapes_rec(string_gds.layer(*KIT.LAYERS["PolyRes"])))
-    assert body.count() == 2 * GOOD.segments + 2 * GOOD.dummies
-    assert (body - db.Region(hole)).is_empty()
+def test_segments_sit_inside_the_tap_ring(string_gds_path):
+    checked, failures = rings.check(string_gds_path)
+    assert (checked, failures) == (1, [])
 
 
 def test_netlist_has_one_rppd_for_each_segment(tmp_path):

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from tabcell.params import ParameterError, section
+from tabcell.primitives import MATCHED_SUFFIX
 
 FIELDS = {
     "width": float,
@@ -232,7 +233,7 @@ def draw(layout, kit, p, name="resistor_string"):
     from tabcell.primitives.painter import Painter
 
     check(p, kit)
-    inner, ring_inner, ends = _segments(layout, kit, f"{name}_segments", p)
+    inner, ring_inner, ends = _segments(layout, kit, f"{name}_segments{MATCHED_SUFFIX}", p)
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans()))
     paint = Painter(layout, cell, kit)
