@@ -46,3 +46,10 @@ def section(data, name, fields, source="parameters"):
             raise ParameterError(f"{name}.{field} must be a whole number, not {value!r}")
         values[field] = kind(value)
     return values
+
+
+def build(data, table, fields, kind, check, kit):
+    """The checked parameters of one primitive from the table `table` of a parameter file."""
+    values = kind(**section(data, table, fields))
+    check(values, kit)
+    return values

@@ -1,3 +1,5 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,3 +11,35 @@ CASES = Path(__file__).resolve().parent / "cases"
 @pytest.fixture
 def cases():
     return CASES
+
+
+def draw_cell(name, folder):
+    """Draw a test cell with the kit's PCells, as make does, and return its GDS path."""
+    from tabcell import kits
+
+    output = Path(folder) / f"{name}.gds"
+    environment = dict(os.environ, KLAYOUT_PATH=str(kits.load("ihp-sg13g2").klayout_path()))
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"),
+                    "-rd", f"cell={name}", "-rd", f"output={output}"],
+                   check=True, env=environment, cwd=ROOT)
+    return output
+
+
+def read_layout(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def top_labels(layout):
+    """Text of the top cell, each with its (layer, datatype)."""
+    top = layout.top_cell()
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (info.layer, info.datatype)
+    return found

@@ -1,13 +1,11 @@
 import dataclasses
 import math
-import os
 import re
 import subprocess
 
-import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, draw_cell, read_layout, top_labels
 from tabcell import kits, params, spice
 from tabcell.params import ParameterError
 from tabcell.primitives import cap_array
@@ -115,25 +113,12 @@ def test_malformed_parameter_table(cases, case, message):
 
 @pytest.fixture(scope="module")
 def array_gds(tmp_path_factory):
-    output = tmp_path_factory.mktemp("gds") / "cap_array_test.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT.klayout_path()))
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"),
-                    "-rd", "cell=cap_array_test", "-rd", f"output={output}"],
-                   check=True, env=environment, cwd=ROOT)
-    layout = db.Layout()
-    layout.read(str(output))
-    return layout
+    return read_layout(draw_cell("cap_array_test", tmp_path_factory.mktemp("gds")))
 
 
 def test_ports_are_labelled_on_metal_in_the_top_cell(array_gds):
-    top = array_gds.top_cell()
-    assert top.name == "cap_array_test"
-    found = {}
-    for index in array_gds.layer_indexes():
-        info = array_gds.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.text.string] = (info.layer, info.datatype)
+    assert array_gds.top_cell().name == "cap_array_test"
+    found = top_labels(array_gds)
     assert found == {"A": KIT.LAYERS["TopMetal2.text"], "B": KIT.LAYERS["TopMetal2.text"],
                      "VSS": KIT.LAYERS["Metal1.text"]}
 

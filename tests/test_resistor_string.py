@@ -1,12 +1,10 @@
 import dataclasses
-import os
 import re
 import subprocess
 
-import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, draw_cell, read_layout, top_labels
 from tabcell import kits, params, spice
 from tabcell.params import ParameterError
 from tabcell.checks import rings
@@ -97,30 +95,18 @@ def test_unreadable_parameter_file(cases, case, message):
 
 @pytest.fixture(scope="module")
 def string_gds_path(tmp_path_factory):
-    output = tmp_path_factory.mktemp("gds") / "resistor_string_test.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT.klayout_path()))
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"),
-                    "-rd", "cell=resistor_string_test", "-rd", f"output={output}"],
-                   check=True, env=environment, cwd=ROOT)
-    return output
+    return draw_cell("resistor_string_test", tmp_path_factory.mktemp("gds"))
 
 
 @pytest.fixture(scope="module")
 def string_gds(string_gds_path):
-    layout = db.Layout()
-    layout.read(str(string_gds_path))
-    return layout
+    return read_layout(string_gds_path)
 
 
 def test_ports_are_labelled_on_metal_in_the_top_cell(string_gds):
     top = string_gds.top_cell()
     assert top.name == "resistor_string_test"
-    found = {}
-    for index in string_gds.layer_indexes():
-        info = string_gds.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.text.string] = (info.layer, info.datatype)
+    found = top_labels(string_gds)
     assert set(found) == set(resistor_string.PORTS)
     assert set(found.values()) == {KIT.LAYERS["Metal1.text"]}
 

@@ -1,12 +1,10 @@
-import os
 import re
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, draw_cell, read_layout, top_labels
 from tabcell import kits
 from tabcell.primitives import inverter_pair
 
@@ -16,25 +14,12 @@ HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 @pytest.fixture(scope="module")
 def pair_gds(tmp_path_factory):
-    output = tmp_path_factory.mktemp("gds") / "inverter_pair_test.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT.klayout_path()))
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"),
-                    "-rd", "cell=inverter_pair_test", "-rd", f"output={output}"],
-                   check=True, env=environment, cwd=ROOT)
-    layout = db.Layout()
-    layout.read(str(output))
-    return layout
+    return read_layout(draw_cell("inverter_pair_test", tmp_path_factory.mktemp("gds")))
 
 
 def test_ports_are_labelled_in_the_top_cell(pair_gds):
-    top = pair_gds.top_cell()
-    assert top.name == "inverter_pair_test"
-    found = {}
-    for index in pair_gds.layer_indexes():
-        info = pair_gds.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.text.string] = (info.layer, info.datatype)
+    assert pair_gds.top_cell().name == "inverter_pair_test"
+    found = top_labels(pair_gds)
     assert set(found) == set(inverter_pair.PORTS)
     metal = {KIT.LAYERS[name] for name in ("Metal1.text", "Metal3.text")}
     assert set(found.values()) <= metal

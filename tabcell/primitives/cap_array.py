@@ -1,7 +1,8 @@
 import math
 from dataclasses import dataclass
 
-from tabcell.params import ParameterError, section
+from tabcell.params import ParameterError, build
+from tabcell.primitives import on_grid
 
 FIELDS = {
     "unit": float,
@@ -31,11 +32,6 @@ class Parameters:
 
 def ports(p):
     return PORTS
-
-
-def _on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
 
 
 def line_width(kit):
@@ -68,7 +64,7 @@ def check(p, kit):
         raise ParameterError(f"unit = {p.unit} um is below the cmim minimum of {minimum:g} um")
     if p.unit > maximum + 1e-9:
         raise ParameterError(f"unit = {p.unit} um is above the cmim maximum of {maximum:g} um")
-    if not _on_grid(p.unit, kit.GRID):
+    if not on_grid(p.unit, kit.GRID):
         raise ParameterError(f"unit = {p.unit} um is not on the {kit.GRID * 1000:g} nm drawing grid")
     start, end = kit.cmim_top_plate(p.unit)
     if end - start < plate_minimum(kit) - 1e-9:
@@ -105,10 +101,7 @@ def _check_assignment(p):
 
 
 def parameters(data, kit, table="cap_array"):
-    values = section(data, table, FIELDS)
-    p = Parameters(**values)
-    check(p, kit)
-    return p
+    return build(data, table, FIELDS, Parameters, check, kit)
 
 
 def units(p):

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tabcell.params import ParameterError, section
+from tabcell.params import ParameterError, build
 from tabcell.primitives.mos_row import RING_WIDTH, TRACK_WIDTH, Unit, check_device, draw_ring, draw_row
 
 FIELDS = {
@@ -56,10 +56,7 @@ def check(p, kit):
 
 
 def parameters(data, kit, table="current_mirror"):
-    values = section(data, table, FIELDS)
-    p = Parameters(**values)
-    check(p, kit)
-    return p
+    return build(data, table, FIELDS, Parameters, check, kit)
 
 
 def draw(layout, kit, p, name="current_mirror"):

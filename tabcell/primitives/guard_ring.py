@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tabcell.params import ParameterError, section
+from tabcell.params import ParameterError, build
 
 PORTS = ("VDD", "VSS", "PW", "D", "G", "S")
 
@@ -51,10 +51,7 @@ def check(p, kit):
 
 
 def parameters(data, kit, table="guard_ring"):
-    values = section(data, table, FIELDS)
-    p = Parameters(**values)
-    check(p, kit)
-    return p
+    return build(data, table, FIELDS, Parameters, check, kit)
 
 
 def draw_ring(paint, p, inner):
@@ -77,8 +74,8 @@ def draw_ring(paint, p, inner):
 def draw(layout, kit, p, name="guard_ring"):
     """One nMOS in an isolated p-well inside the ring, with a substrate tie on VSS around it."""
     import klayout.db as db
-    from tabcell.primitives.mos_row import _boxes, _device
-    from tabcell.primitives.painter import Painter
+    from tabcell.primitives.mos_row import device_cell
+    from tabcell.primitives.painter import Painter, boxes
 
     check(p, kit)
     cell = layout.create_cell(name)
@@ -86,13 +83,13 @@ def draw(layout, kit, p, name="guard_ring"):
     inner = (0.0, 0.0, p.inner_width, p.inner_height)
 
     # the device at the centre of the p-well
-    device = _device(layout, kit, "nmos", DEVICE["width"], DEVICE["length"], DEVICE["fingers"])
-    activ = _boxes(layout, device, kit.LAYERS["Activ"])[0]
+    device = device_cell(layout, kit, "nmos", DEVICE["width"], DEVICE["length"], DEVICE["fingers"])
+    activ = boxes(layout, device, kit.LAYERS["Activ"])[0]
     origin = db.DVector(round((p.inner_width - activ.width()) / 2 / kit.GRID) * kit.GRID,
                         round((p.inner_height - activ.height()) / 2 / kit.GRID) * kit.GRID)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(origin)))
-    strips = [box.moved(origin) for box in _boxes(layout, device, kit.LAYERS["Metal1"])]
-    gates = [box.moved(origin) for box in _boxes(layout, device, kit.LAYERS["GatPoly"])]
+    strips = [box.moved(origin) for box in boxes(layout, device, kit.LAYERS["Metal1"])]
+    gates = [box.moved(origin) for box in boxes(layout, device, kit.LAYERS["GatPoly"])]
 
     # gate contact below, sources joined above, drain up on Metal2
     contact = kit.rule("Cnt.a")

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tabcell.params import ParameterError, section
+from tabcell.params import ParameterError, build
 from tabcell.primitives.mos_row import RING_WIDTH, TRACK_WIDTH, WELL_ENCLOSURE, WELL_SPACE, Unit, check_device, draw_ring, draw_row
 
 FIELDS = {
@@ -57,10 +57,7 @@ def check(p, kit):
 
 
 def parameters(data, kit, table="inverter_pair"):
-    values = section(data, table, FIELDS)
-    p = Parameters(**values)
-    check(p, kit)
-    return p
+    return build(data, table, FIELDS, Parameters, check, kit)
 
 
 def draw(layout, kit, p, name="inverter_pair"):

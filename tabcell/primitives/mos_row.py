@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from tabcell.params import ParameterError
-from tabcell.primitives import MATCHED_SUFFIX
+from tabcell.primitives import MATCHED_SUFFIX, on_grid
 
 # placement in um
 DEVICE_GAP = 0.34
@@ -24,11 +24,6 @@ class Unit:
     fingers: int
 
 
-def on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
-
-
 def check_device(kit, width, length, width_name, length_name):
     """Refuse a finger width or gate length that the kit's MOS PCells can't draw."""
     if width < kit.FINGER_MIN_WIDTH - 1e-9:
@@ -43,16 +38,7 @@ def check_device(kit, width, length, width_name, length_name):
         raise ParameterError(f"{length_name} = {length} um is not on the {kit.FINGER_GRID * 1000:.0f} nm grid")
 
 
-def _boxes(layout, cell, layer):
-    import klayout.db as db
-
-    index = layout.layer(*layer)
-    region = db.Region(cell.begin_shapes_rec(index)).merged()
-    return sorted((box.to_dtype(layout.dbu) for box in (polygon.bbox() for polygon in region.each())),
-                  key=lambda box: box.left)
-
-
-def _device(layout, kit, device, width, length, fingers):
+def device_cell(layout, kit, device, width, length, fingers):
     cell = layout.create_cell(kit.PCELLS[device], kit.PCELL_LIBRARY,
                               kit.mos_pcell_parameters(width, length, fingers))
     if cell is None:
@@ -70,11 +56,11 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
     `ring_inner`. Returns the cell and the positions that the parent wires to.
     """
     import klayout.db as db
-    from tabcell.primitives.painter import Painter
+    from tabcell.primitives.painter import Painter, boxes
 
     cell = layout.create_cell(name + MATCHED_SUFFIX)
     paint = Painter(layout, cell, kit)
-    dummy = _device(layout, kit, device, width, length, dummies)
+    dummy = device_cell(layout, kit, device, width, length, dummies)
     variants = {}
 
     # place the instances
@@ -83,21 +69,21 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
     order = [(None, dummy, False)]
     for index, unit in enumerate(units):
         if unit.fingers not in variants:
-            variants[unit.fingers] = _device(layout, kit, device, width, length, unit.fingers)
+            variants[unit.fingers] = device_cell(layout, kit, device, width, length, unit.fingers)
         order.append((unit, variants[unit.fingers], index % 2 == 1))
     order.append((None, dummy, True))
     placed = []
     x = 0.0
     for unit, variant, mirrored in order:
-        span = _boxes(layout, variant, kit.LAYERS["Activ"])[0].width()
+        span = boxes(layout, variant, kit.LAYERS["Activ"])[0].width()
         if mirrored:
             trans = db.DTrans(db.DTrans.M90, db.DVector(x + span, 0))
         else:
             trans = db.DTrans(db.DVector(x, 0))
         cell.insert(db.DCellInstArray(variant.cell_index(), trans))
-        strips = sorted((box.transformed(trans) for box in _boxes(layout, variant, kit.LAYERS["Metal1"])),
+        strips = sorted((box.transformed(trans) for box in boxes(layout, variant, kit.LAYERS["Metal1"])),
                         key=lambda box: box.left)
-        gates = sorted((box.transformed(trans) for box in _boxes(layout, variant, kit.LAYERS["GatPoly"])),
+        gates = sorted((box.transformed(trans) for box in boxes(layout, variant, kit.LAYERS["GatPoly"])),
                        key=lambda box: box.left)
         placed.append((unit, mirrored, strips, gates, x, x + span))
         x += span + DEVICE_GAP

@@ -3,6 +3,13 @@ import math
 import klayout.db as db
 
 
+def boxes(layout, cell, layer):
+    """Bounding boxes of the merged shapes of one layer below `cell`, in um, left to right."""
+    index = layout.layer(*layer)
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
+
+
 class Painter:
     """Draws boxes, vias, contacts, rings and labels into one cell, in um."""
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from tabcell.params import ParameterError, section
-from tabcell.primitives import MATCHED_SUFFIX
+from tabcell.params import ParameterError, build
+from tabcell.primitives import MATCHED_SUFFIX, on_grid
 
 FIELDS = {
     "width": float,
@@ -33,11 +33,6 @@ class Parameters:
 
 def ports(p):
     return PORTS
-
-
-def _on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
 
 
 def sequence(p):
@@ -112,12 +107,12 @@ def check(p, kit):
         value = getattr(p, name)
         if value < minimum[name] - 1e-9:
             raise ParameterError(f"{name} = {value} um is below the rppd minimum of {minimum[name]} um")
-        if not _on_grid(value, grid):
+        if not on_grid(value, grid):
             raise ParameterError(f"{name} = {value} um is not on the {grid * 1000:.0f} nm drawing grid")
     least = kit.rppd_min_gap()
     if p.gap < least - 1e-9:
         raise ParameterError(f"gap = {p.gap} um between segments is below {least} um, where their implants and blocks keep their spacing")
-    if not _on_grid(p.gap, grid):
+    if not on_grid(p.gap, grid):
         raise ParameterError(f"gap = {p.gap} um is not on the {grid * 1000:.0f} nm drawing grid")
     if p.segments < 1:
         raise ParameterError(f"segments = {p.segments} must be at least 1 for each resistor")
@@ -144,18 +139,7 @@ def check(p, kit):
 
 
 def parameters(data, kit, table="resistor_string"):
-    values = section(data, table, FIELDS)
-    p = Parameters(**values)
-    check(p, kit)
-    return p
-
-
-def _boxes(layout, cell, layer):
-    import klayout.db as db
-
-    index = layout.layer(*layer)
-    region = db.Region(cell.begin_shapes_rec(index)).merged()
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+    return build(data, table, FIELDS, Parameters, check, kit)
 
 
 def _segments(layout, kit, name, p):
@@ -165,7 +149,7 @@ def _segments(layout, kit, name, p):
     Returns the cell, the inner edge of the ring and where each end may be labelled.
     """
     import klayout.db as db
-    from tabcell.primitives.painter import Painter
+    from tabcell.primitives.painter import Painter, boxes
 
     order = sequence(p)
     count = len(order) + 2 * p.dummies
@@ -179,7 +163,7 @@ def _segments(layout, kit, name, p):
 
     # contact heads of the PCell, by position and end
     heads = {}
-    for box in _boxes(layout, row, kit.LAYERS["Metal1"]):
+    for box in boxes(layout, row, kit.LAYERS["Metal1"]):
         position = round(box.left / pitch)
         heads[(position, "top" if box.bottom > p.length / 2 else "bottom")] = box
     if len(heads) != 2 * count:
