@@ -29,12 +29,20 @@ LAYERS = {
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
     "TEXT": (63, 0),
+    "PolyRes": (128, 0),
+    "Metal5": (67, 0),
+    "MIM": (36, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.text": (134, 25),
     "prBoundary": (189, 0),
 }
 
 # PCell names and the spice models that they stand for
-PCELLS = {"nmos": "nmos", "pmos": "pmos", "ptap": "ptap1", "ntap": "ntap1", "via": "via_stack"}
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+PCELLS = {"nmos": "nmos", "pmos": "pmos", "ptap": "ptap1", "ntap": "ntap1", "via": "via_stack", "cmim": "cmim", "rppd": "rppd"}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "cmim": "cap_cmim"}
 
 # drawable range of the low-voltage MOS PCells, in um
 MOS_MIN_LENGTH = 0.13
@@ -120,9 +128,6 @@ def spice_model_lines(process="tt", res="typ", cap="typ"):
 
 
 # rppd resistor segments
-RPPD_PCELL = "rppd"
-LAYERS["PolyRes"] = (128, 0)
-
 # tabcell draws straight segments only and joins them with its own Metal1
 RPPD_STRAIGHT = {"b": "0", "SegmentConnection": "None"}
 
@@ -195,40 +200,19 @@ def hdl21_resistors():
 
     return {"rppd": RPPD, "res_params": IhpResParams}
 
+
 # cap_cmim unit array
-LAYERS.update({
-    "Metal5": (67, 0),
-    "MIM": (36, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "TopMetal2.text": (134, 25),
-})
-PCELLS["cmim"] = "cmim"
-MODELS["cmim"] = "cap_cmim"
 
 # the cmim PCell places its Vmim cuts at this distance, which is not in the technology file
 CMIM_VIA_DISTANCE = 0.84
 
-_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def _quantity(text):
-    """A number of the technology file, such as '1.14u', in SI units."""
-    text = str(text).strip()
-    if text[-1] in _PREFIXES:
-        return float(text[:-1]) * _PREFIXES[text[-1]]
-    return float(text)
-
-
 def cmim_min_side():
     """Smallest side of a cmim in um, as the PCell allows it."""
-    return _quantity(_tech_params()["cmim_minLW"]) * 1e6
+    return _tech_length("cmim_minLW")
 
 
 def cmim_max_side():
-    return _quantity(_tech_params()["cmim_maxLW"]) * 1e6
+    return _tech_length("cmim_maxLW")
 
 
 def cmim_pcell_parameters(side):

@@ -156,9 +156,9 @@ def _segments(layout, kit, name, p):
     pitch = p.width + p.gap
     cell = layout.create_cell(name)
     paint = Painter(layout, cell, kit)
-    row = layout.create_cell(kit.RPPD_PCELL, kit.PCELL_LIBRARY, kit.rppd_pcell_parameters(p.width, p.length, count, pitch))
+    row = layout.create_cell(kit.PCELLS["rppd"], kit.PCELL_LIBRARY, kit.rppd_pcell_parameters(p.width, p.length, count, pitch))
     if row is None:
-        raise RuntimeError(f"PCell {kit.RPPD_PCELL} of {kit.PCELL_LIBRARY} is not available; set KLAYOUT_PATH to the kit's klayout folder")
+        raise RuntimeError(f"PCell {kit.PCELLS['rppd']} of {kit.PCELL_LIBRARY} is not available; set KLAYOUT_PATH to the kit's klayout folder")
     cell.insert(db.DCellInstArray(row.cell_index(), db.DTrans()))
 
     # contact heads of the PCell, by position and end
