@@ -96,11 +96,12 @@ def mos_pcell_parameters(width, length_um, fingers):
 
 
 def hdl21_devices():
-    """Hdl21 external modules of the kit's devices, from ihp-hdl21."""
-    from ihp_hdl21.pdk_data import IhpMosParams
-    from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+    """Hdl21 external modules of the kit's devices and their parameter classes, from ihp-hdl21."""
+    from ihp_hdl21.pdk_data import IhpCapParams, IhpMosParams, IhpResParams
+    from ihp_hdl21.primitives import CAP_CMIM, LV_NMOS, LV_PMOS, RPPD
 
-    return {"nmos": LV_NMOS, "pmos": LV_PMOS, "mos_params": IhpMosParams}
+    return {"nmos": LV_NMOS, "pmos": LV_PMOS, "mos_params": IhpMosParams,
+            "rppd": RPPD, "res_params": IhpResParams, "cmim": CAP_CMIM, "cap_params": IhpCapParams}
 
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -193,13 +194,6 @@ def rppd_model_constants(res="typ"):
     return sheet, ends, round(widening, 6)
 
 
-def hdl21_resistors():
-    """Hdl21 external module of the rppd resistor and its parameters, from ihp-hdl21."""
-    from ihp_hdl21.pdk_data import IhpResParams
-    from ihp_hdl21.primitives import RPPD
-
-    return {"rppd": RPPD, "res_params": IhpResParams}
-
 
 # cap_cmim unit array
 
@@ -243,10 +237,3 @@ def mim_gap():
     """Space between the MIM of neighbouring units whose Metal5 plates are drawn apart, in um."""
     return round(2 * rule("Mim.c") + rule("Mn.b"), 4)
 
-
-def hdl21_capacitor():
-    """Hdl21 external module of cap_cmim and its parameter class, from ihp-hdl21."""
-    from ihp_hdl21.pdk_data import IhpCapParams
-    from ihp_hdl21.primitives import CAP_CMIM
-
-    return CAP_CMIM, IhpCapParams

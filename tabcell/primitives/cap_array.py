@@ -226,7 +226,8 @@ def schematic(p, kit, name="cap_array"):
     import hdl21 as h
     from hdl21.prefix import n
 
-    capacitor, capacitor_params = kit.hdl21_capacitor()
+    devices = kit.hdl21_devices()
+    capacitor, capacitor_params = devices["cmim"], devices["cap_params"]
     module = h.Module(name=name)
     ports = {port: module.add(h.Port(name=port)) for port in PORTS}
     side = round(p.unit * 1000) * n

@@ -233,7 +233,7 @@ def schematic(p, kit, name="resistor_string"):
     import hdl21 as h
     from hdl21.prefix import n
 
-    devices = kit.hdl21_resistors()
+    devices = kit.hdl21_devices()
     module = h.Module(name=name)
     ports = {port: module.add(h.Port(name=port)) for port in PORTS}
     size = devices["res_params"](w=round(p.width * 1000) * n, l=round(p.length * 1000) * n)
