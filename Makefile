@@ -6,15 +6,18 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 CELLS := inverter_pair_test current_mirror_test resistor_string_test cap_array_test guard_ring_test
 CONFIGS := primitives nbti_sensor
+WORKERS ?= $(shell nproc)
 RING_CELLS := inverter_pair_test current_mirror_test resistor_string_test
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBRARY := $(shell find tabcell -name '*.py' -o -name '*.toml')
 
-.PHONY: all test check-rings signoff check clean
+.PHONY: all test check-rings sizing-check signoff check clean
 
-all: $(VENV)/installed $(HDL21_VENV)/installed $(GDS) $(NETLISTS)
+BLOCK_NETLISTS := build/netlist/nbti_half.spice
+
+all: $(VENV)/installed $(HDL21_VENV)/installed $(GDS) $(NETLISTS) $(BLOCK_NETLISTS)
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,11 +36,17 @@ build/gds/%.gds: tools/draw.py $(LIBRARY) $(VENV)/installed
 build/netlist/%.spice: tools/netlist.py $(LIBRARY) $(HDL21_VENV)/installed
 	$(HDL21_VENV)/bin/python tools/netlist.py $* $@
 
+build/netlist/nbti_half.spice: $(LIBRARY) $(HDL21_VENV)/installed
+	$(HDL21_VENV)/bin/python -m tabcell.blocks.nbti_sensor $@
+
 test: all
 	$(VENV)/bin/python -m pytest -q
 
 check-rings: $(RING_CELLS:%=build/gds/%.gds) $(VENV)/installed
 	$(VENV)/bin/python -m tabcell.checks.rings $(RING_CELLS:%=build/gds/%.gds)
+
+sizing-check: all
+	$(VENV)/bin/python -m tabcell.sizing --check --workers $(WORKERS)
 
 signoff: all
 	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml &&) true
@@ -46,6 +55,7 @@ check:
 	@tools/timed build $(MAKE) --no-print-directory all
 	@tools/timed check-rings $(MAKE) --no-print-directory check-rings
 	@tools/timed pytest $(MAKE) --no-print-directory test
+	@tools/timed sizing-check $(MAKE) --no-print-directory sizing-check
 	@tools/timed signoff-primitives signoff run signoff/primitives.toml
 	@tools/timed signoff-nbti_sensor signoff run signoff/nbti_sensor.toml
 	@echo "open items (signoff/pending):"

@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-Every case below concerns a part of the sensor that is not built yet, so none could be simulated. Each held for the plan as written, and each is open in ``signoff/pending`` under the item that will carry its check.
+Each case held for the plan as written. S1 and S2 were simulated on one sensor half, whose sizing report ``doc/nbti_half_sizing.rst`` gives the figures. S3 and S4 concern parts of the sensor that are not built yet. Each case stays open in ``signoff/pending`` under the sensor bench or study that will carry its check.
 
 .. list-table::
    :header-rows: 1
@@ -89,12 +89,12 @@ Every case below concerns a part of the sensor that is not built yet, so none co
      - The sizing counts the full 50 fF of read-out load as integrating capacitance and ends the seventh pulse just below Vmax at ff_hot. A 5 fF comparator, or a sample switch that closes only after the seventh pulse, leaves C1 of about 40 fF to integrate alone. The same charge then asks for about twice Vmax, Mp3 leaves saturation and Vdiff collapses, while every bench with its fixed 50 fF passes.
      - serious
      - C1 is sized so that Mp3 stays saturated at ff_hot with no external load. The gain bench runs at 0 and 50 fF and prints the worse gain and linearity.
-     - The sizing script (``tabcell:sizing:integrator``) and the gain bench (``nbti_sensor:spec:gain``, ``nbti_sensor:spec:linearity``).
+     - ``tabcell.sizing`` sizes C1 with no read-out load and reports the unit count that the 50 fF load alone would allow. The gain bench at 0 and 50 fF is not written yet (``nbti_sensor:spec:gain``, ``nbti_sensor:spec:linearity``).
    * - S2
      - While MEAS is high, R1 returns to Mn2's threshold less 50 to 200 mV, so Mn2 conducts a subthreshold current between and after the pulses. At 0.5 uA less 100 mV that is some 33 nA, which raises both outputs by about 0.37 mV/ns into 90 fF. A read-out that samples 2 us after the seventh pulse finds both outputs near VDD. The settling bench stops at 200 ns and judges only the difference, in which the common rise cancels.
      - serious
      - The integrator holds its charge after the seventh pulse, for example by connecting Mp3 to C1 only while TEST is low. The datasheet states a longest MEAS-high time, and both outputs and Vdiff are checked at its end at every corner and with mismatch.
-     - The sensor schematic (``tabcell:schematic:nbti_sensor``) and the settling bench (``nbti_sensor:spec:valid_time``).
+     - The half has mhold, which joins Mp3 to C1 only while TEST is low, and its sizing report gives the change of OUT over 2 us after the seventh pulse at every corner. The check of both outputs and Vdiff in the settling bench, with mismatch, is not written yet (``nbti_sensor:spec:valid_time``).
    * - S3
      - Gain, linearity and gain spread all remove the zero-shift value of Vdiff, so no row sees the offset of a fresh sensor. With outputs near 400 mV and 3 % sigma of charge per half, the offset has a sigma of about 17 mV, which reads as 34 mV of ageing at 0.5 mV/mV and may be negative.
      - serious

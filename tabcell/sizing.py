@@ -10,6 +10,7 @@ from tabcell import measure, params, spice
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "nbti_half.spice"
 RUNS = ROOT / "build" / "sizing"
+REPORT = ROOT / "doc" / "nbti_half_sizing.rst"
 PARAMETERS = params.PARAMS_DIR / "nbti_sensor.toml"
 
 CORNERS = {
@@ -24,6 +25,7 @@ TEMPERATURES = (-40, 0, 27, 85, 125)
 SHIFTS_MV = (0, 10, 20, 30, 40)
 HELD_VOLTS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 PULSES = 7
+HOLD_NS = 2000
 LOAD_FF = 50.0
 SATURATION_DROP = 0.02
 MAX_UNITS = 40
@@ -35,9 +37,10 @@ Vmeas meas 0 pwl(0 0 10n 0 10.02n {{vdd}})
 Vmeasb measb 0 pwl(0 {{vdd}} 10n {{vdd}} 10.02n 0)
 Vtest test 0 pulse({{vdd}} 0 12.5n 20p 20p 2.48n 5n {PULSES})
 xcore vdd 0 test meas measb test out ret nbti_half_core
-xbias vdd 0 measb ret nbti_bias
+xbias vdd 0 meas measb ret nbti_bias
 """
 FIRST_EDGE_NS = 12.5
+PULSE_WAVES = "pulse.txt"
 PERIOD_NS = 5.0
 END_NS = FIRST_EDGE_NS + PERIOD_NS * PULSES
 
@@ -101,21 +104,85 @@ Vheld out 0 dc {volts}
 
 
 def pulse_body():
-    """One test pulse with OUT held at VSS: the peak of n1, the current of mp3 then, and the pulse width."""
+    """One test pulse with OUT held at VSS; n1 and the current into OUT are written for the pulse figures."""
     body = STIMULUS.replace(f" 5n {PULSES})", " 5n 1)")
     return body + f"""
 Vheld out 0 dc 0
-.tran 2p {FIRST_EDGE_NS + PERIOD_NS}n
-.meas tran n1_rest find v(xcore.n1) at={FIRST_EDGE_NS - 0.05}n
-.meas tran n1_peak max v(xcore.n1) from={FIRST_EDGE_NS}n to={FIRST_EDGE_NS + PERIOD_NS}n
-.meas tran peak_time when v(xcore.n1)=n1_peak from={FIRST_EDGE_NS}n to={FIRST_EDGE_NS + PERIOD_NS}n
-.meas tran current_peak find i(Vheld) at=peak_time
-.meas tran half_level param='0.5*(n1_rest+n1_peak)'
-.meas tran width_start when v(xcore.n1)=half_level rise=1 from={FIRST_EDGE_NS}n
-.meas tran width_end when v(xcore.n1)=half_level fall=1 from={FIRST_EDGE_NS}n
-.meas tran pulse_width param='width_end-width_start'
-.meas tran charge integ i(Vheld) from={FIRST_EDGE_NS - 0.5}n to={FIRST_EDGE_NS + PERIOD_NS - 0.5}n
+.control
+tran 2p {FIRST_EDGE_NS + PERIOD_NS}n
+wrdata {PULSE_WAVES} v(xcore.n1) i(Vheld)
+.endc
 """
+
+
+def pulse_figures(path):
+    """Rest and peak of n1, its width at half height and the charge of the pulse into OUT."""
+    import numpy as np
+
+    time, waves = measure.read_wrdata(path, ["n1", "current"])
+    start, end = FIRST_EDGE_NS * 1e-9, (FIRST_EDGE_NS + PERIOD_NS) * 1e-9
+    rest = float(np.interp(start - 50e-12, time, waves["n1"]))
+    window = (time >= start) & (time <= end)
+    peak_index = np.flatnonzero(window)[np.argmax(waves["n1"][window])]
+    peak = waves["n1"][peak_index]
+    half = 0.5 * (rest + peak)
+    if peak - rest < 1e-3:
+        raise SizingError(f"n1 rises only {(peak - rest) * 1e3:.2f} mV in the pulse")
+    before = np.flatnonzero(window[:peak_index] & (waves["n1"][:peak_index] < half))
+    after = peak_index + np.flatnonzero(waves["n1"][peak_index:] < half)
+    if len(before) == 0 or len(after) == 0:
+        raise SizingError("the n1 pulse does not cross its half height on both sides")
+    rise = _crossing(time, waves["n1"], before[-1], half)
+    fall = _crossing(time, waves["n1"], after[0] - 1, half)
+    # the current that mp3 delivers flows into the holding source at its positive end
+    charge = measure.window_average(time, waves["current"], start - 0.5e-9, end - 0.5e-9) * PERIOD_NS * 1e-9
+    return {"n1_rest_mv": rest * 1e3, "n1_peak_mv": peak * 1e3, "pulse_width_ps": (fall - rise) * 1e12, "charge_pc": charge * 1e12}
+
+
+def instance_blocks(netlist, subcircuit, names):
+    """The lines of the named instances of one subcircuit, each with its continuation lines."""
+    blocks, current, inside = {}, None, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == subcircuit
+            current = None
+        elif words and words[0].upper() == ".ENDS":
+            inside, current = False, None
+        elif inside and words and not line.startswith("+"):
+            current = words[0] if words[0] in names else None
+            if current:
+                blocks[current] = [line]
+        elif inside and current and line.startswith("+"):
+            blocks[current].append(line)
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise SizingError(f"{subcircuit} has no {', '.join(missing)}")
+    return "\n".join(line for name in names for line in blocks[name])
+
+
+def operating_body(netlist, n1_volts):
+    """Mn2, Mp2 and Mp3 of the core alone, with n1 held at `n1_volts` and Mp3's drain at VSS."""
+    devices = instance_blocks(netlist, "nbti_half_core", ["xmn2", "xmp2", "xmp3"])
+    return f"""
+.subckt mirror_alone VDD VSS n1 d3
+{devices}
+.ends
+Vdd vdd 0 {{vdd}}
+Vn1 n1 0 dc {n1_volts}
+xmirror vdd 0 n1 d3 mirror_alone
+Vheld d3 0 dc 0
+.control
+op
+let current_ua = i(Vheld) * 1e6
+print current_ua
+.endc
+"""
+
+
+def _crossing(time, values, index, level):
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
 
 
 def unit_body(side_um):
@@ -123,9 +190,11 @@ def unit_body(side_um):
     return f"""
 xunit top 0 cap_cmim w={side_um}u l={side_um}u
 Vac top 0 dc 0 ac 1
-.ac lin 1 1meg 1meg
-.meas ac current find i(Vac) at=1meg
-.meas ac unit_ff param='abs(current)/(2*3.141592653589793*1meg)*1e15'
+.control
+ac lin 1 1meg 1meg
+let unit_ff = abs(imag(i(Vac))) / (2 * 3.141592653589793 * 1e6) * 1e15
+print unit_ff
+.endc
 """
 
 
@@ -139,10 +208,20 @@ def transient_body(c1_units, side_um, load_ff):
 """
 
 
-def charge_curve(charges_pc):
+def hold_body(c1_units, side_um, load_ff):
+    """The seven pulses, then TEST high and MEAS high until HOLD_NS: the output must stay where it ended."""
+    body = transient_body(c1_units, side_um, load_ff)
+    body = body[:body.index(".tran")]
+    return body + f"""
+.tran 5p {HOLD_NS}n
+.meas tran out_end find v(out) at={END_NS + 2}n
+.meas tran out_held find v(out) at={HOLD_NS - 1}n
+"""
+
+
+def charge_curve(charges):
     """Charge per pulse against the held output voltage, as (volts, pC) pairs, from integrals of i(Vheld)."""
-    # the holding source takes the current that mp3 delivers, so its current is negative
-    return [(volts, -charge * 1e12 / PULSES) for volts, charge in charges_pc]
+    return [(volts, charge * 1e12 / PULSES) for volts, charge in charges]
 
 
 def interpolate(curve, volts):
@@ -207,18 +286,22 @@ def study(netlist, sizes, workers):
         keys.append(("unit", corner, 0, None))
     results = dict(zip(keys, run_all(jobs, workers)))
 
+    pulses = {corner: pulse_figures(RUNS / "pulse" / corner / PULSE_WAVES) for corner in CORNERS}
+    currents = run_all([(RUNS / "operating" / corner, netlist, operating_body(netlist, pulses[corner]["n1_peak_mv"] / 1e3),
+                         _corner(corner)) for corner in CORNERS], workers)
+
     figures = {}
-    for corner in CORNERS:
+    for corner, current in zip(CORNERS, currents):
         curves = {shift: charge_curve([(volts, results[("held", corner, shift, volts)]["charge"]) for volts in HELD_VOLTS])
                   for shift in SHIFTS_MV}
-        pulse = results[("pulse", corner, 0, None)]
+        pulse = dict(pulses[corner], operating_ua=current["current_ua"])
+        pulse["estimate_pc"] = pulse["operating_ua"] * pulse["pulse_width_ps"] * 1e-6
         figures[corner] = {
             "curves": curves,
             "unit_ff": results[("unit", corner, 0, None)]["unit_ff"],
             "charge_pc": curves[0][0][1],
-            "single_charge_pc": -pulse["charge"] * 1e12,
-            "current_peak_ua": -pulse["current_peak"] * 1e6,
-            "pulse_width_ps": pulse["pulse_width"] * 1e12,
+            "pulse": pulse,
+            "current_peak_ua": pulse["operating_ua"],
             "vmax": saturation_voltage(curves[0]),
         }
     return figures
@@ -263,9 +346,13 @@ def transients(netlist, sizes, units, workers):
             jobs.append((RUNS / "transient" / label / f"{shift}mV", shifted[shift], transient_body(units, side, LOAD_FF),
                          _corner(corner, temperature)))
             keys.append((label, shift))
+    for corner in CORNERS:
+        jobs.append((RUNS / "hold" / corner, netlist, hold_body(units, side, LOAD_FF), _corner(corner)))
+        keys.append(("hold", corner))
     results = dict(zip(keys, run_all(jobs, workers)))
-    table = {}
-    for label in dict.fromkeys(key[0] for key in keys):
+    table = {"hold_mv": {corner: (results[("hold", corner)]["out_held"] - results[("hold", corner)]["out_end"]) * 1e3
+                         for corner in CORNERS}}
+    for label in dict.fromkeys(key[0] for key in keys if key[0] != "hold"):
         outs = [results[(label, shift)]["out_end"] for shift in SHIFTS_MV]
         response = [(outs[0] - out) * 1e3 for out in outs]
         table[label] = {"out_end_mv": outs[0] * 1e3, "gain": measure.gain(SHIFTS_MV, response),
@@ -283,6 +370,114 @@ def write_units(path, units):
         raise SizingError(f"{path} has no c1_units in an [integrator] table")
     body = re.sub(r"^c1_units = \d+$", f"c1_units = {units}", table.group(1), flags=re.MULTILINE)
     Path(path).write_text(text[:table.start(1)] + body + text[table.end(1):])
+
+
+def _commit():
+    import subprocess
+
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SizingError("git can't name the commit that this run belongs to")
+    return result.stdout.strip()
+
+
+def _number(value, digits):
+    return "undefined" if value is None else f"{value:.{digits}f}"
+
+
+def _table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines) + "\n"
+
+
+def report(sizes, figures, units, with_load, table, runs, commit):
+    """The sizing report in reStructuredText."""
+    side = sizes["integrator"]["c1_unit"]
+    ff = figures[SIZING_CORNER]
+    worst = min(CORNERS, key=lambda corner: runs[corner]["gain"])
+    change = runs["gain_change_pct"]
+    halves = {corner: table[corner]["half_c1"]["linearity_pct"] for corner in CORNERS}
+    largest_half = max((value for value in halves.values() if value is not None), default=None)
+    text = [
+        ".. generated by python -m tabcell.sizing; edit tabcell/sizing.py, not this file",
+        "",
+        "Integrator sizing of one sensor half",
+        "====================================",
+        "",
+        f"Every figure here comes from ``python -m tabcell.sizing`` on commit {commit}, with the sizes of "
+        "``tabcell/params/nbti_sensor.toml`` and the schematic netlist ``build/netlist/nbti_half.spice``. "
+        "The runs use the bench stimulus of the plan with ideal MEAS, MEASB and TEST sources, and one half with its own bias. "
+        "They are pre-layout figures of one half, not sign-off figures of the sensor.",
+        "",
+        "C1",
+        "--",
+        "",
+        f"C1 is {units} cap_cmim units of {side:g} um, {units * ff['unit_ff']:.1f} fF at {SIZING_CORNER}. "
+        f"It is the fewest units for which the seventh pulse ends below Vmax at {SIZING_CORNER} with no read-out load, "
+        f"so a reader lighter than 50 fF can't drive Mp3 out of saturation (second review, case 1). "
+        f"With the full 50 fF counted, {with_load} units would do. "
+        f"The plan's area goal leaves about 40 fF a half, so this C1 is {units * ff['unit_ff'] / 40:.1f} times that budget.",
+        "",
+        "Vmax is the held output at which the charge per pulse has fallen by 2 % as Mp3 leaves saturation. "
+        "The charge per pulse is the charge of all seven pulses into the held output, divided by seven, "
+        "so it includes what Mn2 conducts between the pulses. "
+        "The single-pulse figures come from a run with one pulse and the output held at VSS. "
+        "The Mp3 current at the n1 peak is the operating point of Mn2, Mp2 and Mp3 alone with n1 held at the peak, "
+        "and that current times the n1 width at half height is the hand estimate of one pulse's charge. "
+        "The time constant is (C1 + 50 fF) Vmax over that current.",
+        "",
+        _table(["corner", "charge per pulse (fC)", "Vmax (V)", "n1 rest / peak (mV)", "n1 width (ps)",
+                "Mp3 at the n1 peak (uA)", "one pulse (fC)", "peak times width (fC)", "time constant (ns)"],
+               [[corner, f"{values['charge_pc'] * 1e3:.2f}", f"{values['vmax']:.3f}",
+                 f"{values['pulse']['n1_rest_mv']:.0f} / {values['pulse']['n1_peak_mv']:.0f}",
+                 f"{values['pulse']['pulse_width_ps']:.0f}", f"{values['pulse']['operating_ua']:.2f}",
+                 f"{values['pulse']['charge_pc'] * 1e3:.2f}", f"{values['pulse']['estimate_pc'] * 1e3:.2f}",
+                 f"{table[corner]['tau_ns']:.1f}"]
+                for corner, values in figures.items()]),
+        "Gain",
+        "----",
+        "",
+        "The gain of the half is the least-squares slope of Vdiff against the gate-side shift of Mpi over 0 to 40 mV, "
+        "where Vdiff is the output after seven pulses at no shift less the output at the shift, with C1 and 50 fF of load. "
+        "The transient columns come from the seven-pulse bench. The predicted columns come from the charge-per-pulse curves, "
+        "each packet taken at the output that it starts from, and they are the second simulation that the transient figures "
+        "are held against. Half of C1 is predicted only, for the halve_c1 fault.",
+        "",
+        _table(["corner", "output after seven pulses (mV)", "gain (mV/mV)", "predicted gain (mV/mV)", "linearity (%)",
+                "predicted linearity, half of C1 (%)"],
+               [[corner, f"{runs[corner]['out_end_mv']:.0f}", _number(runs[corner]["gain"], 3),
+                 _number(table[corner]["c1"]["gain"], 3), _number(runs[corner]["linearity_pct"], 2),
+                 _number(halves[corner], 2)] for corner in CORNERS]),
+        _table(["temperature at tt (C)", "output after seven pulses (mV)", "gain (mV/mV)", "linearity (%)"],
+               [[str(temperature), f"{runs[f'tt_{temperature}C']['out_end_mv']:.0f}",
+                 _number(runs[f"tt_{temperature}C"]["gain"], 3), _number(runs[f"tt_{temperature}C"]["linearity_pct"], 2)]
+                for temperature in TEMPERATURES]),
+        "Hold",
+        "----",
+        "",
+        f"After the seventh pulse TEST stays high, mhold is off, and OUT should keep its charge for as long as MEAS stays high. "
+        f"The longest MEAS-high time checked is {HOLD_NS / 1000:g} us. The table gives the change of OUT from 2 ns after the "
+        "seventh pulse to that time, with no shift (second review, case 2).",
+        "",
+        _table(["corner", "change of OUT (mV)"], [[corner, f"{runs['hold_mv'][corner]:.2f}"] for corner in CORNERS]),
+        "Against the specification",
+        "-------------------------",
+        "",
+        f"The gain row asks for at least 0.5 mV/mV at every corner. The half reaches {runs[worst]['gain']:.3f} mV/mV at "
+        f"{worst}, its worst corner, "
+        + ("which meets the row." if runs[worst]["gain"] >= 0.5 else f"which misses the row by {0.5 - runs[worst]['gain']:.3f} mV/mV.")
+        + f" The temperature row allows a change of 15 %. The gain at tt changes by {_number(change, 1)} % from -40 to 125 C"
+        + (", which meets the row." if change is not None and change <= 15 else ", which misses the row.")
+        + " The linearity row allows 10 % of span."
+        + f" With half of C1 the predicted linearity reaches at most {_number(largest_half, 2)} %, "
+        + ("so the halve_c1 fault would be caught." if largest_half is not None and largest_half > 10
+           else "so the halve_c1 fault would not be caught by the linearity row and stays a listed miss."),
+        "",
+    ]
+    return "\n".join(text)
 
 
 def main(argv=None):
@@ -303,8 +498,9 @@ def main(argv=None):
     print(f"C1: {units} units of {sizes['integrator']['c1_unit']} um ({units * figures[SIZING_CORNER]['unit_ff']:.1f} fF at {SIZING_CORNER}); "
           f"{with_load} units would do with the 50 fF read-out load")
     for corner, values in figures.items():
+        pulse = values["pulse"]
         print(f"{corner}: charge per pulse {values['charge_pc'] * 1e3:.1f} fC, Vmax {values['vmax']:.3f} V, "
-              f"peak {values['current_peak_ua']:.1f} uA over {values['pulse_width_ps']:.0f} ps")
+              f"Mp3 {pulse['operating_ua']:.1f} uA at the n1 peak over {pulse['pulse_width_ps']:.0f} ps")
     if arguments.check:
         if units != committed:
             print(f"FAIL the parameter file holds {committed} C1 units, the sizing chooses {units}")
@@ -312,12 +508,17 @@ def main(argv=None):
         print(f"PASS the parameter file holds the {units} C1 units that the sizing chooses")
         return 0
 
+    commit = _commit()
     write_units(PARAMETERS, units)
     table = predictions(figures, units)
-    for corner, row in table.items():
-        half = row["half_c1"]["linearity_pct"]
-        print(f"{corner}: predicted gain {row['c1']['gain']:.3f} mV/mV, with half of C1 the linearity is "
-              f"{'undefined' if half is None else f'{half:.2f} %'}")
+    runs = transients(netlist, sizes, units, arguments.workers)
+    for corner in CORNERS:
+        print(f"{corner}: gain {_number(runs[corner]['gain'], 3)} mV/mV, predicted {_number(table[corner]['c1']['gain'], 3)}, "
+              f"half of C1 linearity {_number(table[corner]['half_c1']['linearity_pct'], 2)} %")
+    print(f"gain change from -40 to 125 C at tt: {_number(runs['gain_change_pct'], 1)} %")
+    print("OUT change while held: " + ", ".join(f"{corner} {value:.2f} mV" for corner, value in runs["hold_mv"].items()))
+    REPORT.write_text(report(sizes, figures, units, with_load, table, runs, commit))
+    print(f"wrote {PARAMETERS.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
     return 0
 
 

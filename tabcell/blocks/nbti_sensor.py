@@ -23,13 +23,14 @@ TRANSISTORS = {
     "mbias": ("pmos", "bias current of the R1 return, on while MEAS is high"),
     "mdiode": ("nmos", "diode-connected copy of mn2 that sets the R1 return"),
     "mreturn": ("nmos", "holds the R1 return at VSS while MEAS is low"),
+    "mkick": ("nmos", "gate capacitor from MEAS to the R1 return, lifts it when MEAS rises"),
 }
 DEVICE_FIELDS = {"width": float, "length": float, "fingers": int}
 RESISTOR_FIELDS = {"width": float, "length": float}
 INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 
 CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "OUT", "RET")
-BIAS_PORTS = ("VDD", "VSS", "MEASB", "RET")
+BIAS_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RET")
 HALF_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "OUT")
 
 
@@ -119,6 +120,10 @@ def bias_module(sizes, name="nbti_bias"):
     module.add(_mos(devices, sizes, "mbias")(d=ret, g=port["MEASB"], s=vdd, b=vdd), name="mbias")
     module.add(_mos(devices, sizes, "mdiode")(d=ret, g=ret, s=vss, b=vss), name="mdiode")
     module.add(_mos(devices, sizes, "mreturn")(d=ret, g=port["MEASB"], s=vss, b=vss), name="mreturn")
+
+    # The bias current alone would take longer than the 2 ns before the first test pulse to
+    # lift the return from VSS, so the channel of mkick couples the MEAS edge onto it.
+    module.add(_mos(devices, sizes, "mkick")(d=ret, g=port["MEAS"], s=ret, b=vss), name="mkick")
     return module
 
 
@@ -142,7 +147,7 @@ def half_module(sizes, name="nbti_half"):
     port = {name_: module.add(h.Port(name=name_)) for name_ in HALF_PORTS}
     ret = module.add(h.Signal(name="ret"))
     module.add(core(**port, RET=ret), name="core")
-    module.add(bias(VDD=port["VDD"], VSS=port["VSS"], MEASB=port["MEASB"], RET=ret), name="bias")
+    module.add(bias(VDD=port["VDD"], VSS=port["VSS"], MEAS=port["MEAS"], MEASB=port["MEASB"], RET=ret), name="bias")
     c1_units(sizes, module, port["OUT"], port["VSS"])
     return module
 

@@ -11,7 +11,8 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | rppd resistor string (`resistor_string_test`) | drawn, DRC and LVS clean, `res_ratio` met at all five corners after extraction with wire resistance |
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
-| `nbti_sensor` | specification and configuration only; no schematic or layout yet |
+| one sensor half (`nbti_half`) | schematic generator, bias from kit devices, C1 sized by `tabcell.sizing`; the half's gain is below the specification, see `doc/nbti_half_sizing.rst` |
+| `nbti_sensor` | specification and configuration only; no sensor schematic or layout yet |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -32,9 +33,10 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
     make              # creates .venv and .venv-hdl21, then builds every netlist and layout into build/
     make check-rings  # fails unless every matched pair of the test cells lies in a closed tap ring
-    make check        # make, the ring check, pytest, then signoff run on signoff/primitives.toml and signoff/nbti_sensor.toml
+    make check        # make, the ring check, pytest, the sizing check, then signoff run on both configurations
+    .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
 
-`make check` is the test command, and `.ci/run` calls it. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
+`make check` is the test command, and `.ci/run` calls it. Its sizing check reruns the charge measurements of `tabcell.sizing` and fails unless they choose the C1 that the parameter file holds. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
 
 The netlists come from Hdl21 7.0 and ihp-hdl21 7.0, both from PyPI, in `.venv-hdl21`. Every size is written with its unit prefix (`w='1000n'`), because the kit's subcircuits read a bare number in metres.
 
@@ -47,4 +49,6 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. `make
 | file | contents |
 | --- | --- |
 | `doc/primitives.rst` | the primitives, their test cells, benches and sign-off figures |
+| `doc/nbti_half.rst` | one sensor half: its circuit, operation, bias and design attempts |
+| `doc/nbti_half_sizing.rst` | the integrator sizing report, written by `python -m tabcell.sizing` |
 | `doc/design_review.rst` | the faults that the reviews of the plan found, their fixes and the tests that cover them |
