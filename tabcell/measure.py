@@ -1,4 +1,3 @@
-"""Measurements on simulated curves and waveforms, shared by the sensor's benches and the sizing."""
 import math
 from pathlib import Path
 

@@ -1,12 +1,5 @@
-"""Evolutionary search of the sizes of one sensor half, scored as the integrator sizing will see them.
-
-Each candidate is simulated with its output held at 0.2 V, at tt, ss_cold and ff_hot, with no
-shift and with 40 mV on Mpi. The sizing later fixes C1 so that seven packets at ff_hot reach
-0.5 V, so a corner's gain after sizing is 0.5 V / 40 mV times its relative charge change times
-its charge over the charge at ff_hot. The score is the least of these over the three corners.
-
-Run as: .venv/bin/python tools/half_search.py SEED INITIAL ROUNDS WORKERS
-"""
+# Run as: .venv/bin/python tools/half_search.py SEED INITIAL ROUNDS WORKERS [--temperature] [--start FILE]
+import argparse
 import json
 import math
 import random
@@ -21,6 +14,9 @@ from tabcell import spice  # noqa: E402
 
 RUNS = ROOT / "build" / "half_search"
 CORNERS = {"tt": ("tt", "typ", "typ", 27), "ss_cold": ("ss", "bcs", "wcs", -40), "ff_hot": ("ff", "wcs", "bcs", 125)}
+TEMPERATURES = {"tt_cold": ("tt", "typ", "typ", -40), "tt_hot": ("tt", "typ", "typ", 125)}
+CONDITIONS = dict(CORNERS)
+TEMPERATURE_LIMIT = 0.15
 SHIFTS = (0.0, 0.04)
 VMAX_MV = 500.0
 C1_GOAL_FF = 150.0
@@ -80,7 +76,7 @@ xmkick ret meas ret vss sg13_lv_nmos w={um(p['k_w'])} l=1u ng=1
 
 def simulate(job):
     p, shift, corner, folder = job
-    process, res, cap, temp = CORNERS[corner]
+    process, res, cap, temp = CONDITIONS[corner]
     try:
         return spice.run(netlist(p, shift) + STIMULUS, folder, process=process, res=res, cap=cap, temp=temp)
     except spice.SimulationError as error:
@@ -89,12 +85,12 @@ def simulate(job):
 
 def evaluate(pool, candidates, tag):
     jobs = [(p, shift, corner, RUNS / tag / f"{index}_{corner}_{round(shift * 1000)}")
-            for index, p in enumerate(candidates) for corner in CORNERS for shift in SHIFTS]
+            for index, p in enumerate(candidates) for corner in CONDITIONS for shift in SHIFTS]
     results = iter(pool.map(simulate, jobs))
     rows = []
     for _ in candidates:
         row = {}
-        for corner in CORNERS:
+        for corner in CONDITIONS:
             plain, shifted = next(results), next(results)
             if "error" in plain or "error" in shifted:
                 row[corner] = None
@@ -108,11 +104,22 @@ def evaluate(pool, candidates, tag):
 
 
 def score(row):
-    if any(row[corner] is None for corner in CORNERS) or row["ff_hot"]["charge_fc"] <= 0:
+    """The least gain over the conditions as the integrator sizing will leave it.
+
+    The sizing fixes C1 so that seven packets at ff_hot reach 0.5 V, so a condition's gain
+    after sizing is 0.5 V / 40 mV times its relative change of charge for 40 mV of shift,
+    times its charge over the charge at ff_hot. With the temperatures in the search, what
+    the gain at tt changes beyond 15 % over -40 and 125 C is taken off.
+    """
+    if any(row[corner] is None for corner in CONDITIONS) or row["ff_hot"]["charge_fc"] <= 0:
         return -9.0
     hot = row["ff_hot"]["charge_fc"]
-    gain = min(VMAX_MV / 40.0 * row[corner]["change"] * row[corner]["charge_fc"] / hot for corner in CORNERS)
+    gains = {corner: VMAX_MV / 40.0 * row[corner]["change"] * row[corner]["charge_fc"] / hot for corner in CONDITIONS}
+    gain = min(gains.values())
     penalty = 0.0
+    if "tt_cold" in gains and gains["tt"] > 0:
+        spread = (max(gains["tt_cold"], gains["tt"], gains["tt_hot"]) - min(gains["tt_cold"], gains["tt"], gains["tt_hot"])) / gains["tt"]
+        penalty += max(0.0, spread - TEMPERATURE_LIMIT) * gains["tt"]
     for values in row.values():
         unsettled = abs(values["ret_mv"] - values["ret_end_mv"])
         if unsettled > 20:
@@ -146,12 +153,14 @@ def mutate(p, rng, scale):
     return child
 
 
-def main(seed, initial, rounds, workers):
+def main(seed, initial, rounds, workers, start=None):
     rng = random.Random(seed)
     RUNS.mkdir(parents=True, exist_ok=True)
     log = open(RUNS / f"search_{seed}.log", "w")
     with ProcessPoolExecutor(workers) as pool:
         population = [draw(rng) for _ in range(initial)]
+        if start:
+            population += [p for _, p, _ in json.loads(Path(start).read_text())]
         best = sorted(((score(row), p, row) for p, row in zip(population, evaluate(pool, population, f"{seed}_0"))),
                       key=lambda entry: -entry[0])[:10]
         for round_ in range(1, rounds + 1):
@@ -165,4 +174,12 @@ def main(seed, initial, rounds, workers):
 
 
 if __name__ == "__main__":
-    main(*(int(argument) for argument in sys.argv[1:5]))
+    parser = argparse.ArgumentParser(prog="tools/half_search.py")
+    for name in ("seed", "initial", "rounds", "workers"):
+        parser.add_argument(name, type=int)
+    parser.add_argument("--temperature", action="store_true")
+    parser.add_argument("--start")
+    arguments = parser.parse_args()
+    if arguments.temperature:
+        CONDITIONS.update(TEMPERATURES)
+    main(arguments.seed, arguments.initial, arguments.rounds, arguments.workers, arguments.start)
