@@ -85,3 +85,9 @@ def test_charge_per_pulse_against_peak_current_times_width(tmp_path):
     # faster than n1, so the real pulse is narrower and the ratio sits near 0.6; the band
     # fails a charge that is off by a factor of 2 either way.
     assert 0.4 < pulse["charge_pc"] / estimate_pc < 0.8
+
+
+def test_unit_capacitance_against_area_and_perimeter(tmp_path):
+    # 9 um2 at the kit's 1.5 fF/um2 and 12 um of edge at 0.04 fF/um
+    figures = sizing._run((tmp_path, "", sizing.unit_body(3.0), sizing._corner("tt")))
+    assert figures["unit_ff"] == pytest.approx(9 * 1.5 + 12 * 0.04, rel=0.02)
