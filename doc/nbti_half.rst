@@ -107,13 +107,16 @@ The attempts so far are listed below. Each gain is of the half alone, before lay
      - 0.46 mV/mV at tt and 0.42 at ss_cold, while ff_hot saturated at VDD with the same C1. The search script of this attempt was not kept.
    * - 3
      - an evolutionary search that scores the gain after sizing, with mkick added: ``tools/half_search.py 21 240 30 6``, 240 random sizings and 30 rounds of 30 mutations
-     - The best score was 0.250 mV/mV. Its sizes are the committed ones, but for mhold and mndisch. After the sizing, the half reaches 0.157 mV/mV at ss_cold, its worst corner, and 0.199 at tt, and its gain at tt changes by 51.5 % from -40 to 125 C.
+     - The best score was 0.250 mV/mV. With mhold and mndisch as below, and after the sizing on commit 8dbbedb, the half reached 0.157 mV/mV at ss_cold, its worst corner, and 0.199 at tt, and its gain at tt changed by 51.5 % from -40 to 125 C.
+   * - 4
+     - the same search scoring the temperature row too, started from the ten best of attempt 3: ``tools/half_search.py 22 160 26 7 --temperature --start build/half_search/search_21.json``
+     - The best score was 0.189 mV/mV. Its sizes are the committed ones, but for mhold and mndisch. After the sizing, the half reaches 0.122 mV/mV at ss_cold and 0.192 at tt, and its gain at tt changes by 15.2 % from -40 to 125 C.
 
 The search holds mhold at 1 um by 0.13 um and mndisch at 0.5 um by 0.13 um. At ff_hot those let OUT drift over the 2 us hold by tens of millivolts, through the leakage of mhold, so the committed mhold is 0.3 um by 0.5 um and mndisch 0.3 um by 0.13 um. The sizing report gives the drift with these.
 
 Where the design stands
 -----------------------
 
-The half misses the gain row by about a factor of three and the temperature row by a factor of three and a half. At ss_cold 40 mV of shift changes the charge per pulse by about 6 %, while the charge at ff_hot, which sets C1, is about 1.8 times the charge at ss_cold. The sizing rule of case S1, with no read-out load, costs a further quarter of the gain, because the 50 fF of load then adds to a C1 that was sized without it. The gain falls towards hot, as the plan's study found.
+The committed sizing is that of attempt 4, which traded gain for the temperature row. The half misses the gain row by a factor of four, and the temperature row by 0.2 points. In the search of attempt 4, 40 mV of shift changed the charge per pulse at ss_cold by 5.7 %, and in the sizing report the charge per pulse at ff_hot, which sets C1, is 2.3 times the charge at ss_cold. The sizing rule of case S1, with no read-out load, costs a further fifth of the gain, because the 50 fF of load then adds to a C1 that was sized without it.
 
-The directions still open are a cascode on mp3, which would raise Vmax towards VDD and the gain with it, and a search that scores the temperature row alongside the corners.
+The direction still open is a cascode on mp3, which would raise Vmax towards VDD and the gain with it. Attempt 3 shows that the search alone trades the two rows against each other.
