@@ -329,7 +329,8 @@ def predictions(figures, units):
                 "linearity_pct": measure.linearity_pct(SHIFTS_MV, response),
                 "out_end_mv": accumulate(values["curves"][0], capacitance) * 1e3,
             }
-        row["tau_ns"] = (units * values["unit_ff"] + LOAD_FF) * values["vmax"] / values["current_peak_ua"] * 1e-3 * 1e3
+        # fF times V over uA is ns
+        row["tau_ns"] = (units * values["unit_ff"] + LOAD_FF) * values["vmax"] / values["current_peak_ua"]
         table[corner] = row
     return table
 
