@@ -46,6 +46,28 @@ def test_half_device_above_kit_width(device):
         inverter_pair.check(changed(**{f"{device}_width": 1.0, f"{device}_fingers": 22}), KIT)
 
 
+def test_single_finger_needs_the_order_ab():
+    inverter_pair.check(changed(order="AB", nmos_fingers=1, pmos_fingers=1), KIT)
+    inverter_pair.check(changed(order="AB", nmos_fingers=3, pmos_fingers=2), KIT)
+    with pytest.raises(ParameterError, match="pmos_fingers"):
+        inverter_pair.check(changed(order="ABBA", pmos_fingers=1), KIT)
+    with pytest.raises(ParameterError, match="nmos_fingers"):
+        inverter_pair.check(changed(order="AB", nmos_fingers=0), KIT)
+
+
+@pytest.mark.parametrize("order", ["BA", "ABAB", "", "abba"])
+def test_unknown_order_is_refused(order):
+    with pytest.raises(ParameterError, match="order"):
+        inverter_pair.check(changed(order=order), KIT)
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_whole_device_above_kit_width(device):
+    inverter_pair.check(changed(order="AB", **{f"{device}_width": 1.0, f"{device}_fingers": 10}), KIT)
+    with pytest.raises(ParameterError, match=f"{device}_width"):
+        inverter_pair.check(changed(order="AB", **{f"{device}_width": 1.0, f"{device}_fingers": 11}), KIT)
+
+
 def test_dummy_count():
     inverter_pair.check(changed(dummies=1), KIT)
     with pytest.raises(ParameterError, match="dummies"):

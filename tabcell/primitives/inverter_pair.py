@@ -11,7 +11,12 @@ FIELDS = {
     "pmos_length": float,
     "pmos_fingers": int,
     "dummies": int,
+    "order": str,
 }
+
+# A B B A splits each device into two halves around the centre; A B keeps a device whole,
+# for a device whose best size is a single finger
+ORDERS = ("ABBA", "AB")
 
 PORTS = ("VDD", "VSS", "INA", "INB", "OUTA", "OUTB")
 
@@ -28,6 +33,7 @@ class Parameters:
     pmos_length: float
     pmos_fingers: int
     dummies: int
+    order: str = "ABBA"
 
 
 def ports(p):
@@ -36,17 +42,21 @@ def ports(p):
 
 def check(p, kit):
     """Refuse, by name, any parameter that the kit's PCells can't draw."""
+    if p.order not in ORDERS:
+        raise ParameterError(f"order = {p.order!r} must be one of {', '.join(ORDERS)}")
+    halves = 2 if p.order == "ABBA" else 1
     for device in ("nmos", "pmos"):
         width = getattr(p, f"{device}_width")
         length = getattr(p, f"{device}_length")
         fingers = getattr(p, f"{device}_fingers")
         check_device(kit, width, length, f"{device}_width", f"{device}_length")
-        # each device is drawn as two halves in the order A B B A
-        if fingers < 2 or fingers % 2:
-            raise ParameterError(f"{device}_fingers = {fingers} must be even and at least 2, one half on each side of the pair")
-        if width * fingers / 2 > kit.MOS_MAX_WIDTH + 1e-9:
+        if halves == 2 and (fingers < 2 or fingers % 2):
+            raise ParameterError(f"{device}_fingers = {fingers} must be even and at least 2 in the order ABBA, one half on each side of the pair")
+        if fingers < 1:
+            raise ParameterError(f"{device}_fingers = {fingers} must be at least 1")
+        if width * fingers / halves > kit.MOS_MAX_WIDTH + 1e-9:
             raise ParameterError(
-                f"{device}_width * {device}_fingers / 2 = {width * fingers / 2:g} um is above the kit maximum of {kit.MOS_MAX_WIDTH} um")
+                f"{device}_width * {device}_fingers / {halves} = {width * fingers / halves:g} um is above the kit maximum of {kit.MOS_MAX_WIDTH} um")
     if p.dummies < 1:
         raise ParameterError(f"dummies = {p.dummies} must be at least 1 at each end")
     for device in ("nmos", "pmos"):
@@ -71,11 +81,12 @@ def draw(layout, kit, p, name="inverter_pair"):
     # outputs and both inputs carry the same wiring
     rows = {}
     for device, outer, inner in (("nmos", "A", "B"), ("pmos", "B", "A")):
-        fingers = getattr(p, f"{device}_fingers") // 2
-        units = [Unit("OUT" + side, "IN" + side, fingers) for side in "ABBA"]
+        fingers = getattr(p, f"{device}_fingers") // p.order.count("A")
+        units = [Unit("OUT" + side, "IN" + side, fingers) for side in p.order]
         rows[device] = draw_row(layout, kit, f"{name}_{device}", device,
                                 getattr(p, f"{device}_width"), getattr(p, f"{device}_length"), units, p.dummies,
-                                drain_tracks=["OUT" + inner, "OUT" + outer], gate_tracks=["IN" + inner, "IN" + outer])
+                                drain_tracks=["OUT" + inner, "OUT" + outer], gate_tracks=["IN" + inner, "IN" + outer],
+                                reach=IN_OFFSET + TRACK_WIDTH)
     nrow, prow = rows["nmos"], rows["pmos"]
     cell = layout.create_cell(name)
     paint = Painter(layout, cell, kit)

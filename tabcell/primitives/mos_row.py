@@ -47,12 +47,12 @@ def device_cell(layout, kit, device, width, length, fingers):
     return cell
 
 
-def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tracks, gate_tracks):
+def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tracks, gate_tracks, reach=0.0):
     """A row of like devices with dummies at both ends, in a cell of its own.
 
     Local frame: device diffusion from y = 0 to the finger width, gate contacts below and
     drain tracks above. `drain_tracks` and `gate_tracks` name the Metal2 tracks from the
-    devices outwards. Sources and dummies run to the ring that the parent draws around
+    devices outwards. Every track reaches at least `reach` to each side of the row's centre. Sources and dummies run to the ring that the parent draws around
     `ring_inner`. Returns the cell and the positions that the parent wires to.
     """
     import klayout.db as db
@@ -89,6 +89,10 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
         x += span + DEVICE_GAP
     right = x - DEVICE_GAP
 
+    # tracks span every unit and the reach that the parent asks for
+    first = min(placed[1][4], right / 2 - reach)
+    last = max(placed[-2][5], right / 2 + reach)
+
     # vertical positions
     top = max(strip.top for _, _, strips, _, _, _ in placed for strip in strips)
     gate_bottom = min(gate.bottom for _, _, _, gates, _, _ in placed for gate in gates)
@@ -100,8 +104,8 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
         tracks[track] = bar[0] - 0.18 - PAD / 2 - index * TRACK_PITCH
     highest = max(tracks[track] for track in drain_tracks)
     lowest = min(tracks[track] for track in gate_tracks)
-    ring_inner = (-CLEARANCE_X, lowest - TRACK_WIDTH / 2 - CLEARANCE_Y,
-                  right + CLEARANCE_X, highest + TRACK_WIDTH / 2 + CLEARANCE_Y)
+    ring_inner = (min(0.0, first) - CLEARANCE_X, lowest - TRACK_WIDTH / 2 - CLEARANCE_Y,
+                  max(right, last) + CLEARANCE_X, highest + TRACK_WIDTH / 2 + CLEARANCE_Y)
     ring_overlap = RING_WIDTH / 2
     contact = kit.rule("Cnt.a")
     strip_width = kit.rule("M1.a")
@@ -133,8 +137,6 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
                 paint.box("Metal1", strip.left, strip.top - 0.01, strip.right, ring_inner[3] + ring_overlap)
 
     # every track spans all units, so that all carry the same wiring
-    first = placed[1][4]
-    last = placed[-2][5]
     for y in tracks.values():
         paint.box("Metal2", first, y - TRACK_WIDTH / 2, last, y + TRACK_WIDTH / 2)
 

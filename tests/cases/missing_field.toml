@@ -7,3 +7,4 @@ nmos_fingers = 2
 pmos_width = 1.0
 pmos_fingers = 2
 dummies = 1
+order = "ABBA"

@@ -8,3 +8,4 @@ pmos_width = 1.0
 pmos_length = 0.13
 pmos_fingers = 2
 dummies = 1
+order = "ABBA"

@@ -9,3 +9,4 @@ pmos_length = 0.13
 pmos_fingers = 2
 dummies = 1
 pmos_widht = 1.0
+order = "ABBA"
