@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. Each entry gives the failing case, its severity, the fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
+The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. Each entry gives the failing case, its severity, the fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
 
 First review
 ------------
@@ -105,3 +105,68 @@ Each case held for the plan as written. S1 and S2 were simulated on one sensor h
      - serious
      - The gain bench, with all its shifts, is the one run at every remaining crossing, and it is repeated on the final extracted netlist.
      - The crossing study (``tabcell:crossings:nbti_sensor``).
+
+Third review
+------------
+
+The conversion was redesigned after the half as first built reached 0.122 mV/mV at ss_cold. One reviewer read the requirements, the locked limits and the plan, by reading and hand estimates only, and T10 was found afterwards by a crossing run. The plan was changed for each case. Where the test belongs to a part that is not built yet, its pending row is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - The studied slow-ramp regime draws 21 to 33 uA a half, so the sensor would draw 48 to 62 uA against the 25 uA row. Most of it charges the gate of a wide Mn1 and feeds the diode side of a mirror whose input device is wider than its output.
+     - serious
+     - The supply current is a goal of equal rank with gain and temperature: a mirror with gain, less gate on node x, a longer R1 and a smaller C1. The TEST period stays at 5 ns.
+     - ``tabcell.sizing`` measures the supply current of the half, the bias alone and the sensor's count at every condition, and ``tests/test_sizing.py`` holds it to a hand calculation from the charges per pulse. The sensor's supply bench is not written yet (``nbti_sensor:spec:supply_current``).
+   * - T2
+     - A TEST inverter on the gate of Mtie puts 0 V on it for the whole stress time, and Mcasc with its gate at VSS sits at about the threshold, so both age in both halves.
+     - serious
+     - Mtie is driven by a NAND2 of TEST and MEAS, which is high in stress mode, and Mcasc's gate is MEAS inverted.
+     - ``tests/test_nbti_half.py`` holds the generated netlist to these gate nets. The stress-mode operating-point bench, which prints the gate-source voltage of every pMOS, belongs to the sensor schematic (``tabcell:check:stress_bias``).
+   * - T3
+     - The studied Mpi of 0.31 by 0.50 um can't be drawn by the matched-pair primitive, and rounding it up doubles the device that sets the charge.
+     - serious
+     - Every size of the half is given as a finger width on the 10 nm grid of at least 0.30 um and a finger count of 1 or an even number. A single finger is drawn in the order A B, which the matched-pair primitive now takes as a parameter. Mp3 repeats the finger of Mp2, and the bias diode that of Mn2.
+     - ``tabcell.blocks.nbti_sensor.read`` refuses any other size, with tests in ``tests/test_nbti_half.py``. ``inverter_pair_test`` draws the sensor's own Mpi and Mni, so the primitives' sign-off judges them.
+   * - T4
+     - 48 active 3 um units need about 930 um2 on their pitch, so the claim that the block stays near 400 um2 was wrong.
+     - minor (stretch)
+     - The plan states the expected area, and the area row stays a stretch row with its figure.
+     - The area stretch row (``tabcell:stretch:area``), measured once the sensor is laid out.
+   * - T5
+     - With Mcasc in place Mp3's drain no longer touches C1, so the open_integrator_via fault named a via that does not exist.
+     - minor
+     - The fault removes the only via stack that joins one half's C1 to its OUT.
+     - The fault (``tabcell:fault:open_integrator_via``), written with the sensor layout.
+   * - T6
+     - ``port makeall`` makes LEF pins of the plain labels str_in and str_out, and signoff's lef check would pass that LEF.
+     - minor
+     - The LEF flow makes ports by name from the port table only, and a test holds the PIN set to that table.
+     - The LEF view and its test (``tabcell:view:lef``).
+   * - T7
+     - The count of about 235 transients is stale, since the gain bench runs two loads, faults re-run benches and the settle bench holds for 2 us.
+     - minor
+     - The count is redone from the bench table when the benches are written, with one extracted gain run timed first.
+     - The gain bench (``nbti_sensor:spec:gain``); ``.ci/run`` prints the time of every step meanwhile.
+   * - T8
+     - ngspice's default reltol of 1e-3 can leave 0.6 to 0.8 mV of error on an output near 0.7 V, while the resolution rests on about 0.27 mV.
+     - minor
+     - signoff's [spice] options set reltol to 1e-4, and one gain run is compared at a tighter tolerance.
+     - The gain bench (``nbti_sensor:spec:gain``). The half's design configuration ``signoff/nbti_half.toml`` already sets reltol to 1e-4.
+   * - T9
+     - The first pulse always comes 2.5 ns after MEAS rises with STRESS high, but the datasheet allows 2 ns, and with STRESS low the stressed input switches later through the multiplexer.
+     - minor
+     - The gain bench runs once with 2.0 ns of TEST high and once with each STRESS level, and prints the change of Vdiff.
+     - The gain bench (``nbti_sensor:spec:gain``).
+   * - T10
+     - In the slow-ramp regime the charge rises towards cold, so ff at -40 C carries more charge than ff_hot, where C1 was sized. A drawable candidate reached 825 mV there against a Vmax near 0.73 V, and gave 0.450 mV/mV at ss and 125 C against 0.534 at ss_cold.
+     - serious
+     - C1 is sized at the condition that needs the most units, ff at -40 C among them, and the gain is reported at ss at 125 C and ff at -40 C beside the five corners.
+     - ``tabcell.sizing`` and its report ``doc/nbti_half_sizing.rst``; the crossing study on the extracted sensor (``tabcell:crossings:nbti_sensor``).

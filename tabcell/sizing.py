@@ -13,40 +13,81 @@ RUNS = ROOT / "build" / "sizing"
 REPORT = ROOT / "doc" / "nbti_half_sizing.rst"
 PARAMETERS = params.PARAMS_DIR / "nbti_sensor.toml"
 
+# the five corners of the limits file and two crossings, each with the passives of its corner
 CORNERS = {
     "tt": ("tt", "typ", "typ", 27),
     "ss_cold": ("ss", "bcs", "wcs", -40),
     "ff_hot": ("ff", "wcs", "bcs", 125),
     "sf": ("sf", "typ", "typ", 27),
     "fs": ("fs", "typ", "typ", 27),
+    "ss_hot": ("ss", "bcs", "wcs", 125),
+    "ff_cold": ("ff", "wcs", "bcs", -40),
 }
-SIZING_CORNER = "ff_hot"
+CROSSINGS = ("ss_hot", "ff_cold")
+SIZING_CONDITIONS = ("tt", "ss_cold", "ff_hot", "sf", "fs", "ff_cold")
 TEMPERATURES = (-40, 0, 27, 85, 125)
+TIMING_CORNERS = ("tt", "ss_cold")
+TIMING_CHANGE = 0.05
 SHIFTS_MV = (0, 10, 20, 30, 40)
 HELD_VOLTS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 PULSES = 7
 HOLD_NS = 2000
 LOAD_FF = 50.0
 SATURATION_DROP = 0.02
-MAX_UNITS = 40
+MAX_UNITS = 60
+SUPPLY_LIMIT_UA = 25.0
 
 # the bench stimulus of the plan: MEAS rises at 10 ns, TEST falls first at 12.5 ns, 5 ns period, 20 ps edges
-STIMULUS = f"""
-Vdd vdd 0 {{vdd}}
-Vmeas meas 0 pwl(0 0 10n 0 10.02n {{vdd}})
-Vmeasb measb 0 pwl(0 {{vdd}} 10n {{vdd}} 10.02n 0)
-Vtest test 0 pulse({{vdd}} 0 12.5n 20p 20p 2.48n 5n {PULSES})
-xcore vdd 0 test meas measb test out ret nbti_half_core
-xbias vdd 0 meas measb ret nbti_bias
-"""
+MEAS_RISE_NS = 10.0
 FIRST_EDGE_NS = 12.5
-PULSE_WAVES = "pulse.txt"
 PERIOD_NS = 5.0
+EDGE_NS = 0.02
+TEST_LOW_NS = 2.48
 END_NS = FIRST_EDGE_NS + PERIOD_NS * PULSES
+PULSE_WAVES = "pulse.txt"
+
+# each part of the half has a supply source of its own; the sensor has two cores and two
+# multiplexers but one control and one bias
+SUPPLIES = {"core": "Vdd", "mux": "Vddmux", "control": "Vddcontrol", "bias": "Vddbias"}
+SENSOR_COUNT = {"core": 2, "mux": 2, "control": 1, "bias": 1}
 
 
 class SizingError(RuntimeError):
     pass
+
+
+def stimulus(test_low_ns=TEST_LOW_NS, pulses=PULSES):
+    """Supplies, MEAS, TEST and STRESS high, and the parts of one half with OUT left open."""
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vddmux vddmux 0 {{vdd}}
+Vddcontrol vddcontrol 0 {{vdd}}
+Vddbias vddbias 0 {{vdd}}
+Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}})
+Vtest test 0 pulse({{vdd}} 0 {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
+Vstress stress 0 {{vdd}}
+xcontrol vddcontrol 0 meas test measb tie nbti_control
+xmux vddmux 0 meas measb test stress in nbti_mux
+xcore vdd 0 in meas measb test tie out ret nbti_half_core
+xbias vddbias 0 meas measb ret nbti_bias
+"""
+
+
+def pulses_end_ns(test_low_ns=TEST_LOW_NS):
+    """The end of the seventh test pulse, where TEST is back at VDD."""
+    return FIRST_EDGE_NS + PERIOD_NS * (PULSES - 1) + test_low_ns + 2 * EDGE_NS
+
+
+def supply_lines(test_low_ns=TEST_LOW_NS):
+    """Average current of each supply from MEAS rising to the end of the seventh test pulse."""
+    return "\n".join(f".meas tran supply_{part} avg i({source}) from={MEAS_RISE_NS}n to={pulses_end_ns(test_low_ns):.4f}n"
+                     for part, source in SUPPLIES.items())
+
+
+def supply_figures(figures):
+    """Supply currents in uA, positive out of VDD, of each part, the half and the sensor."""
+    parts = {part: -figures[f"supply_{part}"] * 1e6 for part in SUPPLIES}
+    return dict(parts, half=sum(parts.values()), sensor=sum(SENSOR_COUNT[part] * value for part, value in parts.items()))
 
 
 def shift_mpi(netlist, shift_mv):
@@ -55,24 +96,36 @@ def shift_mpi(netlist, shift_mv):
     The source is positive towards the gate, so that mpi sees its input plus the shift, as an
     aged device with a larger threshold would. Only the core subcircuit's mpi is changed.
     """
-    lines = netlist.splitlines()
+    return gate_source(netlist, "xmpi", shift_mv)
+
+
+def gate_source(netlist, instance, millivolts, subcircuit="nbti_half_core"):
+    """Copy of the half's netlist with a source in series with the gate of one instance of a subcircuit.
+
+    Both the Hdl21 layout, with the terminals on a continuation line, and one instance a line are read.
+    """
+    statements = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
     inside = False
-    for index, line in enumerate(lines):
-        words = line.split()
+    for index, statement in enumerate(statements):
+        words = " ".join(part.lstrip("+") for part in statement).split()
         if words and words[0].upper() == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == "nbti_half_core"
+            inside = len(words) > 1 and words[1] == subcircuit
         elif words and words[0].upper() == ".ENDS":
             inside = False
-        elif inside and words == ["xmpi"]:
-            terminals = lines[index + 1].split()
-            if len(terminals) != 5 or terminals[0] != "+":
-                raise SizingError(f"unexpected terminals of xmpi: {lines[index + 1]!r}")
-            gate = terminals[2]
-            terminals[2] = "mpi_shifted_gate"
-            lines[index + 1] = " ".join(terminals)
-            lines.insert(index, f"vshift mpi_shifted_gate {gate} dc {shift_mv}m")
-            return "\n".join(lines) + "\n"
-    raise SizingError("the netlist has no xmpi in nbti_half_core")
+        elif inside and words and words[0] == instance:
+            if len(words) < 6 or any("=" in word for word in words[1:6]):
+                raise SizingError(f"unexpected terminals of {instance}: {' '.join(words)!r}")
+            name = instance[1:]
+            gate = words[2]
+            words[2] = f"{name}_shifted_gate"
+            statements[index] = [f"vshift_{name} {name}_shifted_gate {gate} dc {millivolts}m", " ".join(words)]
+            return "\n".join(line for statement in statements for line in statement) + "\n"
+    raise SizingError(f"the netlist has no {instance} in {subcircuit}")
 
 
 def _corner(name, temperature=None):
@@ -94,19 +147,18 @@ def run_all(jobs, workers):
         return list(pool.map(_run, jobs))
 
 
-def held_body(volts):
+def held_body(volts, step="5p"):
     """OUT held at `volts`; the charge of all pulses into the holding source is printed."""
-    return STIMULUS + f"""
+    return stimulus() + f"""
 Vheld out 0 dc {volts}
-.tran 5p {END_NS + 1}n
+.tran {step} {END_NS + 1}n
 .meas tran charge integ i(Vheld) from={FIRST_EDGE_NS - 0.5}n to={END_NS}n
 """
 
 
 def pulse_body():
     """One test pulse with OUT held at VSS; n1 and the current into OUT are written for the pulse figures."""
-    body = STIMULUS.replace(f" 5n {PULSES})", " 5n 1)")
-    return body + f"""
+    return stimulus(pulses=1) + f"""
 Vheld out 0 dc 0
 .control
 tran 2p {FIRST_EDGE_NS + PERIOD_NS}n
@@ -162,15 +214,15 @@ def instance_blocks(netlist, subcircuit, names):
 
 
 def operating_body(netlist, n1_volts):
-    """Mn2, Mp2 and Mp3 of the core alone, with n1 held at `n1_volts` and Mp3's drain at VSS."""
+    """Mn2, Mp2 and Mp3 of the core alone, with n1 held at `n1_volts`, Mp3's source at VDD and its drain at VSS."""
     devices = instance_blocks(netlist, "nbti_half_core", ["xmn2", "xmp2", "xmp3"])
     return f"""
-.subckt mirror_alone VDD VSS n1 d3
+.subckt mirror_alone VDD VSS n1 s3 d3
 {devices}
 .ends
 Vdd vdd 0 {{vdd}}
 Vn1 n1 0 dc {n1_volts}
-xmirror vdd 0 n1 d3 mirror_alone
+xmirror vdd 0 n1 vdd d3 mirror_alone
 Vheld d3 0 dc 0
 .control
 op
@@ -198,21 +250,22 @@ print unit_ff
 """
 
 
-def transient_body(c1_units, side_um, load_ff):
-    """The seven pulses into C1 and the read-out load; OUT is read after the last pulse."""
+def transient_body(c1_units, side_um, load_ff, test_low_ns=TEST_LOW_NS):
+    """The seven pulses into C1 and the read-out load; OUT is read after the last pulse, the supplies over the pulses."""
     units = "\n".join(f"xc1_{index} out 0 cap_cmim w={side_um}u l={side_um}u" for index in range(c1_units))
     load = f"Cload out 0 {load_ff}f" if load_ff else ""
-    return STIMULUS + units + "\n" + load + f"""
+    return stimulus(test_low_ns) + units + "\n" + load + f"""
 .tran 5p {END_NS + 3}n
 .meas tran out_end find v(out) at={END_NS + 2}n
+{supply_lines(test_low_ns)}
 """
 
 
 def hold_body(c1_units, side_um, load_ff):
     """The seven pulses, then TEST high and MEAS high until HOLD_NS: the output must stay where it ended."""
-    body = transient_body(c1_units, side_um, load_ff)
-    body = body[:body.index(".tran")]
-    return body + f"""
+    units = "\n".join(f"xc1_{index} out 0 cap_cmim w={side_um}u l={side_um}u" for index in range(c1_units))
+    load = f"Cload out 0 {load_ff}f" if load_ff else ""
+    return stimulus() + units + "\n" + load + f"""
 .tran 5p {HOLD_NS}n
 .meas tran out_end find v(out) at={END_NS + 2}n
 .meas tran out_held find v(out) at={HOLD_NS - 1}n
@@ -268,51 +321,72 @@ def predicted_response(curves, capacitance_ff):
     return [(reference - accumulate(curves[shift], capacitance_ff)) * 1e3 for shift in SHIFTS_MV]
 
 
-def study(netlist, sizes, workers):
-    """All runs of the sizing, returned as a dict of figures per corner."""
+def study(netlist, sizes, workers, conditions=tuple(CORNERS), shifts=SHIFTS_MV, pulses=True):
+    """Charge curves, the unit capacitance and the single-pulse figures, as a dict of figures per condition."""
     side = sizes["integrator"]["c1_unit"]
-    shifted = {shift: shift_mpi(netlist, shift) for shift in SHIFTS_MV}
+    shifted = {shift: shift_mpi(netlist, shift) for shift in shifts}
 
-    # charge per pulse against the held output, and one pulse, at every corner
+    # charge per pulse against the held output at every condition
     jobs, keys = [], []
-    for corner in CORNERS:
-        for shift in SHIFTS_MV:
+    for corner in conditions:
+        for shift in shifts:
             for volts in HELD_VOLTS:
                 jobs.append((RUNS / "held" / corner / f"{shift}mV_{volts}V", shifted[shift], held_body(volts), _corner(corner)))
                 keys.append(("held", corner, shift, volts))
-        jobs.append((RUNS / "pulse" / corner, shifted[0], pulse_body(), _corner(corner)))
-        keys.append(("pulse", corner, 0, None))
         jobs.append((RUNS / "unit" / corner, "", unit_body(side), _corner(corner)))
         keys.append(("unit", corner, 0, None))
+        if pulses:
+            jobs.append((RUNS / "pulse" / corner, shifted[0], pulse_body(), _corner(corner)))
+            keys.append(("pulse", corner, 0, None))
     results = dict(zip(keys, run_all(jobs, workers)))
 
-    pulses = {corner: pulse_figures(RUNS / "pulse" / corner / PULSE_WAVES) for corner in CORNERS}
-    currents = run_all([(RUNS / "operating" / corner, netlist, operating_body(netlist, pulses[corner]["n1_peak_mv"] / 1e3),
-                         _corner(corner)) for corner in CORNERS], workers)
-
     figures = {}
-    for corner, current in zip(CORNERS, currents):
+    for corner in conditions:
         curves = {shift: charge_curve([(volts, results[("held", corner, shift, volts)]["charge"]) for volts in HELD_VOLTS])
-                  for shift in SHIFTS_MV}
-        pulse = dict(pulses[corner], operating_ua=current["current_ua"])
-        pulse["estimate_pc"] = pulse["operating_ua"] * pulse["pulse_width_ps"] * 1e-6
+                  for shift in shifts}
         figures[corner] = {
             "curves": curves,
             "unit_ff": results[("unit", corner, 0, None)]["unit_ff"],
             "charge_pc": curves[0][0][1],
-            "pulse": pulse,
-            "current_peak_ua": pulse["operating_ua"],
             "vmax": saturation_voltage(curves[0]),
         }
+    if pulses:
+        pulse = {corner: pulse_figures(RUNS / "pulse" / corner / PULSE_WAVES) for corner in conditions}
+        currents = run_all([(RUNS / "operating" / corner, netlist, operating_body(netlist, pulse[corner]["n1_peak_mv"] / 1e3),
+                             _corner(corner)) for corner in conditions], workers)
+        for corner, current in zip(conditions, currents):
+            values = dict(pulse[corner], operating_ua=current["current_ua"])
+            values["estimate_pc"] = values["operating_ua"] * values["pulse_width_ps"] * 1e-6
+            figures[corner]["pulse"] = values
     return figures
 
 
-def choose(figures):
-    """C1 units: the fewest for which Mp3 stays saturated through the seventh pulse at ff_hot, with no read-out load."""
-    corner = figures[SIZING_CORNER]
-    units = smallest_units(corner["curves"][0], corner["unit_ff"], corner["vmax"], load_ff=0.0)
-    with_load = smallest_units(corner["curves"][0], corner["unit_ff"], corner["vmax"], load_ff=LOAD_FF)
-    return units, with_load
+def choose(figures, conditions=SIZING_CONDITIONS):
+    """C1 units: the fewest for which Mp3 stays saturated through the seventh pulse, with no read-out load,
+    at the condition that needs the most. Returns the units, that condition, and the units that the 50 fF
+    read-out load alone would allow there."""
+    needed = {corner: smallest_units(figures[corner]["curves"][0], figures[corner]["unit_ff"], figures[corner]["vmax"])
+              for corner in conditions}
+    condition = max(conditions, key=lambda corner: (needed[corner], figures[corner]["charge_pc"]))
+    values = figures[condition]
+    with_load = smallest_units(values["curves"][0], values["unit_ff"], values["vmax"], load_ff=LOAD_FF)
+    return needed[condition], condition, with_load
+
+
+def factors(figures, units, condition):
+    """Each factor of the gain at every condition, after the plan's estimate
+    gain = Vmax(sizing) * dQ/Q * Q / Q(sizing) * C1 / (C1 + 50 fF) / 40 mV."""
+    largest = figures[condition]["charge_pc"]
+    table = {}
+    for corner, values in figures.items():
+        charge = values["curves"][0][0][1]
+        change = (charge - values["curves"][40][0][1]) / charge
+        capacitance = units * values["unit_ff"]
+        row = {"vmax": values["vmax"], "change": change, "charge_ratio": charge / largest,
+               "load_factor": capacitance / (capacitance + LOAD_FF)}
+        row["estimate"] = figures[condition]["vmax"] * change * row["charge_ratio"] * row["load_factor"] / 40e-3
+        table[corner] = row
+    return table
 
 
 def predictions(figures, units):
@@ -329,35 +403,42 @@ def predictions(figures, units):
                 "linearity_pct": measure.linearity_pct(SHIFTS_MV, response),
                 "out_end_mv": accumulate(values["curves"][0], capacitance) * 1e3,
             }
-        # fF times V over uA is ns
-        row["tau_ns"] = (units * values["unit_ff"] + LOAD_FF) * values["vmax"] / values["current_peak_ua"]
+        if "pulse" in values:
+            # fF times V over uA is ns
+            row["tau_ns"] = (units * values["unit_ff"] + LOAD_FF) * values["vmax"] / values["pulse"]["operating_ua"]
         table[corner] = row
     return table
 
 
 def transients(netlist, sizes, units, workers):
-    """The seven-pulse bench of the half with the chosen C1, at every corner and at the five temperatures at tt."""
+    """The seven-pulse bench of the half with the chosen C1: at every condition, at the five temperatures
+    at tt, and with a shorter and a longer TEST-low time; and the hold at every condition."""
     side = sizes["integrator"]["c1_unit"]
     shifted = {shift: shift_mpi(netlist, shift) for shift in SHIFTS_MV}
-    cases = [(corner, None) for corner in CORNERS] + [("tt", temperature) for temperature in TEMPERATURES]
+    cases = {corner: (corner, None, TEST_LOW_NS) for corner in CORNERS}
+    cases.update({f"tt_{temperature}C": ("tt", temperature, TEST_LOW_NS) for temperature in TEMPERATURES})
+    for corner in TIMING_CORNERS:
+        for label, factor in (("short", 1 - TIMING_CHANGE), ("long", 1 + TIMING_CHANGE)):
+            cases[f"{corner}_{label}"] = (corner, None, TEST_LOW_NS * factor)
     jobs, keys = [], []
-    for corner, temperature in cases:
+    for label, (corner, temperature, low) in cases.items():
         for shift in SHIFTS_MV:
-            label = corner if temperature is None else f"tt_{temperature}C"
-            jobs.append((RUNS / "transient" / label / f"{shift}mV", shifted[shift], transient_body(units, side, LOAD_FF),
+            jobs.append((RUNS / "transient" / label / f"{shift}mV", shifted[shift], transient_body(units, side, LOAD_FF, low),
                          _corner(corner, temperature)))
             keys.append((label, shift))
     for corner in CORNERS:
         jobs.append((RUNS / "hold" / corner, netlist, hold_body(units, side, LOAD_FF), _corner(corner)))
         keys.append(("hold", corner))
     results = dict(zip(keys, run_all(jobs, workers)))
+
     table = {"hold_mv": {corner: (results[("hold", corner)]["out_held"] - results[("hold", corner)]["out_end"]) * 1e3
                          for corner in CORNERS}}
-    for label in dict.fromkeys(key[0] for key in keys if key[0] != "hold"):
+    for label in cases:
         outs = [results[(label, shift)]["out_end"] for shift in SHIFTS_MV]
         response = [(outs[0] - out) * 1e3 for out in outs]
         table[label] = {"out_end_mv": outs[0] * 1e3, "gain": measure.gain(SHIFTS_MV, response),
-                        "linearity_pct": measure.linearity_pct(SHIFTS_MV, response)}
+                        "linearity_pct": measure.linearity_pct(SHIFTS_MV, response),
+                        "supply_ua": supply_figures(results[(label, 0)])}
     gains = [table[f"tt_{temperature}C"]["gain"] for temperature in TEMPERATURES]
     table["gain_change_pct"] = (max(gains) - min(gains)) / table["tt_27C"]["gain"] * 100 if table["tt_27C"]["gain"] else None
     return table
@@ -394,14 +475,28 @@ def _table(header, rows):
     return "\n".join(lines) + "\n"
 
 
-def report(sizes, figures, units, with_load, table, runs, commit):
+def _verdict(value, limit, lower):
+    if value is None:
+        return "which is undefined, so the row is not met."
+    met = value >= limit if lower else value <= limit
+    return "which meets the row." if met else "which misses the row."
+
+
+def report(sizes, figures, choice, table, gain_factors, runs, commit):
     """The sizing report in reStructuredText."""
+    units, condition, with_load = choice
     side = sizes["integrator"]["c1_unit"]
-    ff = figures[SIZING_CORNER]
+    sizing = figures[condition]
     worst = min(CORNERS, key=lambda corner: runs[corner]["gain"])
+    corners = [corner for corner in CORNERS if corner not in CROSSINGS]
+    worst_corner = min(corners, key=lambda corner: runs[corner]["gain"])
     change = runs["gain_change_pct"]
+    supply = {corner: runs[corner]["supply_ua"] for corner in CORNERS}
+    heaviest = max(corners, key=lambda corner: supply[corner]["sensor"])
     halves = {corner: table[corner]["half_c1"]["linearity_pct"] for corner in CORNERS}
     largest_half = max((value for value in halves.values() if value is not None), default=None)
+    timing = {corner: {label: runs[f"{corner}_{label}"]["gain"] / runs[corner]["gain"] * 100 - 100
+                       for label in ("short", "long")} for corner in TIMING_CORNERS}
     text = [
         ".. generated by python -m tabcell.sizing; edit tabcell/sizing.py, not this file",
         "",
@@ -410,17 +505,19 @@ def report(sizes, figures, units, with_load, table, runs, commit):
         "",
         f"Every figure here comes from ``python -m tabcell.sizing`` on commit {commit}, with the sizes of "
         "``tabcell/params/nbti_sensor.toml`` and the schematic netlist ``build/netlist/nbti_half.spice``. "
-        "The runs use the bench stimulus of the plan with ideal MEAS, MEASB and TEST sources, and one half with its own bias. "
-        "They are pre-layout figures of one half, not sign-off figures of the sensor.",
+        "The runs drive MEAS and TEST from ideal sources, with STRESS high, into the half's own TEST gate, input multiplexer "
+        "and bias. They are pre-layout figures of one half, not sign-off figures of the sensor. "
+        "ss_hot is the ss corner at 125 C and ff_cold the ff corner at -40 C, each with the passives of its corner.",
         "",
         "C1",
         "--",
         "",
-        f"C1 is {units} cap_cmim units of {side:g} um, {units * ff['unit_ff']:.1f} fF at {SIZING_CORNER}. "
-        f"It is the fewest units for which the seventh pulse ends below Vmax at {SIZING_CORNER} with no read-out load, "
+        f"C1 is {units} cap_cmim units of {side:g} um, {units * sizing['unit_ff']:.1f} fF at {condition}. "
+        f"It is the fewest units for which the seventh pulse ends below Vmax with no read-out load at every one of "
+        f"{', '.join(SIZING_CONDITIONS)}, and {condition} needs the most, "
         f"so a reader lighter than 50 fF can't drive Mp3 out of saturation (second review, case 1). "
-        f"With the full 50 fF counted, {with_load} units would do. "
-        f"The plan's area goal leaves about 40 fF a half, so this C1 is {units * ff['unit_ff'] / 40:.1f} times that budget.",
+        f"With the full 50 fF counted, {with_load} units would do there. "
+        f"The plan's area goal leaves about 40 fF a half, so this C1 is {units * sizing['unit_ff'] / 40:.1f} times that budget.",
         "",
         "Vmax is the held output at which the charge per pulse has fallen by 2 % as Mp3 leaves saturation. "
         "The charge per pulse is the charge of all seven pulses into the held output, divided by seven, "
@@ -430,7 +527,7 @@ def report(sizes, figures, units, with_load, table, runs, commit):
         "and that current times the n1 width at half height is the hand estimate of one pulse's charge. "
         "The time constant is (C1 + 50 fF) Vmax over that current.",
         "",
-        _table(["corner", "charge per pulse (fC)", "Vmax (V)", "n1 rest / peak (mV)", "n1 width (ps)",
+        _table(["condition", "charge per pulse (fC)", "Vmax (V)", "n1 rest / peak (mV)", "n1 width (ps)",
                 "Mp3 at the n1 peak (uA)", "one pulse (fC)", "peak times width (fC)", "time constant (ns)"],
                [[corner, f"{values['charge_pc'] * 1e3:.2f}", f"{values['vmax']:.3f}",
                  f"{values['pulse']['n1_rest_mv']:.0f} / {values['pulse']['n1_peak_mv']:.0f}",
@@ -447,31 +544,63 @@ def report(sizes, figures, units, with_load, table, runs, commit):
         "each packet taken at the output that it starts from, and they are the second simulation that the transient figures "
         "are held against. Half of C1 is predicted only, for the halve_c1 fault.",
         "",
-        _table(["corner", "output after seven pulses (mV)", "gain (mV/mV)", "predicted gain (mV/mV)", "linearity (%)",
+        _table(["condition", "output after seven pulses (mV)", "gain (mV/mV)", "predicted gain (mV/mV)", "linearity (%)",
                 "predicted linearity, half of C1 (%)"],
                [[corner, f"{runs[corner]['out_end_mv']:.0f}", _number(runs[corner]["gain"], 3),
                  _number(table[corner]["c1"]["gain"], 3), _number(runs[corner]["linearity_pct"], 2),
                  _number(halves[corner], 2)] for corner in CORNERS]),
+        f"The factors below are those of the plan's estimate of the gain, Vmax at {condition} times dQ/Q for 40 mV times "
+        f"Q over Q at {condition} times C1/(C1 + 50 fF), over 40 mV. Q is the charge per pulse into a held output at VSS. "
+        "The estimate leaves out that the seventh pulse ends a little below Vmax, since C1 is a whole number of units.",
+        "",
+        _table(["condition", "Vmax (V)", "dQ/Q for 40 mV (%)", f"Q / Q at {condition}", "C1/(C1 + 50 fF)", "estimate (mV/mV)"],
+               [[corner, f"{row['vmax']:.3f}", f"{row['change'] * 100:.2f}", f"{row['charge_ratio']:.3f}",
+                 f"{row['load_factor']:.3f}", f"{row['estimate']:.3f}"] for corner, row in gain_factors.items()]),
         _table(["temperature at tt (C)", "output after seven pulses (mV)", "gain (mV/mV)", "linearity (%)"],
                [[str(temperature), f"{runs[f'tt_{temperature}C']['out_end_mv']:.0f}",
                  _number(runs[f"tt_{temperature}C"]["gain"], 3), _number(runs[f"tt_{temperature}C"]["linearity_pct"], 2)]
                 for temperature in TEMPERATURES]),
+        "Supply current",
+        "--------------",
+        "",
+        "The supply current is the average current from VDD from MEAS rising to the end of the seventh test pulse, "
+        "as the limits file defines it, in the seven-pulse run without shift. The half is its core, input multiplexer, "
+        "TEST gate and bias. The sensor has two cores and two multiplexers but shares one TEST gate and one bias, "
+        "and its column counts them so.",
+        "",
+        _table(["condition", "half (uA)", "bias alone (uA)", "core (uA)", "multiplexer (uA)", "sensor (uA)"],
+               [[corner, f"{supply[corner]['half']:.2f}", f"{supply[corner]['bias']:.2f}", f"{supply[corner]['core']:.2f}",
+                 f"{supply[corner]['mux']:.2f}", f"{supply[corner]['sensor']:.2f}"] for corner in CORNERS]),
+        "TEST timing",
+        "-----------",
+        "",
+        f"The charge depends on how long TEST stays low. The seven-pulse bench was run with the TEST-low time "
+        f"{TIMING_CHANGE:.0%} shorter and {TIMING_CHANGE:.0%} longer than the nominal {TEST_LOW_NS} ns, with the 5 ns period kept.",
+        "",
+        _table(["corner", "gain, nominal (mV/mV)", "gain, shorter (mV/mV)", "change (%)", "gain, longer (mV/mV)", "change (%)"],
+               [[corner, _number(runs[corner]["gain"], 3), _number(runs[f"{corner}_short"]["gain"], 3),
+                 f"{timing[corner]['short']:+.1f}", _number(runs[f"{corner}_long"]["gain"], 3),
+                 f"{timing[corner]['long']:+.1f}"] for corner in TIMING_CORNERS]),
         "Hold",
         "----",
         "",
-        f"After the seventh pulse TEST stays high, mhold is off, and OUT should keep its charge for as long as MEAS stays high. "
-        f"The longest MEAS-high time checked is {HOLD_NS / 1000:g} us. The table gives the change of OUT from 2 ns after the "
-        "seventh pulse to that time, with no shift (second review, case 2).",
+        f"After the seventh pulse TEST stays high, mhold is off, mtie holds Mp3 off, and OUT should keep its charge for as long "
+        f"as MEAS stays high. The longest MEAS-high time checked is {HOLD_NS / 1000:g} us. The table gives the change of OUT "
+        "from 2 ns after the seventh pulse to that time, with no shift (second review, case 2).",
         "",
-        _table(["corner", "change of OUT (mV)"], [[corner, f"{runs['hold_mv'][corner]:.2f}"] for corner in CORNERS]),
+        _table(["condition", "change of OUT (mV)"], [[corner, f"{runs['hold_mv'][corner]:.2f}"] for corner in CORNERS]),
         "Against the specification",
         "-------------------------",
         "",
-        f"The gain row asks for at least 0.5 mV/mV at every corner. The half reaches {runs[worst]['gain']:.3f} mV/mV at "
-        f"{worst}, its worst corner, "
-        + ("which meets the row." if runs[worst]["gain"] >= 0.5 else f"which misses the row by {0.5 - runs[worst]['gain']:.3f} mV/mV.")
-        + f" The temperature row allows a change of 15 %. The gain at tt changes by {_number(change, 1)} % from -40 to 125 C"
-        + (", which meets the row." if change is not None and change <= 15 else ", which misses the row.")
+        f"The gain row asks for at least 0.5 mV/mV at every corner. Among the five corners the half reaches "
+        f"{runs[worst_corner]['gain']:.3f} mV/mV at {worst_corner}, "
+        + _verdict(runs[worst_corner]["gain"], 0.5, lower=True)
+        + f" With the crossings its least gain is {runs[worst]['gain']:.3f} mV/mV, at {worst}. "
+        + f"The temperature row allows a change of 15 %. The gain at tt changes by {_number(change, 1)} % from -40 to 125 C, "
+        + _verdict(change, 15, lower=False)
+        + f" The supply row allows {SUPPLY_LIMIT_UA:g} uA for the sensor. Counted as above, the sensor draws at most "
+        f"{supply[heaviest]['sensor']:.2f} uA, at {heaviest}, "
+        + _verdict(supply[heaviest]["sensor"], SUPPLY_LIMIT_UA, lower=False)
         + " The linearity row allows 10 % of span."
         + f" With half of C1 the predicted linearity reaches at most {_number(largest_half, 2)} %, "
         + ("so the halve_c1 fault would be caught." if largest_half is not None and largest_half > 10
@@ -493,21 +622,25 @@ def main(argv=None):
         raise SizingError(f"{NETLIST} does not exist; run make first")
     netlist = NETLIST.read_text()
     sizes = nbti_sensor.read(PARAMETERS)
-    figures = study(netlist, sizes, arguments.workers)
-    units, with_load = choose(figures)
     committed = sizes["integrator"]["c1_units"]
-    print(f"C1: {units} units of {sizes['integrator']['c1_unit']} um ({units * figures[SIZING_CORNER]['unit_ff']:.1f} fF at {SIZING_CORNER}); "
+    if arguments.check:
+        # the check needs only the curves without shift at the conditions that may size C1
+        figures = study(netlist, sizes, arguments.workers, conditions=SIZING_CONDITIONS, shifts=(0,), pulses=False)
+        units, condition, _ = choose(figures)
+        if units != committed:
+            print(f"FAIL the parameter file holds {committed} C1 units, the sizing chooses {units} at {condition}")
+            return 1
+        print(f"PASS the parameter file holds the {units} C1 units that the sizing chooses at {condition}")
+        return 0
+
+    figures = study(netlist, sizes, arguments.workers)
+    units, condition, with_load = choose(figures)
+    print(f"C1: {units} units of {sizes['integrator']['c1_unit']} um ({units * figures[condition]['unit_ff']:.1f} fF at {condition}); "
           f"{with_load} units would do with the 50 fF read-out load")
     for corner, values in figures.items():
         pulse = values["pulse"]
         print(f"{corner}: charge per pulse {values['charge_pc'] * 1e3:.1f} fC, Vmax {values['vmax']:.3f} V, "
               f"Mp3 {pulse['operating_ua']:.1f} uA at the n1 peak over {pulse['pulse_width_ps']:.0f} ps")
-    if arguments.check:
-        if units != committed:
-            print(f"FAIL the parameter file holds {committed} C1 units, the sizing chooses {units}")
-            return 1
-        print(f"PASS the parameter file holds the {units} C1 units that the sizing chooses")
-        return 0
 
     commit = _commit()
     write_units(PARAMETERS, units)
@@ -515,10 +648,11 @@ def main(argv=None):
     runs = transients(netlist, sizes, units, arguments.workers)
     for corner in CORNERS:
         print(f"{corner}: gain {_number(runs[corner]['gain'], 3)} mV/mV, predicted {_number(table[corner]['c1']['gain'], 3)}, "
-              f"half of C1 linearity {_number(table[corner]['half_c1']['linearity_pct'], 2)} %")
+              f"half of C1 linearity {_number(table[corner]['half_c1']['linearity_pct'], 2)} %, "
+              f"sensor supply {runs[corner]['supply_ua']['sensor']:.2f} uA")
     print(f"gain change from -40 to 125 C at tt: {_number(runs['gain_change_pct'], 1)} %")
     print("OUT change while held: " + ", ".join(f"{corner} {value:.2f} mV" for corner, value in runs["hold_mv"].items()))
-    REPORT.write_text(report(sizes, figures, units, with_load, table, runs, commit))
+    REPORT.write_text(report(sizes, figures, (units, condition, with_load), table, factors(figures, units, condition), runs, commit))
     print(f"wrote {PARAMETERS.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
     return 0
 

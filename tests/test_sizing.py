@@ -12,8 +12,8 @@ def test_shift_reaches_only_the_core_mpi(cases):
     text = sizing.shift_mpi((cases / "sizing_hierarchy.spice").read_text(), 40)
     lines = text.splitlines()
     core = lines.index(".SUBCKT nbti_half_core")
-    assert lines[core + 2] == "vshift mpi_shifted_gate IN dc 40m"
-    assert lines[core + 4] == "+ x mpi_shifted_gate VDD VDD"
+    assert lines[core + 2] == "vshift_mpi mpi_shifted_gate IN dc 40m"
+    assert lines[core + 3] == "xmpi x mpi_shifted_gate VDD VDD sg13_lv_pmos w='310n' l='350n' ng='1' m='1'"
     assert "+ X IN VDD VDD" in lines[:core]
 
 
@@ -21,6 +21,13 @@ def test_shift_without_mpi_fails(cases):
     text = (cases / "sizing_hierarchy.spice").read_text().replace("nbti_half_core", "renamed_core")
     with pytest.raises(SizingError, match="no xmpi"):
         sizing.shift_mpi(text, 40)
+
+
+def test_shift_reads_one_instance_a_line():
+    netlist = ".subckt nbti_half_core VDD IN x\nxmpi x IN VDD VDD sg13_lv_pmos w='600n' l='1300n' ng='2' m='1'\n.ends\n"
+    lines = sizing.shift_mpi(netlist, 40).splitlines()
+    assert lines[1] == "vshift_mpi mpi_shifted_gate IN dc 40m"
+    assert lines[2].startswith("xmpi x mpi_shifted_gate VDD VDD sg13_lv_pmos ")
 
 
 def test_shift_with_garbled_terminals_fails(cases):

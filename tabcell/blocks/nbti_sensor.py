@@ -1,4 +1,4 @@
-import sys
+import argparse
 from pathlib import Path
 
 from tabcell import kits, params
@@ -7,8 +7,8 @@ from tabcell.primitives.mos_row import check_device
 
 PARAMETERS = params.PARAMS_DIR / "nbti_sensor.toml"
 
-# every transistor of one half and of the shared bias, with its type and role
-TRANSISTORS = {
+# devices of one half, with their type and role
+CORE = {
     "mpi": ("pmos", "inverter under test, the aged device of the stressed half"),
     "mni": ("nmos", "inverter under test"),
     "mpm": ("pmos", "MEAS gate, holds the inverter output high in stress mode"),
@@ -18,24 +18,51 @@ TRANSISTORS = {
     "mn2": ("nmos", "turns the n1 pulse into a current"),
     "mp2": ("pmos", "mirror input, diode-connected on the drain of mn2"),
     "mp3": ("pmos", "mirror output, charges C1"),
-    "mhold": ("pmos", "joins mp3 to C1 while TEST is low, so that C1 holds its charge afterwards"),
+    "mhold": ("pmos", "joins the source of mp3 to VDD while TEST is low"),
+    "mtie": ("pmos", "ties the gate of mp3 to its source while TEST is high"),
+    "mcasc": ("pmos", "cascode from the drain of mp3 to OUT, its gate on MEAS inverted"),
     "mndisch": ("nmos", "resets C1 while MEAS is low"),
-    "mbias": ("pmos", "bias current of the R1 return, on while MEAS is high"),
+}
+
+# devices of the R1 return bias, which the two halves share
+BIAS = {
+    "mbias": ("pmos", "two stacked in series, the bias current while MEAS is high"),
     "mdiode": ("nmos", "diode-connected copy of mn2 that sets the R1 return"),
     "mreturn": ("nmos", "holds the R1 return at VSS while MEAS is low"),
     "mkick": ("nmos", "gate capacitor from MEAS to the R1 return, lifts it when MEAS rises"),
 }
+
+TRANSISTORS = {**CORE, **BIAS}
+
+# The pMOS devices of the half that may sit under stress in stress mode, by their path in the
+# netlist of nbti_half, each with the reason. Every other pMOS must rest there, because NBTI in
+# any device that the charge passes through or that sets it would move the reading (design
+# review R1 and T2).
+STRESS_ALLOWED = {
+    "xcore.xmpi": "the aged device of the stressed half",
+    "xcore.xmpm": "holds x high in stress mode and is off while a measurement runs",
+    "xmux.": "the multiplexer's measured falling edge is driven by its nMOS devices",
+    "xcontrol.xinverter_meas.": "the MEAS inverter switches only when a measurement starts or ends",
+    "xcontrol.xnand_tie.xmpb": "its gate is MEAS, so it pulls TIE high only in stress mode and is off while a measurement runs",
+}
+LOGIC = ("pmos", "nmos")
+RESISTORS = ("r1",)
 DEVICE_FIELDS = {"width": float, "length": float, "fingers": int}
 RESISTOR_FIELDS = {"width": float, "length": float}
 INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 
-CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "OUT", "RET")
+# pairs drawn by one matched primitive, which share their finger
+MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"))
+
+CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "TIE", "OUT", "RET")
+MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "IN")
+CONTROL_PORTS = ("VDD", "VSS", "MEAS", "TEST", "MEASB", "TIE")
 BIAS_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RET")
-HALF_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "OUT")
+HALF_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUT")
 
 
 def read(path=PARAMETERS):
-    """Sizes of one half and of the bias, checked against what the kit can draw."""
+    """Sizes of one half, of its logic and of the bias, checked against what the primitives can draw."""
     data = params.read(path)
     kit = kits.load(data["kit"])
     if "devices" not in data:
@@ -44,16 +71,31 @@ def read(path=PARAMETERS):
     missing = sorted(set(TRANSISTORS) - set(data["devices"]))
     if unknown or missing:
         raise ParameterError(f"[devices] of {path}: unknown {unknown}, missing {missing}")
-    sizes = {"kit": kit, "devices": {}}
+    sizes = {"kit": kit, "devices": {}, "logic": {}}
     for name in TRANSISTORS:
         values = params.section(data["devices"], name, DEVICE_FIELDS, source=f"[devices] of {path}")
         check_device(kit, values["width"], values["length"], f"{name}.width", f"{name}.length")
-        if values["fingers"] < 1:
-            raise ParameterError(f"{name}.fingers = {values['fingers']} must be at least 1")
+
+        # each device is one side of a matched pair: whole in the order A B, or halved in A B B A
+        if values["fingers"] != 1 and (values["fingers"] < 2 or values["fingers"] % 2):
+            raise ParameterError(f"{name}.fingers = {values['fingers']} must be 1 or even")
         sizes["devices"][name] = values
-    sizes["r1"] = params.section(data, "r1", RESISTOR_FIELDS)
-    if sizes["r1"]["width"] < kit.rppd_min_width() - 1e-9 or sizes["r1"]["length"] < kit.rppd_min_length() - 1e-9:
-        raise ParameterError(f"r1 = {sizes['r1']} is below the rppd minimum of {kit.rppd_min_width()} um")
+    for first, second in MIRRORS:
+        one, other = sizes["devices"][first], sizes["devices"][second]
+        if (one["width"], one["length"]) != (other["width"], other["length"]) or other["fingers"] % one["fingers"]:
+            raise ParameterError(f"{second} must repeat the finger of {first} a whole number of times")
+    if "logic" not in data:
+        raise ParameterError(f"{path} has no [logic] table")
+    for name in LOGIC:
+        values = params.section(data["logic"], name, DEVICE_FIELDS, source=f"[logic] of {path}")
+        check_device(kit, values["width"], values["length"], f"logic.{name}.width", f"logic.{name}.length")
+        if values["fingers"] < 1:
+            raise ParameterError(f"logic.{name}.fingers = {values['fingers']} must be at least 1")
+        sizes["logic"][name] = values
+    for name in RESISTORS:
+        sizes[name] = params.section(data, name, RESISTOR_FIELDS)
+        if sizes[name]["width"] < kit.rppd_min_width() - 1e-9 or sizes[name]["length"] < kit.rppd_min_length() - 1e-9:
+            raise ParameterError(f"{name} = {sizes[name]} is below the rppd minimum of {kit.rppd_min_width()} um")
     sizes["integrator"] = params.section(data, "integrator", INTEGRATOR_FIELDS)
     if sizes["integrator"]["c1_unit"] < kit.cmim_min_side() - 1e-9:
         raise ParameterError(f"integrator.c1_unit = {sizes['integrator']['c1_unit']} um is below the cmim minimum")
@@ -62,68 +104,121 @@ def read(path=PARAMETERS):
     return sizes
 
 
-def _mos(devices, sizes, name):
+def _mos(devices, size, kind):
     from hdl21.prefix import n
 
-    kind, _ = TRANSISTORS[name]
-    size = sizes["devices"][name]
     values = devices["mos_params"](w=round(size["width"] * size["fingers"] * 1000) * n,
                                    l=round(size["length"] * 1000) * n, ng=size["fingers"])
     return devices[kind](values)
 
 
-def core_module(sizes, name="nbti_half_core"):
-    """One half without C1: the gated inverter, the semi-inverter with R1, mn2, the mirror and the reset."""
+def _rppd(devices, size):
+    from hdl21.prefix import n
+
+    return devices["rppd"](devices["res_params"](w=round(size["width"] * 1000) * n, l=round(size["length"] * 1000) * n))
+
+
+def _module(name, ports, signals=()):
     import hdl21 as h
+
+    module = h.Module(name=name)
+    nets = {port: module.add(h.Port(name=port)) for port in ports}
+    nets.update({signal: module.add(h.Signal(name=signal)) for signal in signals})
+    return module, nets
+
+
+def core_module(sizes, name="nbti_half_core"):
+    """One half without C1: the gated inverter, the semi-inverter with R1, mn2, the mirror and its output stage."""
     from hdl21.prefix import n
 
     devices = sizes["kit"].hdl21_devices()
-    module = h.Module(name=name)
-    port = {name_: module.add(h.Port(name=name_)) for name_ in CORE_PORTS}
-    signal = {name_: module.add(h.Signal(name=name_)) for name_ in ("x", "mid", "y", "n1", "d2", "d3")}
-    vdd, vss = port["VDD"], port["VSS"]
+    module, net = _module(name, CORE_PORTS, ("x", "mid", "y", "n1", "d2", "s3", "d3"))
+    vdd, vss = net["VDD"], net["VSS"]
 
     def add(device, **terminals):
-        module.add(_mos(devices, sizes, device)(**terminals), name=device)
+        module.add(_mos(devices, sizes["devices"][device], CORE[device][0])(**terminals), name=device)
 
     # inverter under test, a NAND2 of IN and MEAS
-    add("mpi", d=signal["x"], g=port["IN"], s=vdd, b=vdd)
-    add("mpm", d=signal["x"], g=port["MEAS"], s=vdd, b=vdd)
-    add("mni", d=signal["x"], g=port["IN"], s=signal["mid"], b=vss)
-    add("mnm", d=signal["mid"], g=port["MEAS"], s=vss, b=vss)
+    add("mpi", d=net["x"], g=net["IN"], s=vdd, b=vdd)
+    add("mpm", d=net["x"], g=net["MEAS"], s=vdd, b=vdd)
+    add("mni", d=net["x"], g=net["IN"], s=net["mid"], b=vss)
+    add("mnm", d=net["mid"], g=net["MEAS"], s=vss, b=vss)
 
     # semi-inverter with R1 in its pull-down
-    add("mp1", d=signal["y"], g=signal["x"], s=vdd, b=vdd)
-    add("mn1", d=signal["y"], g=signal["x"], s=signal["n1"], b=vss)
-    r1 = sizes["r1"]
-    resistor = devices["res_params"](w=round(r1["width"] * 1000) * n, l=round(r1["length"] * 1000) * n)
-    module.add(devices["rppd"](resistor)(p=signal["n1"], n=port["RET"], b=vss), name="r1")
+    add("mp1", d=net["y"], g=net["x"], s=vdd, b=vdd)
+    add("mn1", d=net["y"], g=net["x"], s=net["n1"], b=vss)
+    module.add(_rppd(devices, sizes["r1"])(p=net["n1"], n=net["RET"], b=vss), name="r1")
 
-    # charge pump into OUT
-    add("mn2", d=signal["d2"], g=signal["n1"], s=vss, b=vss)
-    add("mp2", d=signal["d2"], g=signal["d2"], s=vdd, b=vdd)
-    add("mp3", d=signal["d3"], g=signal["d2"], s=vdd, b=vdd)
-    add("mhold", d=port["OUT"], g=port["TEST"], s=signal["d3"], b=vdd)
-    add("mndisch", d=port["OUT"], g=port["MEASB"], s=vss, b=vss)
+    # mn2 and the mirror
+    add("mn2", d=net["d2"], g=net["n1"], s=vss, b=vss)
+    add("mp2", d=net["d2"], g=net["d2"], s=vdd, b=vdd)
+    add("mp3", d=net["d3"], g=net["d2"], s=net["s3"], b=vdd)
+
+    # output stage: source switch, gate tie, cascode and reset
+    add("mhold", d=net["s3"], g=net["TEST"], s=vdd, b=vdd)
+    add("mtie", d=net["d2"], g=net["TIE"], s=net["s3"], b=vdd)
+    add("mcasc", d=net["OUT"], g=net["MEASB"], s=net["d3"], b=vdd)
+    add("mndisch", d=net["OUT"], g=net["MEASB"], s=vss, b=vss)
     return module
 
 
+def nand_module(sizes, name="nbti_nand2"):
+    """A NAND2 of A and B from the logic sizes; B is the input next to VSS."""
+    devices = sizes["kit"].hdl21_devices()
+    module, net = _module(name, ("VDD", "VSS", "A", "B", "Y"), ("stack",))
+    pmos, nmos = (_mos(devices, sizes["logic"][kind], kind) for kind in LOGIC)
+    module.add(pmos(d=net["Y"], g=net["A"], s=net["VDD"], b=net["VDD"]), name="mpa")
+    module.add(pmos(d=net["Y"], g=net["B"], s=net["VDD"], b=net["VDD"]), name="mpb")
+    module.add(nmos(d=net["Y"], g=net["A"], s=net["stack"], b=net["VSS"]), name="mna")
+    module.add(nmos(d=net["stack"], g=net["B"], s=net["VSS"], b=net["VSS"]), name="mnb")
+    return module
+
+
+def inverter_module(sizes, name="nbti_inverter"):
+    devices = sizes["kit"].hdl21_devices()
+    module, net = _module(name, ("VDD", "VSS", "A", "Y"))
+    pmos, nmos = (_mos(devices, sizes["logic"][kind], kind) for kind in LOGIC)
+    module.add(pmos(d=net["Y"], g=net["A"], s=net["VDD"], b=net["VDD"]), name="mp")
+    module.add(nmos(d=net["Y"], g=net["A"], s=net["VSS"], b=net["VSS"]), name="mn")
+    return module
+
+
+def mux_module(sizes, nand, name="nbti_mux"):
+    """The NAND-NAND input multiplexer of one half: TEST while MEAS is high, STRESS while it is low."""
+    module, net = _module(name, MUX_PORTS, ("pick_test", "pick_stress"))
+    supply = dict(VDD=net["VDD"], VSS=net["VSS"])
+    module.add(nand(**supply, A=net["TEST"], B=net["MEAS"], Y=net["pick_test"]), name="nand_test")
+    module.add(nand(**supply, A=net["STRESS"], B=net["MEASB"], Y=net["pick_stress"]), name="nand_stress")
+    module.add(nand(**supply, A=net["pick_test"], B=net["pick_stress"], Y=net["IN"]), name="nand_out")
+    return module
+
+
+def control_module(sizes, nand, inverter, name="nbti_control"):
+    """The shared TEST gate of mtie and the MEAS inverter."""
+    module, net = _module(name, CONTROL_PORTS)
+    supply = dict(VDD=net["VDD"], VSS=net["VSS"])
+    module.add(nand(**supply, A=net["TEST"], B=net["MEAS"], Y=net["TIE"]), name="nand_tie")
+    module.add(inverter(**supply, A=net["MEAS"], Y=net["MEASB"]), name="inverter_meas")
+    return module
+
 
 def bias_module(sizes, name="nbti_bias"):
-    """The shared R1 return: a diode-connected copy of mn2 fed by mbias while MEAS is high."""
-    import hdl21 as h
-
+    """The shared R1 return: a diode-connected copy of mn2 fed by two stacked pMOS while MEAS is high."""
     devices = sizes["kit"].hdl21_devices()
-    module = h.Module(name=name)
-    port = {name_: module.add(h.Port(name=name_)) for name_ in BIAS_PORTS}
-    vdd, vss, ret = port["VDD"], port["VSS"], port["RET"]
-    module.add(_mos(devices, sizes, "mbias")(d=ret, g=port["MEASB"], s=vdd, b=vdd), name="mbias")
-    module.add(_mos(devices, sizes, "mdiode")(d=ret, g=ret, s=vss, b=vss), name="mdiode")
-    module.add(_mos(devices, sizes, "mreturn")(d=ret, g=port["MEASB"], s=vss, b=vss), name="mreturn")
+    module, net = _module(name, BIAS_PORTS, ("stack",))
+    vdd, vss, ret = net["VDD"], net["VSS"], net["RET"]
+
+    def device(name_):
+        return _mos(devices, sizes["devices"][name_], BIAS[name_][0])
+
+    module.add(device("mbias")(d=net["stack"], g=net["MEASB"], s=vdd, b=vdd), name="mbias_upper")
+    module.add(device("mbias")(d=ret, g=net["MEASB"], s=net["stack"], b=vdd), name="mbias_lower")
+    module.add(device("mdiode")(d=ret, g=ret, s=vss, b=vss), name="mdiode")
+    module.add(device("mreturn")(d=ret, g=net["MEASB"], s=vss, b=vss), name="mreturn")
 
     # The bias current alone would take longer than the 2 ns before the first test pulse to
     # lift the return from VSS, so the channel of mkick couples the MEAS edge onto it.
-    module.add(_mos(devices, sizes, "mkick")(d=ret, g=port["MEAS"], s=ret, b=vss), name="mkick")
+    module.add(device("mkick")(d=ret, g=net["MEAS"], s=ret, b=vss), name="mkick")
     return module
 
 
@@ -138,30 +233,33 @@ def c1_units(sizes, module, top, bottom):
 
 
 def half_module(sizes, name="nbti_half"):
-    """One half standing alone: its core, C1 and a bias of its own."""
-    import hdl21 as h
-
-    core = core_module(sizes)
-    bias = bias_module(sizes)
-    module = h.Module(name=name)
-    port = {name_: module.add(h.Port(name=name_)) for name_ in HALF_PORTS}
-    ret = module.add(h.Signal(name="ret"))
-    module.add(core(**port, RET=ret), name="core")
-    module.add(bias(VDD=port["VDD"], VSS=port["VSS"], MEAS=port["MEAS"], MEASB=port["MEASB"], RET=ret), name="bias")
-    c1_units(sizes, module, port["OUT"], port["VSS"])
+    """The stressed half standing alone: its core, input multiplexer and C1, with a control and a bias of its own."""
+    nand, inverter = nand_module(sizes), inverter_module(sizes)
+    core, mux = core_module(sizes), mux_module(sizes, nand)
+    control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
+    module, net = _module(name, HALF_PORTS, ("in", "measb", "tie", "ret"))
+    supply = dict(VDD=net["VDD"], VSS=net["VSS"])
+    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], MEASB=net["measb"], TIE=net["tie"]), name="control")
+    module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], STRESS=net["STRESS"], IN=net["in"]),
+               name="mux")
+    module.add(core(**supply, IN=net["in"], MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], TIE=net["tie"],
+                    OUT=net["OUT"], RET=net["ret"]), name="core")
+    module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"]), name="bias")
+    c1_units(sizes, module, net["OUT"], net["VSS"])
     return module
 
 
-def main(argv):
+def main(argv=None):
     import hdl21 as h
 
-    if len(argv) != 1:
-        raise SystemExit("usage: python -m tabcell.blocks.nbti_sensor OUTPUT.spice")
-    output = Path(argv[0])
-    output.parent.mkdir(parents=True, exist_ok=True)
-    with open(output, "w") as handle:
-        h.netlist(half_module(read()), handle, fmt="spice")
+    parser = argparse.ArgumentParser(prog="python -m tabcell.blocks.nbti_sensor")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--parameters", type=Path, default=PARAMETERS)
+    arguments = parser.parse_args(argv)
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    with open(arguments.output, "w") as handle:
+        h.netlist(half_module(read(arguments.parameters)), handle, fmt="spice")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main()

@@ -128,6 +128,23 @@ def spice_model_lines(process="tt", res="typ", cap="typ"):
     ]
 
 
+def mismatch_sigma_vt(kind, width_um, length_um):
+    """Sigma of the threshold mismatch of one sg13_lv_nmos or sg13_lv_pmos in V, for its whole width.
+
+    The kit's mismatch models draw delvto with a sigma of sg13g2_lv_KIND_delvto_mm over the
+    square root of the gate area in um2, so this reads that constant from the kit.
+    """
+    import re
+
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"device kind '{kind}' is not nmos or pmos")
+    text = (root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib").read_text()
+    found = re.search(rf"^\.param sg13g2_lv_{kind}_delvto_mm\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+    if found is None:
+        raise KeyError(f"sg13g2_lv_{kind}_delvto_mm is not in the kit's mismatch parameters")
+    return float(found.group(1)) / math.sqrt(width_um * length_um)
+
+
 # rppd resistor segments
 # tabcell draws straight segments only and joins them with its own Metal1
 RPPD_STRAIGHT = {"b": "0", "SegmentConnection": "None"}
