@@ -176,7 +176,7 @@ def held_body(volts):
 
 def sigma_vt(candidate, instance):
     fingers, width, length = candidate[instance]
-    kind = "nmos" if instance in NMOS else "pmos"
+    kind = nbti_sensor.TRANSISTORS[instance][0]
     return sg13g2.mismatch_sigma_vt(kind, fingers * width, length)
 
 
