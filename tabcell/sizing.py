@@ -56,6 +56,20 @@ class SizingError(RuntimeError):
     pass
 
 
+def _instances():
+    """The control, multiplexer, core and bias of one half, each on a supply of its own."""
+    from tabcell.blocks import nbti_sensor
+
+    nets = {"VSS": "0", "MEAS": "meas", "MEASB": "measb", "TEST": "test", "STRESS": "stress", "TIE": "tie", "IN": "in",
+            "OUT": "out", "RET": "ret", "VCASC": "vcasc"}
+    parts = (("xcontrol", "vddcontrol", nbti_sensor.CONTROL_PORTS, "nbti_control"),
+             ("xmux", "vddmux", nbti_sensor.MUX_PORTS, "nbti_mux"),
+             ("xcore", "vdd", nbti_sensor.CORE_PORTS, "nbti_half_core"),
+             ("xbias", "vddbias", nbti_sensor.BIAS_PORTS, "nbti_bias"))
+    return "\n".join(f"{name} {' '.join(supply if port == 'VDD' else nets[port] for port in ports)} {cell}"
+                     for name, supply, ports, cell in parts)
+
+
 def stimulus(test_low_ns=TEST_LOW_NS, pulses=PULSES):
     """Supplies, MEAS, TEST and STRESS high, and the parts of one half with OUT left open."""
     return f"""
@@ -66,10 +80,7 @@ Vddbias vddbias 0 {{vdd}}
 Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}})
 Vtest test 0 pulse({{vdd}} 0 {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
 Vstress stress 0 {{vdd}}
-xcontrol vddcontrol 0 meas test measb tie nbti_control
-xmux vddmux 0 meas measb test stress in nbti_mux
-xcore vdd 0 in meas measb test tie out ret nbti_half_core
-xbias vddbias 0 meas measb ret nbti_bias
+{_instances()}
 """
 
 

@@ -20,16 +20,18 @@ CORE = {
     "mp3": ("pmos", "mirror output, charges C1"),
     "mhold": ("pmos", "joins the source of mp3 to VDD while TEST is low"),
     "mtie": ("pmos", "ties the gate of mp3 to its source while TEST is high"),
-    "mcasc": ("pmos", "cascode from the drain of mp3 to OUT, its gate on MEAS inverted"),
+    "mcasc": ("pmos", "current source from the drain of mp3 to OUT, its gate on VCASC"),
     "mndisch": ("nmos", "resets C1 while MEAS is low"),
 }
 
-# devices of the R1 return bias, which the two halves share
+# devices of the bias, which the two halves share
 BIAS = {
-    "mbias": ("pmos", "two stacked in series, the bias current while MEAS is high"),
+    "mbias": ("pmos", "feeds the bias resistor while MEAS is high"),
     "mdiode": ("nmos", "diode-connected copy of mn2 that sets the R1 return"),
     "mreturn": ("nmos", "holds the R1 return at VSS while MEAS is low"),
     "mkick": ("nmos", "gate capacitor from MEAS to the R1 return, lifts it when MEAS rises"),
+    "msink": ("nmos", "copy of mdiode that draws the reference current of VCASC"),
+    "mcascref": ("pmos", "diode-connected copy of mcasc that sets VCASC"),
 }
 
 TRANSISTORS = {**CORE, **BIAS}
@@ -46,18 +48,18 @@ STRESS_ALLOWED = {
     "xcontrol.xnand_tie.xmpb": "its gate is MEAS, so it pulls TIE high only in stress mode and is off while a measurement runs",
 }
 LOGIC = ("pmos", "nmos")
-RESISTORS = ("r1",)
+RESISTORS = ("r1", "rbias")
 DEVICE_FIELDS = {"width": float, "length": float, "fingers": int}
 RESISTOR_FIELDS = {"width": float, "length": float}
 INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 
 # pairs drawn by one matched primitive, which share their finger
-MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"))
+MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"), ("mn2", "msink"), ("mcascref", "mcasc"))
 
-CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "TIE", "OUT", "RET")
+CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "OUT", "RET")
 MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "IN")
 CONTROL_PORTS = ("VDD", "VSS", "MEAS", "TEST", "MEASB", "TIE")
-BIAS_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RET")
+BIAS_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RET", "VCASC")
 HALF_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUT")
 
 
@@ -154,10 +156,10 @@ def core_module(sizes, name="nbti_half_core"):
     add("mp2", d=net["d2"], g=net["d2"], s=vdd, b=vdd)
     add("mp3", d=net["d3"], g=net["d2"], s=net["s3"], b=vdd)
 
-    # output stage: source switch, gate tie, cascode and reset
+    # output stage: source switch, gate tie, current source and reset
     add("mhold", d=net["s3"], g=net["TEST"], s=vdd, b=vdd)
     add("mtie", d=net["d2"], g=net["TIE"], s=net["s3"], b=vdd)
-    add("mcasc", d=net["OUT"], g=net["MEASB"], s=net["d3"], b=vdd)
+    add("mcasc", d=net["OUT"], g=net["VCASC"], s=net["d3"], b=vdd)
     add("mndisch", d=net["OUT"], g=net["MEASB"], s=vss, b=vss)
     return module
 
@@ -203,22 +205,27 @@ def control_module(sizes, nand, inverter, name="nbti_control"):
 
 
 def bias_module(sizes, name="nbti_bias"):
-    """The shared R1 return: a diode-connected copy of mn2 fed by two stacked pMOS while MEAS is high."""
+    """The shared bias while MEAS is high: the R1 return, a diode-connected copy of mn2 fed through
+    a resistor, and VCASC, the gate voltage of both current sources."""
     devices = sizes["kit"].hdl21_devices()
-    module, net = _module(name, BIAS_PORTS, ("stack",))
+    module, net = _module(name, BIAS_PORTS, ("top",))
     vdd, vss, ret = net["VDD"], net["VSS"], net["RET"]
 
-    def device(name_):
-        return _mos(devices, sizes["devices"][name_], BIAS[name_][0])
+    def add(device, **terminals):
+        module.add(_mos(devices, sizes["devices"][device], BIAS[device][0])(**terminals), name=device)
 
-    module.add(device("mbias")(d=net["stack"], g=net["MEASB"], s=vdd, b=vdd), name="mbias_upper")
-    module.add(device("mbias")(d=ret, g=net["MEASB"], s=net["stack"], b=vdd), name="mbias_lower")
-    module.add(device("mdiode")(d=ret, g=ret, s=vss, b=vss), name="mdiode")
-    module.add(device("mreturn")(d=ret, g=net["MEASB"], s=vss, b=vss), name="mreturn")
+    add("mbias", d=net["top"], g=net["MEASB"], s=vdd, b=vdd)
+    module.add(_rppd(devices, sizes["rbias"])(p=net["top"], n=ret, b=vss), name="rbias")
+    add("mdiode", d=ret, g=ret, s=vss, b=vss)
+    add("mreturn", d=ret, g=net["MEASB"], s=vss, b=vss)
 
     # The bias current alone would take longer than the 2 ns before the first test pulse to
     # lift the return from VSS, so the channel of mkick couples the MEAS edge onto it.
-    module.add(device("mkick")(d=ret, g=net["MEAS"], s=ret, b=vss), name="mkick")
+    add("mkick", d=ret, g=net["MEAS"], s=ret, b=vss)
+
+    # VCASC follows the return: while MEAS is low msink is off and VCASC rests near VDD
+    add("msink", d=net["VCASC"], g=ret, s=vss, b=vss)
+    add("mcascref", d=net["VCASC"], g=net["VCASC"], s=vdd, b=vdd)
     return module
 
 
@@ -237,14 +244,14 @@ def half_module(sizes, name="nbti_half"):
     nand, inverter = nand_module(sizes), inverter_module(sizes)
     core, mux = core_module(sizes), mux_module(sizes, nand)
     control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
-    module, net = _module(name, HALF_PORTS, ("in", "measb", "tie", "ret"))
+    module, net = _module(name, HALF_PORTS, ("in", "measb", "tie", "ret", "vcasc"))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
     module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], MEASB=net["measb"], TIE=net["tie"]), name="control")
     module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], STRESS=net["STRESS"], IN=net["in"]),
                name="mux")
     module.add(core(**supply, IN=net["in"], MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], TIE=net["tie"],
-                    OUT=net["OUT"], RET=net["ret"]), name="core")
-    module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"]), name="bias")
+                    VCASC=net["vcasc"], OUT=net["OUT"], RET=net["ret"]), name="core")
+    module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"], VCASC=net["vcasc"]), name="bias")
     c1_units(sizes, module, net["OUT"], net["VSS"])
     return module
 
