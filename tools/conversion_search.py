@@ -22,8 +22,10 @@ from tabcell.kits import sg13g2  # noqa: E402
 RUNS = ROOT / "build" / "conversion_search"
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
-GAIN_CONDITIONS = tuple(sizing.CORNERS)
-TEMPERATURES = {"tt_-40C": -40, "tt_0C": 0, "tt_85C": 85, "tt_125C": 125}
+# sf and fs and the inner temperatures have not set the worst figure of any candidate so far,
+# so the search leaves them out and the sizing runs them
+GAIN_CONDITIONS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
+TEMPERATURES = {"tt_-40C": -40, "tt_125C": 125}
 HELD = 0.2
 VMAX = 0.8
 UNIT_FF = 14.0
@@ -253,7 +255,7 @@ def score(results):
     units = math.ceil(sizing.PULSES * largest / VMAX / UNIT_FF)
     capacitance = units * UNIT_FF + sizing.LOAD_FF
     gain = {name: sizing.PULSES * (zero - shifted) / capacitance / 40 * 1e3 for name, (zero, shifted) in charges.items()}
-    temperatures = [gain[name] for name in ("tt_-40C", "tt_0C", "tt", "tt_85C", "tt_125C")]
+    temperatures = [gain[name] for name in ("tt_-40C", "tt", "tt_125C")]
     change = (max(temperatures) - min(temperatures)) / gain["tt"] * 100 if gain["tt"] > 0 else 999.0
     worst = min(gain[name] for name in GAIN_CONDITIONS)
     heaviest = max(supply[name] for name in GAIN_CONDITIONS)
