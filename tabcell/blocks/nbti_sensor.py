@@ -26,12 +26,12 @@ CORE = {
 
 # devices of the bias, which the two halves share
 BIAS = {
-    "mbias": ("pmos", "feeds the bias resistor while MEAS is high"),
+    "mcascref": ("pmos", "diode-connected copy of mcasc that sets VCASC"),
+    "mbias": ("pmos", "joins VCASC to the bias resistor while MEAS is high"),
     "mdiode": ("nmos", "diode-connected copy of mn2 that sets the R1 return"),
     "mreturn": ("nmos", "holds the R1 return at VSS while MEAS is low"),
     "mkick": ("nmos", "gate capacitor from MEAS to the R1 return, lifts it when MEAS rises"),
-    "msink": ("nmos", "copy of mdiode that draws the reference current of VCASC"),
-    "mcascref": ("pmos", "diode-connected copy of mcasc that sets VCASC"),
+    "mdecouple": ("pmos", "gate capacitor from VCASC to VDD, which holds VCASC while the current sources switch"),
 }
 
 TRANSISTORS = {**CORE, **BIAS}
@@ -54,7 +54,7 @@ RESISTOR_FIELDS = {"width": float, "length": float}
 INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 
 # pairs drawn by one matched primitive, which share their finger
-MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"), ("mn2", "msink"), ("mcascref", "mcasc"))
+MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"), ("mcascref", "mcasc"))
 
 CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "OUT", "RET")
 MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "IN")
@@ -205,8 +205,9 @@ def control_module(sizes, nand, inverter, name="nbti_control"):
 
 
 def bias_module(sizes, name="nbti_bias"):
-    """The shared bias while MEAS is high: the R1 return, a diode-connected copy of mn2 fed through
-    a resistor, and VCASC, the gate voltage of both current sources."""
+    """The shared bias while MEAS is high: one current from VDD through the diode-connected mcascref,
+    which sets VCASC for both current sources, the bias resistor and the diode-connected copy of mn2,
+    which sets the R1 return."""
     devices = sizes["kit"].hdl21_devices()
     module, net = _module(name, BIAS_PORTS, ("top",))
     vdd, vss, ret = net["VDD"], net["VSS"], net["RET"]
@@ -214,7 +215,8 @@ def bias_module(sizes, name="nbti_bias"):
     def add(device, **terminals):
         module.add(_mos(devices, sizes["devices"][device], BIAS[device][0])(**terminals), name=device)
 
-    add("mbias", d=net["top"], g=net["MEASB"], s=vdd, b=vdd)
+    add("mcascref", d=net["VCASC"], g=net["VCASC"], s=vdd, b=vdd)
+    add("mbias", d=net["top"], g=net["MEASB"], s=net["VCASC"], b=vdd)
     module.add(_rppd(devices, sizes["rbias"])(p=net["top"], n=ret, b=vss), name="rbias")
     add("mdiode", d=ret, g=ret, s=vss, b=vss)
     add("mreturn", d=ret, g=net["MEASB"], s=vss, b=vss)
@@ -222,10 +224,7 @@ def bias_module(sizes, name="nbti_bias"):
     # The bias current alone would take longer than the 2 ns before the first test pulse to
     # lift the return from VSS, so the channel of mkick couples the MEAS edge onto it.
     add("mkick", d=ret, g=net["MEAS"], s=ret, b=vss)
-
-    # VCASC follows the return: while MEAS is low msink is off and VCASC rests near VDD
-    add("msink", d=net["VCASC"], g=ret, s=vss, b=vss)
-    add("mcascref", d=net["VCASC"], g=net["VCASC"], s=vdd, b=vdd)
+    add("mdecouple", d=vdd, g=net["VCASC"], s=vdd, b=vdd)
     return module
 
 
