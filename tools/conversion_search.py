@@ -50,7 +50,7 @@ RANGES = {
     "mkick": ((1, 2, 4), (0.30, 4.00), (0.50, 2.00)),
 }
 RATIO_CHOICES = tuple(range(1, 33))
-RESISTOR_RANGES = {"r1": (20.0, 300.0), "rbias": (50.0, 600.0)}
+RESISTOR_RANGES = {"r1": (20.0, 300.0), "rbias": (50.0, 1000.0)}
 FOLLOWERS = {second: first for first, second in nbti_sensor.MIRRORS}
 
 # the devices whose threshold mismatch the spread estimate sums, with the subcircuit of each
