@@ -98,3 +98,56 @@ def test_unit_capacitance_against_area_and_perimeter(tmp_path):
     # 9 um2 at the kit's 1.5 fF/um2 and 12 um of edge at 0.04 fF/um
     figures = sizing._run((tmp_path, "", sizing.unit_body(3.0), sizing._corner("tt")))
     assert figures["unit_ff"] == pytest.approx(9 * 1.5 + 12 * 0.04, rel=0.02)
+
+
+def test_supply_current_against_charges_per_pulse(tmp_path):
+    # The half's supply current, measured as the limits file defines it, is held to a hand sum of the
+    # charges that VDD delivers: gates on the input and on node x, the multiplexer's inner node and
+    # TIE, charged once a pulse; the charge through R1; the charge into C1 and its load with the
+    # mirror's input branch; and the bias current over the whole window.
+    import numpy as np
+
+    from tabcell import measure
+    from tabcell.kits import sg13g2
+
+    sizes = nbti_sensor.read()
+    devices, logic = sizes["devices"], sizes["logic"]
+    netlist = (ROOT / "build" / "netlist" / "nbti_half.spice").read_text()
+    units, side = sizes["integrator"]["c1_units"], sizes["integrator"]["c1_unit"]
+    c1 = "\n".join(f"xc1_{index} out 0 cap_cmim w={side}u l={side}u" for index in range(units))
+    body = sizing.stimulus() + c1 + f"""
+Cload out 0 {sizing.LOAD_FF}f
+.control
+tran 5p {sizing.END_NS + 3}n
+{sizing.supply_lines().replace('.meas', 'meas')}
+wrdata waves.txt v(xcore.x) v(xcore.n1) v(ret) v(vcasc) v(out)
+.endc
+"""
+    figures = sizing._run((tmp_path, netlist, body, sizing._corner("tt")))
+    measured = sizing.supply_figures(figures)["half"]
+    time, waves = measure.read_wrdata(tmp_path / "waves.txt", ["x", "n1", "ret", "vcasc", "out"])
+
+    def area(name, table=devices):
+        return table[name]["width"] * table[name]["fingers"] * table[name]["length"]
+
+    def resistor_ohm(name):
+        sheet, ends, widening = sg13g2.rppd_model_constants("typ")
+        return sheet * sizes[name]["length"] / (sizes[name]["width"] + widening)
+
+    nmos, pmos = sg13g2.gate_capacitance("nmos") * 1e-15, sg13g2.gate_capacitance("pmos") * 1e-15
+    vdd, start, end = 1.2, sizing.MEAS_RISE_NS * 1e-9, sizing.pulses_end_ns() * 1e-9
+    window = (time >= start) & (time <= end)
+
+    # node x rises to its peak once a pulse
+    peaks = [waves["x"][(time >= (sizing.FIRST_EDGE_NS + sizing.PERIOD_NS * pulse) * 1e-9)
+                        & (time <= (sizing.FIRST_EDGE_NS + sizing.PERIOD_NS * pulse + sizing.TEST_LOW_NS) * 1e-9)].max()
+             for pulse in range(sizing.PULSES)]
+    x_charge = (pmos * area("mp1") + nmos * area("mn1")) * float(np.mean(peaks))
+    gate_charge = vdd * (pmos * area("mpi") + nmos * area("mni") + pmos * area("pmos", logic) + nmos * area("nmos", logic)
+                         + pmos * area("mtie"))
+    output = (units * (side * side * 1.5 + 4 * side * 0.04) + sizing.LOAD_FF) * 1e-15 * float(waves["out"][-1])
+    mirror = output * devices["mp2"]["fingers"] / devices["mp3"]["fingers"]
+    r1_charge = np.trapezoid(np.clip(waves["n1"][window] - waves["ret"][window], 0, None), time[window]) / resistor_ohm("r1")
+    bias = float(np.mean(waves["vcasc"][window] - waves["ret"][window])) / resistor_ohm("rbias")
+    hand = (sizing.PULSES * (x_charge + gate_charge) + r1_charge + output + mirror) / (end - start) + bias
+    assert 0.7 < hand * 1e6 / measured < 1.3, (hand * 1e6, measured)

@@ -1,4 +1,4 @@
-# Run as: .venv/bin/python tools/conversion_search.py SEED INITIAL ROUNDS WORKERS [--start FILE.toml | FILE.json]
+# Run as: .venv/bin/python tools/conversion_search.py SEED INITIAL ROUNDS WORKERS [--start FILE.toml | FILE.json] [--supply-target UA]
 # or: .venv/bin/python tools/conversion_search.py --evaluate FILE.toml WORKERS
 # Each candidate is a parameter file of the half, netlisted by the generator and simulated with the
 # benches of tabcell.sizing. The best ten are kept in build/conversion_search/search_SEED.json.
@@ -308,5 +308,8 @@ if __name__ == "__main__":
     for name in ("seed", "initial", "rounds", "workers"):
         parser.add_argument(name, type=int)
     parser.add_argument("--start", type=Path, default=ROOT / "tabcell" / "params" / "nbti_sensor.toml")
+    parser.add_argument("--supply-target", type=float, default=TARGETS["supply_ua"],
+                        help="sensor supply current in uA above which the score is lowered")
     arguments = parser.parse_args()
+    TARGETS["supply_ua"] = arguments.supply_target
     main(arguments.seed, arguments.initial, arguments.rounds, arguments.workers, arguments.start)

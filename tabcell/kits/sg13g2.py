@@ -145,6 +145,20 @@ def mismatch_sigma_vt(kind, width_um, length_um):
     return float(found.group(1)) / math.sqrt(width_um * length_um)
 
 
+def gate_capacitance(kind):
+    """Oxide capacitance of sg13_lv_nmos or sg13_lv_pmos in fF per um2, from the oxide thickness of the kit's PSP cards."""
+    import re
+
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"device kind '{kind}' is not nmos or pmos")
+    text = (root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib").read_text()
+    found = re.search(rf"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_{kind}_toxo'.*?epsroxo\s*=\s*([0-9.]+)", text)
+    if found is None:
+        raise KeyError(f"the kit's PSP card of sg13_lv_{kind} has no toxo")
+    thickness, permittivity = float(found.group(1)), float(found.group(2))
+    return permittivity * 8.854e-12 / thickness * 1e15 / 1e12
+
+
 # rppd resistor segments
 # tabcell draws straight segments only and joins them with its own Metal1
 RPPD_STRAIGHT = {"b": "0", "SegmentConnection": "None"}
