@@ -128,12 +128,12 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
    * - T2
      - A TEST inverter on the gate of Mtie puts 0 V on it for the whole stress time, and Mcasc with its gate at VSS sits at about the threshold, so both age in both halves.
      - serious
-     - Mtie is driven by a NAND2 of TEST and MEAS, which is high in stress mode, and Mcasc's gate is MEAS inverted.
-     - ``tests/test_nbti_half.py`` holds the generated netlist to these gate nets. The stress-mode operating-point bench, which prints the gate-source voltage of every pMOS, belongs to the sensor schematic (``tabcell:check:stress_bias``).
+     - Mtie is driven by a NAND2 of TEST and MEAS, which is high in stress mode. The plan put Mcasc's gate on MEAS inverted. The half as built makes Mcasc a current source whose gate is VCASC, which the bias leaves about one threshold below VDD while MEAS is low, so it rests too.
+     - ``tests/test_nbti_half.py`` holds mtie's gate to the NAND2, and solves the half's operating point with MEAS and STRESS low, where no pMOS of the measured path but mpi sees more than half of VDD. The stress-mode operating-point bench of the sensor, which prints the gate-source voltage of every pMOS, belongs to the sensor schematic (``tabcell:check:stress_bias``).
    * - T3
      - The studied Mpi of 0.31 by 0.50 um can't be drawn by the matched-pair primitive, and rounding it up doubles the device that sets the charge.
      - serious
-     - Every size of the half is given as a finger width on the 10 nm grid of at least 0.30 um and a finger count of 1 or an even number. A single finger is drawn in the order A B, which the matched-pair primitive now takes as a parameter. Mp3 repeats the finger of Mp2, and the bias diode that of Mn2.
+     - Every size of the half is given as a finger width on the 10 nm grid of at least 0.30 um and a finger count of 1 or an even number. A single finger is drawn in the order A B, which the matched-pair primitive now takes as a parameter. Mp3 repeats the finger of Mp2, the bias diode that of Mn2, and Mcasc that of its reference in the bias.
      - ``tabcell.blocks.nbti_sensor.read`` refuses any other size, with tests in ``tests/test_nbti_half.py``. ``inverter_pair_test`` draws the sensor's own Mpi and Mni, so the primitives' sign-off judges them.
    * - T4
      - 48 active 3 um units need about 930 um2 on their pitch, so the claim that the block stays near 400 um2 was wrong.

@@ -8,7 +8,7 @@ Every group of matched devices sits in a cell of its own whose name ends in ``_m
 Matched inverter pair
 ---------------------
 
-The pair holds two identical inverters A and B, the stressed and the reference inverter of the sensor. It is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices as halves in the order A B B A, with dummies at both ends whose gates are tied to the ring. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled.
+The pair holds two identical inverters A and B, the stressed and the reference inverter of the sensor. It is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices between dummies at both ends whose gates are tied to the ring. In the order A B B A each device is split into two halves around the centre of the row, which cancels a linear gradient. In the order A B each device stays whole, for a device whose best size is one finger, and a gradient along the row then reaches A and B unequally. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length and at least as long as the crossings to Metal3 need, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +24,13 @@ The pair holds two identical inverters A and B, the stressed and the reference i
      - 0.13 um to 10 um, on the 10 nm grid
    * - ``nmos_fingers``, ``pmos_fingers``
      - fingers of each of the A and B devices
-     - even and at least 2, with each half at most 10 um wide
+     - in the order ABBA even and at least 2, with each half at most 10 um wide; in the order AB at least 1, with the device at most 10 um wide
    * - ``dummies``
      - dummy fingers at each end of a row
      - at least 1 and at most 10 um wide
+   * - ``order``
+     - ``ABBA`` or ``AB``
+     - one of the two
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +56,7 @@ The ``pair`` bench drives both inputs from one source with a 20 ps falling edge,
 Current mirror
 --------------
 
-The mirror is one row of units in its own ring. A marks a unit of the diode-connected input and B a unit of the output, and the units stand in the order given. The drains of the input units run to the outer Metal2 track, which a Metal3 strap joins to the gate track, and the drains of the output units run to the inner track. The test cell is the integrator's pMOS mirror, Mp2 and Mp3, in the order ABBA.
+The mirror is one row of units in its own ring. A marks a unit of the diode-connected input and B a unit of the output, and the units stand in the order given. The drains of the input units run to the outer Metal2 track, which a Metal3 strap joins to the gate track, and the drains of the output units run to the inner track. The test cell is a pMOS mirror of the kind of the integrator's Mp2 and Mp3, in the order ABBA.
 
 .. list-table::
    :header-rows: 1

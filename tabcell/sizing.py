@@ -168,79 +168,35 @@ Vheld out 0 dc {volts}
 
 
 def pulse_body():
-    """One test pulse with OUT held at VSS; n1 and the current into OUT are written for the pulse figures."""
+    """One test pulse with OUT held at VSS; the current into OUT is written for the pulse figures."""
     return stimulus(pulses=1) + f"""
 Vheld out 0 dc 0
 .control
 tran 2p {FIRST_EDGE_NS + PERIOD_NS}n
-wrdata {PULSE_WAVES} v(xcore.n1) i(Vheld)
+wrdata {PULSE_WAVES} i(Vheld)
 .endc
 """
 
 
-def pulse_figures(path):
-    """Rest and peak of n1, its width at half height and the charge of the pulse into OUT."""
+def pulse_figures(path, test_low_ns=TEST_LOW_NS):
+    """The current limit of one pulse, the time from TEST falling until the current reaches half of it,
+    the charge of the pulse, and the rectangle of the limit over the time left until TEST rises."""
     import numpy as np
 
-    time, waves = measure.read_wrdata(path, ["n1", "current"])
+    time, waves = measure.read_wrdata(path, ["current"])
     start, end = FIRST_EDGE_NS * 1e-9, (FIRST_EDGE_NS + PERIOD_NS) * 1e-9
-    rest = float(np.interp(start - 50e-12, time, waves["n1"]))
-    window = (time >= start) & (time <= end)
-    peak_index = np.flatnonzero(window)[np.argmax(waves["n1"][window])]
-    peak = waves["n1"][peak_index]
-    half = 0.5 * (rest + peak)
-    if peak - rest < 1e-3:
-        raise SizingError(f"n1 rises only {(peak - rest) * 1e3:.2f} mV in the pulse")
-    before = np.flatnonzero(window[:peak_index] & (waves["n1"][:peak_index] < half))
-    after = peak_index + np.flatnonzero(waves["n1"][peak_index:] < half)
-    if len(before) == 0 or len(after) == 0:
-        raise SizingError("the n1 pulse does not cross its half height on both sides")
-    rise = _crossing(time, waves["n1"], before[-1], half)
-    fall = _crossing(time, waves["n1"], after[0] - 1, half)
+    rising = (FIRST_EDGE_NS + EDGE_NS + test_low_ns) * 1e-9
     # the current that mp3 delivers flows into the holding source at its positive end
-    charge = measure.window_average(time, waves["current"], start - 0.5e-9, end - 0.5e-9) * PERIOD_NS * 1e-9
-    return {"n1_rest_mv": rest * 1e3, "n1_peak_mv": peak * 1e3, "pulse_width_ps": (fall - rise) * 1e12, "charge_pc": charge * 1e12}
-
-
-def instance_blocks(netlist, subcircuit, names):
-    """The lines of the named instances of one subcircuit, each with its continuation lines."""
-    blocks, current, inside = {}, None, False
-    for line in netlist.splitlines():
-        words = line.split()
-        if words and words[0].upper() == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == subcircuit
-            current = None
-        elif words and words[0].upper() == ".ENDS":
-            inside, current = False, None
-        elif inside and words and not line.startswith("+"):
-            current = words[0] if words[0] in names else None
-            if current:
-                blocks[current] = [line]
-        elif inside and current and line.startswith("+"):
-            blocks[current].append(line)
-    missing = [name for name in names if name not in blocks]
-    if missing:
-        raise SizingError(f"{subcircuit} has no {', '.join(missing)}")
-    return "\n".join(line for name in names for line in blocks[name])
-
-
-def operating_body(netlist, n1_volts):
-    """Mn2, Mp2 and Mp3 of the core alone, with n1 held at `n1_volts`, Mp3's source at VDD and its drain at VSS."""
-    devices = instance_blocks(netlist, "nbti_half_core", ["xmn2", "xmp2", "xmp3"])
-    return f"""
-.subckt mirror_alone VDD VSS n1 s3 d3
-{devices}
-.ends
-Vdd vdd 0 {{vdd}}
-Vn1 n1 0 dc {n1_volts}
-xmirror vdd 0 n1 vdd d3 mirror_alone
-Vheld d3 0 dc 0
-.control
-op
-let current_ua = i(Vheld) * 1e6
-print current_ua
-.endc
-"""
+    current = waves["current"]
+    window = (time >= start) & (time <= rising)
+    limit = float(current[window].max())
+    if limit <= 0:
+        raise SizingError("no current flows into OUT during the pulse")
+    above = np.flatnonzero(window & (current >= limit / 2))
+    onset = _crossing(time, current, above[0] - 1, limit / 2)
+    charge = measure.window_average(time, current, start - 0.5e-9, end - 0.5e-9) * PERIOD_NS * 1e-9
+    return {"limit_ua": limit * 1e6, "onset_ns": (onset - start) * 1e9, "charge_pc": charge * 1e12,
+            "estimate_pc": limit * (rising - onset) * 1e12}
 
 
 def _crossing(time, values, index, level):
@@ -362,13 +318,8 @@ def study(netlist, sizes, workers, conditions=tuple(CORNERS), shifts=SHIFTS_MV, 
             "vmax": saturation_voltage(curves[0]),
         }
     if pulses:
-        pulse = {corner: pulse_figures(RUNS / "pulse" / corner / PULSE_WAVES) for corner in conditions}
-        currents = run_all([(RUNS / "operating" / corner, netlist, operating_body(netlist, pulse[corner]["n1_peak_mv"] / 1e3),
-                             _corner(corner)) for corner in conditions], workers)
-        for corner, current in zip(conditions, currents):
-            values = dict(pulse[corner], operating_ua=current["current_ua"])
-            values["estimate_pc"] = values["operating_ua"] * values["pulse_width_ps"] * 1e-6
-            figures[corner]["pulse"] = values
+        for corner in conditions:
+            figures[corner]["pulse"] = pulse_figures(RUNS / "pulse" / corner / PULSE_WAVES)
     return figures
 
 
@@ -414,9 +365,6 @@ def predictions(figures, units):
                 "linearity_pct": measure.linearity_pct(SHIFTS_MV, response),
                 "out_end_mv": accumulate(values["curves"][0], capacitance) * 1e3,
             }
-        if "pulse" in values:
-            # fF times V over uA is ns
-            row["tau_ns"] = (units * values["unit_ff"] + LOAD_FF) * values["vmax"] / values["pulse"]["operating_ua"]
         table[corner] = row
     return table
 
@@ -534,17 +482,15 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "The charge per pulse is the charge of all seven pulses into the held output, divided by seven, "
         "so it includes what Mn2 conducts between the pulses. "
         "The single-pulse figures come from a run with one pulse and the output held at VSS. "
-        "The Mp3 current at the n1 peak is the operating point of Mn2, Mp2 and Mp3 alone with n1 held at the peak, "
-        "and that current times the n1 width at half height is the hand estimate of one pulse's charge. "
-        "The time constant is (C1 + 50 fF) Vmax over that current.",
+        "The current limit is the largest current into OUT while TEST is low, and the onset the time from TEST falling "
+        "until the current reaches half of it. The limit times the time from the onset until TEST rises is the "
+        "rectangle estimate of one pulse's charge.",
         "",
-        _table(["condition", "charge per pulse (fC)", "Vmax (V)", "n1 rest / peak (mV)", "n1 width (ps)",
-                "Mp3 at the n1 peak (uA)", "one pulse (fC)", "peak times width (fC)", "time constant (ns)"],
+        _table(["condition", "charge per pulse (fC)", "Vmax (V)", "current limit (uA)", "onset (ns)",
+                "one pulse (fC)", "rectangle estimate (fC)"],
                [[corner, f"{values['charge_pc'] * 1e3:.2f}", f"{values['vmax']:.3f}",
-                 f"{values['pulse']['n1_rest_mv']:.0f} / {values['pulse']['n1_peak_mv']:.0f}",
-                 f"{values['pulse']['pulse_width_ps']:.0f}", f"{values['pulse']['operating_ua']:.2f}",
-                 f"{values['pulse']['charge_pc'] * 1e3:.2f}", f"{values['pulse']['estimate_pc'] * 1e3:.2f}",
-                 f"{table[corner]['tau_ns']:.1f}"]
+                 f"{values['pulse']['limit_ua']:.2f}", f"{values['pulse']['onset_ns']:.2f}",
+                 f"{values['pulse']['charge_pc'] * 1e3:.2f}", f"{values['pulse']['estimate_pc'] * 1e3:.2f}"]
                 for corner, values in figures.items()]),
         "Gain",
         "----",
@@ -651,7 +597,7 @@ def main(argv=None):
     for corner, values in figures.items():
         pulse = values["pulse"]
         print(f"{corner}: charge per pulse {values['charge_pc'] * 1e3:.1f} fC, Vmax {values['vmax']:.3f} V, "
-              f"Mp3 {pulse['operating_ua']:.1f} uA at the n1 peak over {pulse['pulse_width_ps']:.0f} ps")
+              f"current limit {pulse['limit_ua']:.1f} uA from {pulse['onset_ns']:.2f} ns")
 
     commit = _commit()
     write_units(PARAMETERS, units)

@@ -80,18 +80,38 @@ def test_a_file_without_units_is_refused(tmp_path):
         sizing.write_units(copy, 3)
 
 
-def test_charge_per_pulse_against_peak_current_times_width(tmp_path):
+def test_charge_per_pulse_against_the_limit_times_the_time_after_onset(tmp_path):
     netlist = (ROOT / "build" / "netlist" / "nbti_half.spice").read_text()
     sizing._run((tmp_path / "pulse", netlist, sizing.pulse_body(), sizing._corner("tt")))
     pulse = sizing.pulse_figures(tmp_path / "pulse" / sizing.PULSE_WAVES)
-    body = sizing.operating_body(netlist, pulse["n1_peak_mv"] / 1e3)
-    current = sizing._run((tmp_path / "operating", netlist, body, sizing._corner("tt")))["current_ua"]
-    estimate_pc = current * 1e-6 * pulse["pulse_width_ps"] * 1e-12 * 1e12
 
-    # The estimate is a rectangle of the n1 width at the peak current. Mn2's current grows
-    # faster than n1, so the real pulse is narrower and the ratio sits near 0.6; the band
-    # fails a charge that is off by a factor of 2 either way.
-    assert 0.4 < pulse["charge_pc"] / estimate_pc < 0.8
+    # Once mn2's mirrored current exceeds what mcasc passes, OUT receives the limit until TEST
+    # rises, so one pulse's charge is close to a rectangle of the limit from the half-height
+    # onset on. The band fails a charge that is off by a factor of 2 either way.
+    assert 0.6 < pulse["charge_pc"] / pulse["estimate_pc"] < 1.6
+    assert 0 < pulse["onset_ns"] < sizing.TEST_LOW_NS
+
+
+def test_pulse_figures_of_a_rectangle_by_hand(tmp_path):
+    # 10 uA from 1.0 ns after TEST falls until TEST rises 2.5 ns after it falls: 15 fC
+    start = sizing.FIRST_EDGE_NS * 1e-9
+    rows = []
+    for step in range(0, 601):
+        time = start - 1e-9 + step * 1e-11
+        inside = start + 1.0e-9 <= time <= start + (sizing.EDGE_NS + sizing.TEST_LOW_NS) * 1e-9
+        rows.append(f"{time:.6e} {10e-6 if inside else 0.0:.6e}")
+    (tmp_path / "pulse.txt").write_text("\n".join(rows) + "\n")
+    pulse = sizing.pulse_figures(tmp_path / "pulse.txt")
+    assert pulse["limit_ua"] == pytest.approx(10.0)
+    assert pulse["onset_ns"] == pytest.approx(0.995, abs=0.01)
+    assert pulse["estimate_pc"] * 1e3 == pytest.approx(15.05, abs=0.1)
+
+
+def test_pulse_without_current_fails(tmp_path):
+    start = sizing.FIRST_EDGE_NS * 1e-9
+    (tmp_path / "pulse.txt").write_text("".join(f"{start - 1e-9 + step * 1e-10:.6e} 0\n" for step in range(70)))
+    with pytest.raises(SizingError, match="no current"):
+        sizing.pulse_figures(tmp_path / "pulse.txt")
 
 
 def test_unit_capacitance_against_area_and_perimeter(tmp_path):

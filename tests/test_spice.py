@@ -26,18 +26,33 @@ def test_a_failed_measurement_is_refused():
         spice.parse_figures("rise_a = failed\n")
 
 
-def test_the_schematic_pair_rises_within_a_gate_delay(tmp_path):
+def test_the_schematic_pair_rises_as_its_pmos_current_charges_the_load(tmp_path):
+    netlist = ROOT / "build" / "netlist" / "inverter_pair_test.spice"
     body = "\n".join([
         "xdut vdd 0 in in outa outb inverter_pair_test",
         "Vdd vdd 0 {vdd}",
         "Vin in 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)",
         "Cloada outa 0 10f",
         "Cloadb outb 0 10f",
-        ".tran 0.1p 1n 0 0.2p",
+        ".tran 1p 20n 0 2p",
         ".meas tran rise_a trig v(outa) val='0.1*vdd' rise=1 targ v(outa) val='0.9*vdd' rise=1",
     ])
-    figures = spice.run(body, tmp_path, netlists=[ROOT / "build" / "netlist" / "inverter_pair_test.spice"])
-    assert 10e-12 < figures["rise_a"] < 200e-12
+    rise = spice.run(body, tmp_path / "rise", netlists=[netlist])["rise_a"]
+
+    # second run: the pMOS current of the pair at half of VDD, which charges the load and the drains
+    body = "\n".join([
+        "xdut vdd 0 0 0 outa outb inverter_pair_test",
+        "Vdd vdd 0 {vdd}",
+        "Vout outa 0 0.6",
+        "Voutb outb 0 0.6",
+        ".control", "op", "let current = -i(Vout)", "print current", ".endc",
+    ])
+    current = spice.run(body, tmp_path / "current", netlists=[netlist])["current"]
+
+    # 0.8 VDD over 10 fF at that current, within a factor of 2 either way: the current falls off
+    # towards VDD and the drains add to the load, and both lengthen the rise
+    estimate = 0.8 * 1.2 * 10e-15 / current
+    assert 0.5 < rise / estimate < 2.0, (rise, estimate)
 
 
 def test_a_broken_deck_fails(tmp_path):
