@@ -32,6 +32,7 @@ BIAS = {
     "mkick": ("nmos", "gate capacitor from MEAS to the R1 return, lifts it when MEAS rises"),
     "msink": ("nmos", "copy of mdiode that draws the reference current of VCASC"),
     "mcascref": ("pmos", "diode-connected copy of mcasc that sets VCASC"),
+    "mdecouple": ("pmos", "gate capacitor from VCASC to VDD, which holds VCASC while the current sources switch"),
 }
 
 TRANSISTORS = {**CORE, **BIAS}
@@ -54,7 +55,7 @@ RESISTOR_FIELDS = {"width": float, "length": float}
 INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 
 # pairs drawn by one matched primitive, which share their finger
-MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"), ("mn2", "msink"), ("mcascref", "mcasc"))
+MIRRORS = (("mn2", "mdiode"), ("mn2", "msink"), ("mp2", "mcascref"), ("mp2", "mcasc"))
 
 CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "OUT", "RET")
 MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "IN")
@@ -153,7 +154,7 @@ def core_module(sizes, name="nbti_half_core"):
 
     # mn2 and the mirror
     add("mn2", d=net["d2"], g=net["n1"], s=vss, b=vss)
-    add("mp2", d=net["d2"], g=net["d2"], s=vdd, b=vdd)
+    add("mp2", d=net["d2"], g=net["VCASC"], s=vdd, b=vdd)
     add("mp3", d=net["d3"], g=net["d2"], s=net["s3"], b=vdd)
 
     # output stage: source switch, gate tie, current source and reset
@@ -226,6 +227,7 @@ def bias_module(sizes, name="nbti_bias"):
     # VCASC follows the return: while MEAS is low msink is off and VCASC rests near VDD
     add("msink", d=net["VCASC"], g=ret, s=vss, b=vss)
     add("mcascref", d=net["VCASC"], g=net["VCASC"], s=vdd, b=vdd)
+    add("mdecouple", d=vdd, g=net["VCASC"], s=vdd, b=vdd)
     return module
 
 
