@@ -27,7 +27,10 @@ HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 GAIN_CONDITIONS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 TEMPERATURES = {"tt_-40C": -40, "tt_125C": 125}
 HELD = 0.2
-VMAX = 0.8
+# held outputs of the charge curves at the two conditions of most charge, from which the
+# sizing rule of tabcell.sizing gives C1
+CURVE_VOLTS = (0.0, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
+SIZED_AT = ("ff_cold", "ff_hot")
 UNIT_FF = 14.0
 TARGETS = {"temperature_pct": 13.0, "supply_ua": 23.0, "spread": 0.04}
 
@@ -194,9 +197,10 @@ def evaluate(pool, candidates, tag, mismatch_floor):
             for shift in (0, 40):
                 jobs.append((folders[index] / f"{name}_{shift}", sizing.shift_mpi(text, shift), held_body(HELD), condition(name)))
                 keys.append((index, name, shift, HELD))
-        for name in ("ff_cold", "ff_hot"):
-            jobs.append((folders[index] / f"{name}_vmax", text, held_body(VMAX), condition(name)))
-            keys.append((index, name, 0, VMAX))
+        for name in SIZED_AT:
+            for volts in CURVE_VOLTS:
+                jobs.append((folders[index] / f"{name}_{volts}V", text, held_body(volts), condition(name)))
+                keys.append((index, name, 0, volts))
     results = dict(zip(keys, pool.map(simulate, jobs)))
     rows = [score({key[1:]: value for key, value in results.items() if key[0] == index}) if text else {"score": -99}
             for index, text in enumerate(netlists)]
@@ -248,21 +252,23 @@ def score(results):
     largest = max(charges[name][0] for name in GAIN_CONDITIONS)
     if largest <= 0.2:
         return {"score": -5.0}
-    kept = []
-    for name in ("ff_cold", "ff_hot"):
-        high = results[(name, 0, VMAX)]
-        kept.append(high["charge"] / sizing.PULSES * 1e15 / charges[name][0] if "error" not in high and charges[name][0] > 0 else 0)
-    units = math.ceil(sizing.PULSES * largest / VMAX / UNIT_FF)
+    units = 0
+    for name in SIZED_AT:
+        curve = [(volts, results[(name, 0, volts)].get("charge", 0.0) / sizing.PULSES * 1e12) for volts in CURVE_VOLTS]
+        curve = sorted(curve + [(HELD, charges[name][0] * 1e-3)])
+        try:
+            units = max(units, sizing.smallest_units(curve, UNIT_FF, sizing.saturation_voltage(curve)))
+        except sizing.SizingError:
+            return {"score": -5.0, "error": f"the charge curve at {name} does not size C1"}
     capacitance = units * UNIT_FF + sizing.LOAD_FF
     gain = {name: sizing.PULSES * (zero - shifted) / capacitance / 40 * 1e3 for name, (zero, shifted) in charges.items()}
     temperatures = [gain[name] for name in ("tt_-40C", "tt", "tt_125C")]
     change = (max(temperatures) - min(temperatures)) / gain["tt"] * 100 if gain["tt"] > 0 else 999.0
     worst = min(gain[name] for name in GAIN_CONDITIONS)
     heaviest = max(supply[name] for name in GAIN_CONDITIONS)
-    value = (worst - 0.02 * max(0.0, change - TARGETS["temperature_pct"]) - 0.05 * max(0.0, heaviest - TARGETS["supply_ua"])
-             - 0.5 * max(0.0, 0.98 - min(kept)))
+    value = worst - 0.02 * max(0.0, change - TARGETS["temperature_pct"]) - 0.05 * max(0.0, heaviest - TARGETS["supply_ua"])
     return {"score": value, "worst": worst, "gain": {name: round(number, 3) for name, number in gain.items()},
-            "temperature_pct": change, "supply_ua": heaviest, "units": units, "kept": min(kept), "charges": charges}
+            "temperature_pct": change, "supply_ua": heaviest, "units": units, "charges": charges}
 
 
 def main(seed, initial, rounds, workers, start):
