@@ -189,12 +189,16 @@ def pulse_figures(path, test_low_ns=TEST_LOW_NS):
     # the current that mp3 delivers flows into the holding source at its positive end
     current = waves["current"]
     window = (time >= start) & (time <= rising)
+    if not window.any():
+        raise SizingError(f"{path} holds no sample while TEST is low")
+    charge = measure.window_average(time, current, start - 0.5e-9, end - 0.5e-9) * PERIOD_NS * 1e-9
+
+    # a pulse whose current starts only after TEST rises has no limit and no onset
     limit = float(current[window].max())
     if limit <= 0:
-        raise SizingError("no current flows into OUT during the pulse")
+        return {"limit_ua": 0.0, "onset_ns": None, "charge_pc": charge * 1e12, "estimate_pc": 0.0}
     above = np.flatnonzero(window & (current >= limit / 2))
     onset = _crossing(time, current, above[0] - 1, limit / 2)
-    charge = measure.window_average(time, current, start - 0.5e-9, end - 0.5e-9) * PERIOD_NS * 1e-9
     return {"limit_ua": limit * 1e6, "onset_ns": (onset - start) * 1e9, "charge_pc": charge * 1e12,
             "estimate_pc": limit * (rising - onset) * 1e12}
 
@@ -489,7 +493,7 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         _table(["condition", "charge per pulse (fC)", "Vmax (V)", "current limit (uA)", "onset (ns)",
                 "one pulse (fC)", "rectangle estimate (fC)"],
                [[corner, f"{values['charge_pc'] * 1e3:.2f}", f"{values['vmax']:.3f}",
-                 f"{values['pulse']['limit_ua']:.2f}", f"{values['pulse']['onset_ns']:.2f}",
+                 f"{values['pulse']['limit_ua']:.2f}", _number(values['pulse']['onset_ns'], 2),
                  f"{values['pulse']['charge_pc'] * 1e3:.2f}", f"{values['pulse']['estimate_pc'] * 1e3:.2f}"]
                 for corner, values in figures.items()]),
         "Gain",
@@ -597,7 +601,7 @@ def main(argv=None):
     for corner, values in figures.items():
         pulse = values["pulse"]
         print(f"{corner}: charge per pulse {values['charge_pc'] * 1e3:.1f} fC, Vmax {values['vmax']:.3f} V, "
-              f"current limit {pulse['limit_ua']:.1f} uA from {pulse['onset_ns']:.2f} ns")
+              f"current limit {pulse['limit_ua']:.1f} uA from {_number(pulse['onset_ns'], 2)} ns")
 
     commit = _commit()
     write_units(PARAMETERS, units)

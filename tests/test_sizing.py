@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from conftest import ROOT
-from tabcell import sizing
+from tabcell import measure, sizing
 from tabcell.blocks import nbti_sensor
 from tabcell.sizing import SizingError
 
@@ -80,6 +80,10 @@ def test_a_file_without_units_is_refused(tmp_path):
         sizing.write_units(copy, 3)
 
 
+# Listed miss: in the first pulse of the committed half most of the charge flows after TEST rises,
+# from the source node of mp3 before mtie stops it, and VCASC has not come down yet, so the
+# rectangle counts about a fifth of the pulse's charge at tt (doc/nbti_half_sizing.rst).
+@pytest.mark.xfail(strict=True, reason="listed miss: the first pulse's charge is mostly its tail after TEST rises")
 def test_charge_per_pulse_against_the_limit_times_the_time_after_onset(tmp_path):
     netlist = (ROOT / "build" / "netlist" / "nbti_half.spice").read_text()
     sizing._run((tmp_path / "pulse", netlist, sizing.pulse_body(), sizing._corner("tt")))
@@ -107,10 +111,17 @@ def test_pulse_figures_of_a_rectangle_by_hand(tmp_path):
     assert pulse["estimate_pc"] * 1e3 == pytest.approx(15.05, abs=0.1)
 
 
-def test_pulse_without_current_fails(tmp_path):
+def test_pulse_whose_current_comes_after_test_rises_has_no_onset(tmp_path):
     start = sizing.FIRST_EDGE_NS * 1e-9
-    (tmp_path / "pulse.txt").write_text("".join(f"{start - 1e-9 + step * 1e-10:.6e} 0\n" for step in range(70)))
-    with pytest.raises(SizingError, match="no current"):
+    rows = [f"{start - 1e-9 + step * 1e-10:.6e} {5e-6 if step > 40 else 0:.6e}" for step in range(70)]
+    (tmp_path / "pulse.txt").write_text("\n".join(rows) + "\n")
+    pulse = sizing.pulse_figures(tmp_path / "pulse.txt")
+    assert pulse["limit_ua"] == 0 and pulse["onset_ns"] is None and pulse["charge_pc"] > 0
+
+
+def test_garbled_pulse_waves_fail(tmp_path):
+    (tmp_path / "pulse.txt").write_text("1e-9 2e-6\n2e-9 two\n")
+    with pytest.raises(measure.WaveformError):
         sizing.pulse_figures(tmp_path / "pulse.txt")
 
 

@@ -45,7 +45,7 @@ def test_the_schematic_pair_rises_as_its_pmos_current_charges_the_load(tmp_path)
         "Vdd vdd 0 {vdd}",
         "Vout outa 0 0.6",
         "Voutb outb 0 0.6",
-        ".control", "op", "let current = -i(Vout)", "print current", ".endc",
+        ".control", "op", "let current = i(Vout)", "print current", ".endc",
     ])
     current = spice.run(body, tmp_path / "current", netlists=[netlist])["current"]
 

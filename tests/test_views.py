@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from conftest import ROOT, draw_cell, read_layout, top_labels
-from tabcell import kits
+from tabcell import kits, params
 from tabcell.primitives import inverter_pair
 
 KIT = kits.load("ihp-sg13g2")
@@ -46,4 +46,6 @@ def test_netlist_sizes_carry_their_prefix(tmp_path):
     assert len(sizes) == 2 * 8
     for name, value in sizes:
         assert re.fullmatch(r"[0-9.]+[nu]", value), f"{name}={value} has no prefix"
-    assert "w='1000n' l='130n' ng='2'" in text
+    pair = inverter_pair.parameters(params.read(params.PARAMS_DIR / "inverter_pair_test.toml"), KIT)
+    width = round(pair.pmos_width * pair.pmos_fingers * 1000)
+    assert f"w='{width}n' l='{round(pair.pmos_length * 1000)}n' ng='{pair.pmos_fingers}'" in text
