@@ -1,5 +1,5 @@
 # Run as: .venv/bin/python tools/conversion_search.py SEED INITIAL ROUNDS WORKERS [--start FILE.toml | FILE.json] [--supply-target UA]
-# or: .venv/bin/python tools/conversion_search.py --evaluate FILE.toml WORKERS
+# or: .venv/bin/python tools/conversion_search.py --evaluate FILE.toml|FILE.json WORKERS
 # Each candidate is a parameter file of the half, netlisted by the generator and simulated with the
 # benches of tabcell.sizing. The best ten are kept in build/conversion_search/search_SEED.json.
 import argparse
@@ -298,9 +298,10 @@ def main(seed, initial, rounds, workers, start):
 
 
 def report(path, workers):
-    """The screening figures of one parameter file, without a search."""
+    """The screening figures of one parameter file, or of the best candidate of a search's file, without a search."""
+    candidate = json.loads(Path(path).read_text())[0][1] if Path(path).suffix == ".json" else read_start(path)
     with ProcessPoolExecutor(workers) as pool:
-        row = evaluate(pool, [read_start(path)], f"evaluate_{Path(path).stem}", -99.0)[0]
+        row = evaluate(pool, [candidate], f"evaluate_{Path(path).stem}", -99.0)[0]
     for key, value in row.items():
         if key != "charges":
             print(f"{key}: {value}")
