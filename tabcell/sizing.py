@@ -536,7 +536,7 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "-----------",
         "",
         f"The charge depends on how long TEST stays low. The seven-pulse bench was run with the TEST-low time "
-        f"{TIMING_CHANGE:.0%} shorter and {TIMING_CHANGE:.0%} longer than the nominal {TEST_LOW_NS} ns, with the 5 ns period kept.",
+        f"{TIMING_CHANGE * 100:g} % shorter and {TIMING_CHANGE * 100:g} % longer than the nominal {TEST_LOW_NS} ns, with the 5 ns period kept.",
         "",
         _table(["corner", "gain, nominal (mV/mV)", "gain, shorter (mV/mV)", "change (%)", "gain, longer (mV/mV)", "change (%)"],
                [[corner, _number(runs[corner]["gain"], 3), _number(runs[f"{corner}_short"]["gain"], 3),
