@@ -99,15 +99,17 @@ Every device is one side of a matched pair, so its finger is at least 0.30 um wi
 Operation
 ---------
 
-While MEAS is low, the multiplexer passes STRESS to the stressed inverter, mpm holds node x high, so mp1 rests, mndisch holds C1 at VSS, mbias is off and mreturn holds the R1 return at VSS. VCASC then rests one pMOS threshold below VDD, so mcascref, mcasc and mdecouple rest too, and TIE is high, so mtie rests.
+While MEAS is low, the multiplexer passes STRESS to the stressed inverter, mpm holds node x high, so mp1 rests, mndisch holds C1 at VSS, mbias is off and mreturn holds the R1 return at VSS. VCASC then rests close to VDD, so mcascref, mcasc and mdecouple rest too, and TIE is high, so mtie rests.
 
-When MEAS rises, one current flows from VDD through mcascref, mbias, rbias and mdiode. It sets VCASC for the current sources of both halves and the R1 return for both mn2. mkick couples the MEAS edge onto the return, which the bias current alone would lift too slowly for the first pulse 2.5 ns later. Each falling edge of TEST turns mhold on and, one gate later, mtie off, and the multiplexer pulls IN low. Node x then rises at a rate set by mpi, mn1 follows it, and the current through R1 lifts n1 above the return. mn2 turns n1 into a current, and mp3 mirrors it through mcasc into C1. Once the mirrored current exceeds what mcasc passes at VCASC, C1 charges at that current until TEST rises, when mhold turns off and mtie stops mp3. An aged mpi slows node x, so the current starts later in each pulse and the stressed half collects less charge. OUTREF - OUTSTR therefore grows with the shift.
+When MEAS rises, one current flows from VDD through mcascref, mbias, rbias and mdiode. It sets VCASC for the current sources of both halves and the R1 return for both mn2. mkick couples the MEAS edge onto the return, which the bias current alone would lift too slowly for the first pulse 2.5 ns later. Each falling edge of TEST turns mhold on and, one gate later, mtie off, and the multiplexer pulls IN low. Node x then rises at a rate set by mpi, mn1 follows it, and the current through R1 lifts n1 above the return. mn2 turns n1 into a current, which mp2 and mp3 mirror into C1 through mcasc, and mcasc caps it at what it passes at VCASC. In this slow-ramp regime the current into C1 starts late in the TEST-low time, as the onset column of the sizing report shows. An aged mpi slows node x, so the current starts later and the stressed half collects less charge. OUTREF - OUTSTR therefore grows with the shift.
 
-Because the charge of a pulse is close to a current limited by mcasc times the time left after the current starts, it depends on how long TEST stays low, and less on the steepness of the devices in the chain. The sizing report gives the gain at 5 % shorter and longer TEST-low time.
+When TEST rises, mhold turns off at once and mtie ties the gate of mp3 to its source one gate later. Until mp3 stops, the charge on its source node still flows into C1, so part of each packet arrives just after TEST rises. VCASC, which rests close to VDD in stress mode, comes down only through the bias current of about 2 uA into mdecouple's gate of about 8 um2, which takes several nanoseconds by hand, so the first pulses deliver less charge than the later ones. The single-pulse table of the sizing report shows the effect: at tt the first pulse delivers about half the average charge of the seven, and the rectangle of its current limit while TEST is low accounts for a fifth of that. Both effects are common to the two halves of the sensor.
+
+The charge depends on how long TEST stays low. The sizing report gives the gain at 5 % shorter and longer TEST-low time.
 
 After the seventh pulse TEST stays high, mhold is off and mtie holds mp3 off, so OUT keeps its charge while MEAS stays high. When MEAS falls, mndisch resets C1.
 
-The plan gave mcasc's gate to MEAS inverted and fed the return from two stacked pMOS. Both are changed here. With its gate on MEAS inverted, mcasc is a switch, the charge follows the steep rise of the mirrored current, and the charge at the slowest and at the fastest condition differ by a factor of five or more, so C1, which the condition of most charge sets, leaves the slow conditions with a small gain. A pMOS current source loses current at high temperature, and a current through a resistor from VCASC to the return gains it, which holds the gain at high temperature. Like the plan's mcasc, the current source rests in stress mode.
+The plan gave mcasc's gate to MEAS inverted and fed the return from two stacked pMOS. Both are changed here, after attempts 5 to 9 below. With its gate on MEAS inverted mcasc is a switch, the charge follows the steep rise of the mirrored current, and C1, which the condition of most charge sets, leaves the slow conditions with a small gain. With mcasc as a current source the gains of the committed half at the seven conditions lie between 0.360 and 0.510 mV/mV, against 0.384 to 0.809 in attempt 5. The current through the resistor grows with temperature, since the gate voltages of mcascref and mdiode that it leaves of VDD fall, from 1.50 uA at ss_cold to 2.26 uA at ss_hot in the sizing report, and that holds the gain at 125 C. Like the plan's mcasc, the current source rests in stress mode.
 
 Sizing
 ------
@@ -117,18 +119,97 @@ Sizing
 Mismatch
 --------
 
-The gain spread and the zero-shift offset of the half come from signoff's mismatch samples on the half's design configuration ``signoff/nbti_half.toml``. Its bench ``python3 -m tabcell.benches.half`` runs seven pulses at 0 and at 40 mV of shift in one run, so that both see the same sample, with 50 fF on OUT, and prints the two-point gain and the zero-shift output. CI does not run this configuration, which has no locked limits.
+The gain spread and the zero-shift offset of the half come from signoff's mismatch samples on the half's design configuration ``signoff/nbti_half.toml``. Its bench ``python3 -m tabcell.benches.half`` runs seven pulses at 0 and at 40 mV of shift in one run, so that both see the same sample, with 50 fF on OUT, and prints the two-point gain and the zero-shift output. CI does not run this configuration, which has no locked limits. The run is::
 
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40
 
-MISMATCH_FIGURES
+The run on commit 5810678, whose sizes and netlist are those of the sizing report, gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure over 40 samples at tt
+     - value
+   * - gain, sigma over mean
+     - 3.39 %
+   * - gain, least to greatest
+     - 0.426 to 0.502 mV/mV
+   * - zero-shift output, sigma
+     - 21.5 mV
+
+The zero-shift output is that of one half. The sensor's offset is the difference of two halves, so its sigma is about 1.4 times this, some 30 mV, which reads as about 60 mV of shift at the gain of tt. A reading is therefore the change of Vdiff from a value stored when the sensor was fresh (second review, case 3).
 
 Design attempts
 ---------------
 
-ATTEMPTS
+The first half built (attempts 1 to 4) followed the paper's regime, in which the inverter's edge is fast and the n1 pulse is short. Its gain stayed near a quarter of the row, because 40 mV of shift changed the charge per pulse by only about 5 %, and C1, which the condition of most charge sets, left the slow corners with a small output. Studies of copies of that half outside the project then found the slow-ramp regime, in which node x is still rising when TEST returns high. Attempts 5 to 9 are of this half, in the slow-ramp regime, with the multiplexer and TEST gate of the sensor in the netlist.
+
+The searches of attempts 6 to 9 rank each candidate by ``tools/conversion_search.py``, a screen that runs seven pulses into a held output at ss_cold, ff_hot, ss_hot, ff_cold and tt at -40, 27 and 125 C, with and without 40 mV of shift, and predicts the gain after sizing. It also estimates the gain spread from a one-sigma threshold offset on each device of the half, one at a time. The screen uses a 10 ps step, where the sizing uses 5 ps, so its figures are estimates. A search runs as ``tools/conversion_search.py SEED INITIAL ROUNDS WORKERS``, and its start files are in ``tools/search_starts/``. Each gain below is of the half alone, before layout, and the supply current is that of the sensor counted from the half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what was tried
+     - outcome
+   * - 1
+     - 240 random sizings at tt, with mbias as a weak long-channel source and C1 of three 3 um units
+     - The best reached 0.41 mV/mV at tt, but its return had not settled at the first pulse, and most of the charge came from mn2's current between pulses. The search script of this attempt was not kept.
+   * - 2
+     - the best of attempt 1 with mhold added, at the five corners
+     - 0.46 mV/mV at tt and 0.42 at ss_cold, while ff_hot saturated at VDD with the same C1. The search script of this attempt was not kept.
+   * - 3
+     - an evolutionary search that scores the gain after sizing, with mkick added: ``tools/half_search.py 21 240 30 6``, 240 random sizings and 30 rounds of 30 mutations
+     - The best score was 0.250 mV/mV. With mhold and mndisch as below, and after the sizing on commit 8dbbedb, the half reached 0.157 mV/mV at ss_cold, its worst corner, and 0.199 at tt, and its gain at tt changed by 51.5 % from -40 to 125 C.
+   * - 4
+     - the same search scoring the temperature row too, started from the ten best of attempt 3: ``tools/half_search.py 22 160 26 7 --temperature --start build/half_search/search_21.json``
+     - The best score was 0.189 mV/mV. After the sizing, the half reached 0.122 mV/mV at ss_cold and 0.192 at tt, and its gain at tt changed by 15.2 % from -40 to 125 C.
+   * - 5
+     - The drawable sizes of the studies, with the plan's output stage (mhold on the source of mp3, mtie on TIE, mcasc with its gate on MEAS inverted), the return fed by two stacked 0.30 by 4.00 um pMOS, mp3 drawn as twice mp2, and the half's own multiplexer and TEST gate: ``tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8`` on commit 7229070
+     - 0.384 mV/mV at ss_hot, 0.534 at ss_cold and 0.662 at tt; a gain change of 21.3 % from -40 to 125 C; 49.2 uA; a spread estimate of 3.2 %; C1 of 20 units. The studies' row gave 0.534 at ss_cold and 16.4 % without the crossing, the multiplexer and the TEST gate.
+   * - 6
+     - a search of the sizes in the topology of attempt 5: ``tools/conversion_search.py 6 30 25 5`` on commit 7229070, stopped after 7 of 25 rounds
+     - Near 25 uA the search kept at most 0.282 mV/mV at the worst condition, ss_hot, with 26.8 uA and a change of 4.5 % over temperature, and 0.127 mV/mV with 23.7 uA. The charge at ss_hot stayed a small part of the charge at ff_cold, which sets C1.
+   * - 7
+     - mcasc as a current source whose gate is VCASC, a diode-connected copy of its finger in the bias, fed from a branch that copies the return's diode current, while the return is fed through an rppd resistor from VDD; the logic at 0.30 um: ``tools/conversion_search.py 71 20 30 3 --start tools/search_starts/attempt7_search71.json`` on commit 318c906, stopped after 6 rounds, and from its population ``tools/conversion_search.py 72 20 30 5 --start tools/search_starts/attempt7_search72.json``, stopped after 4 rounds without a better candidate
+     - 0.370 mV/mV at ss_hot and 0.49 at tt, 11.2 % over temperature, 23.2 uA, a spread estimate of 5.6 %. The gains of the five conditions lay within 30 % of each other, against a factor of 1.7 in attempt 5, but the two bias branches drew 5 uA. The start of search 71 came from a search of the same generator that was stopped after one round, started in turn from a search on a working copy that was not committed.
+   * - 8
+     - mp2 as a current source with its gate on VCASC, so that mn2 and mp2 compare currents and mp3 switches fully on, with a gate capacitor on VCASC: ``tools/conversion_search.py 8 24 30 5 --start tools/search_starts/attempt8_search8.json`` on commit 84d77d2, stopped after 4 rounds
+     - No candidate passed 0.14 mV/mV at the worst condition. Probes of the start candidate at tt and ss_hot showed the trip point so late at the slow conditions that little current-limited time was left before TEST rose. This topology was not taken further.
+   * - 9
+     - one bias current from VDD through the diode-connected mcascref, mbias, the bias resistor and mdiode, which sets both VCASC and the return and saves attempt 7's second branch, with the gate capacitor on VCASC: ``tools/conversion_search.py 9 20 30 3 --start tools/search_starts/attempt9_search9.json`` on commit edccc23 (4 rounds); ``tools/conversion_search.py 91 20 30 5 --start tools/search_starts/attempt9_search91.json --supply-target 30`` on commit db64754 (4 rounds); ``tools/conversion_search.py 93 20 30 7 --start tools/search_starts/attempt9_search93.json --supply-target 24`` on commit e9bbc70 (6 rounds); ``tools/conversion_search.py 94 20 30 7 --start tools/search_starts/attempt9_search94.json --supply-target 24`` on commit dfc90c1
+     - Search 9 reached 0.384 mV/mV at ss_cold with 11.0 %, 22.8 uA and a spread estimate of 3.2 %. With 30 uA allowed, search 91 reached 0.559 mV/mV at all five conditions with 8.0 %, 29.0 uA and 2.7 %, which shows what the supply row costs. Search 93 came back to 24.0 uA at 0.495 mV/mV, 12.5 % and 2.8 %, but its screen took Vmax as 0.8 V, and the sizing's 2 % rule gave 0.605 V at ff_cold for its best candidate and 11 units of C1 where the screen had counted 8. Search 94 screens with the sizing's rule and, in 3 rounds, found nothing better than the best of search 93, which it scored at 0.422 mV/mV. That candidate, with C1 of 11 units, is the committed half (commit 5810678).
+
 
 Where the design stands
 -----------------------
 
-STANDING
+The committed half meets three of the four rows before layout and misses the gain row. The sizing report, made on commit 044e5e4 with these sizes, gives its figures, and the mismatch run above its spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - half as committed
+     - met
+   * - gain
+     - at least 0.5 mV/mV at every corner, and at the two crossings
+     - 0.360 at ss_cold, 0.370 at ss_hot, 0.434 at sf, 0.474 at tt, 0.501 at ff_hot
+     - no
+   * - gain_temperature
+     - at most 15 %
+     - 13.5 % at tt from -40 to 125 C
+     - yes
+   * - supply_current
+     - at most 25 uA for the sensor
+     - 23.9 uA at ff_hot, counted from the half
+     - yes
+   * - gain_spread
+     - sigma over mean at most 5 %
+     - 3.4 % over 40 samples at tt
+     - yes
+
+The gain is short at the ss corners and at sf, where the slow nMOS raise the two thresholds that node x has to pass, so the current into C1 starts latest and the first pulses deliver almost nothing. The charge at ff_hot, 12.8 fC a pulse, is five times that at ss_cold, 2.4 fC, and C1 must hold the seven packets of ff_cold, where the charge has fallen by 2 % already at 0.605 V of output. The supply row bounds the charge that a larger current limit would buy. With 30 uA allowed, search 91 found candidates that its screen scored at 0.56 mV/mV everywhere, but rescored with the sizing's 2 % rule by ``tools/conversion_search.py --evaluate tools/search_starts/attempt9_search93.json 8`` on commit 23b79c0, the best of them reached only 0.275 mV/mV with C1 of 24 units, because its charge falls with the output even sooner. The attempts so far therefore place the half near 0.36 to 0.42 mV/mV at its worst condition within 25 uA.
+
+Four directions remain open. The first pulses could be made useful by settling VCASC before the first pulse, as mkick does for the return. A flatter charge curve, from a longer mcasc or a cascode on it, would raise the Vmax of ff_cold and shrink C1. The charge that flows after TEST rises could be cut by a smaller source node on mp3. And the two nMOS thresholds that node x must pass could be lowered at the ss corners by a return that tracks them less. The gain row stays open in ``signoff/pending`` with the figure above.

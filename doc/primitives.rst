@@ -8,7 +8,7 @@ Every group of matched devices sits in a cell of its own whose name ends in ``_m
 Matched inverter pair
 ---------------------
 
-The pair holds two identical inverters A and B, the stressed and the reference inverter of the sensor. It is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices between dummies at both ends whose gates are tied to the ring. In the order A B B A each device is split into two halves around the centre of the row, which cancels a linear gradient. In the order A B each device stays whole, for a device whose best size is one finger, and a gradient along the row then reaches A and B unequally. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length and at least as long as the crossings to Metal3 need, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled.
+The pair holds two identical inverters A and B, the stressed and the reference inverter of the sensor. It is drawn as two rows of like devices, the nMOS row in a ptap ring and the pMOS row in an ntap ring inside one NWell. Each row holds the A and B devices between dummies at both ends whose gates are tied to the ring. In the order A B B A each device is split into two halves around the centre of the row, which cancels a linear gradient. In the order A B each device stays whole, for a device whose best size is one finger, and a gradient along the row then reaches A and B unequally. The drains of A and B face each other, so both outputs see the same neighbours. The drain and gate tracks run on Metal2 inside the ring, all four of equal length and at least as long as the crossings to Metal3 need, and A's tracks are the outer ones in the nMOS row and B's in the pMOS row. The inputs and outputs cross between the rows on Metal3, where they are labelled. The test cell ``inverter_pair_test`` draws the sensor's own mpi and mni as ``tabcell/params/nbti_sensor.toml`` gives them, and ``tests/test_nbti_half.py`` holds the two files equal.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The pair holds two identical inverters A and B, the stressed and the reference i
      - Metal1
      - ptap ring, nMOS sources, dummies and substrate
 
-The ``pair`` bench drives both inputs from one source with a 20 ps falling edge, loads each output with 10 fF and prints the 10 to 90 % rise times ``rise_a`` and ``rise_b`` and ``skew_pct``.
+The ``pair`` bench drives both inputs from one source with a 20 ps falling edge, loads each output with 10 fF, runs for 15 ns, which the slow rise of the sensor's inverter needs, and prints the 10 to 90 % rise times ``rise_a`` and ``rise_b`` and ``skew_pct``.
 
 Current mirror
 --------------
@@ -242,7 +242,7 @@ The check does not look at:
 Results
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on the tree of commit 30bb455, on extracted netlists. It ended in SIGNOFF PASS.
+The figures below come from ``signoff run signoff/primitives.toml`` on extracted netlists. The inverter pair's row is from the run on the tree of commit 5810678, where the test cell draws the sensor's own inverter in the order A B, and the other rows from the run on commit 30bb455, whose cells are unchanged. Both ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -256,11 +256,11 @@ The figures below come from ``signoff run signoff/primitives.toml`` on the tree 
      - fs
    * - pair_skew (%)
      - at most 1
-     - 0.183
-     - 0.180
-     - 0.185
-     - 0.184
-     - 0.181
+     - 0.884
+     - 0.883
+     - 0.869
+     - 0.888
+     - 0.880
    * - mirror_ratio (%)
      - at most 2
      - 0.00006
@@ -283,4 +283,4 @@ The figures below come from ``signoff run signoff/primitives.toml`` on the tree 
      - 0.023
      - 0.023
 
-The extracted wiring is the only systematic difference between A and B in these netlists, so the ratio rows measure the symmetry of the layout. The cap array's extraction gives A and B identical wiring, hence the exact zero. The stretch row pair_skew_spread, 40 mismatch samples at tt, reached 6.30 % at 3 sigma against its goal of 5 % and is listed in ``signoff/pending``.
+The extracted wiring is the only systematic difference between A and B in these netlists, so the ratio rows measure the symmetry of the layout. The cap array's extraction gives A and B identical wiring, hence the exact zero. The stretch row pair_skew_spread, 40 mismatch samples at tt, reached 3.63 % at 3 sigma against its goal of 5 % in the run of commit 5810678. pair_skew of the sensor's inverter in the order A B is 0.89 %, close to its limit of 1 %, against about 0.18 % for the earlier test cell, a faster inverter in the order A B B A.

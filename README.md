@@ -6,12 +6,12 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 
 | part | state |
 | --- | --- |
-| matched inverter pair (`inverter_pair_test`) | drawn, DRC and LVS clean, `pair_skew` met at all five corners after extraction |
+| matched inverter pair (`inverter_pair_test`) | the sensor's own inverter in the order A B, drawn, DRC and LVS clean, `pair_skew` met at all five corners after extraction |
 | current mirror (`current_mirror_test`) | drawn, DRC and LVS clean, `mirror_ratio` met at all five corners after extraction |
 | rppd resistor string (`resistor_string_test`) | drawn, DRC and LVS clean, `res_ratio` met at all five corners after extraction with wire resistance |
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
-| one sensor half (`nbti_half`) | schematic generator, bias from kit devices, C1 sized by `tabcell.sizing`; the half's gain is below the specification, see `doc/nbti_half_sizing.rst` |
+| one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` at the corners and two crossings; before layout it meets the temperature, supply-current and spread rows and misses the gain row (0.360 mV/mV at ss_cold), see `doc/nbti_half.rst` |
 | `nbti_sensor` | specification and configuration only; no sensor schematic or layout yet |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
@@ -35,6 +35,10 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
     make check-rings  # fails unless every matched pair of the test cells lies in a closed tap ring
     make check        # make, the ring check, pytest, the sizing check, then signoff run on both configurations
     .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
+    signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40   # the half's gain spread and offset
+    .venv/bin/python tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8   # the screen of a sizing
+
+`signoff/nbti_half.toml` is a design configuration of one sensor half for `signoff sim`. It has no locked limits, and `make check` does not run it.
 
 `make check` is the test command, and `.ci/run` calls it. Its sizing check reruns the charge measurements of `tabcell.sizing` and fails unless they choose the C1 that the parameter file holds. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
 
@@ -49,6 +53,6 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. `make
 | file | contents |
 | --- | --- |
 | `doc/primitives.rst` | the primitives, their test cells, benches and sign-off figures |
-| `doc/nbti_half.rst` | one sensor half: its circuit, operation, bias and design attempts |
+| `doc/nbti_half.rst` | one sensor half: its circuit, operation, mismatch figures and design attempts |
 | `doc/nbti_half_sizing.rst` | the integrator sizing report, written by `python -m tabcell.sizing` |
 | `doc/design_review.rst` | the faults that the reviews of the plan found, their fixes and the tests that cover them |
