@@ -128,7 +128,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
    * - T2
      - A TEST inverter on the gate of Mtie puts 0 V on it for the whole stress time, and Mcasc with its gate at VSS sits at about the threshold, so both age in both halves.
      - serious
-     - Mtie is driven by a NAND2 of TEST and MEAS, which is high in stress mode. The plan put Mcasc's gate on MEAS inverted. The half as built makes Mcasc a current source whose gate is VCASC, which the bias leaves about one threshold below VDD while MEAS is low, so it rests too.
+     - Mtie is driven by a NAND2 of TEST and MEAS, which is high in stress mode. The plan put Mcasc's gate on MEAS inverted. The half as built makes Mcasc a current source whose gate is VCASC, which rests close to VDD while MEAS is low (1.15 V at tt in the test below), so it rests too.
      - ``tests/test_nbti_half.py`` holds mtie's gate to the NAND2, and solves the half's operating point with MEAS and STRESS low, where no pMOS of the measured path but mpi sees more than half of VDD. The stress-mode operating-point bench of the sensor, which prints the gate-source voltage of every pMOS, belongs to the sensor schematic (``tabcell:check:stress_bias``).
    * - T3
      - The studied Mpi of 0.31 by 0.50 um can't be drawn by the matched-pair primitive, and rounding it up doubles the device that sets the charge.
