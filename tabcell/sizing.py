@@ -70,16 +70,21 @@ def _instances():
                      for name, supply, ports, cell in parts)
 
 
+def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES):
+    """MEAS, the test pulses and STRESS high, as the plan's bench stimulus gives them."""
+    return f"""Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}})
+Vtest test 0 pulse({{vdd}} 0 {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
+Vstress stress 0 {{vdd}}"""
+
+
 def stimulus(test_low_ns=TEST_LOW_NS, pulses=PULSES):
-    """Supplies, MEAS, TEST and STRESS high, and the parts of one half with OUT left open."""
+    """Supplies, the sources, and the parts of one half with OUT left open."""
     return f"""
 Vdd vdd 0 {{vdd}}
 Vddmux vddmux 0 {{vdd}}
 Vddcontrol vddcontrol 0 {{vdd}}
 Vddbias vddbias 0 {{vdd}}
-Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}})
-Vtest test 0 pulse({{vdd}} 0 {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
-Vstress stress 0 {{vdd}}
+{sources(test_low_ns, pulses)}
 {_instances()}
 """
 
@@ -221,11 +226,15 @@ print unit_ff
 """
 
 
+def output_load(c1_units, side_um, load_ff):
+    """C1 as cap_cmim units on OUT and the read-out load beside it."""
+    units = "\n".join(f"xc1_{index} out 0 cap_cmim w={side_um}u l={side_um}u" for index in range(c1_units))
+    return units + "\n" + (f"Cload out 0 {load_ff}f" if load_ff else "")
+
+
 def transient_body(c1_units, side_um, load_ff, test_low_ns=TEST_LOW_NS):
     """The seven pulses into C1 and the read-out load; OUT is read after the last pulse, the supplies over the pulses."""
-    units = "\n".join(f"xc1_{index} out 0 cap_cmim w={side_um}u l={side_um}u" for index in range(c1_units))
-    load = f"Cload out 0 {load_ff}f" if load_ff else ""
-    return stimulus(test_low_ns) + units + "\n" + load + f"""
+    return stimulus(test_low_ns) + output_load(c1_units, side_um, load_ff) + f"""
 .tran 5p {END_NS + 3}n
 .meas tran out_end find v(out) at={END_NS + 2}n
 {supply_lines(test_low_ns)}
@@ -234,9 +243,7 @@ def transient_body(c1_units, side_um, load_ff, test_low_ns=TEST_LOW_NS):
 
 def hold_body(c1_units, side_um, load_ff):
     """The seven pulses, then TEST high and MEAS high until HOLD_NS: the output must stay where it ended."""
-    units = "\n".join(f"xc1_{index} out 0 cap_cmim w={side_um}u l={side_um}u" for index in range(c1_units))
-    load = f"Cload out 0 {load_ff}f" if load_ff else ""
-    return stimulus() + units + "\n" + load + f"""
+    return stimulus() + output_load(c1_units, side_um, load_ff) + f"""
 .tran 5p {HOLD_NS}n
 .meas tran out_end find v(out) at={END_NS + 2}n
 .meas tran out_held find v(out) at={HOLD_NS - 1}n

@@ -145,9 +145,7 @@ def test_supply_current_against_charges_per_pulse(tmp_path):
     devices, logic = sizes["devices"], sizes["logic"]
     netlist = (ROOT / "build" / "netlist" / "nbti_half.spice").read_text()
     units, side = sizes["integrator"]["c1_units"], sizes["integrator"]["c1_unit"]
-    c1 = "\n".join(f"xc1_{index} out 0 cap_cmim w={side}u l={side}u" for index in range(units))
-    body = sizing.stimulus() + c1 + f"""
-Cload out 0 {sizing.LOAD_FF}f
+    body = sizing.stimulus() + sizing.output_load(units, side, sizing.LOAD_FF) + f"""
 .control
 tran 5p {sizing.END_NS + 3}n
 {sizing.supply_lines().replace('.meas', 'meas')}

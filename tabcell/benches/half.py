@@ -19,9 +19,7 @@ def deck(header, netlist):
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
-Vmeas meas 0 pwl(0 0 {sizing.MEAS_RISE_NS}n 0 {sizing.MEAS_RISE_NS + sizing.EDGE_NS}n {{vdd}})
-Vtest test 0 pulse({{vdd}} 0 {sizing.FIRST_EDGE_NS}n {sizing.EDGE_NS}n {sizing.EDGE_NS}n {sizing.TEST_LOW_NS}n {sizing.PERIOD_NS}n {sizing.PULSES})
-Vstress stress 0 {{vdd}}
+{sizing.sources()}
 xhalf vdd 0 meas test stress out nbti_half
 Cload out 0 {sizing.LOAD_FF}f
 .control
