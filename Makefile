@@ -13,9 +13,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBRARY := $(shell find tabcell -name '*.py' -o -name '*.toml')
 
-.PHONY: all test check-rings sizing-check signoff check clean
+.PHONY: all test check-rings sizing-check stress-bias signoff check clean
 
-BLOCK_NETLISTS := build/netlist/nbti_half.spice
+BLOCK_NETLISTS := build/netlist/nbti_sensor.spice build/netlist/nbti_half.spice
 
 all: $(VENV)/installed $(HDL21_VENV)/installed $(GDS) $(NETLISTS) $(BLOCK_NETLISTS)
 
@@ -36,8 +36,8 @@ build/gds/%.gds: tools/draw.py $(LIBRARY) $(VENV)/installed
 build/netlist/%.spice: tools/netlist.py $(LIBRARY) $(HDL21_VENV)/installed
 	$(HDL21_VENV)/bin/python tools/netlist.py $* $@
 
-build/netlist/nbti_half.spice: $(LIBRARY) $(HDL21_VENV)/installed
-	$(HDL21_VENV)/bin/python -m tabcell.blocks.nbti_sensor $@
+build/netlist/nbti_sensor.spice build/netlist/nbti_half.spice: build/netlist/%.spice: $(LIBRARY) $(HDL21_VENV)/installed
+	$(HDL21_VENV)/bin/python -m tabcell.blocks.nbti_sensor --cell $* $@
 
 test: all
 	$(VENV)/bin/python -m pytest -q
@@ -48,6 +48,9 @@ check-rings: $(RING_CELLS:%=build/gds/%.gds) $(VENV)/installed
 sizing-check: all
 	$(VENV)/bin/python -m tabcell.sizing --check --workers $(WORKERS)
 
+stress-bias: build/netlist/nbti_sensor.spice $(VENV)/installed
+	$(VENV)/bin/python -m tabcell.benches.stress_bias $<
+
 signoff: all
 	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml &&) true
 
@@ -56,6 +59,7 @@ check:
 	@tools/timed check-rings $(MAKE) --no-print-directory check-rings
 	@tools/timed pytest $(MAKE) --no-print-directory test
 	@tools/timed sizing-check $(MAKE) --no-print-directory sizing-check
+	@tools/timed stress-bias $(MAKE) --no-print-directory stress-bias
 	@tools/timed signoff-primitives signoff run signoff/primitives.toml
 	@tools/timed signoff-nbti_sensor signoff run signoff/nbti_sensor.toml
 	@echo "open items (signoff/pending):"

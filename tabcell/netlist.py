@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 
@@ -5,14 +6,31 @@ class NetlistError(ValueError):
     pass
 
 
+# ngspice's ground, which is global inside a subcircuit too
+GROUND = "0"
+
+# terminals of each element letter that is not a subcircuit instance
+TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4}
+
+
 @dataclass(frozen=True)
 class Instance:
-    """One instance line: its name, the nets of its terminals, the model or subcircuit, and its parameters."""
+    """One element line: its name, the nets of its terminals, the model, subcircuit or value, and the rest."""
 
     name: str
     nets: tuple
     model: str
     parameters: tuple
+
+
+@dataclass(frozen=True)
+class Leaf:
+    """An element of a flattened subcircuit, with its path and nets named from the top."""
+
+    path: str
+    model: str
+    nets: tuple
+    parameters: tuple = ()
 
 
 def statements(text):
@@ -32,15 +50,24 @@ def statements(text):
 
 
 def _instance(words):
-    """An x instance: the words up to the first parameter are nets and then the model."""
-    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    if split < 3:
-        raise NetlistError(f"instance {words[0]} has no nets or no model: {' '.join(words)}")
-    return Instance(words[0], tuple(words[1:split - 1]), words[split - 1], tuple(words[split:]))
+    """An element line. For an x instance the words up to the first parameter are nets and then
+    the subcircuit; other letters have a fixed count of nets, followed by a value or a model."""
+    letter = words[0][0].lower()
+    if letter == "x":
+        split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        if split < 3:
+            raise NetlistError(f"instance {words[0]} has no nets or no model: {' '.join(words)}")
+        return Instance(words[0], tuple(words[1:split - 1]), words[split - 1], tuple(words[split:]))
+    if letter not in TERMINALS:
+        raise NetlistError(f"{words[0]} is not an element that the flattener reads: {' '.join(words)}")
+    count = TERMINALS[letter]
+    if len(words) < count + 2 or any("=" in word for word in words[1:count + 2]):
+        raise NetlistError(f"{words[0]} needs {count} nets and a value or model: {' '.join(words)}")
+    return Instance(words[0], tuple(words[1:count + 1]), words[count + 1], tuple(words[count + 2:]))
 
 
 def subcircuits(text):
-    """{name: (ports, [Instance])} of every subcircuit; only x instances are allowed inside."""
+    """{name: (ports, [Instance])} of every subcircuit."""
     found, current = {}, None
     for statement in statements(text):
         words = statement.split()
@@ -57,19 +84,29 @@ def subcircuits(text):
                 raise NetlistError(".ends without .subckt")
             current = None
         elif current is not None:
-            if keyword[0] != "x":
-                raise NetlistError(f"{words[0]} in {current} is not a subcircuit instance")
+            if keyword.startswith("."):
+                raise NetlistError(f"{words[0]} inside subcircuit {current} is not read")
             found[current][1].append(_instance(words))
     if current is not None:
         raise NetlistError(f"subcircuit {current} has no .ends")
     return found
 
 
+def root(text):
+    """The one subcircuit that no other instantiates."""
+    cells = subcircuits(text)
+    used = {instance.model for _, instances in cells.values() for instance in instances}
+    roots = [name for name in cells if name not in used]
+    if len(roots) != 1:
+        raise NetlistError(f"the netlist has {len(roots)} top subcircuits ({', '.join(roots) or 'none'}); name one")
+    return roots[0]
+
+
 def flatten(text, top):
-    """Every leaf instance under the subcircuit `top` as (path, model, nets), with nets named from the top.
+    """Every leaf element under the subcircuit `top`, as a Leaf with its nets named from the top.
 
     A path joins the instance names with dots, as ngspice names them (xcore.xmp2); a net of the top
-    keeps its name and an inner net is prefixed with the path of its subcircuit (xcore.d2).
+    keeps its name, as does the ground 0, and an inner net is prefixed with the path of its subcircuit (xcore.d2).
     """
     cells = subcircuits(text)
     if top not in cells:
@@ -81,16 +118,43 @@ def flatten(text, top):
             raise NetlistError(f"subcircuit {name} nests too deep")
         ports, instances = cells[name]
         for instance in instances:
-            nets = tuple(mapping.get(net, f"{prefix}{net}") for net in instance.nets)
+            nets = tuple(net if net == GROUND else mapping.get(net, f"{prefix}{net}") for net in instance.nets)
             path = f"{prefix}{instance.name}"
-            if instance.model in cells:
+            if instance.name[0].lower() == "x" and instance.model in cells:
                 inner_ports = cells[instance.model][0]
                 if len(inner_ports) != len(nets):
                     raise NetlistError(f"{path} gives {len(nets)} nets to {instance.model}, which has {len(inner_ports)} ports")
                 walk(instance.model, path + ".", dict(zip(inner_ports, nets)), depth + 1)
             else:
-                leaves.append((path, instance.model, nets))
+                leaves.append(Leaf(path, instance.model, nets, instance.parameters))
 
     top_ports = cells[top][0]
     walk(top, "", {port: port for port in top_ports}, 0)
     return leaves
+
+
+def flat_name(name):
+    """A path or an inner net as one SPICE name, with underscores for the dots, as Magic names x1/n x1_n."""
+    return name.replace(".", "_")
+
+
+def element_line(leaf):
+    """The SPICE line of a leaf in a flat subcircuit; its name keeps the letter of its element."""
+    letter = leaf.path.rsplit(".", 1)[-1][0]
+    name = flat_name(leaf.path)
+    if name[0].lower() != letter.lower():
+        name = letter + "_" + name
+    return " ".join([name, *(flat_name(net) for net in leaf.nets), leaf.model, *leaf.parameters])
+
+
+def replace_subcircuit(text, name, body):
+    """The netlist with the definition of subcircuit `name` replaced by `body`, every other line as it was."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(name)}(\s|$)", line.strip(), re.IGNORECASE)), None)
+    if start is None:
+        raise NetlistError(f"the netlist has no subcircuit {name}")
+    end = next((index for index in range(start, len(lines)) if lines[index].strip().lower().startswith(".ends")), None)
+    if end is None:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    return "\n".join(lines[:start] + body.rstrip("\n").splitlines() + lines[end + 1:]) + "\n"

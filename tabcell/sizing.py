@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from tabcell import measure, params, spice
+from tabcell import emulation, measure, params, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "nbti_half.spice"
@@ -50,24 +50,38 @@ PULSE_WAVES = "pulse.txt"
 # multiplexers but one control and one bias
 SUPPLIES = {"core": "Vdd", "mux": "Vddmux", "control": "Vddcontrol", "bias": "Vddbias"}
 SENSOR_COUNT = {"core": 2, "mux": 2, "control": 1, "bias": 1}
+SUPPLIES_NETS = ("vdd", "vddmux", "vddcontrol", "vddbias")
+PARTS = "nbti_half_parts"
 
 
 class SizingError(RuntimeError):
     pass
 
 
-def _instances():
-    """The control, multiplexer, core and bias of one half, each on a supply of its own."""
+def half_parts(netlist):
+    """The half's netlist with a subcircuit that holds its control, multiplexer, core and bias, each on a
+    supply of its own, so that the supply current of every part can be measured."""
     from tabcell.blocks import nbti_sensor
 
-    nets = {"VSS": "0", "MEAS": "meas", "MEASB": "measb", "TEST": "test", "STRESS": "stress", "TIE": "tie", "IN": "in",
-            "OUT": "out", "RET": "ret", "VCASC": "vcasc"}
-    parts = (("xcontrol", "vddcontrol", nbti_sensor.CONTROL_PORTS, "nbti_control"),
-             ("xmux", "vddmux", nbti_sensor.MUX_PORTS, "nbti_mux"),
-             ("xcore", "vdd", nbti_sensor.CORE_PORTS, "nbti_half_core"),
-             ("xbias", "vddbias", nbti_sensor.BIAS_PORTS, "nbti_bias"))
-    return "\n".join(f"{name} {' '.join(supply if port == 'VDD' else nets[port] for port in ports)} {cell}"
-                     for name, supply, ports, cell in parts)
+    nets = {"VSS": "0", "MEAS": "meas", "MEASB": "measb", "TEST": "test", "STRESS": "stress", "TIE": "tie",
+            "IN": "str_in", "X": "str_out", "OUT": "out", "RET": "ret", "VCASC": "vcasc"}
+    instances = (("xcontrol", "vddcontrol", nbti_sensor.CONTROL_PORTS, "nbti_control"),
+                 ("xmux", "vddmux", nbti_sensor.MUX_PORTS, "nbti_mux"),
+                 ("xcore", "vdd", nbti_sensor.CORE_PORTS, "nbti_half_core"),
+                 ("xbias", "vddbias", nbti_sensor.BIAS_PORTS, "nbti_bias"))
+    lines = [f".subckt {PARTS} {' '.join(SUPPLIES_NETS)} meas test stress out"]
+    lines += [f"{name} {' '.join(supply if port == 'VDD' else nets[port] for port in ports)} {cell}"
+              for name, supply, ports, cell in instances]
+    return netlist.rstrip("\n") + "\n" + "\n".join(lines + [f".ends {PARTS}"]) + "\n"
+
+
+def shifted(netlist, shift_mv):
+    """The netlist of `half_parts` with the gate-side shift of the half's Mpi."""
+    return emulation.shift_gate(netlist, shift_mv, top=PARTS, supply="vdd")
+
+
+def _instance():
+    return f"xhalf {' '.join(SUPPLIES_NETS)} meas test stress out {PARTS}"
 
 
 def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES):
@@ -85,7 +99,7 @@ Vddmux vddmux 0 {{vdd}}
 Vddcontrol vddcontrol 0 {{vdd}}
 Vddbias vddbias 0 {{vdd}}
 {sources(test_low_ns, pulses)}
-{_instances()}
+{_instance()}
 """
 
 
@@ -104,44 +118,6 @@ def supply_figures(figures):
     """Supply currents in uA, positive out of VDD, of each part, the half and the sensor."""
     parts = {part: -figures[f"supply_{part}"] * 1e6 for part in SUPPLIES}
     return dict(parts, half=sum(parts.values()), sensor=sum(SENSOR_COUNT[part] * value for part, value in parts.items()))
-
-
-def shift_mpi(netlist, shift_mv):
-    """Copy of the half's netlist with a source of `shift_mv` in series with the gate of mpi.
-
-    The source is positive towards the gate, so that mpi sees its input plus the shift, as an
-    aged device with a larger threshold would. Only the core subcircuit's mpi is changed.
-    """
-    return gate_source(netlist, "xmpi", shift_mv)
-
-
-def gate_source(netlist, instance, millivolts, subcircuit="nbti_half_core"):
-    """Copy of the half's netlist with a source in series with the gate of one instance of a subcircuit.
-
-    Both the Hdl21 layout, with the terminals on a continuation line, and one instance a line are read.
-    """
-    statements = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1].append(line)
-        else:
-            statements.append([line])
-    inside = False
-    for index, statement in enumerate(statements):
-        words = " ".join(part.lstrip("+") for part in statement).split()
-        if words and words[0].upper() == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == subcircuit
-        elif words and words[0].upper() == ".ENDS":
-            inside = False
-        elif inside and words and words[0] == instance:
-            if len(words) < 6 or any("=" in word for word in words[1:6]):
-                raise SizingError(f"unexpected terminals of {instance}: {' '.join(words)!r}")
-            name = instance[1:]
-            gate = words[2]
-            words[2] = f"{name}_shifted_gate"
-            statements[index] = [f"vshift_{name} {name}_shifted_gate {gate} dc {millivolts}m", " ".join(words)]
-            return "\n".join(line for statement in statements for line in statement) + "\n"
-    raise SizingError(f"the netlist has no {instance} in {subcircuit}")
 
 
 def _corner(name, temperature=None):
@@ -302,19 +278,19 @@ def predicted_response(curves, capacitance_ff):
 def study(netlist, sizes, workers, conditions=tuple(CORNERS), shifts=SHIFTS_MV, pulses=True):
     """Charge curves, the unit capacitance and the single-pulse figures, as a dict of figures per condition."""
     side = sizes["integrator"]["c1_unit"]
-    shifted = {shift: shift_mpi(netlist, shift) for shift in shifts}
+    edited = {shift: shifted(netlist, shift) for shift in shifts}
 
     # charge per pulse against the held output at every condition
     jobs, keys = [], []
     for corner in conditions:
         for shift in shifts:
             for volts in HELD_VOLTS:
-                jobs.append((RUNS / "held" / corner / f"{shift}mV_{volts}V", shifted[shift], held_body(volts), _corner(corner)))
+                jobs.append((RUNS / "held" / corner / f"{shift}mV_{volts}V", edited[shift], held_body(volts), _corner(corner)))
                 keys.append(("held", corner, shift, volts))
         jobs.append((RUNS / "unit" / corner, "", unit_body(side), _corner(corner)))
         keys.append(("unit", corner, 0, None))
         if pulses:
-            jobs.append((RUNS / "pulse" / corner, shifted[0], pulse_body(), _corner(corner)))
+            jobs.append((RUNS / "pulse" / corner, edited[0], pulse_body(), _corner(corner)))
             keys.append(("pulse", corner, 0, None))
     results = dict(zip(keys, run_all(jobs, workers)))
 
@@ -384,7 +360,7 @@ def transients(netlist, sizes, units, workers):
     """The seven-pulse bench of the half with the chosen C1: at every condition, at the five temperatures
     at tt, and with a shorter and a longer TEST-low time; and the hold at every condition."""
     side = sizes["integrator"]["c1_unit"]
-    shifted = {shift: shift_mpi(netlist, shift) for shift in SHIFTS_MV}
+    edited = {shift: shifted(netlist, shift) for shift in SHIFTS_MV}
     cases = {corner: (corner, None, TEST_LOW_NS) for corner in CORNERS}
     cases.update({f"tt_{temperature}C": ("tt", temperature, TEST_LOW_NS) for temperature in TEMPERATURES})
     for corner in TIMING_CORNERS:
@@ -393,7 +369,7 @@ def transients(netlist, sizes, units, workers):
     jobs, keys = [], []
     for label, (corner, temperature, low) in cases.items():
         for shift in SHIFTS_MV:
-            jobs.append((RUNS / "transient" / label / f"{shift}mV", shifted[shift], transient_body(units, side, LOAD_FF, low),
+            jobs.append((RUNS / "transient" / label / f"{shift}mV", edited[shift], transient_body(units, side, LOAD_FF, low),
                          _corner(corner, temperature)))
             keys.append((label, shift))
     for corner in CORNERS:
@@ -588,7 +564,7 @@ def main(argv=None):
 
     if not NETLIST.exists():
         raise SizingError(f"{NETLIST} does not exist; run make first")
-    netlist = NETLIST.read_text()
+    netlist = half_parts(NETLIST.read_text())
     sizes = nbti_sensor.read(PARAMETERS)
     committed = sizes["integrator"]["c1_units"]
     if arguments.check:

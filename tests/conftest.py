@@ -6,11 +6,32 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
 @pytest.fixture
 def cases():
     return CASES
+
+
+def generate(cell, folder, parameters=None):
+    """The netlist of `cell` from the sensor's generator, run as make runs it."""
+    output = Path(folder) / f"{cell}.spice"
+    command = [str(HDL21_PYTHON), "-m", "tabcell.blocks.nbti_sensor", "--cell", cell, str(output)]
+    if parameters:
+        command += ["--parameters", str(parameters)]
+    subprocess.run(command, check=True, cwd=ROOT)
+    return output.read_text()
+
+
+@pytest.fixture(scope="session")
+def sensor_netlist(tmp_path_factory):
+    return generate("nbti_sensor", tmp_path_factory.mktemp("sensor"))
+
+
+@pytest.fixture(scope="session")
+def half_netlist(tmp_path_factory):
+    return generate("nbti_half", tmp_path_factory.mktemp("half"))
 
 
 def draw_cell(name, folder):

@@ -1,15 +1,11 @@
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
 from tabcell import params
 from tabcell.blocks import nbti_sensor
 from tabcell.params import ParameterError
 from tabcell.primitives import inverter_pair
-
-HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
 def edited(tmp_path, old, new):
@@ -25,10 +21,8 @@ def device_line(name):
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    output = tmp_path_factory.mktemp("half") / "nbti_half.spice"
-    subprocess.run([str(HDL21_PYTHON), "-m", "tabcell.blocks.nbti_sensor", str(output)], check=True, cwd=ROOT)
-    return output.read_text()
+def netlist(half_netlist):
+    return half_netlist
 
 
 def instances(netlist, subcircuit):
@@ -127,40 +121,10 @@ def test_inverter_pair_test_draws_the_sensor_inverter():
 
 
 def test_no_device_of_the_measured_path_rests_under_stress(netlist, tmp_path):
-    # design review R1 and T2: with MEAS low and STRESS low, only the allowed pMOS devices may see
-    # more than half of VDD between gate and source
-    from tabcell import netlist as netlists, spice
+    # design review R1 and T2, on the half with its own TEST gate and bias
+    from tabcell.benches import stress_bias
 
-    (tmp_path / "half.spice").write_text(netlist)
-    body = """
-Vdd vdd 0 {vdd}
-Vmeas meas 0 0
-Vtest test 0 {vdd}
-Vstress stress 0 0
-xhalf vdd 0 meas test stress out nbti_half
-.control
-op
-print all
-.endc
-"""
-    spice.run(body, tmp_path, netlists=[tmp_path / "half.spice"])
-    voltages = {"VDD": 1.2, "VSS": 0.0}
-    for line in (tmp_path / "run.out").read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            voltages[words[0].removeprefix("xhalf.").removeprefix("v(").removesuffix(")")] = float(words[2])
-    checked = {}
-    for path, model, nets in netlists.flatten(netlist, "nbti_half"):
-        if model != "sg13_lv_pmos":
-            continue
-        level = {net: voltages[net.lower()] if net.lower() in voltages else voltages[net] for net in nets}
-        drain, gate, source = (level[net] for net in nets[:3])
-        checked[path] = max(drain, source) - gate
-    assert checked
-    allowed = [prefix for prefix in nbti_sensor.STRESS_ALLOWED]
-    assert any(value > 0.6 for path, value in checked.items() if path == "xcore.xmpi")
-    stressed = {path: round(value, 3) for path, value in checked.items()
-                if value > 0.6 and not any(path == prefix or (prefix.endswith(".") and path.startswith(prefix))
-                                           for prefix in allowed)}
-    assert not stressed, stressed
-    assert {"xcore.xmtie", "xcore.xmcasc", "xcore.xmhold", "xcore.xmp3", "xcore.xmp2"} <= set(checked)
+    verdict = stress_bias.check(netlist, "nbti_half", "tt", tmp_path)
+    assert not verdict.failures, verdict.failures
+    assert verdict.voltages["xcore.xmpi"] > 1.0
+    assert {"xcore.xmtie", "xcore.xmcasc", "xcore.xmhold", "xcore.xmp3", "xcore.xmp2"} <= set(verdict.voltages)

@@ -8,32 +8,23 @@ from tabcell.blocks import nbti_sensor
 from tabcell.sizing import SizingError
 
 
-def test_shift_reaches_only_the_core_mpi(cases):
-    text = sizing.shift_mpi((cases / "sizing_hierarchy.spice").read_text(), 40)
-    lines = text.splitlines()
-    core = lines.index(".SUBCKT nbti_half_core")
-    assert lines[core + 2] == "vshift_mpi mpi_shifted_gate IN dc 40m"
-    assert lines[core + 3] == "xmpi x mpi_shifted_gate VDD VDD sg13_lv_pmos w='310n' l='350n' ng='1' m='1'"
-    assert "+ X IN VDD VDD" in lines[:core]
+def test_the_sizing_shifts_only_the_core_mpi_of_the_half(half_netlist):
+    from tabcell import emulation
+
+    text = sizing.shifted(sizing.half_parts(half_netlist), 40)
+    assert emulation.sources(text) == ["vshift_1"]
+    shifted = [line for line in text.splitlines() if " shift_gate_1 " in line]
+    assert [line.split()[0] for line in shifted if line.startswith("x")] == ["xcore_xmpi"]
+    assert "vshift_1 shift_gate_1 str_in dc 40m" in text.splitlines()
 
 
-def test_shift_without_mpi_fails(cases):
-    text = (cases / "sizing_hierarchy.spice").read_text().replace("nbti_half_core", "renamed_core")
-    with pytest.raises(SizingError, match="no xmpi"):
-        sizing.shift_mpi(text, 40)
+def test_the_parts_of_the_half_sit_on_their_own_supplies(half_netlist):
+    from tabcell import netlist
 
-
-def test_shift_reads_one_instance_a_line():
-    netlist = ".subckt nbti_half_core VDD IN x\nxmpi x IN VDD VDD sg13_lv_pmos w='600n' l='1300n' ng='2' m='1'\n.ends\n"
-    lines = sizing.shift_mpi(netlist, 40).splitlines()
-    assert lines[1] == "vshift_mpi mpi_shifted_gate IN dc 40m"
-    assert lines[2].startswith("xmpi x mpi_shifted_gate VDD VDD sg13_lv_pmos ")
-
-
-def test_shift_with_garbled_terminals_fails(cases):
-    text = (cases / "sizing_hierarchy.spice").read_text().replace("+ x IN VDD VDD", "+ x IN VDD")
-    with pytest.raises(SizingError, match="terminals"):
-        sizing.shift_mpi(text, 40)
+    leaves = netlist.flatten(sizing.half_parts(half_netlist), sizing.PARTS)
+    supplies = {leaf.path.split(".")[0]: leaf.nets[2] for leaf in leaves
+                if leaf.model == "sg13_lv_pmos" and leaf.path.endswith((".xmpa", ".xmpi", ".xmcascref"))}
+    assert supplies == {"xcontrol": "vddcontrol", "xmux": "vddmux", "xcore": "vdd", "xbias": "vddbias"}
 
 
 def test_saturation_voltage_by_hand():
@@ -83,9 +74,9 @@ def test_a_file_without_units_is_refused(tmp_path):
 # Listed miss: in the first pulse of the committed half most of the charge flows after TEST rises,
 # from the source node of mp3 before mtie stops it, and VCASC has not come down yet, so the
 # rectangle counts about a fifth of the pulse's charge at tt (doc/nbti_half_sizing.rst).
-@pytest.mark.xfail(strict=True, reason="listed miss: the first pulse's charge is mostly its tail after TEST rises")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the first pulse's charge is mostly its tail after TEST rises")
 def test_charge_per_pulse_against_the_limit_times_the_time_after_onset(tmp_path):
-    netlist = (ROOT / "build" / "netlist" / "nbti_half.spice").read_text()
+    netlist = sizing.half_parts((ROOT / "build" / "netlist" / "nbti_half.spice").read_text())
     sizing._run((tmp_path / "pulse", netlist, sizing.pulse_body(), sizing._corner("tt")))
     pulse = sizing.pulse_figures(tmp_path / "pulse" / sizing.PULSE_WAVES)
 
@@ -143,13 +134,13 @@ def test_supply_current_against_charges_per_pulse(tmp_path):
 
     sizes = nbti_sensor.read()
     devices, logic = sizes["devices"], sizes["logic"]
-    netlist = (ROOT / "build" / "netlist" / "nbti_half.spice").read_text()
+    netlist = sizing.half_parts((ROOT / "build" / "netlist" / "nbti_half.spice").read_text())
     units, side = sizes["integrator"]["c1_units"], sizes["integrator"]["c1_unit"]
     body = sizing.stimulus() + sizing.output_load(units, side, sizing.LOAD_FF) + f"""
 .control
 tran 5p {sizing.END_NS + 3}n
 {sizing.supply_lines().replace('.meas', 'meas')}
-wrdata waves.txt v(xcore.x) v(xcore.n1) v(ret) v(vcasc) v(out)
+wrdata waves.txt v(xhalf.str_out) v(xhalf.xcore.n1) v(xhalf.ret) v(xhalf.vcasc) v(out)
 .endc
 """
     figures = sizing._run((tmp_path, netlist, body, sizing._corner("tt")))

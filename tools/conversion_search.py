@@ -155,10 +155,10 @@ def netlist(job):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "parameters.toml").write_text(parameter_text(candidate))
     result = subprocess.run([str(HDL21_PYTHON), "-m", "tabcell.blocks.nbti_sensor", str(folder / "half.spice"),
-                             "--parameters", str(folder / "parameters.toml")], cwd=ROOT, capture_output=True, text=True)
+                             "--cell", "nbti_half", "--parameters", str(folder / "parameters.toml")], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         return None
-    return (folder / "half.spice").read_text()
+    return sizing.half_parts((folder / "half.spice").read_text())
 
 
 def simulate(job):
@@ -172,6 +172,35 @@ def condition(name):
     if name in TEMPERATURES:
         return sizing._corner("tt", TEMPERATURES[name])
     return sizing._corner(name)
+
+
+def offset_gate(netlist, instance, millivolts, subcircuit="nbti_half_core"):
+    """Copy of the half's netlist with a threshold offset in series with the gate of one instance of a subcircuit.
+
+    Both the Hdl21 layout, with the terminals on a continuation line, and one instance a line are read.
+    """
+    statements = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    inside = False
+    for index, statement in enumerate(statements):
+        words = " ".join(part.lstrip("+") for part in statement).split()
+        if words and words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == subcircuit
+        elif words and words[0].upper() == ".ENDS":
+            inside = False
+        elif inside and words and words[0] == instance:
+            if len(words) < 6 or any("=" in word for word in words[1:6]):
+                raise ValueError(f"unexpected terminals of {instance}: {' '.join(words)!r}")
+            name = instance[1:]
+            gate = words[2]
+            words[2] = f"{name}_shifted_gate"
+            statements[index] = [f"vshift_{name} {name}_shifted_gate {gate} dc {millivolts}m", " ".join(words)]
+            return "\n".join(line for statement in statements for line in statement) + "\n"
+    raise ValueError(f"the netlist has no {instance} in {subcircuit}")
 
 
 def held_body(volts):
@@ -195,7 +224,7 @@ def evaluate(pool, candidates, tag, mismatch_floor):
             continue
         for name in conditions:
             for shift in (0, 40):
-                jobs.append((folders[index] / f"{name}_{shift}", sizing.shift_mpi(text, shift), held_body(HELD), condition(name)))
+                jobs.append((folders[index] / f"{name}_{shift}", sizing.shifted(text, shift), held_body(HELD), condition(name)))
                 keys.append((index, name, shift, HELD))
         for name in SIZED_AT:
             for volts in CURVE_VOLTS:
@@ -215,9 +244,9 @@ def evaluate(pool, candidates, tag, mismatch_floor):
             for shift in (0, 40):
                 # mpi carries the shift and its own offset in one source
                 if instance == "mpi":
-                    edited = sizing.gate_source(text, "xmpi", shift + sigma)
+                    edited = sizing.shifted(text, shift + sigma)
                 else:
-                    edited = sizing.shift_mpi(sizing.gate_source(text, f"x{instance}", sigma, subcircuit), shift)
+                    edited = sizing.shifted(offset_gate(text, f"x{instance}", sigma, subcircuit), shift)
                 jobs.append((folders[index] / f"mismatch_{instance}_{shift}", edited, held_body(HELD), condition("tt")))
                 keys.append((index, instance, shift))
     results = dict(zip(keys, pool.map(simulate, jobs)))

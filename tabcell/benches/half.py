@@ -1,20 +1,12 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
-from tabcell import sizing, spice
+from tabcell import emulation, sizing
+from tabcell.benches import harness
 
 SHIFT_MV = 40
-SHIFT_SOURCE = "v.xhalf.xcore.vshift_mpi"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def deck(header, netlist):
+def deck(header, netlist, sources):
     """Seven pulses at no shift and at the full shift in one run, so that both see the same mismatch sample."""
+    alters = "\n".join(f"alter v.xhalf.{source} dc = {SHIFT_MV / 1000}" for source in sources)
     return f"""* sensor half, seven pulses at 0 and {SHIFT_MV} mV of shift
 .include {header}
 .include {netlist}
@@ -25,7 +17,7 @@ Cload out 0 {sizing.LOAD_FF}f
 .control
 tran 5p {sizing.END_NS + 3}n
 meas tran out_zero find v(out) at={sizing.END_NS + 2}n
-alter {SHIFT_SOURCE} dc = {SHIFT_MV / 1000}
+{alters}
 tran 5p {sizing.END_NS + 3}n
 meas tran out_shifted find v(out) at={sizing.END_NS + 2}n
 .endc
@@ -34,28 +26,14 @@ meas tran out_shifted find v(out) at={sizing.END_NS + 2}n
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    folder, header, netlist = harness.inputs()
+    text = emulation.shift_gate(netlist.read_text(), 0)
     shifted = folder / "shifted.spice"
-    shifted.write_text(sizing.shift_mpi(netlist.read_text(), 0))
-    (folder / "half.sp").write_text(deck(header, shifted))
-    result = subprocess.run(["ngspice", "-b", "half.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "half.log").write_text(log)
-    figures = spice.parse_figures(log)
-    if result.returncode != 0 or not {"out_zero", "out_shifted"} <= set(figures):
-        raise BenchError(f"ngspice failed in {folder}; see half.log")
+    shifted.write_text(text)
+    figures = harness.run(folder, "half", deck(header, shifted, emulation.sources(text)), ("out_zero", "out_shifted"))
     print(f"gain_mv_per_mv = {(figures['out_zero'] - figures['out_shifted']) / SHIFT_MV * 1e3:.6g}")
     print(f"out_zero_mv = {figures['out_zero'] * 1e3:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, sizing.SizingError, spice.SimulationError, OSError) as error:
-        print(f"half bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.guarded(main, "half")

@@ -36,17 +36,25 @@ BIAS = {
 
 TRANSISTORS = {**CORE, **BIAS}
 
-# The pMOS devices of the half that may sit under stress in stress mode, by their path in the
-# netlist of nbti_half, each with the reason. Every other pMOS must rest there, because NBTI in
-# any device that the charge passes through or that sets it would move the reading (design
-# review R1 and T2).
-STRESS_ALLOWED = {
-    "xcore.xmpi": "the aged device of the stressed half",
+# pMOS devices of one core and of the shared control and bias that the charge passes through or
+# that set it. NBTI in any of them would move the reading, so they must rest in stress mode
+# (design review R1 and T2), as must the reference Mpi.
+CORE_PATH = ("xmp1", "xmp2", "xmp3", "xmhold", "xmtie", "xmcasc")
+SHARED_PATH = ("xcontrol.xnand_tie.xmpa", "xbias.xmcascref", "xbias.xmbias", "xbias.xmdecouple")
+
+# pMOS devices that may rest under stress, by path or path prefix, each with the reason
+SIDE_STRESS_ALLOWED = {
     "xcore.xmpm": "holds x high in stress mode and is off while a measurement runs",
-    "xmux.": "the multiplexer's measured falling edge is driven by its nMOS devices",
+    "xmux.": "the measured falling edge of the multiplexer's output is driven by its nMOS devices",
+}
+SHARED_STRESS_ALLOWED = {
     "xcontrol.xinverter_meas.": "the MEAS inverter switches only when a measurement starts or ends",
     "xcontrol.xnand_tie.xmpb": "its gate is MEAS, so it pulls TIE high only in stress mode and is off while a measurement runs",
 }
+
+# the prefix of each half in the flat netlist of each cell, and whether that half is stressed
+SIDES = {"nbti_half": {"": True}, "nbti_sensor": {"xstress.": True, "xreference.": False}}
+
 LOGIC = ("pmos", "nmos")
 RESISTORS = ("r1", "rbias")
 DEVICE_FIELDS = {"width": float, "length": float, "fingers": int}
@@ -56,11 +64,14 @@ INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 # pairs drawn by one matched primitive, which share their finger
 MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"), ("mcascref", "mcasc"))
 
-CORE_PORTS = ("VDD", "VSS", "IN", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "OUT", "RET")
+CORE_PORTS = ("VDD", "VSS", "IN", "X", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "OUT", "RET")
 MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "IN")
 CONTROL_PORTS = ("VDD", "VSS", "MEAS", "TEST", "MEASB", "TIE")
 BIAS_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RET", "VCASC")
 HALF_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUT")
+SIDE_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "RET", "STRESS", "IN", "X", "OUT")
+SENSOR_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUTSTR", "OUTREF")
+CELLS = ("nbti_sensor", "nbti_half")
 
 
 def read(path=PARAMETERS):
@@ -134,21 +145,21 @@ def core_module(sizes, name="nbti_half_core"):
     from hdl21.prefix import n
 
     devices = sizes["kit"].hdl21_devices()
-    module, net = _module(name, CORE_PORTS, ("x", "mid", "y", "n1", "d2", "s3", "d3"))
+    module, net = _module(name, CORE_PORTS, ("mid", "y", "n1", "d2", "s3", "d3"))
     vdd, vss = net["VDD"], net["VSS"]
 
     def add(device, **terminals):
         module.add(_mos(devices, sizes["devices"][device], CORE[device][0])(**terminals), name=device)
 
     # inverter under test, a NAND2 of IN and MEAS
-    add("mpi", d=net["x"], g=net["IN"], s=vdd, b=vdd)
-    add("mpm", d=net["x"], g=net["MEAS"], s=vdd, b=vdd)
-    add("mni", d=net["x"], g=net["IN"], s=net["mid"], b=vss)
+    add("mpi", d=net["X"], g=net["IN"], s=vdd, b=vdd)
+    add("mpm", d=net["X"], g=net["MEAS"], s=vdd, b=vdd)
+    add("mni", d=net["X"], g=net["IN"], s=net["mid"], b=vss)
     add("mnm", d=net["mid"], g=net["MEAS"], s=vss, b=vss)
 
     # semi-inverter with R1 in its pull-down
-    add("mp1", d=net["y"], g=net["x"], s=vdd, b=vdd)
-    add("mn1", d=net["y"], g=net["x"], s=net["n1"], b=vss)
+    add("mp1", d=net["y"], g=net["X"], s=vdd, b=vdd)
+    add("mn1", d=net["y"], g=net["X"], s=net["n1"], b=vss)
     module.add(_rppd(devices, sizes["r1"])(p=net["n1"], n=net["RET"], b=vss), name="r1")
 
     # mn2 and the mirror
@@ -243,16 +254,61 @@ def half_module(sizes, name="nbti_half"):
     nand, inverter = nand_module(sizes), inverter_module(sizes)
     core, mux = core_module(sizes), mux_module(sizes, nand)
     control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
-    module, net = _module(name, HALF_PORTS, ("in", "measb", "tie", "ret", "vcasc"))
+    module, net = _module(name, HALF_PORTS, ("str_in", "str_out", "measb", "tie", "ret", "vcasc"))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
     module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], MEASB=net["measb"], TIE=net["tie"]), name="control")
-    module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], STRESS=net["STRESS"], IN=net["in"]),
-               name="mux")
-    module.add(core(**supply, IN=net["in"], MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], TIE=net["tie"],
+    module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], STRESS=net["STRESS"],
+                   IN=net["str_in"]), name="mux")
+    module.add(core(**supply, IN=net["str_in"], X=net["str_out"], MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], TIE=net["tie"],
                     VCASC=net["vcasc"], OUT=net["OUT"], RET=net["ret"]), name="core")
     module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"], VCASC=net["vcasc"]), name="bias")
     c1_units(sizes, module, net["OUT"], net["VSS"])
     return module
+
+
+def side_module(sizes, core, mux, name="nbti_side"):
+    """One half of the sensor: its input multiplexer, its core and its C1."""
+    module, net = _module(name, SIDE_PORTS)
+    supply = dict(VDD=net["VDD"], VSS=net["VSS"])
+    module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["MEASB"], TEST=net["TEST"], STRESS=net["STRESS"], IN=net["IN"]),
+               name="mux")
+    module.add(core(**supply, IN=net["IN"], X=net["X"], MEAS=net["MEAS"], MEASB=net["MEASB"], TEST=net["TEST"],
+                    TIE=net["TIE"], VCASC=net["VCASC"], OUT=net["OUT"], RET=net["RET"]), name="core")
+    c1_units(sizes, module, net["OUT"], net["VSS"])
+    return module
+
+
+def sensor_module(sizes, name="nbti_sensor"):
+    """The stressed and the reference half, with one TEST gate, MEAS inverter and bias for both.
+
+    Both halves are instances of one subcircuit. The reference half's STRESS input is tied to VDD,
+    so its inverter input stays high and its Mpi rests in stress mode.
+    """
+    nand, inverter = nand_module(sizes), inverter_module(sizes)
+    side = side_module(sizes, core_module(sizes), mux_module(sizes, nand))
+    control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
+    module, net = _module(name, SENSOR_PORTS, ("str_in", "str_out", "ref_in", "ref_out", "measb", "tie", "ret", "vcasc"))
+    supply = dict(VDD=net["VDD"], VSS=net["VSS"])
+    shared = dict(supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], TIE=net["tie"], VCASC=net["vcasc"],
+                  RET=net["ret"])
+    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], MEASB=net["measb"], TIE=net["tie"]), name="control")
+    module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"], VCASC=net["vcasc"]), name="bias")
+    module.add(side(**shared, STRESS=net["STRESS"], IN=net["str_in"], X=net["str_out"], OUT=net["OUTSTR"]), name="stress")
+    module.add(side(**shared, STRESS=net["VDD"], IN=net["ref_in"], X=net["ref_out"], OUT=net["OUTREF"]), name="reference")
+    return module
+
+
+def stress_sets(cell):
+    """The stressed Mpi, the pMOS devices that must rest in stress mode, and those that may be stressed
+    with the reason, by their paths in the flattened netlist of `cell`."""
+    if cell not in SIDES:
+        raise ParameterError(f"{cell} is not one of {', '.join(SIDES)}")
+    stressed, resting, allowed = [], list(SHARED_PATH), dict(SHARED_STRESS_ALLOWED)
+    for prefix, aged in SIDES[cell].items():
+        (stressed if aged else resting).append(f"{prefix}xcore.xmpi")
+        resting += [f"{prefix}xcore.{device}" for device in CORE_PATH]
+        allowed.update({prefix + path: reason for path, reason in SIDE_STRESS_ALLOWED.items()})
+    return stressed, resting, allowed
 
 
 def main(argv=None):
@@ -260,11 +316,13 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m tabcell.blocks.nbti_sensor")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--cell", choices=CELLS, default="nbti_sensor")
     parser.add_argument("--parameters", type=Path, default=PARAMETERS)
     arguments = parser.parse_args(argv)
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    build = {"nbti_sensor": sensor_module, "nbti_half": half_module}[arguments.cell]
     with open(arguments.output, "w") as handle:
-        h.netlist(half_module(read(arguments.parameters)), handle, fmt="spice")
+        h.netlist(build(read(arguments.parameters)), handle, fmt="spice")
 
 
 if __name__ == "__main__":
