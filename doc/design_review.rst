@@ -19,7 +19,7 @@ First review
      - In DC stress the reference inverter's output sits low, so the Mp1 of the reference semi-inverter has its full gate drive for as long as the stressed Mpi. It ages by a similar amount, narrows the reference pulse and cancels part of Vdiff, and no bench shifts it.
      - serious
      - The inverter under test becomes a NAND2 with MEAS. Mpm holds both inverter outputs high in stress mode, so neither Mp1 is stressed.
-     - A stress-mode operating-point bench that prints the gate-source voltage of every pMOS and allows stress only on the stressed Mpi and the two Mpm. Part: the sensor schematic (``tabcell:schematic:nbti_sensor``).
+     - ``python -m tabcell.benches.stress_bias``, run by ``make stress-bias`` in ``make check`` at the five corners, prints the source-gate voltage of every pMOS of the sensor in stress mode and fails when a device of the measured path other than the stressed Mpi sees more than half of VDD. The sets, with the reason for each device that may be stressed, are ``stress_sets`` of the generator. ``tests/test_stress_bias.py`` holds it to the sensor netlist with the reference's STRESS input on VSS and with Mtie's gate on VSS, both of which must fail. It runs on the schematic only until the sensor is laid out (``tabcell:check:stress_bias``).
    * - R2
      - Halving C1 lowers the gain but hardly bends Vdiff, since OUTSTR moves only tens of millivolts over 0 to 40 mV of shift. Hand estimates gave 2 to 5 % of span, under the 10 % row, so the halve_c1 fault would pass unseen.
      - serious
@@ -44,12 +44,12 @@ First review
      - Magic writes source and drain of mirrored fingers in either order. Matching the stressed Mpi by gate and drain misses the fingers whose drain is written on VDD, so the shift fails or covers half the width and halves the gain.
      - serious
      - ``shift_gate`` selects the pMOS devices whose gate is on ``str_in`` and whose two diffusions are on ``str_out`` and VDD, in either order.
-     - A ``shift_gate`` test with one finger in each order. Part: the emulation (``nbti_sensor:spec:emulation``).
+     - ``tests/test_emulation.py::test_each_finger_order_is_shifted``, on a flat netlist with one finger in each order, one of them on ``NET__k`` pieces.
    * - R7
      - Where both halves are instances of one subcircuit, a source inserted inside it shifts the reference Mpi too. The gain reads near zero while the emulation bench still passes.
      - serious
      - ``shift_gate`` flattens the netlist before it inserts the source.
-     - A ``shift_gate`` test on a hierarchical netlist whose reference Mpi must stay unshifted. Part: the emulation (``nbti_sensor:spec:emulation``).
+     - ``tests/test_emulation.py::test_the_reference_mpi_of_a_shared_subcircuit_stays_unshifted``, on a netlist whose halves share one subcircuit, and ``tests/test_nbti_sensor.py::test_the_generated_sensor_shifts_only_the_stressed_mpi`` on the generated sensor, whose halves are both ``nbti_side``.
    * - R8
      - The port table allows a 50 fF reader on each output, but no bench loaded the outputs. Charge sharing with a C1 of 100 to 300 fF leaves 0.67 to 0.86 of the benched gain, so a benched 0.55 mV/mV reads below 0.5.
      - serious
@@ -129,7 +129,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - A TEST inverter on the gate of Mtie puts 0 V on it for the whole stress time, and Mcasc with its gate at VSS sits at about the threshold, so both age in both halves.
      - serious
      - Mtie is driven by a NAND2 of TEST and MEAS, which is high in stress mode. The plan put Mcasc's gate on MEAS inverted. The half as built makes Mcasc a current source whose gate is VCASC, which rests close to VDD while MEAS is low (1.15 V at tt in the test below), so it rests too.
-     - ``tests/test_nbti_half.py`` holds mtie's gate to the NAND2, and solves the half's operating point with MEAS and STRESS low, where no pMOS of the measured path but mpi sees more than half of VDD. The stress-mode operating-point bench of the sensor, which prints the gate-source voltage of every pMOS, belongs to the sensor schematic (``tabcell:check:stress_bias``).
+     - ``tests/test_nbti_half.py`` holds mtie's gate to the NAND2. The stress-mode bias check of R1 shows Mtie and Mcasc of both halves at rest in the sensor, which ``tests/test_stress_bias.py::test_the_sensor_rests_in_stress_mode`` asserts, and fails with Mtie's gate on VSS. The same check passes on the half alone in ``tests/test_nbti_half.py``.
    * - T3
      - The studied Mpi of 0.31 by 0.50 um can't be drawn by the matched-pair primitive, and rounding it up doubles the device that sets the charge.
      - serious

@@ -1,7 +1,7 @@
 Sensor half
 ===========
 
-One half of ``nbti_sensor`` is an inverter under test that is gated by MEAS, a semi-inverter with the resistor R1 in its pull-down, and an integrator that turns the pulse on R1 into charge on C1. The stressed and the reference half are the same circuit. The sensor shares one TEST gate and one bias between its two halves, and gives each half an input multiplexer. The netlist ``nbti_half`` holds one core, one multiplexer, a TEST gate and a bias of its own, so that one half can be simulated alone. The generator is ``tabcell/blocks/nbti_sensor.py``, the sizes are in ``tabcell/params/nbti_sensor.toml``, and ``make`` writes the netlist to ``build/netlist/nbti_half.spice``.
+One half of ``nbti_sensor`` is an inverter under test that is gated by MEAS, a semi-inverter with the resistor R1 in its pull-down, and an integrator that turns the pulse on R1 into charge on C1. The stressed and the reference half are the same circuit. The sensor shares one TEST gate and one bias between its two halves, and gives each half an input multiplexer. The netlist ``nbti_half`` holds one core, one multiplexer, a TEST gate and a bias of its own, so that one half can be simulated alone. The generator is ``tabcell/blocks/nbti_sensor.py``, the sizes are in ``tabcell/params/nbti_sensor.toml``, and ``make`` writes the netlist to ``build/netlist/nbti_half.spice``. The whole sensor is described in ``doc/nbti_sensor.rst``.
 
 Circuit
 -------
@@ -82,7 +82,7 @@ The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, STRESS 
    * - subcircuit
      - ports
    * - ``nbti_half_core``
-     - VDD, VSS, IN, MEAS, MEASB, TEST, TIE, VCASC, OUT, RET
+     - VDD, VSS, IN, X, MEAS, MEASB, TEST, TIE, VCASC, OUT, RET
    * - ``nbti_mux``
      - VDD, VSS, MEAS, MEASB, TEST, STRESS, IN
    * - ``nbti_control``
@@ -92,7 +92,7 @@ The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, STRESS 
    * - ``nbti_half``
      - VDD, VSS, MEAS, TEST, STRESS, OUT
 
-IN is the input of the inverter under test and the net ``x`` of the core its output, ``str_in`` and ``str_out`` in the stressed half of the sensor.
+IN is the input of the inverter under test and X its output. They are the nets ``str_in`` and ``str_out`` in ``nbti_half`` and in the stressed half of the sensor.
 
 Every device is one side of a matched pair, so its finger is at least 0.30 um wide on the 10 nm grid and it has one finger, drawn A B between dummies, or an even count, drawn A B B A. mp3 repeats the finger of mp2, mdiode that of mn2 and mcasc that of mcascref, each a whole number of times, so that each pair is one matched primitive. ``tabcell.blocks.nbti_sensor.read`` refuses any other size.
 

@@ -92,6 +92,7 @@ Cref outref 0 {sizing.LOAD_FF}f
 """
         vdiff[shift] = spice.run(body, folder, netlists=[folder / "cells.spice"], **sizing._corner("tt"))["vdiff"] * 1e3
     change, predicted = vdiff[40] - vdiff[0], half_gain_at("tt") * 40
+    print(f"Vdiff at 40 mV less at 0 mV: {change:.2f} mV, the half's report {predicted:.2f} mV")
     assert change > 0
     assert predicted / 2 < change < predicted * 2, (change, predicted)
 

@@ -12,7 +12,7 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
 | one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` at the corners and two crossings; before layout it meets the temperature, supply-current and spread rows and misses the gain row (0.360 mV/mV at ss_cold), see `doc/nbti_half.rst` |
-| `nbti_sensor` | specification and configuration only; no sensor schematic or layout yet |
+| `nbti_sensor` | schematic generator of both halves with the shared TEST gate and bias; the NBTI emulation, whose bench meets the emulation row on the schematic, and the stress-mode bias check; not laid out, and the benches of the other rows are not written yet, see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -33,7 +33,9 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
     make              # creates .venv and .venv-hdl21, then builds every netlist and layout into build/
     make check-rings  # fails unless every matched pair of the test cells lies in a closed tap ring
-    make check        # make, the ring check, pytest, the sizing check, then signoff run on both configurations
+    make stress-bias  # fails unless every pMOS of the sensor's measured path but the stressed Mpi rests in stress mode
+    make check        # make, the ring check, pytest, the sizing and stress-mode checks, then signoff run on both configurations
+    signoff sim signoff/nbti_sensor.toml emulation --schematic   # a sensor bench on the schematic
     .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40   # the half's gain spread and offset
     .venv/bin/python tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8   # the screen of a sizing
@@ -53,6 +55,7 @@ The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. `make
 | file | contents |
 | --- | --- |
 | `doc/primitives.rst` | the primitives, their test cells, benches and sign-off figures |
+| `doc/nbti_sensor.rst` | the sensor: its circuit, ports, operation, NBTI emulation, stress-mode bias and figures |
 | `doc/nbti_half.rst` | one sensor half: its circuit, operation, mismatch figures and design attempts |
 | `doc/nbti_half_sizing.rst` | the integrator sizing report, written by `python -m tabcell.sizing` |
 | `doc/design_review.rst` | the faults that the reviews of the plan found, their fixes and the tests that cover them |
