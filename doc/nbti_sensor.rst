@@ -155,6 +155,6 @@ The figures below are of the schematic, before layout.
      - the same run
    * - Vdiff after seven pulses at 40 mV less at 0 mV, tt, 50 fF on each output
      - 17.5 mV, against 19.0 mV that the half's sizing report gives for one half
-     - the smoke transient of ``tests/test_nbti_sensor.py``, ``pytest -s tests/test_nbti_sensor.py -k smoke``, on commit d2e0e30 with its printed line added
+     - the smoke transient, ``pytest -s tests/test_nbti_sensor.py -k smoke`` on commit d8e5b08
 
 The smoke transient of the whole sensor reads about 8 % less than the half alone at tt, because the return bias is shared and moves with the pulses of both halves. The specification's benches of gain, linearity, temperature, mismatch, settling, reset and supply are not written yet and are listed in ``signoff/pending``.
