@@ -62,6 +62,7 @@ check:
 	@tools/timed stress-bias $(MAKE) --no-print-directory stress-bias
 	@tools/timed signoff-primitives signoff run signoff/primitives.toml
 	@tools/timed signoff-nbti_sensor signoff run signoff/nbti_sensor.toml
+	@tools/timed offsets $(VENV)/bin/python -m tabcell.benches.offsets
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

@@ -85,6 +85,35 @@ def resolution_mv(shifts_mv, vdiff_mv):
     return float(1 / slope)
 
 
+def worst(values, larger):
+    """The worst of {label: value}, the largest where `larger` is true and the least otherwise.
+
+    An undefined value (None) makes the worst undefined, so that a bench leaves the figure out.
+    """
+    if not values:
+        raise ValueError("there is no value to pick the worst of")
+    numbers = list(values.values())
+    if any(value is None for value in numbers):
+        return None
+    if not all(math.isfinite(value) for value in numbers):
+        raise ValueError(f"values must be finite, got {values}")
+    return max(numbers) if larger else min(numbers)
+
+
+def change_pct(values, reference):
+    """Largest less smallest of {label: value}, in percent of the value at `reference`; None where that is 0."""
+    if reference not in values:
+        raise ValueError(f"there is no value at {reference}")
+    if len(values) < 2:
+        raise ValueError(f"a change needs two values, got {len(values)}")
+    numbers = list(values.values())
+    if not all(math.isfinite(value) for value in numbers):
+        raise ValueError(f"values must be finite, got {values}")
+    if values[reference] == 0:
+        return None
+    return 100 * (max(numbers) - min(numbers)) / abs(values[reference])
+
+
 def settling_time(t, v, final, tolerance, start):
     """Time from `start` until v enters the band final +- tolerance for good.
 

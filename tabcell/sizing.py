@@ -84,11 +84,11 @@ def _instance():
     return f"xhalf {' '.join(SUPPLIES_NETS)} meas test stress out {PARTS}"
 
 
-def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES):
-    """MEAS, the test pulses and STRESS high, as the plan's bench stimulus gives them."""
+def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES, first_edge_ns=FIRST_EDGE_NS, stress="{vdd}"):
+    """MEAS, the test pulses and STRESS, high unless `stress` says otherwise, as the plan's bench stimulus gives them."""
     return f"""Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}})
-Vtest test 0 pulse({{vdd}} 0 {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
-Vstress stress 0 {{vdd}}"""
+Vtest test 0 pulse({{vdd}} 0 {first_edge_ns}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
+Vstress stress 0 {stress}"""
 
 
 def stimulus(test_low_ns=TEST_LOW_NS, pulses=PULSES):

@@ -176,3 +176,50 @@ def test_wrdata_fixtures_are_what_ngspice_writes(tmp_path):
 def test_a_bad_waveform_file_fails(path, message):
     with pytest.raises(WaveformError, match=message):
         measure.read_wrdata(path, ["a", "b"])
+
+
+@pytest.mark.parametrize("values, larger, expected", [
+    ({0: 0.44, 50: 0.57}, False, 0.44),
+    ({0: 0.57, 50: 0.44}, False, 0.44),
+    ({0: 1.13, 50: 1.10}, True, 1.13),
+    ({0: 1.10, 50: 1.13}, True, 1.13),
+])
+def test_the_worse_of_two_loads_in_either_order(values, larger, expected):
+    assert measure.worst(values, larger) == expected
+
+
+def test_an_undefined_value_makes_the_worst_undefined():
+    assert measure.worst({0: None, 50: 1.2}, larger=True) is None
+    assert measure.worst({0: 1.2, 50: None}, larger=False) is None
+
+
+@pytest.mark.parametrize("values", [{}, {0: float("nan"), 50: 1.0}])
+def test_the_worst_of_nothing_or_of_a_garbled_value_fails(values):
+    with pytest.raises(ValueError):
+        measure.worst(values, larger=True)
+
+
+@pytest.mark.parametrize("gains, expected", [
+    # largest less smallest over the gain at 27 C, wherever the extremes lie
+    ({-40: 0.50, 0: 0.48, 27: 0.46, 85: 0.44, 125: 0.43}, 100 * 0.07 / 0.46),
+    ({-40: 0.43, 0: 0.44, 27: 0.46, 85: 0.48, 125: 0.50}, 100 * 0.07 / 0.46),
+    ({-40: 0.46, 0: 0.52, 27: 0.46, 85: 0.40, 125: 0.46}, 100 * 0.12 / 0.46),
+])
+def test_the_change_over_temperature_by_hand(gains, expected):
+    assert measure.change_pct(gains, 27) == pytest.approx(expected)
+
+
+def test_a_change_just_past_the_temperature_row():
+    # the row allows 15 %: 0.46 +- 0.0345 is 15.0 %, a little more is past it
+    assert measure.change_pct({-40: 0.4945, 27: 0.46, 125: 0.4255}, 27) == pytest.approx(15.0)
+    assert measure.change_pct({-40: 0.4946, 27: 0.46, 125: 0.4255}, 27) > 15.0
+
+
+def test_a_change_with_no_gain_at_the_reference_is_undefined():
+    assert measure.change_pct({-40: 0.1, 27: 0.0, 125: 0.2}, 27) is None
+
+
+@pytest.mark.parametrize("gains", [{-40: 0.5, 125: 0.4}, {27: 0.5}, {27: 0.5, 125: float("inf")}])
+def test_a_change_without_its_reference_or_with_garbled_gains_fails(gains):
+    with pytest.raises(ValueError):
+        measure.change_pct(gains, 27)

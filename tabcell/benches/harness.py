@@ -49,3 +49,10 @@ def guarded(bench, name):
     except (BenchError, emulation.EmulationError, netlist.NetlistError, spice.SimulationError, OSError) as error:
         print(f"{name} bench: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def print_figures(figures):
+    """Print each figure as `name = number`, leaving out one that is undefined, so that its row is unmet."""
+    for name, value in figures.items():
+        if value is not None:
+            print(f"{name} = {value:.6g}")

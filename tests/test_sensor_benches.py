@@ -1,0 +1,60 @@
+import pytest
+
+from tabcell import kits
+from tabcell.benches import gain, harness, sensor, temperature
+from test_nbti_sensor import half_gain_at
+
+
+def curve(slope, offset=0.0, bend=0.0):
+    return {shift: offset + slope * shift + bend * (shift / 40) ** 2 for shift in gain.SHIFTS_MV}
+
+
+@pytest.mark.parametrize("order", [(0, 50), (50, 0)])
+def test_the_gain_bench_reports_the_worse_load_in_either_order(order):
+    curves = {0: curve(0.57), 50: curve(0.44, bend=1.0)}
+    worst, per_load = gain.figures_of({load: curves[load] for load in order})
+    assert worst["gain_mv_per_mv"] == pytest.approx(per_load[50]["gain"])
+    assert worst["linearity_pct"] == pytest.approx(per_load[50]["linearity"]) and per_load[0]["linearity"] == pytest.approx(0, abs=1e-9)
+    # the 0.5 mV point of the 50 fF curve lies 0.44 * 0.5 + (0.5 / 40) ** 2 mV above the 0 mV point
+    assert worst["resolution_mv"] == pytest.approx(0.5 / (0.44 * 0.5 + (0.5 / 40) ** 2))
+    assert per_load[0]["gain"] == pytest.approx(0.57)
+
+
+def test_shorted_outputs_give_a_gain_of_zero_and_no_linearity():
+    worst, _ = gain.figures_of({0: curve(0.0), 50: curve(0.0)})
+    assert worst["gain_mv_per_mv"] == 0
+    assert worst["linearity_pct"] is None and worst["resolution_mv"] is None
+
+
+def test_the_temperature_gains_by_hand():
+    figures = {}
+    for degrees, slope in zip(temperature.TEMPERATURES, (0.50, 0.48, 0.46, 0.44, 0.42)):
+        name = f"t{sensor.label(degrees)}"
+        figures.update({f"outref_{name}_s0": 0.300, f"outstr_{name}_s0": 0.290,
+                        f"outref_{name}_s40": 0.300, f"outstr_{name}_s40": 0.290 - slope * 40e-3})
+    gains = temperature.gains_of(figures)
+    assert gains == pytest.approx({-40: 0.50, 0: 0.48, 27: 0.46, 85: 0.44, 125: 0.42})
+
+
+def test_a_run_that_prints_too_little_fails(tmp_path):
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    with pytest.raises(harness.BenchError, match="no whole"):
+        harness.run(tmp_path, "divider", deck, ("half", "whole"))
+
+
+def test_labels_of_shifts_and_temperatures():
+    assert [sensor.label(value) for value in (0, 0.5, 40, -40)] == ["0", "0p5", "40", "m40"]
+
+
+def test_the_gain_bench_at_tt_against_the_half(sensor_netlist, tmp_path):
+    # The sensor's gain at tt with its 50 fF loads is held to the half's sizing report within 25 %.
+    # A swapped stressed and reference half gives the wrong sign.
+    process, res, cap, temp = "tt", "typ", "typ", 27
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(kits.load("ihp-sg13g2").spice_model_lines(process, res, cap)
+                                + [".option reltol=1e-4", f".temp {temp}", ".param vdd=1.2"]) + "\n")
+    (tmp_path / "cells.spice").write_text(sensor_netlist)
+    vdiff = gain.run(tmp_path, header, tmp_path / "cells.spice", loads=(50,))
+    worst, per_load = gain.figures_of(vdiff)
+    print(f"gain at tt with 50 fF: {worst['gain_mv_per_mv']:.4f} mV/mV, the half's report {half_gain_at('tt'):.4f}")
+    assert 0.75 < worst["gain_mv_per_mv"] / half_gain_at("tt") < 1.25

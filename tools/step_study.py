@@ -1,0 +1,47 @@
+"""Time and figures of the gain bench's transients at several time steps and tolerances, on the schematic."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tabcell import kits, sizing  # noqa: E402
+from tabcell.benches import gain, harness, sensor  # noqa: E402
+
+RUNS = ROOT / "build" / "step_study"
+
+
+def header(folder, corner, reltol):
+    process, res, cap, temp = sizing.CORNERS[corner]
+    lines = kits.load("ihp-sg13g2").spice_model_lines(process, res, cap)
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines + [f".option reltol={reltol}", f".temp {temp}", ".param vdd=1.2"]) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python tools/step_study.py")
+    parser.add_argument("--corner", default="tt", choices=sizing.CORNERS)
+    parser.add_argument("--steps", nargs="+", default=["5p", "10p", "20p"])
+    parser.add_argument("--reltol", nargs="+", default=["1e-4"])
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "netlist" / "nbti_sensor.spice")
+    arguments = parser.parse_args(argv)
+    for reltol in arguments.reltol:
+        for step in arguments.steps:
+            folder = RUNS / f"{arguments.corner}_{reltol}_{step}"
+            folder.mkdir(parents=True, exist_ok=True)
+            start = time.time()
+            worst, per_load = gain.figures_of(gain.run(folder, header(folder, arguments.corner, reltol), arguments.netlist,
+                                                       step))
+            seconds = time.time() - start
+            transients = len(gain.SHIFTS_MV) * len(gain.LOADS_FF)
+            print(f"{arguments.corner} reltol {reltol} step {step}: {seconds:.1f} s for {transients} transients; "
+                  + ", ".join(f"{name} {value:.5g}" for name, value in worst.items() if value is not None)
+                  + "; " + ", ".join(f"{load} fF gain {row['gain']:.5g}" for load, row in per_load.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
