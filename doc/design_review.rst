@@ -89,7 +89,7 @@ Each case held for the plan as written. S1 and S2 were simulated on one sensor h
      - The sizing counts the full 50 fF of read-out load as integrating capacitance and ends the seventh pulse just below Vmax at ff_hot. A 5 fF comparator, or a sample switch that closes only after the seventh pulse, leaves C1 of about 40 fF to integrate alone. The same charge then asks for about twice Vmax, Mp3 leaves saturation and Vdiff collapses, while every bench with its fixed 50 fF passes.
      - serious
      - C1 is sized so that Mp3 stays saturated at ff_hot with no external load. The gain bench runs at 0 and 50 fF and prints the worse gain and linearity.
-     - ``tabcell.sizing`` sizes C1 with no read-out load and reports the unit count that the 50 fF load alone would allow. The gain bench at 0 and 50 fF is not written yet (``nbti_sensor:spec:gain``, ``nbti_sensor:spec:linearity``).
+     - ``tabcell.sizing`` sizes C1 with no read-out load and reports the unit count that the 50 fF load alone would allow. The gain bench, ``python3 -m tabcell.benches.gain``, runs every shift at 0 and at 50 fF and prints the worse gain and linearity, in ``signoff run signoff/nbti_sensor.toml`` at the five corners (figures in ``doc/nbti_sensor.rst``).
    * - S2
      - While MEAS is high, R1 returns to Mn2's threshold less 50 to 200 mV, so Mn2 conducts a subthreshold current between and after the pulses. At 0.5 uA less 100 mV that is some 33 nA, which raises both outputs by about 0.37 mV/ns into 90 fF. A read-out that samples 2 us after the seventh pulse finds both outputs near VDD. The settling bench stops at 200 ns and judges only the difference, in which the common rise cancels.
      - serious
@@ -99,7 +99,7 @@ Each case held for the plan as written. S1 and S2 were simulated on one sensor h
      - Gain, linearity and gain spread all remove the zero-shift value of Vdiff, so no row sees the offset of a fresh sensor. With outputs near 400 mV and 3 % sigma of charge per half, the offset has a sigma of about 17 mV, which reads as 34 mV of ageing at 0.5 mV/mV and may be negative.
      - serious
      - The mismatch bench prints the zero-shift Vdiff of all 40 samples, and the datasheet gives it. A reading is defined as the change from a stored fresh value at the same temperature, and the sizing keeps saturation margin for the offset.
-     - The mismatch bench (``nbti_sensor:spec:gain_spread``) and the datasheet (``tabcell:view:datasheet``).
+     - The mismatch bench, ``python3 -m tabcell.benches.mismatch``, prints the zero-shift Vdiff of each of the 40 samples in ``signoff run``, and ``python -m tabcell.benches.offsets`` in ``make check`` tables them with their mean and sigma (26.7 mV on the schematic). The datasheet is not written yet (``tabcell:view:datasheet``).
    * - S4
      - The remaining corner crossings, such as ss at 125 C, are checked with "the shortest bench", which is a .dc bench without test pulses. A gain that falls to 0.45 mV/mV at ss and 125 C would pass the gain row at ss_cold, the temperature row and the emulation row, and the corners would count as closed.
      - serious
@@ -154,17 +154,17 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - The count of about 235 transients is stale, since the gain bench runs two loads, faults re-run benches and the settle bench holds for 2 us.
      - minor
      - The count is redone from the bench table when the benches are written, with one extracted gain run timed first.
-     - The gain bench (``nbti_sensor:spec:gain``); ``.ci/run`` prints the time of every step meanwhile.
+     - ``doc/nbti_sensor.rst`` under Run time counts 250 transients in the sensor's sign-off and gives the ``signoff sim`` time of the gain, temperature and timing benches on the schematic; ``.ci/run`` prints the time of every step. The extracted gain run is not timed yet, since the sensor is not laid out.
    * - T8
      - ngspice's default reltol of 1e-3 can leave 0.6 to 0.8 mV of error on an output near 0.7 V, while the resolution rests on about 0.27 mV.
      - minor
      - signoff's [spice] options set reltol to 1e-4, and one gain run is compared at a tighter tolerance.
-     - The gain bench (``nbti_sensor:spec:gain``). The half's design configuration ``signoff/nbti_half.toml`` already sets reltol to 1e-4.
+     - ``signoff/nbti_sensor.toml`` sets reltol to 1e-4. ``python tools/step_study.py --reltol 1e-4 1e-5`` compares the gain bench at tt at both tolerances; the table in ``doc/nbti_sensor.rst`` gives the runs.
    * - T9
      - The first pulse always comes 2.5 ns after MEAS rises with STRESS high, but the datasheet allows 2 ns, and with STRESS low the stressed input switches later through the multiplexer.
      - minor
      - The gain bench runs once with 2.0 ns of TEST high and once with each STRESS level, and prints the change of Vdiff.
-     - The gain bench (``nbti_sensor:spec:gain``).
+     - The timing bench, ``signoff sim signoff/nbti_sensor.toml timing --schematic --corner tt`` and ``--corner ss_cold``, with the figures in ``doc/nbti_sensor.rst``.
    * - T10
      - In the slow-ramp regime the charge rises towards cold, so ff at -40 C carries more charge than ff_hot, where C1 was sized. A drawable candidate reached 825 mV there against a Vmax near 0.73 V, and gave 0.450 mV/mV at ss and 125 C against 0.534 at ss_cold.
      - serious

@@ -133,20 +133,198 @@ Mtie rests because TIE is the NAND2 of TEST and MEAS, which is high in stress mo
 
 ``make check`` runs the check on the schematic at the five corners of the limits file (``make stress-bias``).
 
+Benches
+-------
+
+Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.benches.NAME``, that edits the netlist that signoff gives it with ``shift_gate``, runs ngspice with one thread in its run folder and prints its figures as ``name = number``. It runs on the schematic until the sensor is laid out and on the extracted netlist unchanged afterwards. A bench exits non-zero when a simulation fails or leaves a figure out, and it leaves out a figure that is undefined, such as the linearity of a flat curve, so that its row reads unmet. The transients use the bench stimulus above with a 10 ps step, and read both outputs 2 ns after the seventh pulse. signoff's [spice] options set reltol to 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - prints
+     - row
+   * - emulation
+     - ``.dc`` of the stressed Mpi's fingers with ``shift_gate`` at 0 and 40 mV
+     - ``shift_error_mv``, ``shift_mv``
+     - emulation
+   * - gain
+     - shifts of 0, 0.5, 10, 20, 30 and 40 mV, with 0 fF and with 50 fF on each output
+     - ``gain_mv_per_mv`` and ``linearity_pct``, each the worse of the two loads; ``resolution_mv``, the larger of the two; each figure of each load
+     - gain, linearity, resolution
+   * - temperature
+     - shifts of 0 and 40 mV at -40, 0, 27, 85 and 125 C in one run, at the corner's process and passives
+     - ``gain_change_pct``, the largest less the smallest gain over the gain at 27 C; the gain at each temperature
+     - gain_temperature
+   * - mismatch
+     - shifts of 0 and 40 mV in one run, so that both see the same sample; 40 samples at tt
+     - ``gain_mv_per_mv`` and ``vdiff_zero_mv``, the zero-shift Vdiff
+     - gain_spread
+   * - timing
+     - shifts of 0 and 40 mV with the bench stimulus, with TEST falling first 2.0 ns after MEAS rises, and with STRESS low when MEAS rises
+     - the change of Vdiff at each shift against the bench stimulus
+     - none, figures for the datasheet
+
+The gain is the least-squares slope of Vdiff over 0, 10, 20, 30 and 40 mV, and the resolution is the shift that moves Vdiff by 1 mV on the slope between 0 and 0.5 mV. The zero-shift Vdiff of the mismatch bench is the offset of a fresh sensor. No row subtracts it. After the sign-off, ``python -m tabcell.benches.offsets`` collects it from every sample into ``build/signoff/nbti_sensor/spec/mismatch/offsets.txt`` with its mean and sigma, and ``make check`` fails when a sample is missing.
+
+``signoff run`` does not run the timing bench, since no row reads it. It is run by hand::
+
+    signoff sim signoff/nbti_sensor.toml timing --schematic --corner tt
+
+The halve_c1 fault, ``tests/faults/halve_c1.patch``, cuts C1 of each half from 11 units to 5, and signoff runs the gain bench on the patched copy for the linearity row.
+
+Run time
+--------
+
+One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 80 in the mismatch bench (2 for each of 40 samples) and 60 more in the gain bench of the halve_c1 fault, 250 in all, and two ``.dc`` sweeps at each corner. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a transient on one thread. The whole run then needs about 17 minutes of one core, some 8 minutes on two, within the 30 minutes that the plan gives the sensor's sign-off in CI. The extracted netlist will be slower, and the settle bench with its 2 us hold is still to come.
+
+``tools/step_study.py`` ran the gain bench at tt on the schematic at three steps and two tolerances. The 10 ps step was chosen. It halves the time of the 5 ps step and moves the gain by less than 0.1 %, while 20 ps halves it again at a similar error.
+
+.. list-table:: Gain bench at tt, from ``python tools/step_study.py --steps STEP --reltol RELTOL`` on commit 8a8d681
+   :header-rows: 1
+
+   * - step
+     - reltol
+     - time of 12 transients (s)
+     - gain (mV/mV)
+     - linearity (%)
+     - resolution (mV)
+   * - 5 ps
+     - 1e-4
+     - 96
+     - 0.43709
+     - 1.1355
+     - 2.500
+   * - 5 ps
+     - 1e-5
+     - 102
+     - 0.43702
+     - 1.1364
+     - 2.501
+   * - 10 ps
+     - 1e-4
+     - 54
+     - 0.43743
+     - 1.1327
+     - 2.498
+   * - 10 ps
+     - 1e-5
+     - 52
+     - 0.43691
+     - 1.1358
+     - 2.501
+   * - 20 ps
+     - 1e-4
+     - 28
+     - 0.43672
+     - 1.1313
+     - 2.503
+
+The four runs shared the machine, so their times compare only roughly. At the chosen step a reltol of 1e-5 moves the gain by 0.12 % and the resolution by 0.15 % against 1e-4 (design review T8).
+
 Results
 -------
 
-The figures below are of the schematic, before layout.
+The figures below are of the schematic, before layout. Unless a row says otherwise they come from ``signoff run signoff/nbti_sensor.toml`` in ``make check`` on commit 8a8d681.
 
-.. list-table::
+.. list-table:: Figures against the specification
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - status
+   * - gain (mV/mV), worse load
+     - at least 0.5
+     - 0.437
+     - 0.334
+     - 0.468
+     - 0.402
+     - 0.470
+     - missed at every corner
+   * - linearity (% of span), worse load
+     - at most 10
+     - 1.13
+     - 1.13
+     - 0.96
+     - 1.12
+     - 1.12
+     - met
+   * - gain_temperature (%)
+     - at most 15
+     - 14.9
+     - 10.7
+     - 10.8
+     - 21.7
+     - 11.5
+     - missed at sf
+   * - emulation (mV)
+     - at most 0.4
+     - below 1e-13
+     - below 1e-13
+     - below 1e-13
+     - below 1e-13
+     - below 1e-13
+     - met
+   * - resolution (mV), stretch
+     - at most 0.5
+     - 2.50
+     - 3.28
+     - 2.30
+     - 2.72
+     - 2.32
+     - missed
+
+The worse load is 50 fF for the gain at every corner. Without a read-out load the gain is 0.575 mV/mV at tt, 0.431 at ss_cold, 0.628 at ff_hot, 0.528 at sf and 0.617 at fs. At sf the gain falls from 0.423 mV/mV at 125 C to 0.336 at -40 C, which misses the temperature row.
+
+.. list-table:: Mismatch, 40 samples at tt
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - gain, sigma over mean (gain_spread, at most 0.05)
+     - 0.0402, met
+   * - gain, mean
+     - 0.438 mV/mV
+   * - zero-shift Vdiff, mean
+     - 4.4 mV
+   * - zero-shift Vdiff, sigma
+     - 26.7 mV
+
+At the gain of tt the zero-shift sigma reads as about 61 mV of shift, so a reading must be the change of Vdiff from the value stored when the sensor was fresh.
+
+.. list-table:: TEST timing and STRESS level, from the timing bench on commit 8a8d681
+   :header-rows: 1
+
+   * - change of Vdiff (mV)
+     - tt, 0 mV
+     - tt, 40 mV
+     - ss_cold, 0 mV
+     - ss_cold, 40 mV
+   * - TEST falls first 2.0 ns after MEAS rises, not 2.5 ns
+     - 0.000
+     - -0.255
+     - 0.000
+     - -0.100
+   * - STRESS low, not high, when MEAS rises
+     - -0.002
+     - -0.004
+     - -0.020
+     - -0.024
+
+With the bench stimulus Vdiff at 40 mV is 17.50 mV at tt and 13.38 mV at ss_cold, so the earlier first pulse lowers the reading by 1.5 % and 0.7 %. The STRESS level at MEAS rising moves Vdiff by less than 0.03 mV (design review T9).
+
+.. list-table:: Other figures
    :header-rows: 1
 
    * - figure
      - value
      - run
-   * - emulation, ``shift_error_mv``
-     - below 1e-13 mV at each of the five corners (limit 0.4 mV)
-     - ``signoff run signoff/nbti_sensor.toml`` on commit d2e0e30
    * - stress-mode bias, worst device that must rest
      - 0.174 V, Mp2 of xstress, at fs; 0.172 V, Mcascref, at ss_cold (limit 0.60 V)
      - ``make stress-bias`` on commit d2e0e30
@@ -156,5 +334,13 @@ The figures below are of the schematic, before layout.
    * - Vdiff after seven pulses at 40 mV less at 0 mV, tt, 50 fF on each output
      - 17.5 mV, against 19.0 mV that the half's sizing report gives for one half
      - the smoke transient, ``pytest -s tests/test_nbti_sensor.py -k smoke`` on commit d8e5b08
+   * - gain at tt from the gain bench, against the half's sizing report
+     - 0.437 against 0.474 mV/mV, 8 % lower
+     - ``pytest -s tests/test_sensor_benches.py -k against`` on commit 8a8d681
+   * - halve_c1, linearity of the halved run
+     - at most 1.53 % of span, at ff_hot with 0 fF
+     - the fault's run in ``signoff run`` on commit 8a8d681
 
-The smoke transient of the whole sensor reads about 8 % less than the half alone at tt, because the return bias is shared and moves with the pulses of both halves. The specification's benches of gain, linearity, temperature, mismatch, settling, reset and supply are not written yet and are listed in ``signoff/pending``.
+The sensor reads about 8 % less than the half alone at tt, because the return bias is shared and moves with the pulses of both halves. The halved C1 does not fail the linearity row, as the sizing predicted (at most 1.16 %), so the fault stays a listed miss. The halved run's gains, 0.543 to 0.783 mV/mV, lie above the row at every corner. The sizing rule, which keeps Mp3 saturated with no read-out load at the condition of most charge, fixes the 11 units.
+
+The benches of the valid time, reset, supply current and pMOS sensitivity are not written yet and are listed in ``signoff/pending``.

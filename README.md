@@ -12,7 +12,7 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
 | one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` at the corners and two crossings; before layout it meets the temperature, supply-current and spread rows and misses the gain row (0.360 mV/mV at ss_cold), see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared TEST gate and bias; the NBTI emulation, whose bench meets the emulation row on the schematic, and the stress-mode bias check; not laid out, and the benches of the other rows are not written yet, see `doc/nbti_sensor.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared TEST gate and bias, the NBTI emulation and the stress-mode bias check; the emulation, gain, temperature and mismatch benches run in `signoff run` on the schematic, which meets the emulation, linearity and spread rows and misses the gain row (0.334 mV/mV at ss_cold) and the temperature row (21.7 % at sf); not laid out, and the settle, reset, supply and sensitivity benches are not written yet, see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -34,8 +34,10 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
     make              # creates .venv and .venv-hdl21, then builds every netlist and layout into build/
     make check-rings  # fails unless every matched pair of the test cells lies in a closed tap ring
     make stress-bias  # fails unless every pMOS of the sensor's measured path but the stressed Mpi rests in stress mode
-    make check        # make, the ring check, pytest, the sizing and stress-mode checks, then signoff run on both configurations
-    signoff sim signoff/nbti_sensor.toml emulation --schematic   # a sensor bench on the schematic
+    make check        # make, the ring check, pytest, the sizing and stress-mode checks, signoff run on both configurations, and the offset table
+    signoff sim signoff/nbti_sensor.toml gain --schematic --corner tt   # a sensor bench on the schematic
+    signoff sim signoff/nbti_sensor.toml timing --schematic   # TEST timing and STRESS level, which no row reads
+    .venv/bin/python tools/step_study.py --steps 5p 10p --reltol 1e-4 1e-5   # the gain bench at several steps and tolerances
     .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40   # the half's gain spread and offset
     .venv/bin/python tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8   # the screen of a sizing
