@@ -147,6 +147,14 @@ def settling_time(t, v, final, tolerance, start):
     return float(entry - start)
 
 
+def value_at(t, v, at):
+    """v at time `at`, interpolated between the samples on either side."""
+    t, v = _waveform(t, v)
+    if not math.isfinite(at) or at < t[0] or at > t[-1]:
+        raise ValueError(f"time {at} lies outside the waveform, {t[0]} to {t[-1]}")
+    return float(np.interp(at, t, v))
+
+
 def window_average(t, v, t0, t1):
     """Time average of v over [t0, t1], trapezoidal on the samples and interpolated at both edges."""
     t, v = _waveform(t, v)

@@ -84,9 +84,11 @@ def _instance():
     return f"xhalf {' '.join(SUPPLIES_NETS)} meas test stress out {PARTS}"
 
 
-def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES, first_edge_ns=FIRST_EDGE_NS, stress="{vdd}"):
-    """MEAS, the test pulses and STRESS, high unless `stress` says otherwise, as the plan's bench stimulus gives them."""
-    return f"""Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}})
+def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES, first_edge_ns=FIRST_EDGE_NS, stress="{vdd}", meas_fall_ns=None):
+    """MEAS, the test pulses and STRESS, as the plan's bench stimulus gives them. STRESS is high unless
+    `stress` gives another level or waveform, and MEAS stays high unless `meas_fall_ns` says when it falls."""
+    fall = f" {meas_fall_ns}n {{vdd}} {meas_fall_ns + EDGE_NS}n 0" if meas_fall_ns is not None else ""
+    return f"""Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}}{fall})
 Vtest test 0 pulse({{vdd}} 0 {first_edge_ns}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
 Vstress stress 0 {stress}"""
 

@@ -64,3 +64,14 @@ def top_labels(layout):
             if shape.is_text():
                 found[shape.text.string] = (info.layer, info.datatype)
     return found
+
+
+def model_header(folder, corner="tt"):
+    """A header of the kit's models at one corner of the sizing, as signoff writes one for a bench."""
+    from tabcell import kits, sizing
+
+    process, res, cap, temp = sizing.CORNERS[corner]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(kits.load("ihp-sg13g2").spice_model_lines(process, res, cap)
+                              + [".option reltol=1e-4", f".temp {temp}", ".param vdd=1.2"]) + "\n")
+    return path

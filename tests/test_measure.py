@@ -223,3 +223,14 @@ def test_a_change_with_no_gain_at_the_reference_is_undefined():
 def test_a_change_without_its_reference_or_with_garbled_gains_fails(gains):
     with pytest.raises(ValueError):
         measure.change_pct(gains, 27)
+
+
+def test_a_value_between_two_samples_by_hand():
+    assert measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 2.0) == pytest.approx(4.0)
+    assert measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 3.0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("at", [-0.001, 3.001, float("nan")])
+def test_a_value_outside_the_waveform_fails(at):
+    with pytest.raises(ValueError, match="outside"):
+        measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], at)

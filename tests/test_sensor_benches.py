@@ -1,6 +1,6 @@
 import pytest
 
-from tabcell import kits
+from conftest import model_header
 from tabcell.benches import gain, harness, sensor, temperature
 from test_nbti_sensor import half_gain_at
 
@@ -49,10 +49,7 @@ def test_labels_of_shifts_and_temperatures():
 def test_the_gain_bench_at_tt_against_the_half(sensor_netlist, tmp_path):
     # The sensor's gain at tt with its 50 fF loads is held to the half's sizing report within 25 %.
     # A swapped stressed and reference half gives the wrong sign.
-    process, res, cap, temp = "tt", "typ", "typ", 27
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(kits.load("ihp-sg13g2").spice_model_lines(process, res, cap)
-                                + [".option reltol=1e-4", f".temp {temp}", ".param vdd=1.2"]) + "\n")
+    header = model_header(tmp_path)
     (tmp_path / "cells.spice").write_text(sensor_netlist)
     vdiff = gain.run(tmp_path, header, tmp_path / "cells.spice", loads=(50,))
     worst, per_load = gain.figures_of(vdiff)

@@ -1,4 +1,4 @@
-"""Time and figures of the gain bench's transients at several time steps and tolerances, on the schematic."""
+"""Time and figures of the gain and settle benches at several time steps and tolerances, on the schematic."""
 import argparse
 import sys
 import time
@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tabcell import kits, sizing  # noqa: E402
-from tabcell.benches import gain, harness, sensor  # noqa: E402
+from tabcell.benches import gain, harness, sensor, settle  # noqa: E402
 
 RUNS = ROOT / "build" / "step_study"
 
@@ -26,8 +26,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sizing.CORNERS)
     parser.add_argument("--steps", nargs="+", default=["5p", "10p", "20p"])
     parser.add_argument("--reltol", nargs="+", default=["1e-4"])
+    parser.add_argument("--bench", choices=("gain", "settle"), default="gain")
+    parser.add_argument("--tmax", nargs="+", default=[settle.TMAX], help="largest steps of the settle bench")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "netlist" / "nbti_sensor.spice")
     arguments = parser.parse_args(argv)
+    if arguments.bench == "settle":
+        return settle_study(arguments)
     for reltol in arguments.reltol:
         for step in arguments.steps:
             folder = RUNS / f"{arguments.corner}_{reltol}_{step}"
@@ -40,6 +44,22 @@ def main(argv=None):
             print(f"{arguments.corner} reltol {reltol} step {step}: {seconds:.1f} s for {transients} transients; "
                   + ", ".join(f"{name} {value:.5g}" for name, value in worst.items() if value is not None)
                   + "; " + ", ".join(f"{load} fF gain {row['gain']:.5g}" for load, row in per_load.items()))
+    return 0
+
+
+def settle_study(arguments):
+    for reltol in arguments.reltol:
+        for tmax in arguments.tmax:
+            folder = RUNS / f"settle_{arguments.corner}_{reltol}_{tmax}"
+            folder.mkdir(parents=True, exist_ok=True)
+            start = time.time()
+            shifted, sources = sensor.prepare(folder, arguments.netlist)
+            deck = sensor.deck("settle", header(folder, arguments.corner, reltol), shifted, sizing.LOAD_FF,
+                               settle.control(sources, tmax))
+            harness.run(folder, "settle", deck)
+            figures = settle.figures_of(folder / settle.WAVES)
+            print(f"settle {arguments.corner} reltol {reltol} largest step {tmax}: {time.time() - start:.1f} s; "
+                  + ", ".join(f"{name} {value:.5g}" for name, value in figures.items()))
     return 0
 
 

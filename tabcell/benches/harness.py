@@ -56,3 +56,11 @@ def print_figures(figures):
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")
+
+
+def vdd():
+    """The supply of the corner that signoff runs, in V."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError(f"SIGNOFF_VDD is {os.environ.get('SIGNOFF_VDD')!r}, not a voltage") from None

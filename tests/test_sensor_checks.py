@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+
+from conftest import model_header
+from tabcell import sizing
+from tabcell.benches import harness, sensor, settle, supply
+from tabcell.blocks import nbti_sensor
+from tabcell.kits import sg13g2
+
+
+@pytest.fixture
+def prepared(sensor_netlist, tmp_path):
+    (tmp_path / "cells.spice").write_text(sensor_netlist)
+    shifted, sources = sensor.prepare(tmp_path, tmp_path / "cells.spice")
+    return tmp_path, model_header(tmp_path), shifted, sources
+
+
+def test_the_valid_time_against_a_plain_crossing(prepared):
+    # the second reading of the settle run: the first sample after the last one outside the band
+    folder, header, shifted, sources = prepared
+    deck = sensor.deck("settle", header, shifted, sizing.LOAD_FF, settle.control(sources))
+    harness.run(folder, "settle", deck)
+    valid = settle.figures_of(folder / settle.WAVES)["valid_ns"]
+
+    rows = np.loadtxt(folder / settle.WAVES)
+    time, vdiff = rows[:, 0], rows[:, 1] - rows[:, 3]
+    outside = [index for index in range(len(time)) if abs(vdiff[index] - vdiff[-1]) > settle.BAND_MV * 1e-3]
+    last = outside[-1]
+    entry_ns = time[last + 1] * 1e9 - sizing.MEAS_RISE_NS
+    step_ns = (time[last + 1] - time[last]) * 1e9
+    print(f"valid time {valid:.3f} ns from the bench, {entry_ns:.3f} ns from the plain crossing, step {step_ns:.4f} ns")
+    assert abs(valid - entry_ns) <= step_ns
+
+
+def supply_run(folder, header, shifted, probes):
+    # the shifted netlist is flat, so an inner net of a half is named with underscores
+    harness.run(folder, "supply", supply.deck(header, shifted, probes))
+    measured = supply.figures_of(folder / supply.WAVES, 1.2)["idd_meas_ua"]
+    rows = np.loadtxt(folder / "probes.txt", ndmin=2)
+    assert rows.shape[1] == 2 * len(probes), "ngspice wrote a probe that the netlist lacks"
+    return measured, rows[:, 0], {name: rows[:, 2 * index + 1] for index, name in enumerate(probes)}
+
+
+def area(table, name):
+    return table[name]["width"] * table[name]["fingers"] * table[name]["length"]
+
+
+def resistor_ohm(sizes, name):
+    sheet, ends, widening = sg13g2.rppd_model_constants("typ")
+    return sheet * sizes[name]["length"] / (sizes[name]["width"] + widening)
+
+
+def output_charge(sizes, volts):
+    units, side = sizes["integrator"]["c1_units"], sizes["integrator"]["c1_unit"]
+    return (units * (side * side * 1.5 + 4 * side * 0.04) + sizing.LOAD_FF) * 1e-15 * volts
+
+
+def test_the_supply_current_against_a_hand_sum(prepared):
+    # The charges that VDD delivers while MEAS is high, summed by hand as for the half in
+    # tests/test_sizing.py, for two halves and one bias: the gates on the inputs and on node x of
+    # each half once a pulse, the charge through each R1, the charge into each C1 and its load
+    # with the mirror's input branch, and the bias current over the window.
+    folder, header, shifted, _ = prepared
+    probes = ("v(xdut.str_out)", "v(xdut.ref_out)", "v(xdut.xstress_xcore_n1)", "v(xdut.xreference_xcore_n1)",
+              "v(xdut.ret)", "v(xdut.vcasc)", "v(outstr)", "v(outref)")
+    measured, time, waves = supply_run(folder, header, shifted, probes)
+    sizes = nbti_sensor.read()
+    devices, logic = sizes["devices"], sizes["logic"]
+    nmos, pmos = sg13g2.gate_capacitance("nmos") * 1e-15, sg13g2.gate_capacitance("pmos") * 1e-15
+    vdd, start, end = 1.2, sizing.MEAS_RISE_NS * 1e-9, sizing.pulses_end_ns() * 1e-9
+    window = (time >= start) & (time <= end)
+
+    def pulse_peaks(wave):
+        return float(np.mean([wave[(time >= (sizing.FIRST_EDGE_NS + sizing.PERIOD_NS * pulse) * 1e-9)
+                                   & (time <= (sizing.FIRST_EDGE_NS + sizing.PERIOD_NS * pulse + sizing.TEST_LOW_NS) * 1e-9)].max()
+                              for pulse in range(sizing.PULSES)]))
+
+    hand = 0.0
+    for x, n1, out in (("v(xdut.str_out)", "v(xdut.xstress_xcore_n1)", "v(outstr)"),
+                       ("v(xdut.ref_out)", "v(xdut.xreference_xcore_n1)", "v(outref)")):
+        x_charge = (pmos * area(devices, "mp1") + nmos * area(devices, "mn1")) * pulse_peaks(waves[x])
+        gate_charge = vdd * (pmos * area(devices, "mpi") + nmos * area(devices, "mni") + pmos * area(logic, "pmos")
+                             + nmos * area(logic, "nmos") + pmos * area(devices, "mtie"))
+        output = output_charge(sizes, float(waves[out][window][-1]))
+        mirror = output * devices["mp2"]["fingers"] / devices["mp3"]["fingers"]
+        r1_charge = np.trapezoid(np.clip(waves[n1][window] - waves["v(xdut.ret)"][window], 0, None),
+                                 time[window]) / resistor_ohm(sizes, "r1")
+        hand += sizing.PULSES * (x_charge + gate_charge) + r1_charge + output + mirror
+    bias = float(np.mean(waves["v(xdut.vcasc)"][window] - waves["v(xdut.ret)"][window])) / resistor_ohm(sizes, "rbias")
+    hand = hand / (end - start) + bias
+    print(f"supply while measuring: {measured:.2f} uA from the bench, {hand * 1e6:.2f} uA by hand")
+    assert 0.7 < hand * 1e6 / measured < 1.3
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: C1 with its load and the bias current carry about a quarter of the supply charge")
+def test_the_supply_current_against_the_charge_of_c1_and_the_bias_alone(prepared):
+    folder, header, shifted, _ = prepared
+    probes = ("v(xdut.ret)", "v(xdut.vcasc)", "v(outstr)", "v(outref)")
+    measured, time, waves = supply_run(folder, header, shifted, probes)
+    sizes = nbti_sensor.read()
+    start, end = sizing.MEAS_RISE_NS * 1e-9, sizing.pulses_end_ns() * 1e-9
+    window = (time >= start) & (time <= end)
+    outputs = sum(output_charge(sizes, float(waves[out][window][-1])) for out in ("v(outstr)", "v(outref)"))
+    bias = float(np.mean(waves["v(xdut.vcasc)"][window] - waves["v(xdut.ret)"][window])) / resistor_ohm(sizes, "rbias")
+    hand = outputs / (end - start) + bias
+    print(f"supply while measuring: {measured:.2f} uA from the bench, {hand * 1e6:.2f} uA from C1, loads and bias")
+    assert 0.7 < hand * 1e6 / measured < 1.3
