@@ -94,7 +94,7 @@ Each case held for the plan as written. S1 and S2 were simulated on one sensor h
      - While MEAS is high, R1 returns to Mn2's threshold less 50 to 200 mV, so Mn2 conducts a subthreshold current between and after the pulses. At 0.5 uA less 100 mV that is some 33 nA, which raises both outputs by about 0.37 mV/ns into 90 fF. A read-out that samples 2 us after the seventh pulse finds both outputs near VDD. The settling bench stops at 200 ns and judges only the difference, in which the common rise cancels.
      - serious
      - The integrator holds its charge after the seventh pulse, for example by connecting Mp3 to C1 only while TEST is low. The datasheet states a longest MEAS-high time, and both outputs and Vdiff are checked at its end at every corner and with mismatch.
-     - The half has mhold, which joins Mp3 to C1 only while TEST is low, and its sizing report gives the change of OUT over 2 us after the seventh pulse at every corner. The check of both outputs and Vdiff in the settling bench, with mismatch, is not written yet (``nbti_sensor:spec:valid_time``).
+     - The half has mhold, which joins Mp3 to C1 only while TEST is low, and its sizing report gives the change of OUT over 2 us after the seventh pulse at every corner. The settle bench, ``python3 -m tabcell.benches.settle``, prints the hold change of both outputs and Vdiff at every corner in ``signoff run``, and in 5 fixed-seed samples at tt through the printed row ``hold_vdiff_mismatch``. On the schematic Vdiff drifts by 0.405 mV at ff_hot, more than the 0.25 mV band, so the valid_time row is missed there (``nbti_sensor:spec:valid_time/schematic``); the figures are in ``doc/nbti_sensor.rst`` under Hold.
    * - S3
      - Gain, linearity and gain spread all remove the zero-shift value of Vdiff, so no row sees the offset of a fresh sensor. With outputs near 400 mV and 3 % sigma of charge per half, the offset has a sigma of about 17 mV, which reads as 34 mV of ageing at 0.5 mV/mV and may be negative.
      - serious
@@ -154,7 +154,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - The count of about 235 transients is stale, since the gain bench runs two loads, faults re-run benches and the settle bench holds for 2 us.
      - minor
      - The count is redone from the bench table when the benches are written, with one extracted gain run timed first.
-     - ``doc/nbti_sensor.rst`` under Run time counts 250 transients in the sensor's sign-off and gives the ``signoff sim`` time of the gain, temperature and timing benches on the schematic; ``.ci/run`` prints the time of every step. The extracted gain run is not timed yet, since the sensor is not laid out.
+     - ``doc/nbti_sensor.rst`` under Run time counts the transients of the sensor's sign-off from the bench table and gives the ``signoff sim`` time of each bench on the schematic; ``.ci/run`` prints the time of every step. The extracted gain run is not timed yet, since the sensor is not laid out.
    * - T8
      - ngspice's default reltol of 1e-3 can leave 0.6 to 0.8 mV of error on an output near 0.7 V, while the resolution rests on about 0.27 mV.
      - minor

@@ -165,8 +165,26 @@ Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.b
      - shifts of 0 and 40 mV with the bench stimulus, with TEST falling first 2.0 ns after MEAS rises, and with STRESS low when MEAS rises
      - the change of Vdiff at each shift against the bench stimulus
      - none, figures for the datasheet
+   * - settle
+     - one measurement at 40 mV, with MEAS held high until 2 us after it rose; at each corner and in 5 samples at tt
+     - ``valid_ns``; ``hold_outstr_mv``, ``hold_outref_mv`` and ``hold_vdiff_mv``, the change of each from 2 ns after the seventh pulse to the end of the hold
+     - valid_time; hold_vdiff_mismatch (printed only)
+   * - reset
+     - one measurement at 40 mV, then MEAS low for 20 ns
+     - ``residual_mv``, the larger of the two outputs at the end
+     - reset
+   * - supply
+     - one measurement, then MEAS low and STRESS at 10 MHz with 50 % duty for two periods, from 10 ns after MEAS falls
+     - ``idd_meas_ua``, the average VDD current from MEAS rising to the end of the seventh pulse; ``p_stress_uw``, the average VDD power over the two periods
+     - supply_current, stress_power
+   * - sensitivity
+     - ``.dc`` of one finger of the stressed Mpi, taken from the netlist, with and without a 20 mV gate-side shift, its drain at VSS
+     - ``ioff_over_ion``, the relative change of the current at the gate at VDD over that at the gate at VSS
+     - leak_sensitivity (printed only)
 
 The gain is the least-squares slope of Vdiff over 0, 10, 20, 30 and 40 mV, and the resolution is the shift that moves Vdiff by 1 mV on the slope between 0 and 0.5 mV. The zero-shift Vdiff of the mismatch bench is the offset of a fresh sensor. No row subtracts it. After the sign-off, ``python -m tabcell.benches.offsets`` collects it from every sample into ``build/signoff/nbti_sensor/spec/mismatch/offsets.txt`` with its mean and sigma, and ``make check`` fails when a sample is missing.
+
+The valid time runs from MEAS rising until Vdiff enters, for good, the band of 0.25 mV about its held value, which is Vdiff at the end of the 2 us hold, the longest MEAS-high time. The settle transient may take steps of up to 50 ps in the hold, where nothing switches. ``signoff/nbti_sensor.toml`` adds a printed row of its own, ``hold_vdiff_mismatch``, which runs the settle bench in 5 fixed-seed samples at tt, because a read-out may sample Vdiff at any time in the hold (design review S2). The row has no limit and gates nothing.
 
 ``signoff run`` does not run the timing bench, since no row reads it. It is run by hand::
 
@@ -177,7 +195,7 @@ The halve_c1 fault, ``tests/faults/halve_c1.patch``, cuts C1 of each half from 1
 Run time
 --------
 
-One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 80 in the mismatch bench (2 for each of 40 samples) and 60 more in the gain bench of the halve_c1 fault, 250 in all, and two ``.dc`` sweeps at each corner. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a transient on one thread. The whole run then needs about 17 minutes of one core, some 8 minutes on two, within the 30 minutes that the plan gives the sensor's sign-off in CI. The extracted netlist will be slower, and the settle bench with its 2 us hold is still to come.
+One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 80 in the mismatch bench (2 for each of 40 samples), 60 more in the gain bench of the halve_c1 fault, 10 of 2 us in the settle bench (one at each corner and 5 samples) and 5 each in the reset and supply benches, and two ``.dc`` sweeps at each corner in the emulation and sensitivity benches. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a 50 ns transient on one thread, and 24 s for the settle bench, 17 s for the supply bench and 6 s for the reset bench on commit 9111c07. The whole run on commit 9111c07 took 244 s on eight cores and 25.5 minutes of one core, about 13 minutes on two, within the 30 minutes that the plan gives the sensor's sign-off in CI. The extracted netlist will be slower.
 
 ``tools/step_study.py`` ran the gain bench at tt on the schematic at three steps and two tolerances. The 10 ps step was chosen. It halves the time of the 5 ps step and moves the gain by less than 0.1 %, while 20 ps halves it again at a similar error.
 
@@ -226,7 +244,7 @@ The four runs shared the machine, so their times compare only roughly. At the ch
 Results
 -------
 
-The figures below are of the schematic, before layout. Unless a row says otherwise they come from ``signoff run signoff/nbti_sensor.toml`` in ``make check`` on commit 8a8d681.
+The figures below are of the schematic, before layout. Unless a table says otherwise they come from ``signoff run signoff/nbti_sensor.toml`` on commit 9111c07, whose gain, temperature, mismatch and emulation figures equal those of ``make check`` on commit 8a8d681.
 
 .. list-table:: Figures against the specification
    :header-rows: 1
@@ -263,6 +281,30 @@ The figures below are of the schematic, before layout. Unless a row says otherwi
      - 21.7
      - 11.5
      - missed at sf
+   * - valid_time (ns)
+     - at most 100
+     - 35.4
+     - 36.1
+     - 773
+     - 35.5
+     - 35.3
+     - missed at ff_hot
+   * - supply_current (uA)
+     - at most 25
+     - 17.1
+     - 13.7
+     - 23.6
+     - 16.8
+     - 17.2
+     - met
+   * - reset (mV)
+     - at most 0.5
+     - 0.039
+     - 0.028
+     - 0.069
+     - 0.041
+     - 0.037
+     - met
    * - emulation (mV)
      - at most 0.4
      - below 1e-13
@@ -279,6 +321,22 @@ The figures below are of the schematic, before layout. Unless a row says otherwi
      - 2.72
      - 2.32
      - missed
+   * - stress_power (uW), stretch
+     - at most 1
+     - 0.156
+     - 0.144
+     - 0.299
+     - 0.158
+     - 0.154
+     - met
+   * - leak_sensitivity, printed only
+     - none
+     - 5.89
+     - -1.42
+     - 8.58
+     - 7.65
+     - 4.41
+     - printed
 
 The worse load is 50 fF for the gain at every corner. Without a read-out load the gain is 0.575 mV/mV at tt, 0.431 at ss_cold, 0.628 at ff_hot, 0.528 at sf and 0.617 at fs. At sf the gain falls from 0.423 mV/mV at 125 C to 0.336 at -40 C, which misses the temperature row.
 
@@ -343,4 +401,46 @@ With the bench stimulus Vdiff at 40 mV is 17.50 mV at tt and 13.38 mV at ss_cold
 
 The sensor reads about 8 % less than the half alone at tt, because the return bias is shared and moves with the pulses of both halves. The halved C1 does not fail the linearity row, as the sizing predicted (at most 1.16 %), so the fault stays a listed miss. The halved run's gains, 0.543 to 0.783 mV/mV, lie above the row at every corner. The sizing rule, which keeps Mp3 saturated with no read-out load at the condition of most charge, fixes the 11 units.
 
-The benches of the valid time, reset, supply current and pMOS sensitivity are not written yet and are listed in ``signoff/pending``.
+Hold
+----
+
+After the seventh pulse both outputs keep rising slowly while MEAS stays high. Over the 2 us hold the settle bench gives the following, on commit 9111c07.
+
+.. list-table:: Change over the 2 us hold (mV)
+   :header-rows: 1
+
+   * - output
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - tt, 5 samples
+   * - OUTSTR
+     - 6.37
+     - 4.66
+     - 23.86
+     - 6.41
+     - 6.33
+     - 6.33 to 6.39
+   * - OUTREF
+     - 6.38
+     - 4.68
+     - 23.46
+     - 6.41
+     - 6.33
+     - 6.34 to 6.39
+   * - Vdiff
+     - 0.002
+     - 0.021
+     - -0.405
+     - 0.004
+     - 0.001
+     - -0.051 to 0.045
+
+The common rise cancels in Vdiff except at ff_hot, where the stressed output, which sits lower, gains 0.405 mV more than the reference over the hold. That drift is larger than the 0.25 mV band, so at ff_hot Vdiff enters the band about its final value only 773 ns after MEAS rises, and the valid_time row is missed there. The datasheet will promise a change of Vdiff of at most 0.5 mV, and a rise of each output of at most 25 mV, from 2 ns after the seventh pulse to 2 us after MEAS rises, which covers these figures. The read-out input range must allow for the common rise.
+
+Sensitivity
+-----------
+
+"A 65 nm CMOS 400 ns measurement delay NBTI recovery sensor with minimum assist circuit" (Section 2) gives the off-current of a pMOS as 16 times as sensitive to the threshold shift as its on-current. For one finger of the stressed Mpi (0.30/1.82 um) the sensitivity bench reads 4.4 to 8.6 at four corners. At ss_cold, where the subthreshold current at -40 C is small, the off-current rises by 6.7 % with the shift instead of falling, which reads as -1.42. The figure is printed for comparison only.

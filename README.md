@@ -12,7 +12,7 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
 | one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` at the corners and two crossings; before layout it meets the temperature, supply-current and spread rows and misses the gain row (0.360 mV/mV at ss_cold), see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared TEST gate and bias, the NBTI emulation and the stress-mode bias check; the emulation, gain, temperature and mismatch benches run in `signoff run` on the schematic, which meets the emulation, linearity and spread rows and misses the gain row (0.334 mV/mV at ss_cold) and the temperature row (21.7 % at sf); not laid out, and the settle, reset, supply and sensitivity benches are not written yet, see `doc/nbti_sensor.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared TEST gate and bias, the NBTI emulation and the stress-mode bias check; every bench of the specification runs in `signoff run` on the schematic, which meets the emulation, linearity, spread, supply-current and reset rows and misses the gain row (0.334 mV/mV at ss_cold), the temperature row (21.7 % at sf) and the valid-time row (773 ns at ff_hot); not laid out, see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
