@@ -24,7 +24,7 @@ First review
      - Halving C1 lowers the gain but hardly bends Vdiff, since OUTSTR moves only tens of millivolts over 0 to 40 mV of shift. Hand estimates gave 2 to 5 % of span, under the 10 % row, so the halve_c1 fault would pass unseen.
      - serious
      - The sizing script predicts the linearity with half of C1 at every corner and prints it. The design aims at a high gain, where the bend shows. A prediction under 10 % leaves the fault in place as a listed miss, and the design is not changed to catch it.
-     - The sizing report and the halve_c1 fault. Parts: the sizing script (``tabcell:sizing:integrator``) and the fault (``tabcell:fault:halve_c1``).
+     - The sizing report ``doc/nbti_half_sizing.rst`` predicts at most 1.16 % with half of C1. The halve_c1 fault, ``tests/faults/halve_c1.patch`` with its ``[[fault]]`` entry in ``signoff/nbti_sensor.toml``, runs in ``signoff run``; its halved run printed at most 1.53 %, so it is a listed miss (``nbti_sensor:faults:halve_c1``).
    * - R3
      - With OUTSTR shorted to OUTREF in the layout, only nets labelled in the top cell keep their names, so the gate-side shift finds no device and the gain bench crashes. Had it run, Vdiff would be zero and linearity and resolution would divide by zero. A crash does not count as a catch.
      - serious
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-Each case held for the plan as written. S1 and S2 were simulated on one sensor half, whose sizing report ``doc/nbti_half_sizing.rst`` gives the figures. S3 and S4 concern parts of the sensor that are not built yet. Each case stays open in ``signoff/pending`` under the sensor bench or study that will carry its check.
+Each case held for the plan as written. S1 and S2 were first simulated on one sensor half, whose sizing report ``doc/nbti_half_sizing.rst`` gives the figures, and S1 to S3 are now checked by the sensor's benches on its schematic. S4 waits for the crossing study, which is open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
