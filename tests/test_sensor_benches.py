@@ -55,3 +55,10 @@ def test_the_gain_bench_at_tt_against_the_half(sensor_netlist, tmp_path):
     worst, per_load = gain.figures_of(vdiff)
     print(f"gain at tt with 50 fF: {worst['gain_mv_per_mv']:.4f} mV/mV, the half's report {half_gain_at('tt'):.4f}")
     assert 0.75 < worst["gain_mv_per_mv"] / half_gain_at("tt") < 1.25
+
+
+def test_an_error_inside_control_fails_although_ngspice_exits_0(tmp_path):
+    # a shift source that the netlist lacks would leave every shift at 0 mV
+    deck = "* divider\nV1 a 0 1\nR1 a 0 1k\n.control\nalter v.xdut.vshift_9 dc = 0.04\nop\nlet whole = v(a)\nprint whole\n.endc\n.end\n"
+    with pytest.raises(harness.BenchError, match="no such device"):
+        harness.run(tmp_path, "divider", deck, ("whole",))
