@@ -1,6 +1,12 @@
 PYTHON ?= python3
 VENV := .venv
 HDL21_VENV := .venv-hdl21
+
+# hdl21 7.0.0 installs on Python 3.12 at most and the library needs 3.11, so the Hdl21
+# environment takes the first of these interpreters that is 3.11 or 3.12
+HDL21_VERSIONS := 3.11 3.12
+HDL21_INTERPRETERS ?= python3.12 python3.11 python3
+HDL21_BASE = $(shell tools/find_python "$(HDL21_VERSIONS)" $(HDL21_INTERPRETERS))
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
@@ -25,7 +31,8 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 $(HDL21_VENV)/installed: pyproject.toml
-	$(PYTHON) -m venv $(HDL21_VENV)
+	$(if $(HDL21_BASE),,$(error the Hdl21 environment needs Python 3.11 or 3.12, and none of $(HDL21_INTERPRETERS) is one))
+	$(HDL21_BASE) -m venv $(HDL21_VENV)
 	$(HDL21_VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[netlist]'
 	touch $@
 

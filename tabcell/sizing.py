@@ -33,7 +33,12 @@ HELD_VOLTS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 PULSES = 7
 HOLD_NS = 2000
 LOAD_FF = 50.0
+LOADS_FF = (0.0, LOAD_FF)
 SATURATION_DROP = 0.02
+# C1 saturates the reading when the gain with no read-out load falls below the gain with the
+# 50 fF load by more than this part; unsaturated, the lighter load reads more
+SATURATION_LOSS = 0.0
+RULE_SHIFT_MV = 40
 MAX_UNITS = 60
 SUPPLY_LIMIT_UA = 25.0
 
@@ -63,7 +68,7 @@ def half_parts(netlist):
     supply of its own, so that the supply current of every part can be measured."""
     from tabcell.blocks import nbti_sensor
 
-    nets = {"VSS": "0", "MEAS": "meas", "MEASB": "measb", "TEST": "test", "STRESS": "stress", "TIE": "tie",
+    nets = {"VSS": "0", "MEAS": "meas", "MEASB": "measb", "LIFT": "lift", "TEST": "test", "STRESS": "stress", "TIE": "tie", "CUT": "cut", "PARK": "park",
             "IN": "str_in", "X": "str_out", "OUT": "out", "RET": "ret", "VCASC": "vcasc"}
     instances = (("xcontrol", "vddcontrol", nbti_sensor.CONTROL_PORTS, "nbti_control"),
                  ("xmux", "vddmux", nbti_sensor.MUX_PORTS, "nbti_mux"),
@@ -312,16 +317,46 @@ def study(netlist, sizes, workers, conditions=tuple(CORNERS), shifts=SHIFTS_MV, 
     return figures
 
 
+def predicted_gain(curves, capacitance_ff, shift_mv=RULE_SHIFT_MV):
+    """Two-point gain in mV/mV after seven pulses into `capacitance_ff`, from the charge curves."""
+    if 0 not in curves or shift_mv not in curves:
+        raise SizingError(f"the charge curves at 0 and {shift_mv} mV of shift are both needed")
+    return (accumulate(curves[0], capacitance_ff) - accumulate(curves[shift_mv], capacitance_ff)) * 1e3 / shift_mv
+
+
+def saturated(curves, unit_ff, units):
+    """Whether `units` of C1 saturate the reading: the gain with no read-out load falls below the gain
+    with the 50 fF load by more than SATURATION_LOSS."""
+    light = predicted_gain(curves, units * unit_ff)
+    loaded = predicted_gain(curves, units * unit_ff + LOAD_FF)
+    return light < loaded * (1 - SATURATION_LOSS)
+
+
+def fewest_units(curves, unit_ff):
+    """The fewest C1 units that do not saturate the reading."""
+    for units in range(1, MAX_UNITS + 1):
+        if not saturated(curves, unit_ff, units):
+            return units
+    raise SizingError(f"even {MAX_UNITS} units saturate the reading")
+
+
 def choose(figures, conditions=SIZING_CONDITIONS):
-    """C1 units: the fewest for which Mp3 stays saturated through the seventh pulse, with no read-out load,
-    at the condition that needs the most. Returns the units, that condition, and the units that the 50 fF
-    read-out load alone would allow there."""
-    needed = {corner: smallest_units(figures[corner]["curves"][0], figures[corner]["unit_ff"], figures[corner]["vmax"])
-              for corner in conditions}
+    """C1 units: the fewest for which no condition saturates the reading, and the condition that needs
+    the most units, with the larger charge per pulse breaking a tie."""
+    missing = [corner for corner in conditions if corner not in figures]
+    if missing:
+        raise SizingError(f"no charge curves at {', '.join(missing)}")
+    needed = {corner: fewest_units(figures[corner]["curves"], figures[corner]["unit_ff"]) for corner in conditions}
     condition = max(conditions, key=lambda corner: (needed[corner], figures[corner]["charge_pc"]))
-    values = figures[condition]
-    with_load = smallest_units(values["curves"][0], values["unit_ff"], values["vmax"], load_ff=LOAD_FF)
-    return needed[condition], condition, with_load
+    return needed[condition], condition
+
+
+def worst_gains(figures, units):
+    """The least predicted gain over every condition and both loads at `units`, with where it falls."""
+    table = {(corner, load): predicted_gain(values["curves"], units * values["unit_ff"] + load)
+             for corner, values in figures.items() for load in LOADS_FF}
+    key = min(table, key=table.get)
+    return table[key], key
 
 
 def factors(figures, units, condition):
@@ -341,37 +376,40 @@ def factors(figures, units, condition):
 
 
 def predictions(figures, units):
-    """Predicted Vdiff, gain and linearity at every corner, with C1 and with half of C1, both with 50 fF of load."""
+    """Predicted Vdiff, gain, linearity and output at every corner, with C1 and with half of C1 (the
+    halve_c1 fault, whose patch takes the whole half of the count), each with no load and with 50 fF."""
     table = {}
     for corner, values in figures.items():
         row = {}
-        for label, count in (("c1", units), ("half_c1", units / 2)):
-            capacitance = count * values["unit_ff"] + LOAD_FF
-            response = predicted_response(values["curves"], capacitance)
-            row[label] = {
-                "vdiff_mv": response,
-                "gain": measure.gain(SHIFTS_MV, response),
-                "linearity_pct": measure.linearity_pct(SHIFTS_MV, response),
-                "out_end_mv": accumulate(values["curves"][0], capacitance) * 1e3,
-            }
+        for label, count in (("c1", units), ("half_c1", units // 2)):
+            for load in LOADS_FF:
+                capacitance = count * values["unit_ff"] + load
+                response = predicted_response(values["curves"], capacitance)
+                row[(label, load)] = {
+                    "vdiff_mv": response,
+                    "gain": measure.gain(SHIFTS_MV, response),
+                    "linearity_pct": measure.linearity_pct(SHIFTS_MV, response),
+                    "out_end_mv": accumulate(values["curves"][0], capacitance) * 1e3,
+                }
         table[corner] = row
     return table
 
 
 def transients(netlist, sizes, units, workers):
-    """The seven-pulse bench of the half with the chosen C1: at every condition, at the five temperatures
-    at tt, and with a shorter and a longer TEST-low time; and the hold at every condition."""
+    """The seven-pulse bench of the half with the chosen C1: at every condition with each load, at the five
+    temperatures at tt, and with a shorter and a longer TEST-low time; and the hold at every condition."""
     side = sizes["integrator"]["c1_unit"]
     edited = {shift: shifted(netlist, shift) for shift in SHIFTS_MV}
-    cases = {corner: (corner, None, TEST_LOW_NS) for corner in CORNERS}
-    cases.update({f"tt_{temperature}C": ("tt", temperature, TEST_LOW_NS) for temperature in TEMPERATURES})
+    cases = {corner: (corner, None, TEST_LOW_NS, LOAD_FF) for corner in CORNERS}
+    cases.update({f"{corner}_light": (corner, None, TEST_LOW_NS, 0.0) for corner in CORNERS})
+    cases.update({f"tt_{temperature}C": ("tt", temperature, TEST_LOW_NS, LOAD_FF) for temperature in TEMPERATURES})
     for corner in TIMING_CORNERS:
         for label, factor in (("short", 1 - TIMING_CHANGE), ("long", 1 + TIMING_CHANGE)):
-            cases[f"{corner}_{label}"] = (corner, None, TEST_LOW_NS * factor)
+            cases[f"{corner}_{label}"] = (corner, None, TEST_LOW_NS * factor, LOAD_FF)
     jobs, keys = [], []
-    for label, (corner, temperature, low) in cases.items():
+    for label, (corner, temperature, low, load) in cases.items():
         for shift in SHIFTS_MV:
-            jobs.append((RUNS / "transient" / label / f"{shift}mV", edited[shift], transient_body(units, side, LOAD_FF, low),
+            jobs.append((RUNS / "transient" / label / f"{shift}mV", edited[shift], transient_body(units, side, load, low),
                          _corner(corner, temperature)))
             keys.append((label, shift))
     for corner in CORNERS:
@@ -432,16 +470,23 @@ def _verdict(value, limit, lower):
 
 def report(sizes, figures, choice, table, gain_factors, runs, commit):
     """The sizing report in reStructuredText."""
-    units, condition, with_load = choice
+    units, condition = choice
     side = sizes["integrator"]["c1_unit"]
     sizing = figures[condition]
-    worst = min(CORNERS, key=lambda corner: runs[corner]["gain"])
+
+    # the worse load of each condition, from the seven-pulse bench
+    gains = {corner: min(runs[corner]["gain"], runs[f"{corner}_light"]["gain"]) for corner in CORNERS}
+    worst = min(CORNERS, key=gains.get)
     corners = [corner for corner in CORNERS if corner not in CROSSINGS]
-    worst_corner = min(corners, key=lambda corner: runs[corner]["gain"])
+    worst_corner = min(corners, key=gains.get)
+    neighbours = [count for count in (units - 1, units, units + 1) if count >= 1]
+    least = {count: worst_gains(figures, count) for count in neighbours}
     change = runs["gain_change_pct"]
     supply = {corner: runs[corner]["supply_ua"] for corner in CORNERS}
     heaviest = max(corners, key=lambda corner: supply[corner]["sensor"])
-    halves = {corner: table[corner]["half_c1"]["linearity_pct"] for corner in CORNERS}
+    halves = {corner: max((table[corner][("half_c1", load)]["linearity_pct"] for load in LOADS_FF
+                           if table[corner][("half_c1", load)]["linearity_pct"] is not None), default=None)
+              for corner in CORNERS}
     largest_half = max((value for value in halves.values() if value is not None), default=None)
     timing = {corner: {label: runs[f"{corner}_{label}"]["gain"] / runs[corner]["gain"] * 100 - 100
                        for label in ("short", "long")} for corner in TIMING_CORNERS}
@@ -461,14 +506,22 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "--",
         "",
         f"C1 is {units} cap_cmim units of {side:g} um, {units * sizing['unit_ff']:.1f} fF at {condition}. "
-        f"It is the fewest units for which the seventh pulse ends below Vmax with no read-out load at every one of "
-        f"{', '.join(SIZING_CONDITIONS)}, and {condition} needs the most, "
-        f"so a reader lighter than 50 fF can't drive Mp3 out of saturation (second review, case 1). "
-        f"With the full 50 fF counted, {with_load} units would do there. "
+        "C1 saturates the reading when the gain with no read-out load falls below the gain with the 50 fF load, "
+        "since without saturation the lighter load always reads more. "
+        f"C1 is the fewest units that saturate the reading at none of {', '.join(SIZING_CONDITIONS)}, "
+        f"and {condition} needs the most, so a reader lighter than 50 fF never reads less than the loaded reader "
+        "(second review, case 1, and fourth review, U1). "
+        "Each gain of the rule is predicted from the charge curves below at 0 and 40 mV of shift. "
         f"The plan's area goal leaves about 40 fF a half, so this C1 is {units * sizing['unit_ff'] / 40:.1f} times that budget.",
         "",
-        "Vmax is the held output at which the charge per pulse has fallen by 2 % as Mp3 leaves saturation. "
-        "The charge per pulse is the charge of all seven pulses into the held output, divided by seven, "
+        _table(["C1 units", "least predicted gain (mV/mV)", "where"],
+               [[str(count), f"{least[count][0]:.3f}", f"{least[count][1][0]}, {least[count][1][1]:g} fF"]
+                for count in neighbours]),
+        "The table gives the least gain that the charge curves predict over all seven conditions and both loads "
+        "at the chosen count and at one unit fewer and more.",
+        "",
+        "Vmax is the held output at which the charge per pulse has fallen by 2 %, where the output stage starts "
+        "to compress it. The charge per pulse is the charge of all seven pulses into the held output, divided by seven, "
         "so it includes what Mn2 conducts between the pulses. "
         "The single-pulse figures come from a run with one pulse and the output held at VSS. "
         "The current limit is the largest current into OUT while TEST is low, and the onset the time from TEST falling "
@@ -485,15 +538,20 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "----",
         "",
         "The gain of the half is the least-squares slope of Vdiff against the gate-side shift of Mpi over 0 to 40 mV, "
-        "where Vdiff is the output after seven pulses at no shift less the output at the shift, with C1 and 50 fF of load. "
+        "where Vdiff is the output after seven pulses at no shift less the output at the shift, with C1 and with "
+        "no load or 50 fF of load. "
         "The transient columns come from the seven-pulse bench. The predicted columns come from the charge-per-pulse curves, "
         "each packet taken at the output that it starts from, and they are the second simulation that the transient figures "
-        "are held against. Half of C1 is predicted only, for the halve_c1 fault.",
+        f"are held against. Half of C1, {units // 2} units, is predicted only, for the halve_c1 fault, "
+        "as the worse linearity of the two loads.",
         "",
-        _table(["condition", "output after seven pulses (mV)", "gain (mV/mV)", "predicted gain (mV/mV)", "linearity (%)",
+        _table(["condition", "output after seven pulses, 50 fF (mV)", "gain, 50 fF (mV/mV)",
+                "predicted, 50 fF (mV/mV)", "gain, no load (mV/mV)", "predicted, no load (mV/mV)", "linearity (%)",
                 "predicted linearity, half of C1 (%)"],
                [[corner, f"{runs[corner]['out_end_mv']:.0f}", _number(runs[corner]["gain"], 3),
-                 _number(table[corner]["c1"]["gain"], 3), _number(runs[corner]["linearity_pct"], 2),
+                 _number(table[corner][("c1", LOAD_FF)]["gain"], 3), _number(runs[f"{corner}_light"]["gain"], 3),
+                 _number(table[corner][("c1", 0.0)]["gain"], 3),
+                 _number(max(runs[corner]["linearity_pct"] or 0, runs[f"{corner}_light"]["linearity_pct"] or 0), 2),
                  _number(halves[corner], 2)] for corner in CORNERS]),
         f"The factors below are those of the plan's estimate of the gain, Vmax at {condition} times dQ/Q for 40 mV times "
         f"Q over Q at {condition} times C1/(C1 + 50 fF), over 40 mV. Q is the charge per pulse into a held output at VSS. "
@@ -530,18 +588,19 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "Hold",
         "----",
         "",
-        f"After the seventh pulse TEST stays high, mhold is off, mtie holds Mp3 off, and OUT should keep its charge for as long "
-        f"as MEAS stays high. The longest MEAS-high time checked is {HOLD_NS / 1000:g} us. The table gives the change of OUT "
+        f"After the seventh pulse TEST stays high, mhold is off and mtie holds Mp3 off. Once the hold timer has run out, "
+        f"mcut disconnects OUT from the current source and mpark holds the drain of mcasc at the source of Mp3, "
+        f"so OUT keeps its charge for as long as MEAS stays high. The longest MEAS-high time checked is {HOLD_NS / 1000:g} us. The table gives the change of OUT "
         "from 2 ns after the seventh pulse to that time, with no shift (second review, case 2).",
         "",
         _table(["condition", "change of OUT (mV)"], [[corner, f"{runs['hold_mv'][corner]:.2f}"] for corner in CORNERS]),
         "Against the specification",
         "-------------------------",
         "",
-        f"The gain row asks for at least 0.5 mV/mV at every corner. Among the five corners the half reaches "
-        f"{runs[worst_corner]['gain']:.3f} mV/mV at {worst_corner}, "
-        + _verdict(runs[worst_corner]["gain"], 0.5, lower=True)
-        + f" With the crossings its least gain is {runs[worst]['gain']:.3f} mV/mV, at {worst}. "
+        f"The gain row asks for at least 0.5 mV/mV at every corner with either load. Among the five corners the half "
+        f"reaches {gains[worst_corner]:.3f} mV/mV at {worst_corner}, "
+        + _verdict(gains[worst_corner], 0.5, lower=True)
+        + f" With the crossings its least gain is {gains[worst]:.3f} mV/mV, at {worst}. "
         + f"The temperature row allows a change of 15 %. The gain at tt changes by {_number(change, 1)} % from -40 to 125 C, "
         + _verdict(change, 15, lower=False)
         + f" The supply row allows {SUPPLY_LIMIT_UA:g} uA for the sensor. Counted as above, the sensor draws at most "
@@ -570,9 +629,10 @@ def main(argv=None):
     sizes = nbti_sensor.read(PARAMETERS)
     committed = sizes["integrator"]["c1_units"]
     if arguments.check:
-        # the check needs only the curves without shift at the conditions that may size C1
-        figures = study(netlist, sizes, arguments.workers, conditions=SIZING_CONDITIONS, shifts=(0,), pulses=False)
-        units, condition, _ = choose(figures)
+        # the check needs only the two curves of the rule at the conditions that may size C1
+        figures = study(netlist, sizes, arguments.workers, conditions=SIZING_CONDITIONS, shifts=(0, RULE_SHIFT_MV),
+                        pulses=False)
+        units, condition = choose(figures)
         if units != committed:
             print(f"FAIL the parameter file holds {committed} C1 units, the sizing chooses {units} at {condition}")
             return 1
@@ -580,9 +640,9 @@ def main(argv=None):
         return 0
 
     figures = study(netlist, sizes, arguments.workers)
-    units, condition, with_load = choose(figures)
-    print(f"C1: {units} units of {sizes['integrator']['c1_unit']} um ({units * figures[condition]['unit_ff']:.1f} fF at {condition}); "
-          f"{with_load} units would do with the 50 fF read-out load")
+    units, condition = choose(figures)
+    print(f"C1: {units} units of {sizes['integrator']['c1_unit']} um ({units * figures[condition]['unit_ff']:.1f} fF "
+          f"at {condition})")
     for corner, values in figures.items():
         pulse = values["pulse"]
         print(f"{corner}: charge per pulse {values['charge_pc'] * 1e3:.1f} fC, Vmax {values['vmax']:.3f} V, "
@@ -593,12 +653,13 @@ def main(argv=None):
     table = predictions(figures, units)
     runs = transients(netlist, sizes, units, arguments.workers)
     for corner in CORNERS:
-        print(f"{corner}: gain {_number(runs[corner]['gain'], 3)} mV/mV, predicted {_number(table[corner]['c1']['gain'], 3)}, "
-              f"half of C1 linearity {_number(table[corner]['half_c1']['linearity_pct'], 2)} %, "
-              f"sensor supply {runs[corner]['supply_ua']['sensor']:.2f} uA")
+        print(f"{corner}: gain {_number(runs[corner]['gain'], 3)} mV/mV with 50 fF, "
+              f"{_number(runs[corner + '_light']['gain'], 3)} with no load, "
+              f"predicted {_number(table[corner][('c1', LOAD_FF)]['gain'], 3)} and "
+              f"{_number(table[corner][('c1', 0.0)]['gain'], 3)}, sensor supply {runs[corner]['supply_ua']['sensor']:.2f} uA")
     print(f"gain change from -40 to 125 C at tt: {_number(runs['gain_change_pct'], 1)} %")
     print("OUT change while held: " + ", ".join(f"{corner} {value:.2f} mV" for corner, value in runs["hold_mv"].items()))
-    REPORT.write_text(report(sizes, figures, (units, condition, with_load), table, factors(figures, units, condition), runs, commit))
+    REPORT.write_text(report(sizes, figures, (units, condition), table, factors(figures, units, condition), runs, commit))
     print(f"wrote {PARAMETERS.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
     return 0
 

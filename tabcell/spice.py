@@ -6,6 +6,9 @@ from pathlib import Path
 from tabcell import kits
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+[a-z]+\s*=.*)?\s*$")
+PROBLEM = re.compile(r"\berror\b|failed", re.IGNORECASE)
+AID_FAILED = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+RECOVERED = re.compile(r"stepping completed|transient op finished successfully", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -29,6 +32,33 @@ def parse_figures(text):
     return figures
 
 
+def problems(log):
+    """The lines of an ngspice log that report an error or a failure.
+
+    To find an operating point ngspice tries gmin stepping, then source stepping, then a transient
+    from zero, and notes each aid that fails. Such a note is no problem when a later aid succeeds
+    before any other failure is logged, since the analysis then goes on from a converged point.
+    """
+    lines = log.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if not PROBLEM.search(line):
+            continue
+        if AID_FAILED.search(line) and _recovered(lines[index + 1:]):
+            continue
+        found.append(line.strip())
+    return found
+
+
+def _recovered(later):
+    for line in later:
+        if RECOVERED.search(line):
+            return True
+        if PROBLEM.search(line) and not AID_FAILED.search(line):
+            return False
+    return False
+
+
 def run(body, folder, netlists=(), kit="ihp-sg13g2", process="tt", res="typ", cap="typ", temp=27, vdd=1.2):
     """Run one ngspice deck with one thread in `folder` and return its printed figures.
 
@@ -50,7 +80,7 @@ def run(body, folder, netlists=(), kit="ihp-sg13g2", process="tt", res="typ", ca
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.out").write_text(log)
-    failed = [line for line in log.splitlines() if re.search(r"\berror\b|failed", line, re.IGNORECASE)]
+    failed = problems(log)
     if result.returncode != 0 or failed:
         raise SimulationError(f"ngspice failed in {folder}: " + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
     return parse_figures(log)

@@ -54,6 +54,58 @@ def test_fewest_units_just_past_the_limit():
     assert sizing.smallest_units(curve, 14.0, 0.9, load_ff=50.0) == 2
 
 
+def clipped(charge_fc):
+    """Charge curves that stay flat to 0.95 V and stop at 1.0 V, with 10 % less charge at 40 mV of shift."""
+    def curve(charge):
+        return [(0.0, charge * 1e-3), (0.95, charge * 1e-3), (1.0, 0.0), (1.2, 0.0)]
+    return {0: curve(charge_fc), 40: curve(0.9 * charge_fc)}
+
+
+def test_fewest_units_of_the_rule_just_past_the_limit():
+    # 10 fC a pulse into units of 10 fF: 6 units reach 1.0 V before the seventh packet with no
+    # load and read -50 mV, against 58 mV into 7 units and 50 fF (gain 1.46); 7 units read 100 mV
+    curves = clipped(10.0)
+    assert sizing.predicted_gain(curves, 70.0) == pytest.approx(2.5)
+    assert sizing.predicted_gain(curves, 120.0) == pytest.approx(7 / 120 * 1e3 / 40)
+    assert sizing.predicted_gain(curves, 60.0) == pytest.approx(-1.25)
+    assert sizing.saturated(curves, 10.0, 6) and not sizing.saturated(curves, 10.0, 7)
+    assert sizing.fewest_units(curves, 10.0) == 7
+
+
+def test_unclipped_curves_never_saturate_the_reading():
+    flat = {0: [(0.0, 0.010), (1.2, 0.010)], 40: [(0.0, 0.009), (1.2, 0.009)]}
+    assert sizing.fewest_units(flat, 10.0) == 1
+
+
+def test_the_condition_that_needs_more_units_sets_c1_in_either_order():
+    # half the charge needs 4 units: 3 units clip the reference at 1.0 V as above
+    heavy = {"curves": clipped(10.0), "unit_ff": 10.0, "charge_pc": 0.010}
+    light = {"curves": clipped(5.0), "unit_ff": 10.0, "charge_pc": 0.005}
+    assert sizing.fewest_units(light["curves"], 10.0) == 4
+    assert sizing.choose({"a": heavy, "b": light}, conditions=("a", "b")) == (7, "a")
+    assert sizing.choose({"a": light, "b": heavy}, conditions=("a", "b")) == (7, "b")
+
+
+def test_the_least_gain_is_found_in_either_order():
+    heavy = {"curves": clipped(10.0), "unit_ff": 10.0}
+    light = {"curves": clipped(5.0), "unit_ff": 10.0}
+    # with 6 units the heavy condition reads -1.25 with no load, the least of all
+    assert sizing.worst_gains({"a": heavy, "b": light}, 6) == (pytest.approx(-1.25), ("a", 0.0))
+    assert sizing.worst_gains({"a": light, "b": heavy}, 6) == (pytest.approx(-1.25), ("b", 0.0))
+
+
+def test_the_rule_needs_both_curves_and_every_condition():
+    with pytest.raises(SizingError, match="40 mV"):
+        sizing.fewest_units({0: clipped(10.0)[0]}, 10.0)
+    with pytest.raises(SizingError, match="no charge curves at b"):
+        sizing.choose({"a": {"curves": clipped(10.0), "unit_ff": 10.0, "charge_pc": 0.01}}, conditions=("a", "b"))
+
+
+def test_garbled_curves_fail():
+    with pytest.raises(TypeError):
+        sizing.fewest_units({0: [(0.0, "ten"), (1.2, 0.010)], 40: [(0.0, 0.009), (1.2, 0.009)]}, 10.0)
+
+
 def test_units_are_written_into_the_parameter_file(tmp_path):
     copy = tmp_path / "nbti_sensor.toml"
     shutil.copy(sizing.PARAMETERS, copy)

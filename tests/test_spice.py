@@ -63,3 +63,28 @@ def test_a_broken_deck_fails(tmp_path):
 def test_an_unknown_corner_is_refused(tmp_path):
     with pytest.raises(ValueError, match="process"):
         spice.run(".op", tmp_path, process="xx")
+
+
+def test_an_operating_point_found_by_a_later_aid_is_no_problem(cases):
+    # an excerpt of a log of the temperature bench, where the transient op found the point
+    log = (cases.parent / "fixtures" / "ngspice_operating_point_aids.log").read_text()
+    assert "source stepping failed" in log
+    assert spice.problems(log) == []
+
+
+def test_an_operating_point_that_no_aid_finds_is_a_problem():
+    log = "\n".join(["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                     "Note: Transient op started", "Error: Transient op failed", "run simulation(s) aborted"])
+    assert "Warning: Dynamic gmin stepping failed" in spice.problems(log)
+    assert "Error: Transient op failed" in spice.problems(log)
+
+
+def test_a_failed_aid_at_the_end_of_a_log_is_a_problem():
+    assert spice.problems("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n") == [
+        "Warning: Dynamic gmin stepping failed"]
+
+
+def test_an_error_between_a_failed_aid_and_a_recovery_is_kept():
+    log = "\n".join(["Warning: Dynamic gmin stepping failed", "Error: no such vector v(out)",
+                     "Note: Dynamic gmin stepping completed"])
+    assert spice.problems(log) == ["Warning: Dynamic gmin stepping failed", "Error: no such vector v(out)"]

@@ -102,6 +102,7 @@ def test_every_set_of_the_generator_names_pmos_devices():
     assert all(nbti_sensor.TRANSISTORS[path.rsplit(".x", 1)[1]][0] == "pmos"
                for path in resting if ".xcore." in path or path.startswith("xbias."))
     assert set(allowed) == {"xstress.xcore.xmpm", "xreference.xcore.xmpm", "xstress.xmux.", "xreference.xmux.",
-                            "xcontrol.xinverter_meas.", "xcontrol.xnand_tie.xmpb"}
+                            "xcontrol.xinverter_meas.", "xcontrol.xnand_tie.xmpb", "xcontrol.xinverter_park.xmp"}
+    assert {"xstress.xcore.xmcut", "xreference.xcore.xmpark", "xcontrol.xmtimer"} <= set(resting)
     with pytest.raises(Exception, match="nbti_other"):
         nbti_sensor.stress_sets("nbti_other")

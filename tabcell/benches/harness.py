@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -27,7 +26,7 @@ def run(folder, name, deck, required=()):
     The kit's compiled device models are loaded from a .spiceinit in the folder, as tabcell.spice does.
     A run that fails, logs an error or does not print every figure in `required` raises BenchError.
     ngspice exits 0 after an error inside .control, such as an alter of a source that does not exist,
-    so the log is searched as tabcell.spice searches it.
+    so the log is searched with tabcell.spice.problems.
     """
     folder = Path(folder)
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ngbehavior=hsa",
@@ -39,7 +38,7 @@ def run(folder, name, deck, required=()):
     (folder / f"{name}.out").write_text(log)
     figures = spice.parse_figures(log)
     missing = sorted(set(required) - set(figures))
-    errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b|failed", line, re.IGNORECASE)]
+    errors = spice.problems(log)
     if result.returncode != 0 or missing or errors:
         raise BenchError(f"ngspice failed in {folder / name}.sp" + (f", no {', '.join(missing)}" if missing else "")
                          + (f": {errors[0]}" if errors else "") + f"; see {name}.out")

@@ -20,8 +20,10 @@ CORE = {
     "mp3": ("pmos", "mirror output, charges C1"),
     "mhold": ("pmos", "joins the source of mp3 to VDD while TEST is low"),
     "mtie": ("pmos", "ties the gate of mp3 to its source while TEST is high"),
-    "mcasc": ("pmos", "current source from the drain of mp3 to OUT, its gate on VCASC"),
-    "mndisch": ("nmos", "resets C1 while MEAS is low"),
+    "mcasc": ("pmos", "current source from the drain of mp3 towards OUT, its gate on VCASC"),
+    "mcut": ("pmos", "joins the drain of mcasc to OUT until the hold timer has run out after the last pulse"),
+    "mpark": ("pmos", "holds the drain of mcasc at the source of mp3 once the hold timer has run out"),
+    "mndisch": ("nmos", "resets C1 while MEAS is low, its source on LIFT"),
 }
 
 # devices of the bias, which the two halves share
@@ -34,13 +36,21 @@ BIAS = {
     "mdecouple": ("pmos", "gate capacitor from VCASC to VDD, which holds VCASC while the current sources switch"),
 }
 
-TRANSISTORS = {**CORE, **BIAS}
+# devices of the hold timer in the shared control
+TIMER = {
+    "mtimer": ("pmos", "current source on VCASC that charges SLOW while MEAS is high"),
+    "mclear": ("nmos", "clears SLOW while TEST is low or MEAS is low"),
+    "mdelay": ("nmos", "gate capacitor on SLOW, which sets the delay of the hold timer with mtimer"),
+}
+
+TRANSISTORS = {**CORE, **BIAS, **TIMER}
 
 # pMOS devices of one core and of the shared control and bias that the charge passes through or
 # that set it. NBTI in any of them would move the reading, so they must rest in stress mode
 # (design review R1 and T2), as must the reference Mpi.
-CORE_PATH = ("xmp1", "xmp2", "xmp3", "xmhold", "xmtie", "xmcasc")
-SHARED_PATH = ("xcontrol.xnand_tie.xmpa", "xbias.xmcascref", "xbias.xmbias", "xbias.xmdecouple")
+CORE_PATH = ("xmp1", "xmp2", "xmp3", "xmhold", "xmtie", "xmcasc", "xmcut", "xmpark")
+SHARED_PATH = ("xcontrol.xnand_tie.xmpa", "xcontrol.xinverter_lift.xmp", "xcontrol.xmtimer", "xcontrol.xinverter_cut.xmp",
+               "xbias.xmcascref", "xbias.xmbias", "xbias.xmdecouple")
 
 # pMOS devices that may rest under stress, by path or path prefix, each with the reason
 SIDE_STRESS_ALLOWED = {
@@ -50,6 +60,8 @@ SIDE_STRESS_ALLOWED = {
 SHARED_STRESS_ALLOWED = {
     "xcontrol.xinverter_meas.": "the MEAS inverter switches only when a measurement starts or ends",
     "xcontrol.xnand_tie.xmpb": "its gate is MEAS, so it pulls TIE high only in stress mode and is off while a measurement runs",
+    "xcontrol.xinverter_park.xmp": "it drives PARK of the hold timer, so its ageing moves only when the hold begins, "
+                                   "tens of nanoseconds after the last pulse",
 }
 
 # the prefix of each half in the flat netlist of each cell, and whether that half is stressed
@@ -64,12 +76,12 @@ INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 # pairs drawn by one matched primitive, which share their finger
 MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"), ("mcascref", "mcasc"))
 
-CORE_PORTS = ("VDD", "VSS", "IN", "X", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "OUT", "RET")
+CORE_PORTS = ("VDD", "VSS", "IN", "X", "MEAS", "MEASB", "LIFT", "TEST", "TIE", "CUT", "PARK", "VCASC", "OUT", "RET")
 MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "IN")
-CONTROL_PORTS = ("VDD", "VSS", "MEAS", "TEST", "MEASB", "TIE")
+CONTROL_PORTS = ("VDD", "VSS", "MEAS", "TEST", "VCASC", "MEASB", "LIFT", "TIE", "CUT", "PARK")
 BIAS_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RET", "VCASC")
 HALF_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUT")
-SIDE_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "TIE", "VCASC", "RET", "STRESS", "IN", "X", "OUT")
+SIDE_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "LIFT", "TEST", "TIE", "CUT", "PARK", "VCASC", "RET", "STRESS", "IN", "X", "OUT")
 SENSOR_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUTSTR", "OUTREF")
 CELLS = ("nbti_sensor", "nbti_half")
 
@@ -145,7 +157,7 @@ def core_module(sizes, name="nbti_half_core"):
     from hdl21.prefix import n
 
     devices = sizes["kit"].hdl21_devices()
-    module, net = _module(name, CORE_PORTS, ("mid", "y", "n1", "d2", "s3", "d3"))
+    module, net = _module(name, CORE_PORTS, ("mid", "y", "n1", "d2", "s3", "d3", "d4"))
     vdd, vss = net["VDD"], net["VSS"]
 
     def add(device, **terminals):
@@ -167,11 +179,16 @@ def core_module(sizes, name="nbti_half_core"):
     add("mp2", d=net["d2"], g=net["d2"], s=vdd, b=vdd)
     add("mp3", d=net["d3"], g=net["d2"], s=net["s3"], b=vdd)
 
-    # output stage: source switch, gate tie, current source and reset
+    # output stage: source switch, gate tie, current source, output switch and reset
     add("mhold", d=net["s3"], g=net["TEST"], s=vdd, b=vdd)
     add("mtie", d=net["d2"], g=net["TIE"], s=net["s3"], b=vdd)
-    add("mcasc", d=net["OUT"], g=net["VCASC"], s=net["d3"], b=vdd)
-    add("mndisch", d=net["OUT"], g=net["MEASB"], s=vss, b=vss)
+    add("mcasc", d=net["d4"], g=net["VCASC"], s=net["d3"], b=vdd)
+    add("mcut", d=net["OUT"], g=net["CUT"], s=net["d4"], b=vdd)
+    add("mpark", d=net["d4"], g=net["PARK"], s=net["s3"], b=vdd)
+
+    # While MEAS is high, LIFT is at VDD and the gate of mndisch at VSS, so mndisch leaks into
+    # OUT only as much as the output below LIFT allows, far less than with its source on VSS.
+    add("mndisch", d=net["OUT"], g=net["MEASB"], s=net["LIFT"], b=vss)
     return module
 
 
@@ -208,10 +225,25 @@ def mux_module(sizes, nand, name="nbti_mux"):
 
 def control_module(sizes, nand, inverter, name="nbti_control"):
     """The shared TEST gate of mtie and the MEAS inverter."""
-    module, net = _module(name, CONTROL_PORTS)
+    module, net = _module(name, CONTROL_PORTS, ("slow",))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
     module.add(nand(**supply, A=net["TEST"], B=net["MEAS"], Y=net["TIE"]), name="nand_tie")
     module.add(inverter(**supply, A=net["MEAS"], Y=net["MEASB"]), name="inverter_meas")
+    module.add(inverter(**supply, A=net["MEASB"], Y=net["LIFT"]), name="inverter_lift")
+
+    # hold timer: SLOW rises with a small copy of the bias current while TEST is high, so CUT
+    # opens mcut only once TEST has stayed high for several pulse periods, and the charge on the
+    # drain of mp3 still reaches OUT after each pulse
+    devices = sizes["kit"].hdl21_devices()
+
+    def add(device, **terminals):
+        module.add(_mos(devices, sizes["devices"][device], TIMER[device][0])(**terminals), name=device)
+
+    add("mtimer", d=net["slow"], g=net["VCASC"], s=net["VDD"], b=net["VDD"])
+    add("mclear", d=net["slow"], g=net["TIE"], s=net["VSS"], b=net["VSS"])
+    add("mdelay", d=net["VSS"], g=net["slow"], s=net["VSS"], b=net["VSS"])
+    module.add(inverter(**supply, A=net["slow"], Y=net["PARK"]), name="inverter_park")
+    module.add(inverter(**supply, A=net["PARK"], Y=net["CUT"]), name="inverter_cut")
     return module
 
 
@@ -254,13 +286,15 @@ def half_module(sizes, name="nbti_half"):
     nand, inverter = nand_module(sizes), inverter_module(sizes)
     core, mux = core_module(sizes), mux_module(sizes, nand)
     control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
-    module, net = _module(name, HALF_PORTS, ("str_in", "str_out", "measb", "tie", "ret", "vcasc"))
+    module, net = _module(name, HALF_PORTS, ("str_in", "str_out", "measb", "lift", "tie", "cut", "park", "ret",
+                                               "vcasc"))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], MEASB=net["measb"], TIE=net["tie"]), name="control")
+    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], VCASC=net["vcasc"], MEASB=net["measb"], LIFT=net["lift"], TIE=net["tie"],
+                       CUT=net["cut"], PARK=net["park"]), name="control")
     module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], STRESS=net["STRESS"],
                    IN=net["str_in"]), name="mux")
-    module.add(core(**supply, IN=net["str_in"], X=net["str_out"], MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], TIE=net["tie"],
-                    VCASC=net["vcasc"], OUT=net["OUT"], RET=net["ret"]), name="core")
+    module.add(core(**supply, IN=net["str_in"], X=net["str_out"], MEAS=net["MEAS"], MEASB=net["measb"], LIFT=net["lift"],
+                    TEST=net["TEST"], TIE=net["tie"], CUT=net["cut"], PARK=net["park"], VCASC=net["vcasc"], OUT=net["OUT"], RET=net["ret"]), name="core")
     module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"], VCASC=net["vcasc"]), name="bias")
     c1_units(sizes, module, net["OUT"], net["VSS"])
     return module
@@ -272,8 +306,8 @@ def side_module(sizes, core, mux, name="nbti_side"):
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
     module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["MEASB"], TEST=net["TEST"], STRESS=net["STRESS"], IN=net["IN"]),
                name="mux")
-    module.add(core(**supply, IN=net["IN"], X=net["X"], MEAS=net["MEAS"], MEASB=net["MEASB"], TEST=net["TEST"],
-                    TIE=net["TIE"], VCASC=net["VCASC"], OUT=net["OUT"], RET=net["RET"]), name="core")
+    module.add(core(**supply, IN=net["IN"], X=net["X"], MEAS=net["MEAS"], MEASB=net["MEASB"], LIFT=net["LIFT"],
+                    TEST=net["TEST"], TIE=net["TIE"], CUT=net["CUT"], PARK=net["PARK"], VCASC=net["VCASC"], OUT=net["OUT"], RET=net["RET"]), name="core")
     c1_units(sizes, module, net["OUT"], net["VSS"])
     return module
 
@@ -287,11 +321,13 @@ def sensor_module(sizes, name="nbti_sensor"):
     nand, inverter = nand_module(sizes), inverter_module(sizes)
     side = side_module(sizes, core_module(sizes), mux_module(sizes, nand))
     control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
-    module, net = _module(name, SENSOR_PORTS, ("str_in", "str_out", "ref_in", "ref_out", "measb", "tie", "ret", "vcasc"))
+    module, net = _module(name, SENSOR_PORTS, ("str_in", "str_out", "ref_in", "ref_out", "measb", "lift", "tie", "cut",
+                                               "park", "ret", "vcasc"))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    shared = dict(supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], TIE=net["tie"], VCASC=net["vcasc"],
-                  RET=net["ret"])
-    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], MEASB=net["measb"], TIE=net["tie"]), name="control")
+    shared = dict(supply, MEAS=net["MEAS"], MEASB=net["measb"], LIFT=net["lift"], TEST=net["TEST"], TIE=net["tie"],
+                  CUT=net["cut"], PARK=net["park"], VCASC=net["vcasc"], RET=net["ret"])
+    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], VCASC=net["vcasc"], MEASB=net["measb"], LIFT=net["lift"], TIE=net["tie"],
+                       CUT=net["cut"], PARK=net["park"]), name="control")
     module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"], VCASC=net["vcasc"]), name="bias")
     module.add(side(**shared, STRESS=net["STRESS"], IN=net["str_in"], X=net["str_out"], OUT=net["OUTSTR"]), name="stress")
     module.add(side(**shared, STRESS=net["VDD"], IN=net["ref_in"], X=net["ref_out"], OUT=net["OUTREF"]), name="reference")
