@@ -35,9 +35,6 @@ HOLD_NS = 2000
 LOAD_FF = 50.0
 LOADS_FF = (0.0, LOAD_FF)
 SATURATION_DROP = 0.02
-# C1 saturates the reading when the gain with no read-out load falls below the gain with the
-# 50 fF load by more than this part; unsaturated, the lighter load reads more
-SATURATION_LOSS = 0.0
 RULE_SHIFT_MV = 40
 MAX_UNITS = 60
 SUPPLY_LIMIT_UA = 25.0
@@ -239,13 +236,15 @@ def charge_curve(charges):
 
 
 def interpolate(curve, volts):
+    """Charge per pulse at an output of `volts`; above the highest held output none is counted, so that a
+    prediction never carries the output past what the curve has measured."""
     points = sorted(curve)
     if volts <= points[0][0]:
         return points[0][1]
     for (v0, q0), (v1, q1) in zip(points, points[1:]):
         if v0 <= volts <= v1:
             return q0 + (q1 - q0) * (volts - v0) / (v1 - v0)
-    return points[-1][1]
+    return 0.0
 
 
 def saturation_voltage(curve, drop=SATURATION_DROP):
@@ -324,31 +323,39 @@ def predicted_gain(curves, capacitance_ff, shift_mv=RULE_SHIFT_MV):
     return (accumulate(curves[0], capacitance_ff) - accumulate(curves[shift_mv], capacitance_ff)) * 1e3 / shift_mv
 
 
-def saturated(curves, unit_ff, units):
-    """Whether `units` of C1 saturate the reading: the gain with no read-out load falls below the gain
-    with the 50 fF load by more than SATURATION_LOSS."""
-    light = predicted_gain(curves, units * unit_ff)
-    loaded = predicted_gain(curves, units * unit_ff + LOAD_FF)
-    return light < loaded * (1 - SATURATION_LOSS)
-
-
-def fewest_units(curves, unit_ff):
-    """The fewest C1 units that do not saturate the reading."""
-    for units in range(1, MAX_UNITS + 1):
-        if not saturated(curves, unit_ff, units):
-            return units
-    raise SizingError(f"even {MAX_UNITS} units saturate the reading")
-
-
-def choose(figures, conditions=SIZING_CONDITIONS):
-    """C1 units: the fewest for which no condition saturates the reading, and the condition that needs
-    the most units, with the larger charge per pulse breaking a tie."""
+def readings(figures, units, conditions):
+    """The least predicted gain with no read-out load and with the 50 fF load over `conditions`, each
+    with the condition where it falls."""
     missing = [corner for corner in conditions if corner not in figures]
     if missing:
         raise SizingError(f"no charge curves at {', '.join(missing)}")
-    needed = {corner: fewest_units(figures[corner]["curves"], figures[corner]["unit_ff"]) for corner in conditions}
-    condition = max(conditions, key=lambda corner: (needed[corner], figures[corner]["charge_pc"]))
-    return needed[condition], condition
+    least = {}
+    for load in LOADS_FF:
+        gains = {corner: predicted_gain(figures[corner]["curves"], units * figures[corner]["unit_ff"] + load)
+                 for corner in conditions}
+        corner = min(conditions, key=gains.get)
+        least[load] = (gains[corner], corner)
+    return least
+
+
+def saturated(figures, units, conditions=SIZING_CONDITIONS):
+    """Whether `units` of C1 saturate the reading: the least gain with no read-out load falls below the
+    least gain with the 50 fF load, so that saturation, and not the load, sets the weakest reading."""
+    least = readings(figures, units, conditions)
+    return least[0.0][0] < least[LOAD_FF][0]
+
+
+def choose(figures, conditions=SIZING_CONDITIONS):
+    """C1 units: one more than the largest count that saturates the reading, and the condition whose
+    reading with no load was the least at that count, where saturation last set the weakest reading."""
+    # Counted down from the largest count, since a deeply saturated reading can cross the loaded one
+    # again at a count of one or two.
+    if saturated(figures, MAX_UNITS, conditions):
+        raise SizingError(f"even {MAX_UNITS} units saturate the reading")
+    for units in range(MAX_UNITS - 1, 0, -1):
+        if saturated(figures, units, conditions):
+            return units + 1, readings(figures, units, conditions)[0.0][1]
+    return 1, readings(figures, 1, conditions)[0.0][1]
 
 
 def worst_gains(figures, units):
@@ -506,10 +513,12 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "--",
         "",
         f"C1 is {units} cap_cmim units of {side:g} um, {units * sizing['unit_ff']:.1f} fF at {condition}. "
-        "C1 saturates the reading when the gain with no read-out load falls below the gain with the 50 fF load, "
-        "since without saturation the lighter load always reads more. "
-        f"C1 is the fewest units that saturate the reading at none of {', '.join(SIZING_CONDITIONS)}, "
-        f"and {condition} needs the most, so a reader lighter than 50 fF never reads less than the loaded reader "
+        "Without saturation a lighter read-out load always reads more, since the charge meets less capacitance. "
+        "C1 saturates the reading when the least gain with no load, over "
+        f"{', '.join(SIZING_CONDITIONS)}, falls below the least gain with the 50 fF load over the same conditions, "
+        "so that saturation at the condition of most charge, and not the load, sets the weakest reading. "
+        f"C1 is the fewest units that do not saturate the reading, and {condition} gave the least reading with no load "
+        "at one unit fewer, so a reader lighter than 50 fF never reads less than the weakest loaded reader "
         "(second review, case 1, and fourth review, U1). "
         "Each gain of the rule is predicted from the charge curves below at 0 and 40 mV of shift. "
         f"The plan's area goal leaves about 40 fF a half, so this C1 is {units * sizing['unit_ff'] / 40:.1f} times that budget.",

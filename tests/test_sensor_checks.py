@@ -106,3 +106,42 @@ def test_the_supply_current_against_the_charge_of_c1_and_the_bias_alone(prepared
     hand = outputs / (end - start) + bias
     print(f"supply while measuring: {measured:.2f} uA from the bench, {hand * 1e6:.2f} uA from C1, loads and bias")
     assert 0.7 < hand * 1e6 / measured < 1.3
+
+
+def test_the_hold_drift_at_ff_hot_against_the_leakage_into_out(sensor_netlist, tmp_path):
+    # The settle run at ff_hot gives the rise of OUTSTR late in the hold, once the hold timer has
+    # cut OUT off. An operating point of the sensor in the same state (MEAS and TEST high, so the
+    # timer has run out) with OUTSTR held at the voltage of the run gives the current that the
+    # off mcut and mndisch leave into OUT; that current over 1.7 us and the output's capacitance
+    # must give the same rise within a factor of 1.5.
+    (tmp_path / "cells.spice").write_text(sensor_netlist)
+    shifted, sources = sensor.prepare(tmp_path, tmp_path / "cells.spice")
+    header = model_header(tmp_path, "ff_hot")
+    deck = sensor.deck("settle at ff_hot", header, shifted, sizing.LOAD_FF, settle.control(sources))
+    harness.run(tmp_path, "settle", deck)
+    rows = np.loadtxt(tmp_path / settle.WAVES)
+    time, outstr = rows[:, 0], rows[:, 3]
+    start, end = 300e-9, (sizing.MEAS_RISE_NS + settle.HOLD_NS) * 1e-9
+    held = float(np.interp(start, time, outstr))
+    rise = float(np.interp(end, time, outstr)) - held
+
+    sizes = nbti_sensor.read()
+    capacitance = output_capacitance(tmp_path, sizes, "ff_hot")
+    leak_deck = "\n".join([
+        "* leakage into OUT in the hold", f".include {header}", f".include {shifted}",
+        "Vdd vdd 0 {vdd}", "Vmeas meas 0 {vdd}", "Vtest test 0 {vdd}", "Vstress stress 0 {vdd}",
+        f"Vheld outstr 0 {held}", "xdut vdd 0 meas test stress outstr outref nbti_sensor",
+        f"Cref outref 0 {sizing.LOAD_FF}f", ".control", "op", "let leak = i(Vheld)", "let cut = v(xdut.cut)", "print leak", "print cut", ".endc", ".end"])
+    figures = harness.run(tmp_path, "leak", leak_deck, ["leak", "cut"])
+    assert figures["cut"] > 1.1, "the hold timer has not run out in the operating point"
+    # i(Vheld) is positive where the circuit pushes current into the held node
+    predicted = figures["leak"] * (end - start) / capacitance
+    print(f"OUTSTR rose {rise * 1e3:.3f} mV from 300 ns to the end of the hold; {figures['leak'] * 1e12:.2f} pA "
+          f"into {capacitance * 1e15:.1f} fF predicts {predicted * 1e3:.3f} mV")
+    assert rise > 0 and 1 / 1.5 < predicted / rise < 1.5
+
+
+def output_capacitance(folder, sizes, corner):
+    """C1 of one half at `corner`, from an AC run of one unit, and the 50 fF read-out load, in F."""
+    unit = sizing._run((folder / "unit", "", sizing.unit_body(sizes["integrator"]["c1_unit"]), sizing._corner(corner)))
+    return (sizes["integrator"]["c1_units"] * unit["unit_ff"] + sizing.LOAD_FF) * 1e-15

@@ -61,34 +61,54 @@ def clipped(charge_fc):
     return {0: curve(charge_fc), 40: curve(0.9 * charge_fc)}
 
 
-def test_fewest_units_of_the_rule_just_past_the_limit():
+def condition(charge_fc):
+    return {"curves": clipped(charge_fc), "unit_ff": 10.0, "charge_pc": charge_fc * 1e-3}
+
+
+def test_the_rule_just_past_the_limit():
     # 10 fC a pulse into units of 10 fF: 6 units reach 1.0 V before the seventh packet with no
     # load and read -50 mV, against 58 mV into 7 units and 50 fF (gain 1.46); 7 units read 100 mV
     curves = clipped(10.0)
     assert sizing.predicted_gain(curves, 70.0) == pytest.approx(2.5)
     assert sizing.predicted_gain(curves, 120.0) == pytest.approx(7 / 120 * 1e3 / 40)
     assert sizing.predicted_gain(curves, 60.0) == pytest.approx(-1.25)
-    assert sizing.saturated(curves, 10.0, 6) and not sizing.saturated(curves, 10.0, 7)
-    assert sizing.fewest_units(curves, 10.0) == 7
+    figures = {"a": condition(10.0)}
+    assert sizing.saturated(figures, 6, ("a",)) and not sizing.saturated(figures, 7, ("a",))
+    assert sizing.choose(figures, ("a",)) == (7, "a")
 
 
-def test_unclipped_curves_never_saturate_the_reading():
+def test_outputs_within_the_curves_never_saturate_the_reading():
+    # 70 fC into one unit of 100 fF ends at 0.7 V, inside the curve
     flat = {0: [(0.0, 0.010), (1.2, 0.010)], 40: [(0.0, 0.009), (1.2, 0.009)]}
-    assert sizing.fewest_units(flat, 10.0) == 1
+    assert sizing.choose({"a": {"curves": flat, "unit_ff": 100.0}}, ("a",)) == (1, "a")
 
 
-def test_the_condition_that_needs_more_units_sets_c1_in_either_order():
-    # half the charge needs 4 units: 3 units clip the reference at 1.0 V as above
-    heavy = {"curves": clipped(10.0), "unit_ff": 10.0, "charge_pc": 0.010}
-    light = {"curves": clipped(5.0), "unit_ff": 10.0, "charge_pc": 0.005}
-    assert sizing.fewest_units(light["curves"], 10.0) == 4
-    assert sizing.choose({"a": heavy, "b": light}, conditions=("a", "b")) == (7, "a")
-    assert sizing.choose({"a": light, "b": heavy}, conditions=("a", "b")) == (7, "b")
+def test_no_charge_is_counted_above_the_highest_held_output():
+    # 70 fC into 50 fF would reach 1.4 V, but the curve ends at 1.1 V: the sixth packet starts at
+    # 1.0 V and ends at 1.2 V, and the seventh adds nothing
+    assert sizing.accumulate([(0.0, 0.010), (1.1, 0.010)], 50.0) == pytest.approx(1.2)
+
+
+def test_the_count_is_one_above_the_largest_saturated_count(monkeypatch):
+    # a deeply saturated reading at one unit may cross the loaded reading again, so the search runs down
+    monkeypatch.setattr(sizing, "saturated", lambda figures, units, conditions: units == 2)
+    monkeypatch.setattr(sizing, "readings", lambda figures, units, conditions: {0.0: (0.1, "a"), 50.0: (0.2, "a")})
+    assert sizing.choose({}, ("a",)) == (3, "a")
+
+
+def test_the_condition_of_most_charge_sets_c1_in_either_order():
+    # half the charge alone would do with 4 units, since 3 units clip its reference at 1.0 V; with
+    # both, 7 units are needed, and the light condition's 50 fF reading (0.73) is the least
+    heavy, light = condition(10.0), condition(5.0)
+    assert sizing.choose({"b": light}, ("b",)) == (4, "b")
+    assert sizing.choose({"a": heavy, "b": light}, ("a", "b")) == (7, "a")
+    assert sizing.choose({"a": light, "b": heavy}, ("a", "b")) == (7, "b")
+    least = sizing.readings({"a": heavy, "b": light}, 7, ("a", "b"))
+    assert least[50.0] == (pytest.approx(3.5 / 120 * 1e3 / 40), "b")
 
 
 def test_the_least_gain_is_found_in_either_order():
-    heavy = {"curves": clipped(10.0), "unit_ff": 10.0}
-    light = {"curves": clipped(5.0), "unit_ff": 10.0}
+    heavy, light = condition(10.0), condition(5.0)
     # with 6 units the heavy condition reads -1.25 with no load, the least of all
     assert sizing.worst_gains({"a": heavy, "b": light}, 6) == (pytest.approx(-1.25), ("a", 0.0))
     assert sizing.worst_gains({"a": light, "b": heavy}, 6) == (pytest.approx(-1.25), ("b", 0.0))
@@ -96,14 +116,15 @@ def test_the_least_gain_is_found_in_either_order():
 
 def test_the_rule_needs_both_curves_and_every_condition():
     with pytest.raises(SizingError, match="40 mV"):
-        sizing.fewest_units({0: clipped(10.0)[0]}, 10.0)
+        sizing.choose({"a": {"curves": {0: clipped(10.0)[0]}, "unit_ff": 10.0}}, ("a",))
     with pytest.raises(SizingError, match="no charge curves at b"):
-        sizing.choose({"a": {"curves": clipped(10.0), "unit_ff": 10.0, "charge_pc": 0.01}}, conditions=("a", "b"))
+        sizing.choose({"a": condition(10.0)}, ("a", "b"))
 
 
 def test_garbled_curves_fail():
+    garbled = {0: [(0.0, "ten"), (1.2, 0.010)], 40: [(0.0, 0.009), (1.2, 0.009)]}
     with pytest.raises(TypeError):
-        sizing.fewest_units({0: [(0.0, "ten"), (1.2, 0.010)], 40: [(0.0, 0.009), (1.2, 0.009)]}, 10.0)
+        sizing.choose({"a": {"curves": garbled, "unit_ff": 10.0}}, ("a",))
 
 
 def test_units_are_written_into_the_parameter_file(tmp_path):
