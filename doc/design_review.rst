@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. Each entry gives the failing case, its severity, the fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
+The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. The fourth (U1 to U3) lists the three rows that the sensor as first built missed on the schematic, found by its sign-off run and by runs on copies of it. Each entry gives the failing case, its severity, the fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
 
 First review
 ------------
@@ -170,3 +170,33 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - serious
      - C1 is sized at the condition that needs the most units, ff at -40 C among them, and the gain is reported at ss at 125 C and ff at -40 C beside the five corners.
      - ``tabcell.sizing`` and its report ``doc/nbti_half_sizing.rst``; the crossing study on the extracted sensor (``tabcell:crossings:nbti_sensor``).
+
+Fourth review
+-------------
+
+The sensor as first built, at commit 2402b82, missed the gain row at every corner, the temperature row at sf and the valid time at ff_hot on the schematic. The three cases below come from its sign-off run and from runs of its benches on copies with one size changed. The repair is recorded as attempts 10 to 12 in ``doc/nbti_half.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - C1 was sized so that the seventh pulse stays below the output at which the charge per pulse has fallen by 2 %, at the condition of most charge. That gave 11 units, and the gain at ss_cold was 0.334 mV/mV, while 5 units met the row at every corner. The rule guarded a bend of the curve that this integrator does not show: when it saturates the gain collapses and the line stays straight.
+     - serious
+     - The sizing defines saturation by the reading. It predicts the gain at each count with no load and with 50 fF, and C1 saturates when the least no-load gain falls below the least loaded gain. The count is the fewest units that do not saturate, found by counting down, and the report gives the least gain at one unit fewer and more. The aim of 10 % margin on the gain row is not met, see the sensor's results.
+     - ``tests/test_sizing.py`` tests the rule just past its limit, in both orders, with missing and garbled curves, and the count-down. ``make sizing-check`` reruns the sizing. The gain bench in ``signoff run`` judges the row at the five corners, and ``signoff sim ... gain --at temp=...`` gives the two crossings.
+   * - U2
+     - At sf the gain changed by 21.7 % from -40 to 125 C. Node x nearly completes its ramp at -40 C in both halves, so the difference that the shift makes at the trip point is small there, while the conversion gain falls with temperature.
+     - serious
+     - R1 is 1.4 times longer and the mirror from Mn2 to C1 has a ratio of 5 with one finger of Mn2, so that more of the pulse passes the trip point at low temperature. The sizes came from the sensor screen of attempt 12.
+     - The temperature bench in ``signoff run`` at the five corners, and ``tools/sensor_probe.py ramp --corner sf`` for node x and the step of each output at three temperatures.
+   * - U3
+     - At 125 C each output rose by 10 to 33 mV over the 2 us hold in mismatch samples, and Vdiff moved by up to 17 mV, against a reading of 18 mV at 40 mV of shift. The current came from the drain of Mcasc, which the subthreshold current of Mp3 and the junctions feed, less what Mndisch took to VSS.
+     - serious
+     - Mndisch returns to LIFT, which is at VDD during a measurement. A hold timer opens Mcut between Mcasc and OUT once TEST has stayed high for 13 to 25 ns after the last pulse, and Mpark then holds the drain of Mcasc at the source of Mp3. A cut that opened with TEST lost most of the signal, since most of each packet reaches OUT after TEST rises.
+     - ``tests/test_sensor_checks.py`` compares the hold drift at ff_hot with the leakage into OUT from an operating point, within a factor of 1.5. The settle bench judges valid_time at the five corners, and the printed row ``hold_vdiff_mismatch`` runs it in 5 samples at tt and at ff_hot.

@@ -38,10 +38,16 @@ Circuit
      - ties the gate of mp3 to its source while TEST is high, so that mp3 stops at once; its gate is TIE, the NAND2 of TEST and MEAS
    * - mcasc
      - pMOS
-     - current source from the drain of mp3 to OUT; its gate is VCASC, so it passes at most a set current into C1
+     - current source from the drain of mp3 towards OUT; its gate is VCASC, so it passes at most a set current into C1
+   * - mcut
+     - pMOS
+     - joins the drain of mcasc to OUT; its gate is CUT, which opens it once the hold timer has run out
+   * - mpark
+     - pMOS
+     - holds the drain of mcasc at the source of mp3 while mcut is open; its gate is PARK, CUT inverted
    * - mndisch
      - nMOS
-     - resets C1 while MEAS is low
+     - resets C1 while MEAS is low; its source is LIFT, which is at VSS in stress mode and at VDD during a measurement
    * - c1
      - cap_cmim units
      - integrating capacitor from OUT to VSS
@@ -74,7 +80,26 @@ Circuit
      - pMOS
      - gate capacitor from VCASC to VDD
 
-The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, STRESS with MEAS inverted, and the two results into the inverter's input. The TEST gate ``nbti_control`` is a NAND2 of TEST and MEAS, which drives TIE, and the MEAS inverter, which drives MEASB. All logic gates take the sizes of the ``[logic]`` table.
+The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, STRESS with MEAS inverted, and the two results into the inverter's input. The shared control ``nbti_control`` holds the NAND2 of TEST and MEAS, which drives TIE, the MEAS inverter, which drives MEASB, a second inverter from MEASB to LIFT, and the hold timer. All logic gates take the sizes of the ``[logic]`` table.
+
+.. list-table:: Devices of the hold timer in ``nbti_control``
+   :header-rows: 1
+
+   * - device
+     - type
+     - function
+   * - mtimer
+     - pMOS
+     - current source on VCASC that charges the node SLOW while MEAS is high
+   * - mclear
+     - nMOS
+     - clears SLOW while TIE is high, that is while TEST is low or MEAS is low
+   * - mdelay
+     - nMOS
+     - gate capacitor on SLOW, which sets the delay of the timer with mtimer
+   * - inverter_park, inverter_cut
+     - logic
+     - turn SLOW into PARK and CUT
 
 .. list-table:: Ports
    :header-rows: 1
@@ -82,11 +107,11 @@ The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, STRESS 
    * - subcircuit
      - ports
    * - ``nbti_half_core``
-     - VDD, VSS, IN, X, MEAS, MEASB, TEST, TIE, VCASC, OUT, RET
+     - VDD, VSS, IN, X, MEAS, MEASB, LIFT, TEST, TIE, CUT, PARK, VCASC, OUT, RET
    * - ``nbti_mux``
      - VDD, VSS, MEAS, MEASB, TEST, STRESS, IN
    * - ``nbti_control``
-     - VDD, VSS, MEAS, TEST, MEASB, TIE
+     - VDD, VSS, MEAS, TEST, VCASC, MEASB, LIFT, TIE, CUT, PARK
    * - ``nbti_bias``
      - VDD, VSS, MEAS, MEASB, RET, VCASC
    * - ``nbti_half``
@@ -99,22 +124,22 @@ Every device is one side of a matched pair, so its finger is at least 0.30 um wi
 Operation
 ---------
 
-While MEAS is low, the multiplexer passes STRESS to the stressed inverter, mpm holds node x high, so mp1 rests, mndisch holds C1 at VSS, mbias is off and mreturn holds the R1 return at VSS. VCASC then rests close to VDD, so mcascref, mcasc and mdecouple rest too, and TIE is high, so mtie rests.
+While MEAS is low, the multiplexer passes STRESS to the stressed inverter, mpm holds node x high, so mp1 rests, mndisch holds C1 at VSS through LIFT, mbias is off and mreturn holds the R1 return at VSS. VCASC then rests close to VDD, so mcascref, mcasc, mdecouple and mtimer rest too. TIE is high, so mtie rests and mclear holds SLOW at VSS. CUT is then low and PARK high, so mcut joins its source to OUT at VSS and rests, and mpark rests.
 
 When MEAS rises, one current flows from VDD through mcascref, mbias, rbias and mdiode. It sets VCASC for the current sources of both halves and the R1 return for both mn2. mkick couples the MEAS edge onto the return, which the bias current alone would lift too slowly for the first pulse 2.5 ns later. Each falling edge of TEST turns mhold on and, one gate later, mtie off, and the multiplexer pulls IN low. Node x then rises at a rate set by mpi, mn1 follows it, and the current through R1 lifts n1 above the return. mn2 turns n1 into a current, which mp2 and mp3 mirror into C1 through mcasc, and mcasc caps it at what it passes at VCASC. In this slow-ramp regime the current into C1 starts late in the TEST-low time, as the onset column of the sizing report shows. An aged mpi slows node x, so the current starts later and the stressed half collects less charge. OUTREF - OUTSTR therefore grows with the shift.
 
-When TEST rises, mhold turns off at once and mtie ties the gate of mp3 to its source one gate later. Until mp3 stops, the charge on its source node still flows into C1, so part of each packet arrives just after TEST rises. VCASC, which rests close to VDD in stress mode, comes down only through the bias current of about 2 uA into mdecouple's gate of about 8 um2, which takes several nanoseconds by hand, so the first pulses deliver less charge than the later ones. The single-pulse table of the sizing report shows the effect: at tt the first pulse delivers about half the average charge of the seven, and the rectangle of its current limit while TEST is low accounts for a fifth of that. Both effects are common to the two halves of the sensor.
+When TEST rises, mhold turns off at once and mtie ties the gate of mp3 to its source one gate later. The charge that mp3 has put on its drain node d3 then flows through mcasc into C1 over the next few nanoseconds, so most of each packet arrives after TEST rises: at ss_cold before this repair about five sixths of it (attempt 10 below). An output switch that opened with TEST would therefore lose most of the signal. VCASC, which rests close to VDD in stress mode, comes down only through the bias current of about 2 uA into mdecouple's gate of about 8 um2, which takes several nanoseconds by hand, so the first pulses deliver less charge than the later ones. In the committed sensor the first pulse delivers almost no charge at tt and the first two none at ss_cold, by ``tools/sensor_probe.py windows --units 8 --corner ss_cold tt ff_hot``, so the reading rests on the later pulses there, and the single-pulse figures of the sizing report are small except at ff_hot. Both effects are common to the two halves of the sensor.
 
 The charge depends on how long TEST stays low. The sizing report gives the gain at 5 % shorter and longer TEST-low time.
 
-After the seventh pulse TEST stays high, mhold is off and mtie holds mp3 off, so OUT keeps its charge while MEAS stays high. When MEAS falls, mndisch resets C1.
+After the seventh pulse TEST stays high, mhold is off and mtie holds mp3 off. While TEST is high, mtimer charges SLOW with a small copy of the bias current, and each falling edge of TEST clears it again, so SLOW stays low through the pulse train. After the last pulse SLOW keeps rising, and once it passes the threshold of inverter_park, 13 to 25 ns after TEST rose at the seven conditions of the sizing, CUT opens mcut and PARK lets mpark hold the drain of mcasc at the source of mp3. OUT is then joined only to the drain of the open mcut, whose gate at VDD lies above its source at the voltage of d2, and to mndisch, whose gate at VSS lies below both its diffusions, since LIFT is at VDD. OUT therefore keeps its charge while MEAS stays high, for at most 2 us. When MEAS falls, LIFT falls with one gate of delay, mndisch resets C1 through the LIFT inverter, and mclear resets the timer.
 
 The plan gave mcasc's gate to MEAS inverted and fed the return from two stacked pMOS. Both are changed here, after attempts 5 to 9 below. With its gate on MEAS inverted mcasc is a switch, the charge follows the steep rise of the mirrored current, and C1, which the condition of most charge sets, leaves the slow conditions with a small gain. With mcasc as a current source the gains of the committed half at the seven conditions lie between 0.360 and 0.510 mV/mV, against 0.384 to 0.809 in attempt 5. The current through the resistor grows with temperature, since the gate voltages of mcascref and mdiode that it leaves of VDD fall, from 1.50 uA at ss_cold to 2.26 uA at ss_hot in the sizing report, and that holds the gain at 125 C. Like the plan's mcasc, the current source rests in stress mode.
 
 Sizing
 ------
 
-``python -m tabcell.sizing`` fixes C1 and writes its unit count into the parameter file. It measures the charge per pulse against a held output at the five corners and at two crossings, ss at 125 C and ff at -40 C, and sizes C1 so that the seventh pulse ends below Vmax with no read-out load at the condition that needs the most units (second review, case 1, and third review, T10). ``doc/nbti_half_sizing.rst`` is its report, with the gain and each factor of it, the supply current of the half, the bias alone and the sensor, the TEST-timing runs and the hold.
+``python -m tabcell.sizing`` fixes C1 and writes its unit count into the parameter file. It measures the charge per pulse against a held output at the five corners and at two crossings, ss at 125 C and ff at -40 C, and predicts from these curves the gain of the half at each count of C1 units with no read-out load and with 50 fF. Without saturation the lighter load always reads more. C1 is therefore said to saturate the reading when the least gain with no load falls below the least gain with 50 fF, and the sizing counts down from the largest count it tries and keeps the fewest units that do not saturate (second review, case 1, third review, T10, and fourth review, U1). ``doc/nbti_half_sizing.rst`` is its report, with the gain and each factor of it, the supply current of the half, the bias alone and the sensor, the TEST-timing runs and the hold.
 
 Mismatch
 --------
@@ -179,37 +204,50 @@ The searches of attempts 6 to 9 rank each candidate by ``tools/conversion_search
    * - 9
      - one bias current from VDD through the diode-connected mcascref, mbias, the bias resistor and mdiode, which sets both VCASC and the return and saves attempt 7's second branch, with the gate capacitor on VCASC: ``tools/conversion_search.py 9 20 30 3 --start tools/search_starts/attempt9_search9.json`` on commit edccc23 (4 rounds); ``tools/conversion_search.py 91 20 30 5 --start tools/search_starts/attempt9_search91.json --supply-target 30`` on commit db64754 (4 rounds); ``tools/conversion_search.py 93 20 30 7 --start tools/search_starts/attempt9_search93.json --supply-target 24`` on commit e9bbc70 (6 rounds); ``tools/conversion_search.py 94 20 30 7 --start tools/search_starts/attempt9_search94.json --supply-target 24`` on commit dfc90c1
      - Search 9 reached 0.384 mV/mV at ss_cold with 11.0 %, 22.8 uA and a spread estimate of 3.2 %. With 30 uA allowed, search 91 reached 0.559 mV/mV at all five conditions with 8.0 %, 29.0 uA and 2.7 %, which shows what the supply row costs. Search 93 came back to 24.0 uA at 0.495 mV/mV, 12.5 % and 2.8 %, but its screen took Vmax as 0.8 V, and the sizing's 2 % rule gave 0.605 V at ff_cold for its best candidate and 11 units of C1 where the screen had counted 8. Search 94 screens with the sizing's rule and, in 3 rounds, found nothing better than the best of search 93, which it scored at 0.422 mV/mV. That candidate, with C1 of 11 units, is the committed half (commit 5810678).
+   * - 10
+     - The hold at 125 C. ``tools/sensor_probe.py leakage --netlist OLD --volts 0.4166`` on the netlist of commit 2402b82, with OUTSTR held at its value after the seventh pulse at ff_hot, gave the current of each device on OUT: Mcasc passed 2922 pA into it from the drain of Mp3, and Mndisch took 1108 pA to VSS. Three changes followed, each run with ``signoff sim signoff/nbti_sensor.toml settle --schematic --corner ff_hot`` in 5 samples: Mndisch returned to LIFT, which is at VDD in a measurement, on a working copy that was not committed; then a switch Mcut between Mcasc and OUT that opened with TEST (CUT = TIE inverted), on another working copy; and then the hold timer of ``nbti_control``, which opens Mcut once TEST has stayed high for a set time, and Mpark, which holds the drain of Mcasc while Mcut is open (commit bb386a9). ``tools/sensor_probe.py windows`` splits each pulse's charge into what arrives while TEST is low and what arrives after it rises
+     - The net 1814 pA over 2 us into the 176 fF of the output gives 20.6 mV, against the 23.9 mV that the settle bench gave for OUTSTR, a factor of 1.16. The LIFT change alone cut the sigma of the hold change of Vdiff at ff_hot from 12.2 to 3.5 mV. The cut on TEST lost most of the signal: the gain at ss_cold fell from 0.334 to 0.112 mV/mV and at tt to 0.300, since on commit 2402b82 the fourth pulse at ss_cold gives 0.52 fC while TEST is low and 2.58 fC after it rises (1.89 and 4.22 fC at tt, 6.11 and 6.46 fC at ff_hot). With the timer the valid time was 35 to 38 ns at the five corners. A first timer with a long pMOS on TIE cost 4.5 uA, and a current source on VCASC took its place.
+   * - 11
+     - The temperature at sf. ``tools/sensor_probe.py ramp --corner sf --netlist OLD`` on the netlist of commit 2402b82 gives node x of both halves when TEST rises in the fifth pulse at 40 mV of shift, and the step of each output in that pulse. Single changes to that design were then screened with ``tools/sensor_screen.py --evaluate FILE`` on parameter files that were not kept: the bias resistor at half its length, R1 1.4 times longer, a mirror ratio of 4 to 6 with one finger of Mn2, and a longer Mpi
+     - At -40 C node x has nearly finished its ramp when TEST rises, at 1.141 V in the stressed half and 1.152 V in the reference, 11 mV apart. At 125 C it is at 0.975 and 1.007 V, 32 mV apart. The step of OUTREF less that of OUTSTR in the fifth pulse is 2.29 mV at -40 C and 2.66 mV at 125 C, so the shift costs less charge at -40 C. The shorter bias resistor brought sf to 12.8 %. R1 and the mirror ratio brought sf to about 5 %, but the ss corners then changed by 17 to 29 % and their gain fell at 125 C. A Mpi of 2.5 um gave 0.047 mV/mV at ss_cold, and of 3.5 um nothing. The longer R1 and a mirror ratio of 5 with one finger of Mn2 are in the sizes of attempt 12.
+   * - 12
+     - The sizes of the whole sensor against gain, temperature and supply together, with the cut of attempt 10, by ``tools/sensor_screen.py``, which runs the sensor with one C1 unit drawn and the rest of C1 and the load as ideal capacitors, so that one run gives every C1 count. Searches ``tools/sensor_screen.py --search 2 25 --start tools/screen_starts/w1.toml``, stopped after 23 rounds, and ``--search 4 19 --start tools/screen_starts/z4.toml`` and ``--search 5 19 --start tools/screen_starts/z4.toml``, each changing one size a round; then single changes by hand from the best of search 5, which led to ``tools/screen_starts/h1.toml``. The committed sizes are h1 with Mndisch of two fingers, for the reset row (commit ff1c238)
+     - The screen scored the start w1 at 0.588 mV/mV at its worst condition, ss_hot with 50 fF, with C1 of 8 units, but at 28.5 uA, above the supply row. Search 2 kept candidates of up to 0.59 mV/mV near 28.4 uA and up to 0.62 mV/mV above 30 uA. Searches 4 and 5 started from z4, which scored 0.488 mV/mV at 25.0 uA and 10.6 %, and search 5 came to 0.510 mV/mV at 24.97 uA and 9.5 %. The supply at ff_hot of the half breaks down into about 1.9 uA in Mpi, 1.1 in Mp1, 1.2 to 2.4 in Mp2, 2.9 to 3.9 in the output stage, 2.4 in the multiplexer, 3.5 to 4.1 in the bias and 1 in the control. A narrower Mcascref with Mcasc and fewer Mdiode fingers scaled the bias down, and a wider Mcut and Mhold raised the headroom at ff_hot. Mn1's width trades gain against supply. The sign-off figures of the committed sensor are under Where the design stands.
 
 
 Where the design stands
 -----------------------
 
-The committed half meets three of the four rows before layout and misses the gain row. The sizing report, made on commit 044e5e4 with these sizes, gives its figures, and the mismatch run above its spread.
+With the sizes of attempt 12 and C1 of 8 units the sensor meets the gain, temperature and valid-time rows on the schematic at the five corners, and keeps the rows that it met before. The figures come from ``signoff run signoff/nbti_sensor.toml`` on the sizes of commit ff1c238, and ``doc/nbti_sensor.rst`` gives them by corner.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - half as committed
+     - sensor, schematic
      - met
    * - gain
      - at least 0.5 mV/mV at every corner, and at the two crossings
-     - 0.360 at ss_cold, 0.370 at ss_hot, 0.434 at sf, 0.474 at tt, 0.501 at ff_hot
-     - no
+     - 0.541 at ss_cold, 0.648 at sf, 0.706 at tt, 0.717 at ff_hot, 0.747 at fs; 0.510 at ss at 125 C and 0.693 at ff at -40 C
+     - yes
    * - gain_temperature
      - at most 15 %
-     - 13.5 % at tt from -40 to 125 C
+     - 13.1 % at sf, 4.5 to 7.8 % at the other corners
+     - yes
+   * - valid_time
+     - at most 100 ns
+     - 35.2 to 36.8 ns
      - yes
    * - supply_current
-     - at most 25 uA for the sensor
-     - 23.9 uA at ff_hot, counted from the half
+     - at most 25 uA
+     - 24.4 uA at ff_hot
      - yes
    * - gain_spread
      - sigma over mean at most 5 %
-     - 3.4 % over 40 samples at tt
-     - yes
+     - 3.3 % over 40 samples at tt, 8.2 % at ss_cold
+     - at tt
 
-The gain is short at the ss corners and at sf, where the slow nMOS raise the two thresholds that node x has to pass, so the current into C1 starts latest and the first pulses deliver almost nothing. The charge at ff_hot, 12.8 fC a pulse, is five times that at ss_cold, 2.4 fC, and C1 must hold the seven packets of ff_cold, where the charge has fallen by 2 % already at 0.605 V of output. The supply row bounds the charge that a larger current limit would buy. With 30 uA allowed, search 91 found candidates that its screen scored at 0.56 mV/mV everywhere, but rescored with the sizing's 2 % rule by ``tools/conversion_search.py --evaluate tools/search_starts/attempt9_search93.json 8`` on commit 23b79c0, the best of them reached only 0.275 mV/mV with C1 of 24 units, because its charge falls with the output even sooner. The attempts so far therefore place the half near 0.36 to 0.42 mV/mV at its worst condition within 25 uA.
+Four figures stay short of what the repair aimed for. The gain has 8 % of margin at ss_cold and 2 % at ss at 125 C, where 10 % was the aim. The sizing's rule chose 8 units because the charge curves of the half predict 0.500 mV/mV at ff_hot with no load at 7 units, while ``tools/sensor_screen.py --evaluate tools/screen_starts/h1.toml`` gives 0.565 mV/mV as the least gain of the whole sensor at 7 units over its conditions, and 0.521 at 8. Near saturation the prediction is not close: at 8 units it gives 1.018 mV/mV at ff_hot with no load against 0.716 from the transient of the sizing report. A rule that runs on the sensor rather than on the half would likely choose one unit fewer. The gain spread at ss_cold misses its limit. ``doc/nbti_sensor.rst`` relates it under Mismatch to the first pulses, which deliver no charge there. In one of the 5 mismatch samples at ff_hot, Vdiff changes by 0.64 mV over the hold, most of it before the hold timer opens Mcut. And the supply current leaves 2.5 % of margin at ff_hot.
 
-Four directions remain open. The first pulses could be made useful by settling VCASC before the first pulse, as mkick does for the return. A flatter charge curve, from a longer mcasc or a cascode on it, would raise the Vmax of ff_cold and shrink C1. The charge that flows after TEST rises could be cut by a smaller source node on mp3. And the two nMOS thresholds that node x must pass could be lowered at the ss corners by a return that tracks them less. The gain row stays open in ``signoff/pending`` with the figure above.
+Two directions would serve the first two of these. VCASC could be settled before the first pulse, as mkick does for the return, so that every pulse carries charge at ss_cold. And the sizing could predict from runs of the whole sensor, with its shared bias, in place of the half.

@@ -28,7 +28,7 @@ The two halves are two instances of one subcircuit, ``nbti_side``, which holds t
      - the reference half; its multiplexer's STRESS input is tied to VDD, so its inverter input stays high and its Mpi rests; its output is OUTREF
    * - xcontrol
      - ``nbti_control``
-     - the NAND2 of TEST and MEAS, which drives Mtie of both halves through TIE, and the MEAS inverter, which drives Mndisch, the multiplexers and the bias through MEASB
+     - the NAND2 of TEST and MEAS, which drives Mtie of both halves through TIE; the MEAS inverter, which drives the multiplexers and the bias through MEASB; the LIFT inverter, which drives the source of Mndisch; and the hold timer, which drives Mcut and Mpark of both halves through CUT and PARK
    * - xbias
      - ``nbti_bias``
      - one bias current while MEAS is high, which sets VCASC for Mcasc of both halves and the R1 return of both halves
@@ -87,9 +87,9 @@ OUTSTR and OUTREF are high-impedance nodes. They are meant for a high-impedance 
 Operation
 ---------
 
-In stress mode MEAS is low. The stressed inverter follows STRESS, the reference inverter's input is high, Mpm holds both inverter outputs high, Mndisch holds both C1 at VSS and the bias is off.
+In stress mode MEAS is low. The stressed inverter follows STRESS, the reference inverter's input is high, Mpm holds both inverter outputs high, Mndisch holds both C1 at VSS through LIFT and the bias is off.
 
-A measurement starts when MEAS rises, which removes the stress. TEST stays high for at least 2 ns and then gives seven pulses at 200 MHz with 50 % duty. Both multiplexers pass TEST, so both inverters see the same falling input edge, and each pulse adds one packet of charge to each C1. The outputs hold their value after the seventh pulse until MEAS falls, for at most 2 us. When MEAS falls, C1 is reset.
+A measurement starts when MEAS rises, which removes the stress. TEST stays high for at least 2 ns and then gives seven pulses at 200 MHz with 50 % duty. Both multiplexers pass TEST, so both inverters see the same falling input edge, and each pulse adds one packet of charge to each C1. Most of a packet reaches C1 in the few nanoseconds after TEST rises. 13 to 25 ns after the seventh pulse the hold timer opens Mcut in both halves, and the outputs then hold their value until MEAS falls, for at most 2 us. When MEAS falls, C1 is reset.
 
 A fresh sensor reads an offset of either sign from mismatch. The reading is the change of Vdiff from a value stored when the sensor was fresh, at the same temperature.
 
@@ -117,7 +117,7 @@ In stress mode no pMOS of the measured path may sit under stress except the stre
      - Mpi of xstress
      - the aged device
    * - must rest
-     - Mpi of xreference; Mp1, Mp2, Mp3, Mhold, Mtie and Mcasc of both halves; the TEST-side pMOS of the TIE gate; Mcascref, Mbias and Mdecouple of the bias
+     - Mpi of xreference; Mp1, Mp2, Mp3, Mhold, Mtie, Mcasc, Mcut and Mpark of both halves; the TEST-side pMOS of the TIE gate, the pMOS of the LIFT and CUT inverters and Mtimer; Mcascref, Mbias and Mdecouple of the bias
      - the charge passes through them or they set it, so their ageing would move the reading
    * - may be stressed
      - Mpm of both halves
@@ -128,8 +128,11 @@ In stress mode no pMOS of the measured path may sit under stress except the stre
    * - may be stressed
      - the MEAS inverter, and the MEAS-side pMOS of the TIE gate
      - they switch only when a measurement starts or ends, and are off while it runs
+   * - may be stressed
+     - the pMOS of the PARK inverter
+     - it switches only when the hold begins, after the seventh pulse
 
-Mtie rests because TIE is the NAND2 of TEST and MEAS, which is high in stress mode. Mcasc rests because the bias is off, so VCASC floats up towards VDD through the diode-connected Mcascref (T2).
+Mtie rests because TIE is the NAND2 of TEST and MEAS, which is high in stress mode. Mcasc rests because the bias is off, so VCASC floats up towards VDD through the diode-connected Mcascref (T2). Mcut has its gate on CUT, which is low in stress mode, but both its diffusions sit at VSS with C1, and Mpark has its gate on PARK, which is high.
 
 ``make check`` runs the check on the schematic at the five corners of the limits file (``make stress-bias``).
 
@@ -158,15 +161,15 @@ Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.b
      - ``gain_change_pct``, the largest less the smallest gain over the gain at 27 C; the gain at each temperature
      - gain_temperature
    * - mismatch
-     - shifts of 0 and 40 mV in one run, so that both see the same sample; 40 samples at tt
+     - shifts of 0 and 40 mV in one run, so that both see the same sample; 40 samples at tt and at ss_cold
      - ``gain_mv_per_mv`` and ``vdiff_zero_mv``, the zero-shift Vdiff
-     - gain_spread
+     - gain_spread; gain_spread_ss_cold (printed only)
    * - timing
      - shifts of 0 and 40 mV with the bench stimulus, with TEST falling first 2.0 ns after MEAS rises, and with STRESS low when MEAS rises
      - the change of Vdiff at each shift against the bench stimulus
      - none, figures for the datasheet
    * - settle
-     - one measurement at 40 mV, with MEAS held high until 2 us after it rose; at each corner and in 5 samples at tt
+     - one measurement at 40 mV, with MEAS held high until 2 us after it rose; at each corner, and in 5 samples at tt and at ff_hot
      - ``valid_ns``; ``hold_outstr_mv``, ``hold_outref_mv`` and ``hold_vdiff_mv``, the change of each from 2 ns after the seventh pulse to the end of the hold
      - valid_time; hold_vdiff_mismatch (printed only)
    * - reset
@@ -184,18 +187,18 @@ Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.b
 
 The gain is the least-squares slope of Vdiff over 0, 10, 20, 30 and 40 mV, and the resolution is the shift that moves Vdiff by 1 mV on the slope between 0 and 0.5 mV. The zero-shift Vdiff of the mismatch bench is the offset of a fresh sensor. No row subtracts it. After the sign-off, ``python -m tabcell.benches.offsets`` collects it from every sample into ``build/signoff/nbti_sensor/spec/mismatch/offsets.txt`` with its mean and sigma, and ``make check`` fails when a sample is missing.
 
-The valid time runs from MEAS rising until Vdiff enters, for good, the band of 0.25 mV about its held value, which is Vdiff at the end of the 2 us hold, the longest MEAS-high time. The settle transient may take steps of up to 50 ps in the hold, where nothing switches. ``signoff/nbti_sensor.toml`` adds a printed row of its own, ``hold_vdiff_mismatch``, which runs the settle bench in 5 fixed-seed samples at tt, because a read-out may sample Vdiff at any time in the hold (design review S2). The row has no limit and gates nothing.
+The valid time runs from MEAS rising until Vdiff enters, for good, the band of 0.25 mV about its held value, which is Vdiff at the end of the 2 us hold, the longest MEAS-high time. The settle transient may take steps of up to 50 ps in the hold, where nothing switches. ``signoff/nbti_sensor.toml`` adds a printed row of its own, ``hold_vdiff_mismatch``, which runs the settle bench in 5 fixed-seed samples at tt and at ff_hot, where the hold leaks most, because a read-out may sample Vdiff at any time in the hold (design review S2 and U3). The row has no limit and gates nothing.
 
 ``signoff run`` does not run the timing bench, since no row reads it. It is run by hand::
 
     signoff sim signoff/nbti_sensor.toml timing --schematic --corner tt
 
-The halve_c1 fault, ``tests/faults/halve_c1.patch``, cuts C1 of each half from 11 units to 5, and signoff runs the gain bench on the patched copy for the linearity row.
+The halve_c1 fault, ``tests/faults/halve_c1.patch``, cuts C1 of each half from 8 units to 4, and signoff runs the gain bench on the patched copy for the linearity row.
 
 Run time
 --------
 
-One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 80 in the mismatch bench (2 for each of 40 samples), 60 more in the gain bench of the halve_c1 fault, 10 of 2 us in the settle bench (one at each corner and 5 samples) and 5 each in the reset and supply benches, and two ``.dc`` sweeps at each corner in the emulation and sensitivity benches. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a 50 ns transient on one thread, and 24 s for the settle bench, 17 s for the supply bench and 6 s for the reset bench on commit 9111c07. The whole run on commit 9111c07 took 244 s on eight cores and 25.5 minutes of one core, about 13 minutes on two, within the 30 minutes that the plan gives the sensor's sign-off in CI. The extracted netlist will be slower.
+One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 160 in the mismatch bench (2 for each of 40 samples at tt and at ss_cold), 60 more in the gain bench of the halve_c1 fault, 15 of 2 us in the settle bench (one at each corner and 5 samples each at tt and ff_hot) and 5 each in the reset and supply benches, and two ``.dc`` sweeps at each corner in the emulation and sensitivity benches. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a 50 ns transient on one thread, and 24 s for the settle bench, 17 s for the supply bench and 6 s for the reset bench on commit 9111c07. The whole run on commit 9111c07 took 244 s on eight cores and 25.5 minutes of one core. With the rows added since, the run on the sizes of commit ff1c238 took 665 s for the benches and 169 s for the fault on eight cores that it shared with up to three other simulations. The extracted netlist will be slower.
 
 ``tools/step_study.py`` ran the gain bench at tt on the schematic at three steps and two tolerances. The 10 ps step was chosen. It halves the time of the 5 ps step and moves the gain by less than 0.1 %, while 20 ps halves it again at a similar error.
 
@@ -244,7 +247,7 @@ The four runs shared the machine, so their times compare only roughly. At the ch
 Results
 -------
 
-The figures below are of the schematic, before layout. Unless a table says otherwise they come from ``signoff run signoff/nbti_sensor.toml`` on commit 9111c07, whose gain, temperature, mismatch and emulation figures equal those of ``make check`` on commit 8a8d681.
+The figures below are of the schematic, before layout. Unless a table says otherwise they come from ``signoff run signoff/nbti_sensor.toml`` on the sizes and netlist of commit ff1c238, with the configuration of this commit.
 
 .. list-table:: Figures against the specification
    :header-rows: 1
@@ -259,51 +262,51 @@ The figures below are of the schematic, before layout. Unless a table says other
      - status
    * - gain (mV/mV), worse load
      - at least 0.5
-     - 0.437
-     - 0.334
-     - 0.468
-     - 0.402
-     - 0.470
-     - missed at every corner
+     - 0.706
+     - 0.541
+     - 0.717
+     - 0.648
+     - 0.747
+     - met
    * - linearity (% of span), worse load
      - at most 10
-     - 1.13
-     - 1.13
-     - 0.96
-     - 1.12
-     - 1.12
+     - 0.95
+     - 0.69
+     - 1.47
+     - 0.87
+     - 0.95
      - met
    * - gain_temperature (%)
      - at most 15
-     - 14.9
-     - 10.7
-     - 10.8
-     - 21.7
-     - 11.5
-     - missed at sf
+     - 7.3
+     - 7.8
+     - 4.5
+     - 13.1
+     - 6.4
+     - met
    * - valid_time (ns)
      - at most 100
-     - 35.4
+     - 36.0
+     - 36.8
+     - 35.2
      - 36.1
-     - 773
-     - 35.5
-     - 35.3
-     - missed at ff_hot
+     - 36.0
+     - met
    * - supply_current (uA)
      - at most 25
+     - 17.4
+     - 14.1
+     - 24.4
      - 17.1
-     - 13.7
-     - 23.6
-     - 16.8
-     - 17.2
+     - 17.5
      - met
    * - reset (mV)
      - at most 0.5
-     - 0.039
-     - 0.028
-     - 0.069
-     - 0.041
-     - 0.037
+     - 0.174
+     - 0.130
+     - 0.309
+     - 0.184
+     - 0.166
      - met
    * - emulation (mV)
      - at most 0.4
@@ -315,48 +318,113 @@ The figures below are of the schematic, before layout. Unless a table says other
      - met
    * - resolution (mV), stretch
      - at most 0.5
-     - 2.50
-     - 3.28
-     - 2.30
-     - 2.72
-     - 2.32
+     - 1.52
+     - 1.96
+     - 1.49
+     - 1.65
+     - 1.44
      - missed
    * - stress_power (uW), stretch
      - at most 1
-     - 0.156
-     - 0.144
-     - 0.299
-     - 0.158
-     - 0.154
+     - 0.188
+     - 0.167
+     - 0.330
+     - 0.191
+     - 0.185
      - met
    * - leak_sensitivity, printed only
      - none
-     - 5.89
+     - 5.77
      - -1.42
-     - 8.58
-     - 7.65
-     - 4.41
+     - 8.53
+     - 7.54
+     - 4.28
      - printed
 
-The worse load is 50 fF for the gain at every corner. Without a read-out load the gain is 0.575 mV/mV at tt, 0.431 at ss_cold, 0.628 at ff_hot, 0.528 at sf and 0.617 at fs. At sf the gain falls from 0.423 mV/mV at 125 C to 0.336 at -40 C, which misses the temperature row.
+The worse load is 50 fF for the gain at every corner. Without a read-out load the gain is 1.017 mV/mV at tt, 0.760 at ss_cold, 0.834 at ff_hot, 0.932 at sf and 1.076 at fs. The worst gain, 0.541 mV/mV at ss_cold, leaves 8 % of margin on the row, short of the 10 % that the repair aimed for (design review U1). The gain at sf rises from 0.575 mV/mV at -40 C to 0.660 at 125 C, which sets the temperature figure there.
 
-.. list-table:: Mismatch, 40 samples at tt
+.. list-table:: Gain at the two crossings, 50 fF on each output
+   :header-rows: 1
+
+   * - crossing
+     - gain (mV/mV)
+     - gain with no load (mV/mV)
+     - run
+   * - ss at 125 C
+     - 0.510
+     - 0.716
+     - ``signoff sim signoff/nbti_sensor.toml gain --schematic --corner ss_cold --at temp=125``
+   * - ff at -40 C
+     - 0.693
+     - 0.990
+     - ``signoff sim signoff/nbti_sensor.toml gain --schematic --corner ff_hot --at temp=-40``
+
+At ss at 125 C the margin on the gain row is 2 %. The crossing study that the plan asks for on the extracted netlist is still open (``tabcell:crossings:nbti_sensor``).
+
+Mismatch
+--------
+
+The mismatch bench runs 40 fixed-seed samples. The specification's row runs them at tt, and the same seeds were run at the other four corners with ``signoff sim signoff/nbti_sensor.toml mismatch --schematic --corner C --samples 40``. ss_cold gives the widest spread, so ``signoff run`` also prints the row ``gain_spread_ss_cold`` there.
+
+.. list-table:: Mismatch over 40 samples
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - gain, sigma over mean (gain_spread, at most 0.05)
+     - 0.0328
+     - 0.0818
+     - 0.0251
+     - 0.0393
+     - 0.0316
+   * - gain, least to greatest (mV/mV)
+     - 0.615 to 0.747
+     - 0.301 to 0.553
+     - 0.672 to 0.749
+     - 0.509 to 0.678
+     - 0.692 to 0.800
+   * - zero-shift Vdiff, sigma (mV)
+     - 49.4
+     - 41.3
+     - 51.5
+     - 56.3
+     - 42.5
+
+The tt and ss_cold columns come from ``signoff run``, the others from the ``signoff sim`` runs above on the same sizes. At tt the mean gain is 0.702 mV/mV and the mean zero-shift Vdiff 8.5 mV, from ``python -m tabcell.benches.offsets``.
+
+At ss_cold the spread misses the row. The first two pulses there deliver no charge even without mismatch (``doc/nbti_half.rst``, Operation). A sample whose stressed half is slower is likely to lose a further pulse, and its gain with it. This agrees with the samples, in which the gain and the zero-shift Vdiff have a correlation of -0.50 by a count of the 40 printed pairs, but the pulses of single samples were not probed. One sample reads 0.301 mV/mV. The gain row at ss_cold holds for the nominal sensor only: 9 of the 40 samples read less than 0.5 mV/mV there. The locked row is judged at tt, where it is met. The ss_cold figure stands in the pending row of gain_spread, since the locked pending list takes no new row.
+
+At the gain of tt the zero-shift sigma reads as about 70 mV of shift, so a reading must be the change of Vdiff from the value stored when the sensor was fresh.
+
+Other figures
+-------------
+
+.. list-table::
    :header-rows: 1
 
    * - figure
      - value
-   * - gain, sigma over mean (gain_spread, at most 0.05)
-     - 0.0402, met
-   * - gain, mean
-     - 0.438 mV/mV
-   * - zero-shift Vdiff, mean
-     - 4.4 mV
-   * - zero-shift Vdiff, sigma
-     - 26.7 mV
+     - run
+   * - stress-mode bias, worst device that must rest
+     - 0.261 V, Mcut of xreference, at ss_cold; 0.174 V, Mcut of xstress, at fs (limit 0.60 V)
+     - ``make stress-bias`` on the netlist of commit ff1c238
+   * - stressed Mpi in stress mode
+     - 1.200 V at each corner
+     - the same run
+   * - gain at tt from the gain bench, against the half's sizing report
+     - 0.706 against 0.762 mV/mV, 7 % lower
+     - the gain bench above and ``doc/nbti_half_sizing.rst``
+   * - halve_c1, the halved run
+     - linearity at most 1.91 % of span, at ff_hot with 0 fF; gain 0.268 mV/mV at ff_hot with 0 fF, 0.836 to 1.903 elsewhere
+     - the fault's run in ``signoff run``
 
-At the gain of tt the zero-shift sigma reads as about 61 mV of shift, so a reading must be the change of Vdiff from the value stored when the sensor was fresh.
+The halved C1 does not fail the linearity row, so the fault stays a listed miss. The sizing predicted at most 10.12 % for half of C1, at ff_cold, a crossing that the fault's run does not visit, and 5.62 % at ff_hot, where the run gave 1.91 %. At ff_hot the halved integrator saturates and its gain with no load falls to 0.268 mV/mV, so the halved sensor fails the gain row instead, as the integrator in this circuit shows early saturation as a loss of gain and not as a bent curve.
 
-.. list-table:: TEST timing and STRESS level, from the timing bench on commit 8a8d681
+.. list-table:: TEST timing and STRESS level, from ``signoff sim signoff/nbti_sensor.toml timing --schematic --corner C`` on the sizes of commit ff1c238
    :header-rows: 1
 
    * - change of Vdiff (mV)
@@ -366,45 +434,21 @@ At the gain of tt the zero-shift sigma reads as about 61 mV of shift, so a readi
      - ss_cold, 40 mV
    * - TEST falls first 2.0 ns after MEAS rises, not 2.5 ns
      - 0.000
-     - -0.255
+     - -0.458
      - 0.000
-     - -0.100
+     - -0.431
    * - STRESS low, not high, when MEAS rises
-     - -0.002
-     - -0.004
-     - -0.020
+     - 0.091
+     - 0.098
+     - -0.013
      - -0.024
 
-With the bench stimulus Vdiff at 40 mV is 17.50 mV at tt and 13.38 mV at ss_cold, so the earlier first pulse lowers the reading by 1.5 % and 0.7 %. The STRESS level at MEAS rising moves Vdiff by less than 0.03 mV (design review T9).
-
-.. list-table:: Other figures
-   :header-rows: 1
-
-   * - figure
-     - value
-     - run
-   * - stress-mode bias, worst device that must rest
-     - 0.174 V, Mp2 of xstress, at fs; 0.172 V, Mcascref, at ss_cold (limit 0.60 V)
-     - ``make stress-bias`` on commit d2e0e30
-   * - stressed Mpi in stress mode
-     - 1.200 V at each corner
-     - the same run
-   * - Vdiff after seven pulses at 40 mV less at 0 mV, tt, 50 fF on each output
-     - 17.5 mV, against 19.0 mV that the half's sizing report gives for one half
-     - the smoke transient, ``pytest -s tests/test_nbti_sensor.py -k smoke`` on commit d8e5b08
-   * - gain at tt from the gain bench, against the half's sizing report
-     - 0.437 against 0.474 mV/mV, 8 % lower
-     - ``pytest -s tests/test_sensor_benches.py -k against`` on commit 8a8d681
-   * - halve_c1, linearity of the halved run
-     - at most 1.53 % of span, at ff_hot with 0 fF
-     - the fault's run in ``signoff run`` on commit 8a8d681
-
-The sensor reads about 8 % less than the half alone at tt, because the return bias is shared and moves with the pulses of both halves. The halved C1 does not fail the linearity row, as the sizing predicted (at most 1.16 %), so the fault stays a listed miss. The halved run's gains, 0.543 to 0.783 mV/mV, lie above the row at every corner. The sizing rule, which keeps Mp3 saturated with no read-out load at the condition of most charge, fixes the 11 units.
+With the bench stimulus Vdiff at 40 mV is 28.25 mV at tt and 21.64 mV at ss_cold, so the earlier first pulse lowers the reading by 1.6 % and 2.0 %. The STRESS level at MEAS rising moves Vdiff by less than 0.1 mV (design review T9).
 
 Hold
 ----
 
-After the seventh pulse both outputs keep rising slowly while MEAS stays high. Over the 2 us hold the settle bench gives the following, on commit 9111c07.
+After the seventh pulse the charge that Mp3 left on its drain still flows into C1 until the hold timer opens Mcut, 13 to 25 ns later. Both outputs therefore rise by some millivolts after the read-out point of the gain bench, and then hold. The settle bench gives the change from 2 ns after the seventh pulse to the end of the 2 us hold.
 
 .. list-table:: Change over the 2 us hold (mV)
    :header-rows: 1
@@ -415,30 +459,28 @@ After the seventh pulse both outputs keep rising slowly while MEAS stays high. O
      - ff_hot
      - sf
      - fs
-     - tt, 5 samples
    * - OUTSTR
-     - 6.37
-     - 4.66
-     - 23.86
-     - 6.41
-     - 6.33
-     - 6.33 to 6.39
+     - 8.45
+     - 7.52
+     - 9.85
+     - 8.38
+     - 8.62
    * - OUTREF
-     - 6.38
-     - 4.68
-     - 23.46
-     - 6.41
-     - 6.33
-     - 6.34 to 6.39
+     - 8.47
+     - 7.57
+     - 9.99
+     - 8.40
+     - 8.64
    * - Vdiff
-     - 0.002
-     - 0.021
-     - -0.405
-     - 0.004
-     - 0.001
-     - -0.051 to 0.045
+     - 0.025
+     - 0.053
+     - 0.148
+     - 0.025
+     - 0.025
 
-The common rise cancels in Vdiff except at ff_hot, where the stressed output, which sits lower, gains 0.405 mV more than the reference over the hold. That drift is larger than the 0.25 mV band, so at ff_hot Vdiff enters the band about its final value only 773 ns after MEAS rises, and the valid_time row is missed there. The datasheet will promise a change of Vdiff of at most 0.5 mV, and a rise of each output of at most 25 mV, from 2 ns after the seventh pulse to 2 us after MEAS rises, which covers these figures. The read-out input range must allow for the common rise.
+The printed row ``hold_vdiff_mismatch`` runs the same bench in 5 fixed-seed samples at tt and at ff_hot. At tt Vdiff changes by -0.067 to 0.047 mV. At ff_hot it changes by -0.066, 0.044, 0.183, 0.641 and 0.025 mV, and the fourth sample leaves the 0.25 mV band about the held value, mostly in the tail before the timer opens Mcut. The valid time of these samples lies between 35.0 and 48.0 ns, from their logs. The datasheet will promise a change of Vdiff of at most 0.7 mV, and a rise of each output of at most 12 mV, from 2 ns after the seventh pulse to 2 us after MEAS rises, which covers these figures. A read-out that samples 50 ns or more after MEAS rises sees Vdiff within the band at every corner and in every sample that was run.
+
+The current into OUT once the timer has run out is checked against an operating point in ``tests/test_sensor_checks.py``. ``tools/sensor_probe.py leakage --corner ff_hot`` gives the current of each device on OUTSTR with it held at 0.45 V: Mcut passes 131 pA into it and Mndisch takes 0.4 pA, against 2922 pA from Mcasc and 1108 pA into Mndisch on commit 2402b82 (``doc/nbti_half.rst``, attempt 10).
 
 Sensitivity
 -----------

@@ -11,8 +11,8 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | rppd resistor string (`resistor_string_test`) | drawn, DRC and LVS clean, `res_ratio` met at all five corners after extraction with wire resistance |
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
-| one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` at the corners and two crossings; before layout it meets the temperature, supply-current and spread rows and misses the gain row (0.360 mV/mV at ss_cold), see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared TEST gate and bias, the NBTI emulation and the stress-mode bias check; every bench of the specification runs in `signoff run` on the schematic, which meets the emulation, linearity, spread, supply-current and reset rows and misses the gain row (0.334 mV/mV at ss_cold), the temperature row (21.7 % at sf) and the valid-time row (773 ns at ff_hot); not laid out, see `doc/nbti_sensor.rst` |
+| one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` by its effect on the reading at the corners and two crossings, see `doc/nbti_half.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; every bench of the specification runs in `signoff run` on the schematic, which meets every row of the specification at the five corners, with the gain spread at ss_cold printed beside it and missed (8.2 % against 5 %); not laid out, see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -23,7 +23,7 @@ The build needs the following, which the machine image provides.
 | tool | used for |
 | --- | --- |
 | KLayout with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | drawing the layouts from the kit's PCells |
-| Python 3.11 | the library, its tests and the Hdl21 netlists |
+| Python 3.11 or 3.12 | the library and its tests; the Hdl21 netlists, whose `hdl21==7.0.0` does not install on 3.13 or later |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | ngspice, Magic and Netgen | run by `signoff` |
 
@@ -40,13 +40,15 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
     .venv/bin/python tools/step_study.py --steps 5p 10p --reltol 1e-4 1e-5   # the gain bench at several steps and tolerances
     .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40   # the half's gain spread and offset
-    .venv/bin/python tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8   # the screen of a sizing
+    .venv/bin/python tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8   # the half's screen of a sizing
+    .venv/bin/python tools/sensor_screen.py --evaluate tabcell/params/nbti_sensor.toml   # the whole sensor's screen of a sizing
+    .venv/bin/python tools/sensor_probe.py leakage --corner ff_hot   # the current of each device on OUTSTR in the hold; also windows, ramp and timer
 
 `signoff/nbti_half.toml` is a design configuration of one sensor half for `signoff sim`. It has no locked limits, and `make check` does not run it.
 
 `make check` is the test command, and `.ci/run` calls it. Its sizing check reruns the charge measurements of `tabcell.sizing` and fails unless they choose the C1 that the parameter file holds. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
 
-The netlists come from Hdl21 7.0 and ihp-hdl21 7.0, both from PyPI, in `.venv-hdl21`. Every size is written with its unit prefix (`w='1000n'`), because the kit's subcircuits read a bare number in metres.
+The netlists come from Hdl21 7.0 and ihp-hdl21 7.0, both from PyPI, in `.venv-hdl21`. `make` builds that environment with the first of `python3.12`, `python3.11` and `python3` that is version 3.11 or 3.12, and stops at once with one line naming those versions when none is (`make HDL21_INTERPRETERS=...` gives other candidates). Every size is written with its unit prefix (`w='1000n'`), because the kit's subcircuits read a bare number in metres.
 
 ## Primitives
 
