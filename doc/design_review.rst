@@ -94,12 +94,12 @@ Each case held for the plan as written. S1 and S2 were first simulated on one se
      - While MEAS is high, R1 returns to Mn2's threshold less 50 to 200 mV, so Mn2 conducts a subthreshold current between and after the pulses. At 0.5 uA less 100 mV that is some 33 nA, which raises both outputs by about 0.37 mV/ns into 90 fF. A read-out that samples 2 us after the seventh pulse finds both outputs near VDD. The settling bench stops at 200 ns and judges only the difference, in which the common rise cancels.
      - serious
      - The integrator holds its charge after the seventh pulse, for example by connecting Mp3 to C1 only while TEST is low. The datasheet states a longest MEAS-high time, and both outputs and Vdiff are checked at its end at every corner and with mismatch.
-     - The half has mhold, which joins Mp3 to C1 only while TEST is low, and its sizing report gives the change of OUT over 2 us after the seventh pulse at every corner. The settle bench, ``python3 -m tabcell.benches.settle``, prints the hold change of both outputs and Vdiff at every corner in ``signoff run``, and in 5 fixed-seed samples at tt through the printed row ``hold_vdiff_mismatch``. On the schematic Vdiff drifts by 0.405 mV at ff_hot, more than the 0.25 mV band, so the valid_time row is missed there (``nbti_sensor:spec:valid_time/schematic``); the figures are in ``doc/nbti_sensor.rst`` under Hold.
+     - The half has mhold, which joins Mp3 to C1 only while TEST is low, and its sizing report gives the change of OUT over 2 us after the seventh pulse at every corner. The settle bench, ``python3 -m tabcell.benches.settle``, prints the hold change of both outputs and Vdiff at every corner in ``signoff run``, and in 5 fixed-seed samples at tt and at ff_hot through the printed row ``hold_vdiff_mismatch``. Since the repair of U3 Vdiff changes by at most 0.148 mV over the hold at the five corners, and by up to 0.641 mV in one sample at ff_hot; the figures are in ``doc/nbti_sensor.rst`` under Hold.
    * - S3
      - Gain, linearity and gain spread all remove the zero-shift value of Vdiff, so no row sees the offset of a fresh sensor. With outputs near 400 mV and 3 % sigma of charge per half, the offset has a sigma of about 17 mV, which reads as 34 mV of ageing at 0.5 mV/mV and may be negative.
      - serious
      - The mismatch bench prints the zero-shift Vdiff of all 40 samples, and the datasheet gives it. A reading is defined as the change from a stored fresh value at the same temperature, and the sizing keeps saturation margin for the offset.
-     - The mismatch bench, ``python3 -m tabcell.benches.mismatch``, prints the zero-shift Vdiff of each of the 40 samples in ``signoff run``, and ``python -m tabcell.benches.offsets`` in ``make check`` tables them with their mean and sigma (26.7 mV on the schematic). The datasheet is not written yet (``tabcell:view:datasheet``).
+     - The mismatch bench, ``python3 -m tabcell.benches.mismatch``, prints the zero-shift Vdiff of each of the 40 samples in ``signoff run``, and ``python -m tabcell.benches.offsets`` in ``make check`` tables them with their mean and sigma (49.4 mV at tt on the schematic). The datasheet is not written yet (``tabcell:view:datasheet``).
    * - S4
      - The remaining corner crossings, such as ss at 125 C, are checked with "the shortest bench", which is a .dc bench without test pulses. A gain that falls to 0.45 mV/mV at ss and 125 C would pass the gain row at ss_cold, the temperature row and the emulation row, and the corners would count as closed.
      - serious
@@ -109,7 +109,7 @@ Each case held for the plan as written. S1 and S2 were first simulated on one se
 Third review
 ------------
 
-The conversion was redesigned after the half as first built reached 0.122 mV/mV at ss_cold. One reviewer read the requirements, the locked limits and the plan, by reading and hand estimates only, and T10 was found afterwards by a crossing run. The plan was changed for each case. Where the test belongs to a part that is not built yet, its pending row is named.
+The conversion was redesigned after the half as first built reached 0.122 mV/mV at ss_cold. The requirements, the locked limits and the plan were read again, with hand estimates only, and T10 was found afterwards by a crossing run. The plan was changed for each case. Where the test belongs to a part that is not built yet, its pending row is named.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - The studied slow-ramp regime draws 21 to 33 uA a half, so the sensor would draw 48 to 62 uA against the 25 uA row. Most of it charges the gate of a wide Mn1 and feeds the diode side of a mirror whose input device is wider than its output.
      - serious
      - The supply current is a goal of equal rank with gain and temperature: a mirror with gain, less gate on node x, a longer R1 and a smaller C1. The TEST period stays at 5 ns.
-     - ``tabcell.sizing`` measures the supply current of the half, the bias alone and the sensor's count at every condition, and ``tests/test_sizing.py`` holds it to a hand calculation from the charges per pulse. The sensor's supply bench is not written yet (``nbti_sensor:spec:supply_current``).
+     - ``tabcell.sizing`` measures the supply current of the half, the bias alone and the sensor's count at every condition, and ``tests/test_sizing.py`` holds it to a hand calculation from the charges per pulse. The sensor's supply bench judges the row in ``signoff run``, 24.4 uA at ff_hot on the schematic.
    * - T2
      - A TEST inverter on the gate of Mtie puts 0 V on it for the whole stress time, and Mcasc with its gate at VSS sits at about the threshold, so both age in both halves.
      - serious
@@ -191,9 +191,9 @@ The sensor as first built, at commit 2402b82, missed the gain row at every corne
      - The sizing defines saturation by the reading. It predicts the gain at each count with no load and with 50 fF, and C1 saturates when the least no-load gain falls below the least loaded gain. The count is the fewest units that do not saturate, found by counting down, and the report gives the least gain at one unit fewer and more. The aim of 10 % margin on the gain row is not met, see the sensor's results.
      - ``tests/test_sizing.py`` tests the rule just past its limit, in both orders, with missing and garbled curves, and the count-down. ``make sizing-check`` reruns the sizing. The gain bench in ``signoff run`` judges the row at the five corners, and ``signoff sim ... gain --at temp=...`` gives the two crossings.
    * - U2
-     - At sf the gain changed by 21.7 % from -40 to 125 C. Node x nearly completes its ramp at -40 C in both halves, so the difference that the shift makes at the trip point is small there, while the conversion gain falls with temperature.
+     - At sf the gain changed by 21.7 % from -40 to 125 C. Node x nearly completes its ramp at -40 C in both halves, so the shift makes less difference there, and the gain rose from 0.336 mV/mV at -40 C to 0.423 at 125 C.
      - serious
-     - R1 is 1.4 times longer and the mirror from Mn2 to C1 has a ratio of 5 with one finger of Mn2, so that more of the pulse passes the trip point at low temperature. The sizes came from the sensor screen of attempt 12.
+     - R1 is 1.4 times longer, and Mp3 mirrors Mp2 five times with one finger of Mn2. With these sizes the difference of the two outputs' steps in one pulse at sf changes by 7.6 % from -40 to 125 C, against 16 % before. The sizes came from the sensor screen of attempt 12.
      - The temperature bench in ``signoff run`` at the five corners, and ``tools/sensor_probe.py ramp --corner sf`` for node x and the step of each output at three temperatures.
    * - U3
      - At 125 C each output rose by 10 to 33 mV over the 2 us hold in mismatch samples, and Vdiff moved by up to 17 mV, against a reading of 18 mV at 40 mV of shift. The current came from the drain of Mcasc, which the subthreshold current of Mp3 and the junctions feed, less what Mndisch took to VSS.

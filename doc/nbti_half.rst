@@ -148,7 +148,7 @@ The gain spread and the zero-shift offset of the half come from signoff's mismat
 
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40
 
-The run on commit 5810678, whose sizes and netlist are those of the sizing report, gave the following.
+The run on the sizes of commit ff1c238, those of the sizing report, gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -156,13 +156,13 @@ The run on commit 5810678, whose sizes and netlist are those of the sizing repor
    * - figure over 40 samples at tt
      - value
    * - gain, sigma over mean
-     - 3.39 %
+     - 2.55 %
    * - gain, least to greatest
-     - 0.426 to 0.502 mV/mV
+     - 0.709 to 0.794 mV/mV
    * - zero-shift output, sigma
-     - 21.5 mV
+     - 36.8 mV
 
-The zero-shift output is that of one half. The sensor's offset is the difference of two halves, so its sigma is about 1.4 times this, some 30 mV, which reads as about 60 mV of shift at the gain of tt. A reading is therefore the change of Vdiff from a value stored when the sensor was fresh (second review, case 3).
+The zero-shift output is that of one half. The sensor's offset is the difference of two halves, so its sigma is about 1.4 times this, some 52 mV, and the sensor's mismatch bench gives 49.4 mV, which reads as about 70 mV of shift at the gain of tt. A reading is therefore the change of Vdiff from a value stored when the sensor was fresh (second review, case 3).
 
 Design attempts
 ---------------
@@ -209,7 +209,7 @@ The searches of attempts 6 to 9 rank each candidate by ``tools/conversion_search
      - The net 1814 pA over 2 us into the 176 fF of the output gives 20.6 mV, against the 23.9 mV that the settle bench gave for OUTSTR, a factor of 1.16. The LIFT change alone cut the sigma of the hold change of Vdiff at ff_hot from 12.2 to 3.5 mV. The cut on TEST lost most of the signal: the gain at ss_cold fell from 0.334 to 0.112 mV/mV and at tt to 0.300, since on commit 2402b82 the fourth pulse at ss_cold gives 0.52 fC while TEST is low and 2.58 fC after it rises (1.89 and 4.22 fC at tt, 6.11 and 6.46 fC at ff_hot). With the timer the valid time was 35 to 38 ns at the five corners. A first timer with a long pMOS on TIE cost 4.5 uA, and a current source on VCASC took its place.
    * - 11
      - The temperature at sf. ``tools/sensor_probe.py ramp --corner sf --netlist OLD`` on the netlist of commit 2402b82 gives node x of both halves when TEST rises in the fifth pulse at 40 mV of shift, and the step of each output in that pulse. Single changes to that design were then screened with ``tools/sensor_screen.py --evaluate FILE`` on parameter files that were not kept: the bias resistor at half its length, R1 1.4 times longer, a mirror ratio of 4 to 6 with one finger of Mn2, and a longer Mpi
-     - At -40 C node x has nearly finished its ramp when TEST rises, at 1.141 V in the stressed half and 1.152 V in the reference, 11 mV apart. At 125 C it is at 0.975 and 1.007 V, 32 mV apart. The step of OUTREF less that of OUTSTR in the fifth pulse is 2.29 mV at -40 C and 2.66 mV at 125 C, so the shift costs less charge at -40 C. The shorter bias resistor brought sf to 12.8 %. R1 and the mirror ratio brought sf to about 5 %, but the ss corners then changed by 17 to 29 % and their gain fell at 125 C. A Mpi of 2.5 um gave 0.047 mV/mV at ss_cold, and of 3.5 um nothing. The longer R1 and a mirror ratio of 5 with one finger of Mn2 are in the sizes of attempt 12.
+     - At -40 C node x has nearly finished its ramp when TEST rises, at 1.141 V in the stressed half and 1.152 V in the reference, 11 mV apart. At 125 C it is at 0.975 and 1.007 V, 32 mV apart. The step of OUTREF less that of OUTSTR in the fifth pulse is 2.29 mV at -40 C and 2.66 mV at 125 C, so the shift costs less charge at -40 C. The shorter bias resistor brought sf to 12.8 %. R1 and the mirror ratio brought sf to about 5 %, but the ss corners then changed by 17 to 29 % and their gain fell at 125 C. A Mpi of 2.5 um gave 0.047 mV/mV at ss_cold, and of 3.5 um nothing. The longer R1 and a mirror ratio of 5 with one finger of Mn2 are in the sizes of attempt 12. On the netlist of commit ff1c238, ``tools/sensor_probe.py ramp --corner sf`` gives node x 9 mV apart at -40 C and 27 mV apart at 125 C, much as before, but the difference of the steps is now 4.06 mV at -40 C and 4.37 mV at 125 C, 7.6 % apart against 16 %.
    * - 12
      - The sizes of the whole sensor against gain, temperature and supply together, with the cut of attempt 10, by ``tools/sensor_screen.py``, which runs the sensor with one C1 unit drawn and the rest of C1 and the load as ideal capacitors, so that one run gives every C1 count. Searches ``tools/sensor_screen.py --search 2 25 --start tools/screen_starts/w1.toml``, stopped after 23 rounds, and ``--search 4 19 --start tools/screen_starts/z4.toml`` and ``--search 5 19 --start tools/screen_starts/z4.toml``, each changing one size a round; then single changes by hand from the best of search 5, which led to ``tools/screen_starts/h1.toml``. The committed sizes are h1 with Mndisch of two fingers, for the reset row (commit ff1c238)
      - The screen scored the start w1 at 0.588 mV/mV at its worst condition, ss_hot with 50 fF, with C1 of 8 units, but at 28.5 uA, above the supply row. Search 2 kept candidates of up to 0.59 mV/mV near 28.4 uA and up to 0.62 mV/mV above 30 uA. Searches 4 and 5 started from z4, which scored 0.488 mV/mV at 25.0 uA and 10.6 %, and search 5 came to 0.510 mV/mV at 24.97 uA and 9.5 %. The supply at ff_hot of the half breaks down into about 1.9 uA in Mpi, 1.1 in Mp1, 1.2 to 2.4 in Mp2, 2.9 to 3.9 in the output stage, 2.4 in the multiplexer, 3.5 to 4.1 in the bias and 1 in the control. A narrower Mcascref with Mcasc and fewer Mdiode fingers scaled the bias down, and a wider Mcut and Mhold raised the headroom at ff_hot. Mn1's width trades gain against supply. The sign-off figures of the committed sensor are under Where the design stands.
