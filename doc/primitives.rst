@@ -242,7 +242,7 @@ The check does not look at:
 Results
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on extracted netlists. The inverter pair's row is from the run with the sizes of this commit, where the test cell draws the sensor's own inverter in the order A B with the Mpi of 0.30 by 1.90 um, and the other rows from the run on commit 30bb455, whose cells are unchanged. Both ended in SIGNOFF PASS.
+The figures below come from ``signoff run signoff/primitives.toml`` on extracted netlists. The inverter pair's row is from the run on commit 13a657b, where the test cell draws the sensor's own inverter in the order A B with the Mpi of 0.30 by 1.90 um, and the other rows from the run on commit 30bb455, whose cells are unchanged. Both ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
