@@ -134,7 +134,7 @@ The charge depends on how long TEST stays low. The sizing report gives the gain 
 
 After the seventh pulse TEST stays high, mhold is off and mtie holds mp3 off. While TEST is high, mtimer charges SLOW with a small copy of the bias current, and each falling edge of TEST clears it again, so SLOW stays low through the pulse train. After the last pulse SLOW keeps rising, and once it passes the threshold of inverter_park, 13 to 25 ns after TEST rose at the seven conditions of the sizing, CUT opens mcut and PARK lets mpark hold the drain of mcasc at the source of mp3. OUT is then joined only to the drain of the open mcut, whose gate at VDD lies above its source at the voltage of d2, and to mndisch, whose gate at VSS lies below both its diffusions, since LIFT is at VDD. OUT therefore keeps its charge while MEAS stays high, for at most 2 us. When MEAS falls, LIFT falls with one gate of delay, mndisch resets C1 through the LIFT inverter, and mclear resets the timer.
 
-The plan gave mcasc's gate to MEAS inverted and fed the return from two stacked pMOS. Both are changed here, after attempts 5 to 9 below. With its gate on MEAS inverted mcasc is a switch, the charge follows the steep rise of the mirrored current, and C1, which the condition of most charge sets, leaves the slow conditions with a small gain. With mcasc as a current source the gains of the committed half at the seven conditions lie between 0.360 and 0.510 mV/mV, against 0.384 to 0.809 in attempt 5. The current through the resistor grows with temperature, since the gate voltages of mcascref and mdiode that it leaves of VDD fall, from 1.50 uA at ss_cold to 2.26 uA at ss_hot in the sizing report, and that holds the gain at 125 C. Like the plan's mcasc, the current source rests in stress mode.
+The plan gave mcasc's gate to MEAS inverted and fed the return from two stacked pMOS. Both are changed here, after attempts 5 to 9 below. With its gate on MEAS inverted mcasc is a switch, the charge follows the steep rise of the mirrored current, and C1, which the condition of most charge sets, leaves the slow conditions with a small gain. With mcasc as a current source the gains of the committed half at the seven conditions lie between 0.523 and 0.808 mV/mV with 50 fF in the sizing report, against 0.384 to 0.809 in attempt 5. The current through the resistor grows with temperature, since the gate voltages of mcascref and mdiode that it leaves of VDD fall, and the bias draws 1.32 uA at ss_cold and 2.00 uA at ss_hot in the sizing report, which holds the gain at 125 C. Like the plan's mcasc, the current source rests in stress mode.
 
 Sizing
 ------
@@ -248,6 +248,6 @@ With the sizes of attempt 12 and C1 of 8 units the sensor meets the gain, temper
      - 3.3 % over 40 samples at tt, 8.2 % at ss_cold
      - at tt
 
-Four figures stay short of what the repair aimed for. The gain has 8 % of margin at ss_cold and 2 % at ss at 125 C, where 10 % was the aim. The sizing's rule chose 8 units because the charge curves of the half predict 0.500 mV/mV at ff_hot with no load at 7 units, while ``tools/sensor_screen.py --evaluate tools/screen_starts/h1.toml`` gives 0.565 mV/mV as the least gain of the whole sensor at 7 units over its conditions, and 0.521 at 8. Near saturation the prediction is not close: at 8 units it gives 1.018 mV/mV at ff_hot with no load against 0.716 from the transient of the sizing report. A rule that runs on the sensor rather than on the half would likely choose one unit fewer. The gain spread at ss_cold misses its limit. ``doc/nbti_sensor.rst`` relates it under Mismatch to the first pulses, which deliver no charge there. In one of the 5 mismatch samples at ff_hot, Vdiff changes by 0.64 mV over the hold, most of it before the hold timer opens Mcut. And the supply current leaves 2.5 % of margin at ff_hot.
+Four figures stay short of what the repair aimed for. The gain has 8 % of margin at ss_cold and 2 % at ss at 125 C, where 10 % was the aim. The sizing's rule chose 8 units because the charge curves of the half predict 0.500 mV/mV at ff_hot with no load at 7 units, while ``tools/sensor_screen.py --evaluate tools/screen_starts/h1.toml`` gives 0.565 mV/mV as the least gain of the whole sensor at 7 units over its conditions, and 0.521 at 8, where the gain bench's least figure over the five corners and both crossings is 0.510, at ss at 125 C. Near saturation the prediction is not close: at 8 units it gives 1.018 mV/mV at ff_hot with no load against 0.716 from the transient of the sizing report. A rule that runs on the sensor rather than on the half would likely choose one unit fewer. The gain spread at ss_cold misses its limit. ``doc/nbti_sensor.rst`` relates it under Mismatch to the first pulses, which deliver no charge there. In one of the 5 mismatch samples at ff_hot, Vdiff changes by 0.64 mV over the hold, most of it before the hold timer opens Mcut. And the supply current leaves 2.5 % of margin at ff_hot.
 
 Two directions would serve the first two of these. VCASC could be settled before the first pulse, as mkick does for the return, so that every pulse carries charge at ss_cold. And the sizing could predict from runs of the whole sensor, with its shared bias, in place of the half.

@@ -456,6 +456,11 @@ def _commit():
     return result.stdout.strip()
 
 
+def _worse(*values):
+    """The largest of `values`, or None when any is undefined, so that a missing figure is never read as 0."""
+    return None if any(value is None for value in values) else max(values)
+
+
 def _number(value, digits):
     return "undefined" if value is None else f"{value:.{digits}f}"
 
@@ -560,7 +565,7 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
                [[corner, f"{runs[corner]['out_end_mv']:.0f}", _number(runs[corner]["gain"], 3),
                  _number(table[corner][("c1", LOAD_FF)]["gain"], 3), _number(runs[f"{corner}_light"]["gain"], 3),
                  _number(table[corner][("c1", 0.0)]["gain"], 3),
-                 _number(max(runs[corner]["linearity_pct"] or 0, runs[f"{corner}_light"]["linearity_pct"] or 0), 2),
+                 _number(_worse(runs[corner]["linearity_pct"], runs[f"{corner}_light"]["linearity_pct"]), 2),
                  _number(halves[corner], 2)] for corner in CORNERS]),
         f"The factors below are those of the plan's estimate of the gain, Vmax at {condition} times dQ/Q for 40 mV times "
         f"Q over Q at {condition} times C1/(C1 + 50 fF), over 40 mV. Q is the charge per pulse into a held output at VSS. "

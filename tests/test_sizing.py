@@ -244,3 +244,10 @@ wrdata waves.txt v(xhalf.str_out) v(xhalf.xcore.n1) v(xhalf.ret) v(xhalf.vcasc) 
     bias = float(np.mean(waves["vcasc"][window] - waves["ret"][window])) / resistor_ohm("rbias")
     hand = (sizing.PULSES * (x_charge + gate_charge) + r1_charge + output + mirror) / (end - start) + bias
     assert 0.7 < hand * 1e6 / measured < 1.3, (hand * 1e6, measured)
+
+
+def test_the_worse_linearity_of_the_two_loads():
+    assert sizing._worse(1.2, 3.4) == 3.4
+    assert sizing._worse(3.4, 1.2) == 3.4
+    assert sizing._worse(None, 1.2) is None
+    assert sizing._worse(1.2, None) is None

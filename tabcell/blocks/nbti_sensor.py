@@ -224,7 +224,7 @@ def mux_module(sizes, nand, name="nbti_mux"):
 
 
 def control_module(sizes, nand, inverter, name="nbti_control"):
-    """The shared TEST gate of mtie and the MEAS inverter."""
+    """The shared TEST gate of mtie, the MEAS and LIFT inverters and the hold timer."""
     module, net = _module(name, CONTROL_PORTS, ("slow",))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
     module.add(nand(**supply, A=net["TEST"], B=net["MEAS"], Y=net["TIE"]), name="nand_tie")
