@@ -396,7 +396,7 @@ The mismatch bench runs 40 fixed-seed samples. The specification's row runs them
 
 The tt and ss_cold columns come from ``signoff run``, the others from the ``signoff sim`` runs above on the same sizes. At tt the mean gain is 0.702 mV/mV and the mean zero-shift Vdiff 8.5 mV, from ``python -m tabcell.benches.offsets``.
 
-At ss_cold the spread misses the row. The first two pulses there deliver no charge even without mismatch (``doc/nbti_half.rst``, Operation). A sample whose stressed half is slower is likely to lose a further pulse, and its gain with it. This agrees with the samples, in which the gain and the zero-shift Vdiff have a correlation of -0.50 by a count of the 40 printed pairs, but the pulses of single samples were not probed. One sample reads 0.301 mV/mV. The gain row at ss_cold holds for the nominal sensor only: 9 of the 40 samples read less than 0.5 mV/mV there. The locked row is judged at tt, where it is met. The ss_cold figure stands in the pending row of gain_spread, since the locked pending list takes no new row.
+At ss_cold the spread misses the row. The first two pulses there deliver no charge even without mismatch (``doc/nbti_half.rst``, Operation). A sample whose stressed half is slower is likely to lose a further pulse, and its gain with it. This agrees with the samples, in which the gain and the zero-shift Vdiff have a correlation of -0.50 by a count of the 40 printed pairs. The lowest, sample 29, reads 0.301 mV/mV. Its log, ``mismatch.out`` of that sample in the run folder, gives OUTSTR 9.7 mV after seven pulses without shift, against 79.4 mV for OUTREF, and -2.4 mV at 40 mV of shift, so its stressed half collects almost no charge and the shift can take away no more than that. The gain row at ss_cold holds for the nominal sensor only: 9 of the 40 samples read less than 0.5 mV/mV there. The locked row is judged at tt, where it is met. The ss_cold figure stands in the pending row of gain_spread, since the locked pending list takes no new row.
 
 At the gain of tt the zero-shift sigma reads as about 70 mV of shift, so a reading must be the change of Vdiff from the value stored when the sensor was fresh.
 
