@@ -163,7 +163,7 @@ Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.b
    * - mismatch
      - shifts of 0 and 40 mV in one run, so that both see the same sample; 40 samples at tt and at ss_cold
      - ``gain_mv_per_mv`` and ``vdiff_zero_mv``, the zero-shift Vdiff
-     - gain_spread; gain_spread_ss_cold (printed only)
+     - gain_spread
    * - timing
      - shifts of 0 and 40 mV with the bench stimulus, with TEST falling first 2.0 ns after MEAS rises, and with STRESS low when MEAS rises
      - the change of Vdiff at each shift against the bench stimulus
@@ -198,7 +198,7 @@ The halve_c1 fault, ``tests/faults/halve_c1.patch``, cuts C1 of each half from 8
 Run time
 --------
 
-One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 160 in the mismatch bench (2 for each of 40 samples at tt and at ss_cold), 60 more in the gain bench of the halve_c1 fault, 15 of 2 us in the settle bench (one at each corner and 5 samples each at tt and ff_hot) and 5 each in the reset and supply benches, and two ``.dc`` sweeps at each corner in the emulation and sensitivity benches. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a 50 ns transient on one thread, and 24 s for the settle bench, 17 s for the supply bench and 6 s for the reset bench on commit 9111c07. The whole run on commit 9111c07 took 244 s on eight cores and 25.5 minutes of one core. With the rows added since, the run on the sizes of commit ff1c238 took 665 s for the benches and 169 s for the fault on eight cores that it shared with up to three other simulations. The extracted netlist will be slower.
+One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 80 in the mismatch bench (2 for each of 40 samples), 60 more in the gain bench of the halve_c1 fault, 15 of 2 us in the settle bench (one at each corner and 5 samples each at tt and ff_hot) and 5 each in the reset and supply benches, and two ``.dc`` sweeps at each corner in the emulation and sensitivity benches. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a 50 ns transient on one thread, and 24 s for the settle bench, 17 s for the supply bench and 6 s for the reset bench on commit 9111c07. The whole run on commit 9111c07 took 244 s on eight cores and 25.5 minutes of one core. With the rows added since, the run on the sizes of commit ff1c238 took 665 s for the benches and 169 s for the fault on eight cores that it shared with up to three other simulations. The extracted netlist will be slower.
 
 ``tools/step_study.py`` ran the gain bench at tt on the schematic at three steps and two tolerances. The 10 ps step was chosen. It halves the time of the 5 ps step and moves the gain by less than 0.1 %, while 20 ps halves it again at a similar error.
 
@@ -364,7 +364,7 @@ At ss at 125 C the margin on the gain row is 2 %. The crossing study that the pl
 Mismatch
 --------
 
-The mismatch bench runs 40 fixed-seed samples. The specification's row runs them at tt, and the same seeds were run at the other four corners with ``signoff sim signoff/nbti_sensor.toml mismatch --schematic --corner C --samples 40``. ss_cold gives the widest spread, so ``signoff run`` also prints the row ``gain_spread_ss_cold`` there.
+The mismatch bench runs 40 fixed-seed samples. The specification's row runs them at tt, and the same seeds were run at the other four corners with ``signoff sim signoff/nbti_sensor.toml mismatch --schematic --corner C --samples 40``. ss_cold gives the widest spread. CI does not repeat that run, since its 80 transients would take about 7 minutes of a two-core CI machine, which the plan's 60 minutes do not leave.
 
 .. list-table:: Mismatch over 40 samples
    :header-rows: 1
@@ -394,9 +394,9 @@ The mismatch bench runs 40 fixed-seed samples. The specification's row runs them
      - 56.3
      - 42.5
 
-The tt and ss_cold columns come from ``signoff run``, the others from the ``signoff sim`` runs above on the same sizes. At tt the mean gain is 0.702 mV/mV and the mean zero-shift Vdiff 8.5 mV, from ``python -m tabcell.benches.offsets``.
+The tt column comes from ``signoff run``, the others from the ``signoff sim`` runs above on the same sizes. At tt the mean gain is 0.702 mV/mV and the mean zero-shift Vdiff 8.5 mV, from ``python -m tabcell.benches.offsets``.
 
-At ss_cold the spread misses the row. The first two pulses there deliver no charge even without mismatch (``doc/nbti_half.rst``, Operation). A sample whose stressed half is slower is likely to lose a further pulse, and its gain with it. This agrees with the samples, in which the gain and the zero-shift Vdiff have a correlation of -0.50 by a count of the 40 printed pairs. The lowest, sample 29, reads 0.301 mV/mV. Its log, ``mismatch.out`` of that sample in the run folder, gives OUTSTR 9.7 mV after seven pulses without shift, against 79.4 mV for OUTREF, and -2.4 mV at 40 mV of shift, so its stressed half collects almost no charge and the shift can take away no more than that. The gain row at ss_cold holds for the nominal sensor only: 9 of the 40 samples read less than 0.5 mV/mV there. The locked row is judged at tt, where it is met. The ss_cold figure stands in the pending row of gain_spread, since the locked pending list takes no new row.
+At ss_cold the spread misses the row. The first two pulses there deliver no charge even without mismatch (``doc/nbti_half.rst``, Operation). A sample whose stressed half is slower is likely to lose a further pulse, and its gain with it. This agrees with the samples, in which the gain and the zero-shift Vdiff have a correlation of -0.50 by a count of the 40 printed pairs. The lowest, sample 29, reads 0.301 mV/mV. Its log, ``mismatch.out`` of that sample in the folder of the ``signoff sim`` run, gives OUTSTR 9.7 mV after seven pulses without shift, against 79.4 mV for OUTREF, and -2.4 mV at 40 mV of shift, so its stressed half collects almost no charge and the shift can take away no more than that. The gain row at ss_cold holds for the nominal sensor only: 9 of the 40 samples read less than 0.5 mV/mV there. The locked row is judged at tt, where it is met. The ss_cold figure stands in the pending row of gain_spread, since the locked pending list takes no new row.
 
 At the gain of tt the zero-shift sigma reads as about 70 mV of shift, so a reading must be the change of Vdiff from the value stored when the sensor was fresh.
 

@@ -12,7 +12,7 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
 | one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` by its effect on the reading at the corners and two crossings, see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; every bench of the specification runs in `signoff run` on the schematic, which meets every row of the specification at the five corners, with the gain spread at ss_cold printed beside it and missed (8.2 % against 5 %); not laid out, see `doc/nbti_sensor.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; every bench of the specification runs in `signoff run` on the schematic, which meets every row of the specification at the five corners; the gain spread, which the specification runs at tt, misses its limit at ss_cold (8.2 % against 5 %, outside CI); not laid out, see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
