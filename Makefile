@@ -13,9 +13,9 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 CELLS := inverter_pair_test current_mirror_test resistor_string_test cap_array_test guard_ring_test
 CONFIGS := primitives nbti_sensor
 WORKERS ?= $(shell nproc)
-RING_CELLS := inverter_pair_test current_mirror_test resistor_string_test
+RING_CELLS := inverter_pair_test current_mirror_test resistor_string_test nbti_sensor
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(CELLS:%=build/gds/%.gds) build/gds/nbti_sensor.gds
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBRARY := $(shell find tabcell -name '*.py' -o -name '*.toml')
 
@@ -36,9 +36,13 @@ $(HDL21_VENV)/installed: pyproject.toml
 	$(HDL21_VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[netlist]'
 	touch $@
 
+# The kit's PCell library writes its preprocessed modules to fixed names in the temporary
+# folder and removes them, so KLayout runs that start together, as signoff's fault builds
+# do, each get a temporary folder of their own.
 build/gds/%.gds: tools/draw.py $(LIBRARY) $(VENV)/installed
 	$(VENV)/bin/python -m tabcell.cells check $*
-	klayout -zz -r tools/draw.py -rd cell=$* -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r tools/draw.py -rd cell=$* -rd output=$@; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 build/netlist/%.spice: tools/netlist.py $(LIBRARY) $(HDL21_VENV)/installed
 	$(HDL21_VENV)/bin/python tools/netlist.py $* $@

@@ -11,20 +11,37 @@ TEST_CELLS = {
 }
 
 
+# blocks: the module that reads and draws each
+BLOCKS = {"nbti_sensor": "tabcell.blocks.nbti_layout"}
+
+
+def _block(name):
+    import importlib
+
+    return importlib.import_module(BLOCKS[name])
+
+
 def _load(name):
     if name not in TEST_CELLS:
-        raise KeyError(f"unknown cell {name}; known cells: {', '.join(sorted(TEST_CELLS))}")
+        known = sorted(TEST_CELLS) + sorted(BLOCKS)
+        raise KeyError(f"unknown cell {name}; known cells: {', '.join(known)}")
     primitive, table = TEST_CELLS[name]
     data = params.read(params.PARAMS_DIR / f"{name}.toml")
     kit = kits.load(data["kit"])
     return primitive, kit, primitive.parameters(data, kit, table)
 
 
-def layout(name):
-    """The test cell drawn into a new layout, with its ports labelled in the top cell."""
+def layout(name, parameters=None):
+    """The cell drawn into a new layout, with its ports labelled in the top cell.
+
+    A block reads its sizes from `parameters`, or from its own parameter file.
+    """
     import klayout.db as db
     from tabcell.primitives.painter import Painter
 
+    if name in BLOCKS:
+        block = _block(name)
+        return block.layout(parameters) if parameters else block.layout()
     primitive, kit, values = _load(name)
     drawing = db.Layout()
     drawing.dbu = kit.DBU
@@ -53,10 +70,16 @@ def schematic(name):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[0] != "check":
-        raise SystemExit("usage: python -m tabcell.cells check CELL")
+    if len(argv) not in (2, 3) or argv[0] != "check":
+        raise SystemExit("usage: python -m tabcell.cells check CELL [PARAMETERS]")
     try:
-        _load(argv[1])
+        if argv[1] in BLOCKS:
+            block = _block(argv[1])
+            block.read(*argv[2:])
+        elif len(argv) == 3:
+            raise KeyError(f"a parameter file is taken only by the blocks {', '.join(sorted(BLOCKS))}")
+        else:
+            _load(argv[1])
     except (KeyError, ValueError) as error:
         raise SystemExit(f"{argv[1]}: {error}") from None
     print(f"{argv[1]}: parameters are drawable")

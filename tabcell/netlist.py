@@ -133,6 +133,21 @@ def flatten(text, top):
     return leaves
 
 
+def without_shorted(text, top=None):
+    """The netlist with `top` flattened and every element whose terminals all lie on one net left out.
+
+    Such an element, a dummy at the end of a matched row, carries no current and its
+    capacitances join a net to itself, so leaving it out changes no waveform. Returns the
+    netlist and the number of elements left out.
+    """
+    top = top or root(text)
+    ports = subcircuits(text)[top][0]
+    leaves = flatten(text, top)
+    kept = [leaf for leaf in leaves if len(leaf.nets) < 2 or len(set(leaf.nets)) > 1]
+    body = [f".subckt {top} {' '.join(ports)}", *(element_line(leaf) for leaf in kept), f".ends {top}"]
+    return replace_subcircuit(text, top, "\n".join(body)), len(leaves) - len(kept)
+
+
 def flat_name(name):
     """A path or an inner net as one SPICE name, with underscores for the dots, as Magic names x1/n x1_n."""
     return name.replace(".", "_")

@@ -39,7 +39,7 @@ def draw_cell(name, folder):
     from tabcell import kits
 
     output = Path(folder) / f"{name}.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(kits.load("ihp-sg13g2").klayout_path()))
+    environment = dict(os.environ, KLAYOUT_PATH=str(kits.load("ihp-sg13g2").klayout_path()), TMPDIR=str(folder))
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"),
                     "-rd", f"cell={name}", "-rd", f"output={output}"],
                    check=True, env=environment, cwd=ROOT)

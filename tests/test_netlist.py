@@ -65,3 +65,71 @@ def test_replacing_a_subcircuit_keeps_every_other_line():
         "* title\n.subckt a P\nR1 P 0 1\n.ends\n.subckt top P Q\nR9 P Q 2\n.ends top\n.end\n")
     with pytest.raises(NetlistError, match="no subcircuit b"):
         netlist.replace_subcircuit(text, "b", "")
+
+
+SHORTED = """* a row with its dummies, as Magic writes it
+.subckt row VDD VSS A Y
+X0 VDD VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+X2 VDD VDD Y VDD sg13_lv_pmos w=0.3u l=0.13u
+X3 VSS VSS cap_cmim w=3u l=3u
+X4 Y VSS cap_cmim w=3u l=3u
+X5 VSS VSS VSS rppd w=0.5u l=2u
+C0 Y VSS 1e-15
+.ends row
+"""
+
+
+def test_only_elements_with_every_terminal_on_one_net_are_left_out():
+    text, dropped = netlist.without_shorted(SHORTED)
+    paths = [leaf.path for leaf in netlist.flatten(text, "row")]
+    assert dropped == 3
+    assert paths == ["X1", "X2", "X4", "C0"]
+
+
+def test_a_netlist_without_shorted_elements_keeps_every_element(cases):
+    text = (cases / "flatten_two_levels.spice").read_text()
+    kept, dropped = netlist.without_shorted(text, "buffer")
+    assert dropped == 0
+    before = [(netlist.flat_name(leaf.path), leaf.model, leaf.nets, leaf.parameters) for leaf in netlist.flatten(text, "buffer")]
+    after = [(leaf.path, leaf.model, leaf.nets, leaf.parameters) for leaf in netlist.flatten(kept, "buffer")]
+    assert after == before
+
+
+@pytest.mark.parametrize("text", ["", ".subckt row A\nX0 A A sg13_lv_pmos w=1u\n", "X0 A A A A sg13_lv_pmos\n"])
+def test_a_garbled_netlist_is_refused_before_anything_is_left_out(text):
+    with pytest.raises(NetlistError):
+        netlist.without_shorted(text)
+
+
+ROW = """* an inverter with the dummies of its rows, as Magic writes them
+.subckt row VDD VSS A Y
+X0 VDD VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.2p pd=2u as=0.2p ps=2u
+X1 Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+X2 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.2p pd=2u as=0.2p ps=2u
+X3 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X4 VSS VSS cap_cmim w=3u l=3u
+C0 Y VSS 5f
+.ends row
+"""
+
+
+def test_leaving_out_the_dummies_leaves_the_waveform_as_it_was(tmp_path):
+    from tabcell import spice
+
+    body = """Vdd vdd 0 {vdd}
+Va a 0 pulse(0 {vdd} 0.1n 20p 20p 0.5n 1n)
+xrow vdd 0 a y row
+.control
+tran 5p 1.5n
+meas tran late find v(y) at=0.62n
+meas tran fall find v(y) at=0.15n
+.endc"""
+    figures = {}
+    for name, text in (("full", ROW), ("reduced", netlist.without_shorted(ROW)[0])):
+        path = tmp_path / f"{name}.spice"
+        path.write_text(text)
+        figures[name] = spice.run(body, tmp_path / name, [path])
+    assert figures["reduced"]["fall"] == pytest.approx(figures["full"]["fall"], abs=1e-6)
+    assert figures["reduced"]["late"] == pytest.approx(figures["full"]["late"], abs=1e-6)
+    assert 0.1 < figures["full"]["fall"] < 1.1

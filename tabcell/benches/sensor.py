@@ -1,14 +1,18 @@
 from tabcell import emulation, sizing
+from tabcell import netlist as netlists
 
 INSTANCE = "xdut vdd 0 meas test stress outstr outref nbti_sensor"
-STEP = "10p"
+
+# 20 ps moved the gain by 0.17 % at tt and 0.03 % at ss_cold against 10 ps, in half the time
+STEP = "20p"
 READ_NS = sizing.END_NS + 2
 STOP_NS = sizing.END_NS + 3
 
 
 def prepare(folder, netlist):
-    """The signoff netlist with the shift sources at 0 mV, written beside the run, and the names of the sources."""
-    text = emulation.shift_gate(netlist.read_text(), 0)
+    """The signoff netlist with the shift sources at 0 mV and without the shorted dummies of the
+    layout, written beside the run, and the names of the sources."""
+    text, _ = netlists.without_shorted(emulation.shift_gate(netlist.read_text(), 0))
     path = folder / "shifted.spice"
     path.write_text(text)
     return path, emulation.sources(text)

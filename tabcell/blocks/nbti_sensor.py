@@ -45,6 +45,34 @@ TIMER = {
 
 TRANSISTORS = {**CORE, **BIAS, **TIMER}
 
+# drain, gate and source of every transistor, by the nets of its subcircuit; the body is
+# VDD for pMOS and VSS for nMOS. While MEAS is high, LIFT is at VDD and the gate of mndisch
+# at VSS, so mndisch leaks into OUT only as much as the output below LIFT allows, far less
+# than with its source on VSS.
+NETS = {
+    "mpi": ("X", "IN", "VDD"), "mpm": ("X", "MEAS", "VDD"), "mni": ("X", "IN", "mid"), "mnm": ("mid", "MEAS", "VSS"),
+    "mp1": ("y", "X", "VDD"), "mn1": ("y", "X", "n1"),
+    "mn2": ("d2", "n1", "VSS"), "mp2": ("d2", "d2", "VDD"), "mp3": ("d3", "d2", "s3"),
+    "mhold": ("s3", "TEST", "VDD"), "mtie": ("d2", "TIE", "s3"), "mcasc": ("d4", "VCASC", "d3"),
+    "mcut": ("OUT", "CUT", "d4"), "mpark": ("d4", "PARK", "s3"), "mndisch": ("OUT", "MEASB", "LIFT"),
+    "mcascref": ("VCASC", "VCASC", "VDD"), "mbias": ("top", "MEASB", "VCASC"), "mdiode": ("RET", "RET", "VSS"),
+    "mreturn": ("RET", "MEASB", "VSS"), "mkick": ("RET", "MEAS", "RET"), "mdecouple": ("VDD", "VCASC", "VDD"),
+    "mtimer": ("slow", "VCASC", "VDD"), "mclear": ("slow", "TIE", "VSS"), "mdelay": ("VSS", "slow", "VSS"),
+}
+RAILS = {"pmos": "VDD", "nmos": "VSS"}
+
+# the transistors of the logic gates, with the same drain, gate and source
+NAND = {"mpa": ("pmos", "Y", "A", "VDD"), "mpb": ("pmos", "Y", "B", "VDD"),
+        "mna": ("nmos", "Y", "A", "stack"), "mnb": ("nmos", "stack", "B", "VSS")}
+INVERTER = {"mp": ("pmos", "Y", "A", "VDD"), "mn": ("nmos", "Y", "A", "VSS")}
+
+# the gates of the input multiplexer and of the shared control: (instance, gate, A, B, Y)
+MUX_GATES = (("nand_test", NAND, "TEST", "MEAS", "pick_test"), ("nand_stress", NAND, "STRESS", "MEASB", "pick_stress"),
+             ("nand_out", NAND, "pick_test", "pick_stress", "IN"))
+CONTROL_GATES = (("nand_tie", NAND, "TEST", "MEAS", "TIE"), ("inverter_meas", INVERTER, "MEAS", None, "MEASB"),
+                 ("inverter_lift", INVERTER, "MEASB", None, "LIFT"), ("inverter_park", INVERTER, "slow", None, "PARK"),
+                 ("inverter_cut", INVERTER, "PARK", None, "CUT"))
+
 # pMOS devices of one core and of the shared control and bias that the charge passes through or
 # that set it. NBTI in any of them would move the reading, so they must rest in stress mode
 # (design review R1 and T2), as must the reference Mpi.
@@ -143,6 +171,14 @@ def _rppd(devices, size):
     return devices["rppd"](devices["res_params"](w=round(size["width"] * 1000) * n, l=round(size["length"] * 1000) * n))
 
 
+def _add(module, devices, sizes, device, net):
+    """One transistor of `sizes`, wired by its row of NETS to the nets `net` of `module`."""
+    kind = TRANSISTORS[device][0]
+    drain, gate, source = NETS[device]
+    module.add(_mos(devices, sizes["devices"][device], kind)(d=net[drain], g=net[gate], s=net[source], b=net[RAILS[kind]]),
+               name=device)
+
+
 def _module(name, ports, signals=()):
     import hdl21 as h
 
@@ -154,62 +190,32 @@ def _module(name, ports, signals=()):
 
 def core_module(sizes, name="nbti_half_core"):
     """One half without C1: the gated inverter, the semi-inverter with R1, mn2, the mirror and its output stage."""
-    from hdl21.prefix import n
-
     devices = sizes["kit"].hdl21_devices()
     module, net = _module(name, CORE_PORTS, ("mid", "y", "n1", "d2", "s3", "d3", "d4"))
-    vdd, vss = net["VDD"], net["VSS"]
+    for device in (entry for entry in NETS if entry in CORE):
+        _add(module, devices, sizes, device, net)
 
-    def add(device, **terminals):
-        module.add(_mos(devices, sizes["devices"][device], CORE[device][0])(**terminals), name=device)
-
-    # inverter under test, a NAND2 of IN and MEAS
-    add("mpi", d=net["X"], g=net["IN"], s=vdd, b=vdd)
-    add("mpm", d=net["X"], g=net["MEAS"], s=vdd, b=vdd)
-    add("mni", d=net["X"], g=net["IN"], s=net["mid"], b=vss)
-    add("mnm", d=net["mid"], g=net["MEAS"], s=vss, b=vss)
-
-    # semi-inverter with R1 in its pull-down
-    add("mp1", d=net["y"], g=net["X"], s=vdd, b=vdd)
-    add("mn1", d=net["y"], g=net["X"], s=net["n1"], b=vss)
-    module.add(_rppd(devices, sizes["r1"])(p=net["n1"], n=net["RET"], b=vss), name="r1")
-
-    # mn2 and the mirror
-    add("mn2", d=net["d2"], g=net["n1"], s=vss, b=vss)
-    add("mp2", d=net["d2"], g=net["d2"], s=vdd, b=vdd)
-    add("mp3", d=net["d3"], g=net["d2"], s=net["s3"], b=vdd)
-
-    # output stage: source switch, gate tie, current source, output switch and reset
-    add("mhold", d=net["s3"], g=net["TEST"], s=vdd, b=vdd)
-    add("mtie", d=net["d2"], g=net["TIE"], s=net["s3"], b=vdd)
-    add("mcasc", d=net["d4"], g=net["VCASC"], s=net["d3"], b=vdd)
-    add("mcut", d=net["OUT"], g=net["CUT"], s=net["d4"], b=vdd)
-    add("mpark", d=net["d4"], g=net["PARK"], s=net["s3"], b=vdd)
-
-    # While MEAS is high, LIFT is at VDD and the gate of mndisch at VSS, so mndisch leaks into
-    # OUT only as much as the output below LIFT allows, far less than with its source on VSS.
-    add("mndisch", d=net["OUT"], g=net["MEASB"], s=net["LIFT"], b=vss)
+        # R1 in the pull-down of the semi-inverter
+        if device == "mn1":
+            module.add(_rppd(devices, sizes["r1"])(p=net["n1"], n=net["RET"], b=net["VSS"]), name="r1")
     return module
 
 
 def nand_module(sizes, name="nbti_nand2"):
     """A NAND2 of A and B from the logic sizes; B is the input next to VSS."""
-    devices = sizes["kit"].hdl21_devices()
-    module, net = _module(name, ("VDD", "VSS", "A", "B", "Y"), ("stack",))
-    pmos, nmos = (_mos(devices, sizes["logic"][kind], kind) for kind in LOGIC)
-    module.add(pmos(d=net["Y"], g=net["A"], s=net["VDD"], b=net["VDD"]), name="mpa")
-    module.add(pmos(d=net["Y"], g=net["B"], s=net["VDD"], b=net["VDD"]), name="mpb")
-    module.add(nmos(d=net["Y"], g=net["A"], s=net["stack"], b=net["VSS"]), name="mna")
-    module.add(nmos(d=net["stack"], g=net["B"], s=net["VSS"], b=net["VSS"]), name="mnb")
-    return module
+    return _gate(sizes, NAND, name, ("VDD", "VSS", "A", "B", "Y"), ("stack",))
 
 
 def inverter_module(sizes, name="nbti_inverter"):
+    return _gate(sizes, INVERTER, name, ("VDD", "VSS", "A", "Y"))
+
+
+def _gate(sizes, transistors, name, ports, signals=()):
     devices = sizes["kit"].hdl21_devices()
-    module, net = _module(name, ("VDD", "VSS", "A", "Y"))
-    pmos, nmos = (_mos(devices, sizes["logic"][kind], kind) for kind in LOGIC)
-    module.add(pmos(d=net["Y"], g=net["A"], s=net["VDD"], b=net["VDD"]), name="mp")
-    module.add(nmos(d=net["Y"], g=net["A"], s=net["VSS"], b=net["VSS"]), name="mn")
+    module, net = _module(name, ports, signals)
+    for device, (kind, drain, gate, source) in transistors.items():
+        values = _mos(devices, sizes["logic"][kind], kind)
+        module.add(values(d=net[drain], g=net[gate], s=net[source], b=net[RAILS[kind]]), name=device)
     return module
 
 
@@ -217,9 +223,8 @@ def mux_module(sizes, nand, name="nbti_mux"):
     """The NAND-NAND input multiplexer of one half: TEST while MEAS is high, STRESS while it is low."""
     module, net = _module(name, MUX_PORTS, ("pick_test", "pick_stress"))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    module.add(nand(**supply, A=net["TEST"], B=net["MEAS"], Y=net["pick_test"]), name="nand_test")
-    module.add(nand(**supply, A=net["STRESS"], B=net["MEASB"], Y=net["pick_stress"]), name="nand_stress")
-    module.add(nand(**supply, A=net["pick_test"], B=net["pick_stress"], Y=net["IN"]), name="nand_out")
+    for instance, _, first, second, output in MUX_GATES:
+        module.add(nand(**supply, A=net[first], B=net[second], Y=net[output]), name=instance)
     return module
 
 
@@ -227,23 +232,17 @@ def control_module(sizes, nand, inverter, name="nbti_control"):
     """The shared TEST gate of mtie, the MEAS and LIFT inverters and the hold timer."""
     module, net = _module(name, CONTROL_PORTS, ("slow",))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    module.add(nand(**supply, A=net["TEST"], B=net["MEAS"], Y=net["TIE"]), name="nand_tie")
-    module.add(inverter(**supply, A=net["MEAS"], Y=net["MEASB"]), name="inverter_meas")
-    module.add(inverter(**supply, A=net["MEASB"], Y=net["LIFT"]), name="inverter_lift")
-
-    # hold timer: SLOW rises with a small copy of the bias current while TEST is high, so CUT
-    # opens mcut only once TEST has stayed high for several pulse periods, and the charge on the
-    # drain of mp3 still reaches OUT after each pulse
     devices = sizes["kit"].hdl21_devices()
+    for instance, kind, first, second, output in CONTROL_GATES:
+        inputs = dict(A=net[first], B=net[second]) if second else dict(A=net[first])
+        module.add((nand if kind is NAND else inverter)(**supply, **inputs, Y=net[output]), name=instance)
 
-    def add(device, **terminals):
-        module.add(_mos(devices, sizes["devices"][device], TIMER[device][0])(**terminals), name=device)
-
-    add("mtimer", d=net["slow"], g=net["VCASC"], s=net["VDD"], b=net["VDD"])
-    add("mclear", d=net["slow"], g=net["TIE"], s=net["VSS"], b=net["VSS"])
-    add("mdelay", d=net["VSS"], g=net["slow"], s=net["VSS"], b=net["VSS"])
-    module.add(inverter(**supply, A=net["slow"], Y=net["PARK"]), name="inverter_park")
-    module.add(inverter(**supply, A=net["PARK"], Y=net["CUT"]), name="inverter_cut")
+        # hold timer: SLOW rises with a small copy of the bias current while TEST is high, so CUT
+        # opens mcut only once TEST has stayed high for several pulse periods, and the charge on the
+        # drain of mp3 still reaches OUT after each pulse
+        if instance == "inverter_lift":
+            for device in TIMER:
+                _add(module, devices, sizes, device, net)
     return module
 
 
@@ -253,21 +252,13 @@ def bias_module(sizes, name="nbti_bias"):
     which sets the R1 return."""
     devices = sizes["kit"].hdl21_devices()
     module, net = _module(name, BIAS_PORTS, ("top",))
-    vdd, vss, ret = net["VDD"], net["VSS"], net["RET"]
-
-    def add(device, **terminals):
-        module.add(_mos(devices, sizes["devices"][device], BIAS[device][0])(**terminals), name=device)
-
-    add("mcascref", d=net["VCASC"], g=net["VCASC"], s=vdd, b=vdd)
-    add("mbias", d=net["top"], g=net["MEASB"], s=net["VCASC"], b=vdd)
-    module.add(_rppd(devices, sizes["rbias"])(p=net["top"], n=ret, b=vss), name="rbias")
-    add("mdiode", d=ret, g=ret, s=vss, b=vss)
-    add("mreturn", d=ret, g=net["MEASB"], s=vss, b=vss)
 
     # The bias current alone would take longer than the 2 ns before the first test pulse to
     # lift the return from VSS, so the channel of mkick couples the MEAS edge onto it.
-    add("mkick", d=ret, g=net["MEAS"], s=ret, b=vss)
-    add("mdecouple", d=vdd, g=net["VCASC"], s=vdd, b=vdd)
+    for device in BIAS:
+        _add(module, devices, sizes, device, net)
+        if device == "mbias":
+            module.add(_rppd(devices, sizes["rbias"])(p=net["top"], n=net["RET"], b=net["VSS"]), name="rbias")
     return module
 
 

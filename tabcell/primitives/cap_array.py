@@ -125,6 +125,16 @@ def units(p):
 
 def draw(layout, kit, p, name="cap_array"):
     """Draw the array into `layout`; returns the cell and where each port may be labelled."""
+    drawn = array(layout, kit, p, name)
+    return drawn["cell"], drawn["labels"]
+
+
+def array(layout, kit, p, name="cap_array", ring=True):
+    """Draw the array; returns its cell, labels, the box of each bar and the box of the Metal5 sheet.
+
+    Without `ring` the array has no tap ring of its own, so that it can sit above other
+    devices, and the parent ties the sheet to VSS.
+    """
     import klayout.db as db
     from tabcell.primitives.painter import Painter
 
@@ -205,6 +215,11 @@ def draw(layout, kit, p, name="cap_array"):
     # The sheet stops short of the bars, which would otherwise add their area to both capacitors.
     inner = (-border - SHEET_MARGIN, bars["A"][0] - SHEET_MARGIN,
              width + border + SHEET_MARGIN, bars["B"][1] + SHEET_MARGIN)
+    bar_boxes = {net: (left, low, right, high) for net, (low, high) in bars.items()}
+    if not ring:
+        sheet = (inner[0], -border, inner[2], height + border)
+        paint.box("Metal5", *sheet)
+        return {"cell": cell, "labels": labels, "bars": bar_boxes, "sheet": sheet}
     outer = paint.tap_ring(inner, RING_WIDTH, implant="pSD")
     paint.box("Metal5", outer[0], -border, outer[2], height + border)
 
@@ -218,7 +233,7 @@ def draw(layout, kit, p, name="cap_array"):
                            round((middle - box.center().y) / kit.GRID) * kit.GRID)
         cell.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(shift)))
     labels["VSS"] = ("Metal1", (outer[0] + outer[2]) / 2, outer[1] + RING_WIDTH / 2)
-    return cell, labels
+    return {"cell": cell, "labels": labels, "bars": bar_boxes, "sheet": (outer[0], -border, outer[2], height + border)}
 
 
 def schematic(p, kit, name="cap_array"):

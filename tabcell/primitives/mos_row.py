@@ -17,11 +17,15 @@ WELL_ENCLOSURE = 0.31
 
 @dataclass(frozen=True)
 class Unit:
-    """One PCell instance of a row: its fingers and the tracks of its drain and gate."""
+    """One PCell instance of a row: its fingers and the tracks of its drain, gate and source.
 
-    drain: str
-    gate: str
+    A terminal without a track (None) joins the ring, which is the row's rail.
+    """
+
+    drain: str | None
+    gate: str | None
     fingers: int
+    source: str | None = None
 
 
 def check_device(kit, width, length, width_name, length_name):
@@ -47,31 +51,38 @@ def device_cell(layout, kit, device, width, length, fingers):
     return cell
 
 
-def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tracks, gate_tracks, reach=0.0):
+def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tracks, gate_tracks, reach=0.0,
+             suffix=MATCHED_SUFFIX, clearance=CLEARANCE_Y):
     """A row of like devices with dummies at both ends, in a cell of its own.
 
     Local frame: device diffusion from y = 0 to the finger width, gate contacts below and
-    drain tracks above. `drain_tracks` and `gate_tracks` name the Metal2 tracks from the
-    devices outwards. Every track reaches at least `reach` to each side of the row's centre. Sources and dummies run to the ring that the parent draws around
-    `ring_inner`. Returns the cell and the positions that the parent wires to.
+    drain and source tracks above. `drain_tracks` and `gate_tracks` name the Metal2 tracks
+    from the devices outwards. A track named alone spans every unit and reaches at least
+    `reach` to each side of the row's centre. A tuple of names shares one height, and each
+    of its tracks spans only the units that it joins. Terminals without a track and the
+    dummies run to the ring that the parent draws around `ring_inner`, `clearance` beyond
+    the outermost tracks. Returns the cell and the positions that the parent wires to.
     """
     import klayout.db as db
     from tabcell.primitives.painter import Painter, boxes
 
-    cell = layout.create_cell(name + MATCHED_SUFFIX)
+    cell = layout.create_cell(name + suffix)
     paint = Painter(layout, cell, kit)
-    dummy = device_cell(layout, kit, device, width, length, dummies)
     variants = {}
 
     # place the instances
     # Every second unit is mirrored. With an odd finger count this puts the drains of
     # neighbouring units face to face and each source beside a source or a dummy.
-    order = [(None, dummy, False)]
+    order = []
+    if dummies:
+        dummy = device_cell(layout, kit, device, width, length, dummies)
+        order.append((None, dummy, False))
     for index, unit in enumerate(units):
         if unit.fingers not in variants:
             variants[unit.fingers] = device_cell(layout, kit, device, width, length, unit.fingers)
         order.append((unit, variants[unit.fingers], index % 2 == 1))
-    order.append((None, dummy, True))
+    if dummies:
+        order.append((None, dummy, True))
     placed = []
     x = 0.0
     for unit, variant, mirrored in order:
@@ -90,22 +101,34 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
     right = x - DEVICE_GAP
 
     # tracks span every unit and the reach that the parent asks for
-    first = min(placed[1][4], right / 2 - reach)
-    last = max(placed[-2][5], right / 2 + reach)
+    active = [entry for entry in placed if entry[0] is not None]
+    first = min(active[0][4], right / 2 - reach)
+    last = max(active[-1][5], right / 2 + reach)
 
     # vertical positions
     top = max(strip.top for _, _, strips, _, _, _ in placed for strip in strips)
     gate_bottom = min(gate.bottom for _, _, _, gates, _, _ in placed for gate in gates)
     bar = (gate_bottom - 0.29, gate_bottom - 0.03)
-    tracks = {}
-    for index, track in enumerate(drain_tracks):
-        tracks[track] = top + 0.35 + index * TRACK_PITCH
-    for index, track in enumerate(gate_tracks):
-        tracks[track] = bar[0] - 0.18 - PAD / 2 - index * TRACK_PITCH
-    highest = max(tracks[track] for track in drain_tracks)
-    lowest = min(tracks[track] for track in gate_tracks)
-    ring_inner = (min(0.0, first) - CLEARANCE_X, lowest - TRACK_WIDTH / 2 - CLEARANCE_Y,
-                  max(right, last) + CLEARANCE_X, highest + TRACK_WIDTH / 2 + CLEARANCE_Y)
+    # a diode-connected device has its net on a track above and on one below
+    # a net named on two levels joins its devices on the inner one
+    def heights(levels, start, step):
+        found = []
+        for index, level in enumerate(levels):
+            for track in (level if isinstance(level, tuple) else (level,)):
+                found.append((track, start + index * step))
+        return found
+
+    upper_levels = heights(drain_tracks, top + 0.35, TRACK_PITCH)
+    lower_levels = heights(gate_tracks, bar[0] - 0.18 - PAD / 2, -TRACK_PITCH)
+    upper, lower = ({}, {})
+    for found, levels in ((upper, upper_levels), (lower, lower_levels)):
+        for track, y in levels:
+            found.setdefault(track, y)
+    tracks = {**upper, **lower}
+    highest = max((y for _, y in upper_levels), default=top + 0.35)
+    lowest = min((y for _, y in lower_levels), default=bar[0] - 0.18 - PAD / 2)
+    ring_inner = (min(0.0, first) - CLEARANCE_X, lowest - TRACK_WIDTH / 2 - clearance,
+                  max(right, last) + CLEARANCE_X, highest + TRACK_WIDTH / 2 + clearance)
     ring_overlap = RING_WIDTH / 2
     contact = kit.rule("Cnt.a")
     strip_width = kit.rule("M1.a")
@@ -118,29 +141,42 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
             paint.square("Cont", centre, gate_bottom - 0.16, contact)
         paint.box("Metal1", centres[0] - contact / 2 - 0.05, bar[0], centres[-1] + contact / 2 + 0.05, bar[1])
         stub = sum(centres) / len(centres)
-        if unit is None:
+        if unit is None or unit.gate is None:
             paint.box("Metal1", stub - strip_width / 2, ring_inner[1] - ring_overlap, stub + strip_width / 2, bar[1])
         else:
-            track = tracks[unit.gate]
+            track = lower[unit.gate]
             paint.box("Metal1", stub - strip_width / 2, track, stub + strip_width / 2, bar[1])
             paint.via1(stub, track, PAD)
 
-        # sources to the ring, drains to their track
+        # drains and sources to their tracks, or to the ring
         count = len(strips) - 1
         for index, strip in enumerate(strips):
             original = count - index if mirrored else index
-            if unit is not None and original % 2 == 1:
-                track = tracks[unit.drain]
+            net = None
+            if unit is not None:
+                net = unit.drain if original % 2 == 1 else unit.source
+            if net is not None:
+                track = upper[net]
                 paint.box("Metal1", strip.left, strip.top - 0.01, strip.right, track)
                 paint.via1(strip.center().x, track, PAD)
             else:
                 paint.box("Metal1", strip.left, strip.top - 0.01, strip.right, ring_inner[3] + ring_overlap)
 
-    # every track spans all units, so that all carry the same wiring
-    for y in tracks.values():
-        paint.box("Metal2", first, y - TRACK_WIDTH / 2, last, y + TRACK_WIDTH / 2)
+    # a track alone spans all units, so that all carry the same wiring
+    shared = {track for level in list(drain_tracks) + list(gate_tracks) if isinstance(level, tuple) for track in level}
+    pins = []
+    for terminals, found in ((("drain", "source"), upper_levels), (("gate",), lower_levels)):
+        for track, y in found:
+            left, right = first, last
+            if track in shared:
+                joined = [(start, end) for unit, _, _, _, start, end in placed
+                          if unit is not None and track in [getattr(unit, terminal) for terminal in terminals]]
+                left, right = min(start for start, _ in joined), max(end for _, end in joined)
+            paint.box("Metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+            pins.append((track, y, left, right))
 
-    return {"cell": cell, "centre": right / 2, "ring_inner": ring_inner, "tracks": tracks, "span": (first, last)}
+    return {"cell": cell, "centre": right / 2, "ring_inner": ring_inner, "tracks": tracks, "pins": pins,
+            "span": (first, last)}
 
 
 def draw_ring(paint, inner, device):

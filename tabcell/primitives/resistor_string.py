@@ -213,6 +213,12 @@ def _segments(layout, kit, name, p):
 
 def draw(layout, kit, p, name="resistor_string"):
     """Draw the string into `layout`; returns the cell and where each port may be labelled."""
+    drawn = string(layout, kit, p, name)
+    return drawn["cell"], drawn["labels"]
+
+
+def string(layout, kit, p, name="resistor_string"):
+    """Draw the string in its ring; returns the cell, the labels and the outer box of the ring."""
     import klayout.db as db
     from tabcell.primitives.painter import Painter
 
@@ -225,7 +231,7 @@ def draw(layout, kit, p, name="resistor_string"):
 
     labels = {port: ("Metal1", x, y) for port, (x, y) in ends.items()}
     labels["VSS"] = ("Metal1", (outer[0] + outer[2]) / 2, outer[1] + RING_WIDTH / 2)
-    return cell, labels
+    return {"cell": cell, "labels": labels, "ring": outer}
 
 
 def schematic(p, kit, name="resistor_string"):

@@ -1,0 +1,241 @@
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from collections import Counter
+
+import pytest
+
+from conftest import ROOT, read_layout, top_labels
+from tabcell import kits
+from tabcell.blocks import nbti_layout, nbti_sensor
+from tabcell.blocks.nbti_layout import Pin, Router
+from tabcell.checks import rings
+from tabcell.primitives import mos_row
+
+KIT = kits.load("ihp-sg13g2")
+WIRING = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+          "TopVia2", "TopMetal2")
+
+
+def draw(folder, parameters=None):
+    """Draw the sensor as make does; returns the finished process and the GDS path."""
+    output = folder / "nbti_sensor.gds"
+    command = ["klayout", "-zz", "-r", str(ROOT / "tools" / "draw.py"), "-rd", "cell=nbti_sensor", "-rd", f"output={output}"]
+    if parameters:
+        command += ["-rd", f"parameters={parameters}"]
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT.klayout_path()), TMPDIR=str(folder))
+    return subprocess.run(command, env=environment, cwd=ROOT, capture_output=True, text=True), output
+
+
+def edited(folder, old, new):
+    """A copy of the sensor's parameter file with one line changed."""
+    text = nbti_sensor.PARAMETERS.read_text()
+    assert len(re.findall(rf"^{re.escape(old)}$", text, re.MULTILINE)) == 1
+    path = folder / "nbti_sensor.toml"
+    path.write_text(re.sub(rf"^{re.escape(old)}$", new, text, flags=re.MULTILINE))
+    return path
+
+
+def check(parameters):
+    return subprocess.run([sys.executable, "-m", "tabcell.cells", "check", "nbti_sensor", str(parameters)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def sensor_gds(tmp_path_factory):
+    result, path = draw(tmp_path_factory.mktemp("sensor"))
+    assert result.returncode == 0, result.stderr
+    return path
+
+
+def wiring(path):
+    """Metal area of each labelled net on each wiring layer, in um2, from the GDS alone."""
+    import klayout.db as db
+
+    layout = read_layout(path)
+    top = layout.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = {name: extractor.make_layer(layout.layer(*KIT.LAYERS[name]), name) for name in WIRING}
+    labels = extractor.make_text_layer(layout.layer(*KIT.LAYERS["Metal3.text"]), "labels")
+    for name in WIRING:
+        extractor.connect(regions[name])
+    for lower, upper in zip(WIRING, WIRING[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    extractor.connect(regions["Metal3"], labels)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    area = {}
+    for net in circuit.each_net():
+        if net.name:
+            area[net.name] = {name: extractor.shapes_of_net(net, regions[name], True).area() * layout.dbu ** 2
+                              for name in ("Metal1", "Metal2", "Metal3", "TopMetal2")}
+    return area
+
+
+def test_each_matched_pair_is_placed_once_inside_a_closed_ring(sensor_gds):
+    checked, failures = rings.check(sensor_gds)
+    assert failures == []
+    layout = read_layout(sensor_gds)
+    placed = Counter(cell.name for cell, _ in rings.matched_instances(layout, layout.top_cell()))
+    expected = {"_".join(group) + "_matched" for group in nbti_layout.MATCHED}
+    expected |= {"r1_segments_matched", "rbias_segments_matched"}
+    assert set(placed) == expected
+    assert set(placed.values()) == {1}
+    assert checked == len(expected)
+
+
+def test_ports_are_metal3_pins_on_the_boundary_and_inner_labels_are_not(sensor_gds):
+    import klayout.db as db
+
+    layout = read_layout(sensor_gds)
+    top = layout.top_cell()
+    pins = [shape.dbox for shape in top.shapes(layout.layer(*KIT.LAYERS["Metal3.pin"])).each()]
+    boundary = db.DBox()
+    for shape in top.shapes(layout.layer(*KIT.LAYERS["prBoundary"])).each():
+        boundary += shape.dbox
+    labels = {}
+    for shape in top.shapes(layout.layer(*KIT.LAYERS["Metal3.text"])).each():
+        labels[shape.text.string] = db.DPoint(shape.text.x, shape.text.y) * layout.dbu
+    assert set(labels) == set(nbti_sensor.SENSOR_PORTS) | set(nbti_layout.INNER_LABELS)
+    assert set(top_labels(layout)) == set(labels)
+    pinned = {name for name, point in labels.items() if any(box.contains(point) for box in pins)}
+    assert pinned == set(nbti_sensor.SENSOR_PORTS)
+    assert len(pins) == len(nbti_sensor.SENSOR_PORTS)
+    for box in pins:
+        assert abs(box.bottom - boundary.bottom) < 1e-6 or abs(box.top - boundary.top) < 1e-6
+
+
+def test_the_halves_see_the_same_wiring(sensor_gds):
+    # In a row of A B B A the tracks of the two halves lie one pitch apart, so a spine may
+    # be one pitch longer on one side.
+    pitch = mos_row.TRACK_PITCH * nbti_layout.SPINE_WIDTH
+    area = wiring(sensor_gds)
+    for stressed, reference in (("OUTSTR", "OUTREF"), ("str_out", "ref_out"), ("str_in", "ref_in")):
+        for layer in ("Metal2", "TopMetal2"):
+            one, other = area[stressed][layer], area[reference][layer]
+            assert one == pytest.approx(other, rel=0.02, abs=0.01), (stressed, layer)
+        assert area[stressed]["Metal3"] == pytest.approx(area[reference]["Metal3"], abs=pitch + 0.01), stressed
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: in the rows of A B B A the strips of the reference half climb one track "
+                          "pitch further, so OUTREF has about a third more Metal1 than OUTSTR")
+def test_the_halves_see_the_same_first_metal(sensor_gds):
+    area = wiring(sensor_gds)
+    for stressed, reference in (("OUTSTR", "OUTREF"), ("str_out", "ref_out"), ("str_in", "ref_in")):
+        assert area[stressed]["Metal1"] == pytest.approx(area[reference]["Metal1"], rel=0.10), stressed
+
+
+def test_the_outputs_reach_their_capacitors(sensor_gds):
+    area = wiring(sensor_gds)
+    assert area["OUTSTR"]["TopMetal2"] > 10 and area["OUTREF"]["TopMetal2"] > 10
+
+
+@pytest.mark.parametrize("old, new, name", [
+    ("mpi = {width = 0.30, length = 1.90, fingers = 1}", "mpi = {width = 0.29, length = 1.90, fingers = 1}", "mpi.width"),
+    ("mcasc = {width = 0.46, length = 0.86, fingers = 20}", "mcasc = {width = 0.46, length = 0.86, fingers = 21}",
+     "mcasc.fingers"),
+    ("c1_units = 8", "c1_units = 7", "c1_units"),
+    ("r1_segments = 6", "r1_segments = 5", "r1_segments"),
+    ("rbias_segments = 6", "rbias_segments = 7", "rbias_segments"),
+    ("dummies = 1", "dummies = 0", "dummies"),
+])
+def test_an_undrawable_size_is_refused_by_name(tmp_path, old, new, name):
+    result = check(edited(tmp_path, old, new))
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+@pytest.mark.parametrize("old, new", [
+    ("c1_units = 8", "c1_units = 6"),
+    ("r1_segments = 6", "r1_segments = 2"),
+    ("mpi = {width = 0.30, length = 1.90, fingers = 1}", "mpi = {width = 0.30, length = 1.90, fingers = 2}"),
+])
+def test_a_drawable_change_just_inside_the_limits_passes(tmp_path, old, new):
+    result = check(edited(tmp_path, old, new))
+    assert result.returncode == 0, result.stderr
+
+
+def test_segments_off_the_drawing_grid_are_refused(tmp_path):
+    result = check(edited(tmp_path, "length = 153.3", "length = 153.31"))
+    assert result.returncode != 0
+    assert "r1_segments" in result.stderr and "grid" in result.stderr
+
+
+def test_missing_or_garbled_layout_table_is_refused(tmp_path):
+    text = nbti_sensor.PARAMETERS.read_text()
+    missing = tmp_path / "missing.toml"
+    missing.write_text(re.sub(r"^\[layout\]$", "[spare]", text, flags=re.MULTILINE))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(text.replace("r1_segments = 6", "r1_segments = six"))
+    assert "[layout]" in check(missing).stderr
+    assert check(garbled).returncode != 0
+    assert check(tmp_path / "absent.toml").returncode != 0
+
+
+def test_the_layout_generator_stops_on_an_undrawable_size(tmp_path):
+    result, path = draw(tmp_path, edited(tmp_path, "c1_units = 8", "c1_units = 7"))
+    assert result.returncode != 0
+    assert "c1_units" in result.stdout + result.stderr
+    assert not path.exists()
+
+
+def test_lvs_compares_with_the_netlist_that_the_benches_run():
+    configuration = tomllib.loads((ROOT / "signoff" / "nbti_sensor.toml").read_text())
+    (cell,) = configuration["cell"]
+    assert cell["layout"] == "build/gds/nbti_sensor.gds"
+    assert cell["schematic"] == "build/netlist/nbti_sensor.spice"
+    makefile = (ROOT / "Makefile").read_text()
+    assert "build/netlist/nbti_sensor.spice" in re.search(r"^BLOCK_NETLISTS := (.*)$", makefile, re.MULTILINE).group(1)
+
+
+def router(pins):
+    return Router(None, KIT, pins, 0.0, 100.0, 12.0)
+
+
+def test_spines_whose_heights_overlap_keep_their_pitch():
+    pins = [Pin("one", 10.0, -1.0, 1.0, "Metal2"), Pin("one", 20.0, -1.0, 1.0, "Metal2"),
+            Pin("two", 15.0, -1.0, 1.0, "Metal2"), Pin("two", 25.0, -1.0, 1.0, "Metal2")]
+    routing = router(pins)
+    routing.choose("one")
+    routing.choose("two")
+    assert abs(routing.spines["one"] - routing.spines["two"]) >= nbti_layout.SPINE_PITCH - 1e-9
+
+
+def test_spines_apart_in_height_may_share_a_place():
+    pins = [Pin("one", 10.0, -1.0, 1.0, "Metal2"), Pin("one", 12.0, -1.0, 1.0, "Metal2"),
+            Pin("two", 20.0, -1.0, 1.0, "Metal2"), Pin("two", 22.0, -1.0, 1.0, "Metal2")]
+    routing = router(pins)
+    routing.choose("one")
+    routing.choose("two")
+    assert routing.spines["one"] == routing.spines["two"]
+
+
+def test_a_net_of_the_stressed_half_mirrors_its_partner():
+    pins = [Pin("xstress.xcore.y", 10.0, -3.0, 3.0, "Metal2"), Pin("xstress.xcore.y", 14.0, -3.0, 3.0, "Metal2"),
+            Pin("xreference.xcore.y", 11.0, -3.0, 3.0, "Metal2"), Pin("xreference.xcore.y", 15.0, -3.0, 3.0, "Metal2")]
+    routing = router(pins)
+    routing.choose("xstress.xcore.y", -1)
+    assert routing.spines["xstress.xcore.y"] < 0
+    assert routing.spines["xreference.xcore.y"] == -routing.spines["xstress.xcore.y"]
+
+
+@pytest.mark.parametrize("first, second", [("str_out", "other"), ("other", "str_out")])
+def test_node_x_keeps_other_spines_away_in_either_order(first, second):
+    pins = [Pin(net, y, -0.5, 0.5, "Metal2") for net in ("str_out", "ref_out", "other") for y in (10.0, 20.0)]
+    routing = router(pins)
+    for net in (first, second):
+        routing.choose(net, -1 if nbti_layout.partner(net) else 0)
+    gap = abs(routing.spines["str_out"] - routing.spines["other"])
+    assert gap >= nbti_layout.QUIET_X - 1e-9
+    assert abs(routing.spines["str_out"] - routing.spines["ref_out"]) >= nbti_layout.QUIET_X - 1e-9
+
+
+def test_a_net_with_no_free_place_is_refused():
+    pins = [Pin(net, y, -0.5, 0.5, "Metal2") for net in ("one", "two") for y in (10.0, 20.0)]
+    routing = Router(None, KIT, pins, 0.0, 100.0, 0.3)
+    routing.choose("one")
+    with pytest.raises(RuntimeError, match="two"):
+        routing.choose("two")

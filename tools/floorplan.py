@@ -1,0 +1,51 @@
+# Run as: klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png
+# Draws the floorplan picture of a layout and prints the area of each part that its top cell places.
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH = 420
+
+
+def parts(layout):
+    """(name, width, height) of each instance in the top cell, in um, from the bottom up."""
+    top = layout.top_cell()
+    found = []
+    for instance in top.each_inst():
+        box = instance.dbbox()
+        name = instance.cell.name.replace("_ringed", "")
+        found.append((box.bottom, name, box.width(), box.height()))
+    return [(name, width, height) for _, name, width, height in sorted(found)]
+
+
+def table(layout):
+    rows = [".. list-table:: Parts of the sensor, from the bottom of the cell up",
+            "   :header-rows: 1", "", "   * - part", "     - width (um)", "     - height (um)", "     - area (um2)"]
+    for name, width, height in parts(layout):
+        rows += [f"   * - ``{name}``", f"     - {width:.1f}", f"     - {height:.1f}", f"     - {width * height:.0f}"]
+    box = layout.top_cell().dbbox()
+    rows += ["   * - the cell", f"     - {box.width():.1f}", f"     - {box.height():.1f}", f"     - {box.width() * box.height():.0f}"]
+    return "\n".join(rows)
+
+
+def draw(gds, output):
+    import os
+
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.max_hier()
+    view.load_layer_props(str(properties))
+    view.zoom_fit()
+    box = view.box()
+    view.save_image(str(output), WIDTH, round(WIDTH * box.height() / box.width()))
+
+
+layout = db.Layout()
+layout.read(gds)  # noqa: F821 (set by -rd)
+if not layout.top_cells():
+    sys.exit(f"{gds} has no top cell")  # noqa: F821
+draw(gds, output)  # noqa: F821
+print(table(layout))
