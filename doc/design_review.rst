@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. The fourth (U1 to U3) lists the three rows that the sensor as first built missed on the schematic, found by its sign-off run and by runs on copies of it. Each entry gives the failing case, its severity, the fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
+The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. The fourth (U1 to U3) lists the three rows that the sensor as first built missed on the schematic, found by its sign-off run and by runs on copies of it. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The last section lists the cases that the sensor's layout must hold. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - In DC stress the reference inverter's output sits low, so the Mp1 of the reference semi-inverter has its full gate drive for as long as the stressed Mpi. It ages by a similar amount, narrows the reference pulse and cancels part of Vdiff, and no bench shifts it.
      - serious
      - The inverter under test becomes a NAND2 with MEAS. Mpm holds both inverter outputs high in stress mode, so neither Mp1 is stressed.
-     - ``python -m tabcell.benches.stress_bias``, run by ``make stress-bias`` in ``make check`` at the five corners, prints the source-gate voltage of every pMOS of the sensor in stress mode and fails when a device of the measured path other than the stressed Mpi sees more than half of VDD. The sets, with the reason for each device that may be stressed, are ``stress_sets`` of the generator. ``tests/test_stress_bias.py`` holds it to the sensor netlist with the reference's STRESS input on VSS and with Mtie's gate on VSS, both of which must fail. It runs on the schematic only until the sensor is laid out (``tabcell:check:stress_bias``).
+     - ``python -m tabcell.benches.stress_bias``, run by ``make stress-bias`` in ``make check`` at the five corners, prints the source-gate voltage of every pMOS of the sensor in stress mode and fails when a device of the measured path other than the stressed Mpi sees more than half of VDD. The sets, with the reason for each device that may be stressed, are ``stress_sets`` of the generator. ``tests/test_stress_bias.py`` holds it to the sensor netlist with the reference's STRESS input on VSS and with Mtie's gate on VSS, both of which must fail. It runs on the schematic only, and its run on the extracted netlist is open (``tabcell:check:stress_bias``).
    * - R2
      - Halving C1 lowers the gain but hardly bends Vdiff, since OUTSTR moves only tens of millivolts over 0 to 40 mV of shift. Hand estimates gave 2 to 5 % of span, under the 10 % row, so the halve_c1 fault would pass unseen.
      - serious
@@ -59,7 +59,7 @@ First review
      - Two Metal1 wires on the 0.42 um track pitch are 0.26 um apart. Moving one by 20 nm leaves 0.24 um, which is still above M1.b, so the narrow_spacing fault passes DRC.
      - minor
      - The fault sets the gap to M1.b less 10 nm, with M1.b read from the kit module.
-     - The narrow_spacing fault. Part: the sensor layout (``tabcell:fault:narrow_spacing``).
+     - The narrow_spacing fault of ``signoff/nbti_sensor.toml``, which adds a Metal1 tab M1.b less 10 nm from the ring above, the rule read from the kit module; DRC catches it (row L3).
    * - R10
      - The 400 um2 goal leaves room for only about 40 fF of C1 per half once the dummy ring and the MIM spacings are counted, and the next unit size does not fit.
      - minor
@@ -144,7 +144,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - With Mcasc in place Mp3's drain no longer touches C1, so the open_integrator_via fault named a via that does not exist.
      - minor
      - The fault removes the only via stack that joins one half's C1 to its OUT.
-     - The fault (``tabcell:fault:open_integrator_via``), written with the sensor layout.
+     - The open_integrator_via fault of ``signoff/nbti_sensor.toml``, which leaves out the one via stack from OUTSTR up to the bar of its C1; LVS catches it (row L3).
    * - T6
      - ``port makeall`` makes LEF pins of the plain labels str_in and str_out, and signoff's lef check would pass that LEF.
      - minor
@@ -154,7 +154,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - The count of about 235 transients is stale, since the gain bench runs two loads, faults re-run benches and the settle bench holds for 2 us.
      - minor
      - The count is redone from the bench table when the benches are written, with one extracted gain run timed first.
-     - ``doc/nbti_sensor.rst`` under Run time counts the transients of the sensor's sign-off from the bench table and gives the ``signoff sim`` time of each bench on the schematic; ``.ci/run`` prints the time of every step. The extracted gain run is not timed yet, since the sensor is not laid out.
+     - ``doc/nbti_sensor.rst`` under Run time counts the transients of the sensor's sign-off from the bench table and gives the ``signoff sim`` time of each bench on the schematic; ``.ci/run`` prints the time of every step. On the extracted netlist a 50 ns transient took about three times as long as on the schematic, so the benches' step went from 10 to 20 ps after a step study (``doc/nbti_sensor.rst``, Run time).
    * - T8
      - ngspice's default reltol of 1e-3 can leave 0.6 to 0.8 mV of error on an output near 0.7 V, while the resolution rests on about 0.27 mV.
      - minor
@@ -200,3 +200,33 @@ The sensor as first built, at commit 2402b82, missed the gain row at every corne
      - serious
      - Mndisch returns to LIFT, which is at VDD during a measurement. A hold timer opens Mcut between Mcasc and OUT once TEST has stayed high for 13 to 25 ns after the last pulse, and Mpark then holds the drain of Mcasc at the source of Mp3. A cut that opened with TEST lost most of the signal, since most of each packet reaches OUT after TEST rises.
      - ``tests/test_sensor_checks.py`` compares the hold drift at ff_hot with the leakage into OUT from an operating point, within a factor of 1.5. The settle bench judges valid_time at the five corners, and the printed row ``hold_vdiff_mismatch`` runs it in 5 samples at tt and at ff_hot.
+
+Layout
+------
+
+The sensor's layout must hold the three cases below. They come from the plan's layout section and its list of planted faults, and each names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - A reading is the difference of two halves, so any wiring that one half has and the other lacks reads as a shift. Two separate layouts of the halves, or a floorplan that routes OUTSTR and OUTREF apart, would give them different capacitance to different neighbours.
+     - serious
+     - Each pair of like devices of the two halves is one matched row, A B where a device has one finger and A B B A otherwise, inside its own closed ring. Each net of the stressed half has its spine left of the centre line and its partner the mirrored spine on the right. In rows of A B the tracks of both halves share one height; in rows of A B B A they stack symmetrically about the most sensitive pair. C1 is one array in the columns A B B A B A A B, which maps A onto B under a half turn.
+     - ``tests/test_sensor_layout.py``: one instance of each matched row inside a ring, and equal Metal2, Metal3 and TopMetal2 on OUTSTR and OUTREF, node x and the inverter inputs; Metal1 differs and is a listed miss there. The extraction of ``signoff run`` gives the wiring of each net in ``doc/nbti_sensor.rst``: 22.6 and 24.2 fF on the outputs and 7.33 and 7.63 fF on node x.
+   * - L2
+     - The NBTI emulation finds the stressed Mpi by the nets ``str_in`` and ``str_out``. Magic names an unlabelled net by its place, so without labels in the top cell shift_gate finds no device in the extracted netlist and every sensor bench stops.
+     - serious
+     - ``str_in``, ``str_out``, ``ref_in`` and ``ref_out`` carry plain Metal3 labels on their spines in the top cell, with no pin, so they keep their names in the extraction and do not become ports.
+     - ``tests/test_sensor_layout.py`` holds the labels of the top cell to the port table and these four names, with a pin under each port label and under no inner label. The emulation bench of ``signoff run`` passes on the extracted netlist.
+   * - L3
+     - A fault in the layout that the checks do not see: a missing via between one C1 and its output, two Metal1 wires closer than M1.b, or a matched row without its ring.
+     - serious
+     - The three planted faults open_integrator_via, narrow_spacing and drop_guard_ring are patches in ``tests/faults/`` that say in their first lines that they are deliberate test bugs. The first drops the only via stack from OUTSTR to its C1, the second adds a Metal1 tab M1.b less 10 nm from the ring above, with the rule read from the kit module, and the third draws the row of Mpi without its ring.
+     - The ``[[fault]]`` entries of ``signoff/nbti_sensor.toml``: LVS must fail the first, DRC the second, and ``make check-rings`` the third, which it does by naming mpi_matched.

@@ -7,7 +7,7 @@ Differential NBTI sensor
 
 which grows with the shift. The circuit of one half, its sizes and its design history are in ``doc/nbti_half.rst``. This document covers the whole sensor.
 
-The generator is ``tabcell/blocks/nbti_sensor.py`` and the sizes are in ``tabcell/params/nbti_sensor.toml``. ``make`` writes the schematic netlist to ``build/netlist/nbti_sensor.spice``. It is built from sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only, and has no ideal element. The sensor is not laid out yet.
+The generator is ``tabcell/blocks/nbti_sensor.py`` and the sizes are in ``tabcell/params/nbti_sensor.toml``. ``make`` writes the schematic netlist to ``build/netlist/nbti_sensor.spice``. It is built from sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only, and has no ideal element. ``tabcell/blocks/nbti_layout.py`` draws the layout from the same sizes (Layout below).
 
 Circuit
 -------
@@ -139,7 +139,7 @@ Mtie rests because TIE is the NAND2 of TEST and MEAS, which is high in stress mo
 Benches
 -------
 
-Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.benches.NAME``, that edits the netlist that signoff gives it with ``shift_gate``, runs ngspice with one thread in its run folder and prints its figures as ``name = number``. It runs on the schematic until the sensor is laid out and on the extracted netlist unchanged afterwards. A bench exits non-zero when a simulation fails or leaves a figure out, and it leaves out a figure that is undefined, such as the linearity of a flat curve, so that its row reads unmet. The transients use the bench stimulus above with a 10 ps step, and read both outputs 2 ns after the seventh pulse. signoff's [spice] options set reltol to 1e-4.
+Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.benches.NAME``, that edits the netlist that signoff gives it with ``shift_gate``, runs ngspice with one thread in its run folder and prints its figures as ``name = number``. It runs on the netlist that signoff extracts from the layout, and on the schematic under ``signoff sim ... --schematic``. Before it simulates, the bench leaves out every device whose terminals all lie on one net, the dummies of the matched rows, which carry no current and whose capacitances join a net to itself (``tabcell.netlist.without_shorted``). On the extraction of an earlier draw of this layout, whose rows were stacked in another order, a 50 ns transient at tt took 13.8 s without the dummies against 16.2 s with them, and OUTSTR at its end agreed to 1e-7 V. That comparison ran by hand and its deck was not kept. ``tests/test_netlist.py`` holds the waveform of a small row with and without its dummies to 1 uV. A bench exits non-zero when a simulation fails or leaves a figure out, and it leaves out a figure that is undefined, such as the linearity of a flat curve, so that its row reads unmet. The transients use the bench stimulus above with a 20 ps step, and read both outputs 2 ns after the seventh pulse. signoff's [spice] options set reltol to 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ Run time
 
 One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain bench (12 at each corner), 50 in the temperature bench, 80 in the mismatch bench (2 for each of 40 samples), 60 more in the gain bench of the halve_c1 fault, 15 of 2 us in the settle bench (one at each corner and 5 samples each at tt and ff_hot) and 5 each in the reset and supply benches, and two ``.dc`` sweeps at each corner in the emulation and sensitivity benches. ``signoff sim ... --schematic --corner tt`` took 50 s for the gain bench, 41 s for the temperature bench and 27 s for the six transients of the timing bench on commit 8a8d681, about 4 s a 50 ns transient on one thread, and 24 s for the settle bench, 17 s for the supply bench and 6 s for the reset bench on commit 9111c07. The whole run on commit 9111c07 took 244 s on eight cores and 25.5 minutes of one core. With the rows added since, the run on the sizes of commit ff1c238 took 665 s for the benches and 169 s for the fault on eight cores that it shared with up to three other simulations. The extracted netlist will be slower.
 
-``tools/step_study.py`` ran the gain bench at tt on the schematic at three steps and two tolerances. The 10 ps step was chosen. It halves the time of the 5 ps step and moves the gain by less than 0.1 %, while 20 ps halves it again at a similar error.
+``tools/step_study.py`` ran the gain bench at tt on the schematic at three steps and two tolerances. The 10 ps step was chosen then. Once the benches ran on the extracted netlist, where a transient takes about three times as long as on the schematic, the step was taken to 20 ps, after the study below on the sizes of commit ab7a9cc, so that the whole ``.ci/run`` fits its 60 minutes. It halves the time of the 5 ps step and moves the gain by less than 0.1 %, while 20 ps halves it again at a similar error.
 
 .. list-table:: Gain bench at tt, from ``python tools/step_study.py --steps STEP --reltol RELTOL`` on commit 8a8d681
    :header-rows: 1
@@ -243,6 +243,283 @@ One ``signoff run signoff/nbti_sensor.toml`` runs 60 transients in the gain benc
      - 2.503
 
 The four runs shared the machine, so their times compare only roughly. At the chosen step a reltol of 1e-5 moves the gain by 0.12 % and the resolution by 0.15 % against 1e-4 (design review T8).
+
+.. list-table:: Gain bench on the schematic of commit ab7a9cc, from ``python tools/step_study.py --corner CORNER --steps 10p 20p``, reltol 1e-4
+   :header-rows: 1
+
+   * - corner
+     - step
+     - time of 12 transients (s)
+     - gain (mV/mV)
+     - linearity (%)
+     - resolution (mV)
+   * - tt
+     - 10 ps
+     - 72.6
+     - 0.7061
+     - 0.953
+     - 1.525
+   * - tt
+     - 20 ps
+     - 38.3
+     - 0.70487
+     - 0.938
+     - 1.526
+   * - ss_cold
+     - 10 ps
+     - 66.3
+     - 0.54139
+     - 0.689
+     - 1.962
+   * - ss_cold
+     - 20 ps
+     - 36.0
+     - 0.54125
+     - 0.729
+     - 1.966
+
+The 20 ps step moves the gain by 0.17 % at tt and 0.03 % at ss_cold. The figures of the schematic under Results were made with the 10 ps step.
+
+Layout
+------
+
+``tabcell/blocks/nbti_layout.py`` draws the sensor with the kit's SG13_dev PCells and its own wires, and ``make`` writes it to ``build/gds/nbti_sensor.gds`` with ``klayout -zz -r tools/draw.py -rd cell=nbti_sensor``. It reads every size from ``tabcell/params/nbti_sensor.toml``. The ``[layout]`` table there gives the finger count of the dummies and the segment counts of R1 and of each half of the bias resistor, so a change of sizes redraws the layout without a change of code. ``python -m tabcell.cells check nbti_sensor [FILE]``, which ``make`` runs first, refuses a size that can't be drawn and names the parameter.
+
+Floorplan
+~~~~~~~~~
+
+The parts are stacked on one centre line. The shared control is at the bottom, then the multiplexers, the inverter under test and the semi-inverter, R1 with the shared bias that sets its return, and the mirror and output stage. C1 of both halves lies above the output stage at the top edge of the cell, turned by a quarter so that the bar of the stressed half is on the left. Each row of transistors is a row cell with its own closed, contacted tap ring, a ptap ring around nMOS and an ntap ring in NWell around pMOS. The picture is drawn from the GDS by ``klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png``, which also prints the table below.
+
+.. image:: nbti_sensor_floorplan.png
+   :alt: floorplan of nbti_sensor, control at the bottom and C1 at the top
+
+.. list-table:: Parts of the sensor, from the bottom of the cell up
+   :header-rows: 1
+
+   * - part
+     - width (um)
+     - height (um)
+     - area (um2)
+   * - ``control_pmos_300_130``
+     - 9.2
+     - 9.2
+     - 85
+   * - ``control_nmos_300_130``
+     - 9.8
+     - 10.4
+     - 101
+   * - ``control_pmos_300_8000``
+     - 11.3
+     - 4.8
+     - 54
+   * - ``control_nmos_400_400``
+     - 3.1
+     - 4.3
+     - 14
+   * - ``nand_test_pmos``
+     - 6.9
+     - 5.3
+     - 37
+   * - ``nand_test_nmos``
+     - 6.3
+     - 5.3
+     - 34
+   * - ``nand_stress_pmos``
+     - 6.9
+     - 5.3
+     - 37
+   * - ``nand_stress_nmos``
+     - 6.3
+     - 5.9
+     - 37
+   * - ``nand_out_pmos``
+     - 6.9
+     - 5.3
+     - 37
+   * - ``nand_out_nmos``
+     - 6.3
+     - 5.3
+     - 34
+   * - ``mnm``
+     - 6.3
+     - 4.8
+     - 30
+   * - ``mni``
+     - 8.6
+     - 6.6
+     - 57
+   * - ``mn1``
+     - 8.7
+     - 7.3
+     - 64
+   * - ``mp1``
+     - 9.2
+     - 4.8
+     - 44
+   * - ``mpi``
+     - 14.0
+     - 4.8
+     - 67
+   * - ``mpm``
+     - 6.9
+     - 4.8
+     - 33
+   * - ``r1``
+     - 29.5
+     - 19.9
+     - 587
+   * - ``mn2_mdiode``
+     - 19.4
+     - 7.8
+     - 151
+   * - ``bias_pmos_900_600``
+     - 4.9
+     - 5.9
+     - 29
+   * - ``bias_nmos_300_130``
+     - 3.4
+     - 4.2
+     - 14
+   * - ``bias_nmos_2960_500``
+     - 4.1
+     - 6.9
+     - 28
+   * - ``bias_pmos_2000_1000``
+     - 8.4
+     - 6.5
+     - 55
+   * - ``rbias``
+     - 28.9
+     - 19.9
+     - 576
+   * - ``mp2_mp3``
+     - 26.1
+     - 8.1
+     - 212
+   * - ``c1_array``
+     - 24.1
+     - 46.6
+     - 1123
+   * - ``mtie``
+     - 6.9
+     - 5.3
+     - 37
+   * - ``mhold``
+     - 6.9
+     - 5.7
+     - 39
+   * - ``mpark``
+     - 6.9
+     - 5.3
+     - 37
+   * - ``mcasc_mcascref``
+     - 60.1
+     - 7.7
+     - 464
+   * - ``mcut``
+     - 11.2
+     - 6.4
+     - 72
+   * - ``via_stack``
+     - 2.0
+     - 2.0
+     - 4
+   * - ``via_stack``
+     - 2.0
+     - 2.0
+     - 4
+   * - ``mndisch``
+     - 8.6
+     - 5.9
+     - 51
+   * - the cell
+     - 66.8
+     - 241.1
+     - 16105
+
+The parts take about a quarter of the cell. Its width is set by the row of Mcasc, whose 20 fingers of each half make it 60 um wide, and the rails run outside it. The area stretch row of 400 um2 is missed by a factor of 40, and R1 and the bias resistor alone take about 1160 um2 of it.
+
+Matched rows
+~~~~~~~~~~~~
+
+Each pair of like devices of the two halves is one matched row, whose cell name ends in ``_matched``: Mnm, Mni, Mn1, Mp1, Mpi, Mpm, Mn2 with the shared Mdiode, Mp2 with Mp3, Mtie, Mhold, Mpark, Mcasc with the shared Mcascref, Mcut and Mndisch. A is the stressed half and B the reference half. A device of one finger is whole in the order A B, and a device of an even finger count is halved in the order A B B A. Mp2 and Mp3 of each half sit side by side in each place of that order. A shared device with an even finger count is halved at both ends of its row (Mdiode), and one with an odd count sits in the middle (Mcascref). Each row has one dummy finger at both ends, whose terminals all join the ring.
+
+R1 of both halves is one rppd string of 12 segments of 25.55 um in the order A B B A, and the bias resistor is a second string whose two halves, A and B of the string, are joined in series. Both strings are turned by a quarter, so that each segment end has a height of its own. C1 is one cap_cmim array of 3 um units in the columns A B B A B A A B, two rows of each, with a ring of dummy units. That order is common-centroid and maps A onto B under a half turn of the array. The array has no tap ring of its own, because it sits above the transistors. Its Metal5 sheet of bottom plates is tied to VSS by via stacks on the rings of the nMOS rows beneath it.
+
+The gates of the multiplexers, the shared control and the shared bias are drawn in the same rows without dummies, one row for each device size. They are not matched pairs.
+
+Routing
+~~~~~~~
+
+Every row carries its nets on Metal2 tracks, drains and sources above the devices and gates below, and every net joins its rows through one vertical Metal3 spine, so that a Metal2 track crosses only spines. The spines of the stressed half lie left of the centre line, and the spine of each partner net of the reference half lies at the mirrored place. Shared nets take the free place nearest their tracks. VDD and VSS run on both sides of the cell and join every ring on Metal2. The outputs rise from their rows to a via stack outside the bar of each half's C1, from Metal3 to TopMetal2. That stack is the only joint between a C1 and its output.
+
+In a row of A B the tracks of both halves lie at one height, each spanning its own units, so they are mirror images. In a row of A B B A each pair of tracks stacks about the most sensitive pair, A inside B, and a shared net of such a row gets a track at both ends, so that each half sees the same neighbours. The spines of node x keep 2.4 um from any other spine, and those of the other nets of the core and the bias 1.8 um, because the first extraction, with every spine at the 0.6 um pitch, gave RET 23 fF to MEASB over the height of the cell.
+
+Ports and labels
+~~~~~~~~~~~~~~~~
+
+Every port is a Metal3 pin on the cell boundary with a label of the same name. The inputs and the supplies leave at the lower edge and the outputs at the upper edge. The nets ``str_in``, ``str_out``, ``ref_in`` and ``ref_out`` carry plain Metal3 labels in the top cell, on their spines, without a pin.
+
+Checks of the layout
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/nbti_sensor.toml`` runs the kit's KLayout DRC deck and the LVS of signoff, which compares Magic's extraction with ``build/netlist/nbti_sensor.spice``, the netlist that the benches run. Both pass. ``make check-rings`` runs ``tabcell.checks.rings`` on the sensor's GDS too, and it passes with all 16 matched cells, the 14 rows and the two resistor strings, inside closed rings. ``tests/test_sensor_layout.py`` holds the generator to one instance of each matched row in a ring, to the port table on Metal3 pins at the boundary with no pin under an inner label, to the same Metal2, Metal3 and TopMetal2 on the nets of both halves, and to a refusal by name of an undrawable size.
+
+The three layout faults are patches in ``tests/faults/`` that signoff applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch changes
+     - must fail
+     - run on commit a382598
+   * - open_integrator_via
+     - leaves out the via stack from OUTSTR up to the bar of its C1
+     - lvs
+     - caught: OUTSTR lacks its cap_cmim top plates
+   * - narrow_spacing
+     - adds a Metal1 tab on the ring of the lowest row that comes within M1.b less 10 nm of the ring above, the rule read from the kit module
+     - drc
+     - caught: one M1.b error
+   * - drop_guard_ring
+     - draws the matched row of Mpi without its ring
+     - the closed-ring check, ``make check-rings``
+     - caught: mpi_matched is not inside a closed, contacted tap ring
+
+Wiring after extraction
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off run on commit a382598 extracted the wiring capacitance below from the layout (``build/signoff/nbti_sensor/netlists/nbti_sensor.spice``, the sum of the ``Cw`` elements on each net).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - stressed half (fF)
+     - reference half (fF)
+   * - node x (``str_out``, ``ref_out``)
+     - 7.33
+     - 7.63
+   * - inverter input (``str_in``, ``ref_in``)
+     - 7.05
+     - 7.11
+   * - y
+     - 4.34
+     - 4.73
+   * - n1
+     - 14.41
+     - 13.45
+   * - d2, the mirror gate
+     - 28.72
+     - 29.35
+   * - output (``OUTSTR``, ``OUTREF``)
+     - 22.60
+     - 24.21
+
+Of the capacitance on node x, 2.78 fF lies between the two x nets. The two x nets differ by 4 %. RET carries 26.4 fF and VCASC 70.0 fF of wiring, most of the latter to VDD, which its decoupling device ties it to anyway.
+
+The wiring of node x is more than the design tolerates. Design review V6 found that 2 fF more on each x takes the gain at ss_cold from 0.541 to 0.396 mV/mV on the schematic, and five separate ringed rows carry node x here over about 30 um of spine. The sensor repair that the robustness issues carry makes the gain tolerant of it (``tabcell:robustness:node_x``), and the figures after extraction stand in ``signoff/pending``.
 
 Results
 -------

@@ -5,6 +5,8 @@ Each primitive is a Python function in ``tabcell/primitives/`` that draws into a
 
 Every group of matched devices sits in a cell of its own whose name ends in ``_matched``, with a closed tap ring drawn around it in the parent: a ptap ring around nMOS devices and resistors, and an ntap ring inside an NWell around pMOS devices.
 
+The rows of the inverter pair and the mirror come from one function, ``mos_row.draw_row``, which the sensor's layout uses for all its transistors. Each unit of a row names the track of its drain, gate and source, and a terminal without a track joins the ring, which is the row's rail. A track named alone spans every unit. Tracks named together share one height, and each then spans only the units it joins, which the sensor uses for the two halves of a row in the order A B. A net may be named on two heights, and its devices join the inner one. A row may have no dummies, for rows of logic that are not matched, and its ring may stand further from the outermost tracks than the test cells' 0.3 um.
+
 Matched inverter pair
 ---------------------
 
@@ -148,7 +150,7 @@ The ``resistors`` bench applies VDD across each resistor and prints ``r_a``, ``r
 cap_cmim unit array
 -------------------
 
-The array is a grid of square cmim PCells. Every bottom plate lies on one Metal5 sheet, which is VSS and the common node of A and B. A TopVia2 on each top plate joins it to a TopMetal2 line over its column. The lines of A run down to a bar below the array and those of B up to a bar above it, and both bars span every column, so they load A and B alike. Each dummy top plate is tied to the sheet through TopVia1 cuts on a TopMetal1 tab. A ptap ring under the edge of the sheet ties the substrate to VSS. The pitch is the unit plus the plan's 1.41 um, widened where the plates or lines need more space.
+The array is a grid of square cmim PCells. Every bottom plate lies on one Metal5 sheet, which is VSS and the common node of A and B. A TopVia2 on each top plate joins it to a TopMetal2 line over its column. The lines of A run down to a bar below the array and those of B up to a bar above it, and both bars span every column, so they load A and B alike. Each dummy top plate is tied to the sheet through TopVia1 cuts on a TopMetal1 tab. A ptap ring under the edge of the sheet ties the substrate to VSS. The pitch is the unit plus the plan's 1.41 um, widened where the plates or lines need more space. ``cap_array.array`` draws the array without its ring too, for an array above other devices, and then returns the boxes of the bars and of the sheet, so that the parent ties the sheet to VSS and joins the bars.
 
 The test cell is one row in the order ABBABAAB of 3 um units with a dummy ring, about 56 fF for each capacitor, and takes 1023 um2. A half turn of the layout maps A onto B, so both see the same dummies and the same wiring. Only an assignment that a half turn maps onto its complement has this property. In ABBA, for example, both outer column lines belong to A and run beside the dummy column, so A gets more wiring capacitance to VSS than B.
 

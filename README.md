@@ -12,7 +12,7 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
 | one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` by its effect on the reading at the corners and two crossings, see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; every bench of the specification runs in `signoff run` on the schematic, which meets every row of the specification at the five corners; the gain spread, which the specification runs at tt, misses its limit at ss_cold (8.2 % against 5 %, outside CI); not laid out, see `doc/nbti_sensor.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; layout generator with a matched row in its own ring for each pair of like devices, DRC and LVS clean in `signoff run`, every matched row inside a closed ring; on the schematic every row of the specification is met at the five corners (the gain spread misses its limit at ss_cold, 8.2 % against 5 %, outside CI); after extraction the wiring of node x (7.3 fF) takes the gain to about zero, so the rows judged on the extracted netlist stand open in `signoff/pending`; see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -32,12 +32,13 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 ## Use
 
     make              # creates .venv and .venv-hdl21, then builds every netlist and layout into build/
-    make check-rings  # fails unless every matched pair of the test cells lies in a closed tap ring
+    make check-rings  # fails unless every matched pair of the test cells and the sensor lies in a closed tap ring
     make stress-bias  # fails unless every pMOS of the sensor's measured path but the stressed Mpi rests in stress mode
     make check        # make, the ring check, pytest, the sizing and stress-mode checks, signoff run on both configurations, and the offset table
     signoff sim signoff/nbti_sensor.toml gain --schematic --corner tt   # a sensor bench on the schematic
     signoff sim signoff/nbti_sensor.toml timing --schematic   # TEST timing and STRESS level, which no row reads
-    .venv/bin/python tools/step_study.py --steps 5p 10p --reltol 1e-4 1e-5   # the gain bench at several steps and tolerances
+    .venv/bin/python tools/step_study.py --steps 10p 20p --reltol 1e-4 1e-5   # the gain bench at several steps and tolerances
+    klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png   # the floorplan picture and the area of each part
     .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40   # the half's gain spread and offset
     .venv/bin/python tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8   # the half's screen of a sizing
@@ -52,14 +53,14 @@ The netlists come from Hdl21 7.0 and ihp-hdl21 7.0, both from PyPI, in `.venv-hd
 
 ## Primitives
 
-The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. `make` checks them before KLayout runs and refuses a value that the kit's PCells can't draw, naming the parameter. `doc/primitives.rst` describes each primitive, its parameters, ports, layout and bench, and the figures of its last sign-off.
+The parameters of each test cell are in `tabcell/params/CELL.toml`, in um. `make` checks them before KLayout runs and refuses a value that the kit's PCells can't draw, naming the parameter. The sensor's layout reads `tabcell/params/nbti_sensor.toml`, whose `[layout]` table holds the dummy fingers and the resistor segments, and `make` checks it the same way. `doc/primitives.rst` describes each primitive, its parameters, ports, layout and bench, and the figures of its last sign-off.
 
 ## Documents
 
 | file | contents |
 | --- | --- |
 | `doc/primitives.rst` | the primitives, their test cells, benches and sign-off figures |
-| `doc/nbti_sensor.rst` | the sensor: its circuit, ports, operation, NBTI emulation, stress-mode bias and figures |
+| `doc/nbti_sensor.rst` | the sensor: its circuit, ports, operation, NBTI emulation, stress-mode bias, layout and figures; `doc/nbti_sensor_floorplan.png` is its floorplan, drawn by `tools/floorplan.py` |
 | `doc/nbti_half.rst` | one sensor half: its circuit, operation, mismatch figures and design attempts |
 | `doc/nbti_half_sizing.rst` | the integrator sizing report, written by `python -m tabcell.sizing` |
 | `doc/design_review.rst` | the faults that the reviews of the plan found, their fixes and the tests that cover them |
