@@ -86,6 +86,13 @@ def test_each_matched_pair_is_placed_once_inside_a_closed_ring(sensor_gds):
     assert checked == len(expected)
 
 
+def test_a_folded_row_is_one_matched_instance_in_two_tiers(sensor_gds):
+    layout = read_layout(sensor_gds)
+    (cell,) = [cell for cell, _ in rings.matched_instances(layout, layout.top_cell()) if cell.name == "mcasc_mcascref_matched"]
+    tiers = sorted(layout.cell(instance.cell_index).name for instance in cell.each_inst())
+    assert tiers == ["mcasc_mcascref_tier1", "mcasc_mcascref_tier2"]
+
+
 def test_ports_are_metal3_pins_on_the_boundary_and_inner_labels_are_not(sensor_gds):
     import klayout.db as db
 
@@ -141,6 +148,8 @@ def test_the_outputs_reach_their_capacitors(sensor_gds):
     ("r1_segments = 6", "r1_segments = 5", "r1_segments"),
     ("rbias_segments = 6", "rbias_segments = 7", "rbias_segments"),
     ("dummies = 1", "dummies = 0", "dummies"),
+    ('folded = "mcasc"', 'folded = "mpi"', "layout.folded"),
+    ('folded = "mcasc"', 'folded = "mcascref"', "layout.folded"),
 ])
 def test_an_undrawable_size_is_refused_by_name(tmp_path, old, new, name):
     result = check(edited(tmp_path, old, new))
@@ -152,6 +161,8 @@ def test_an_undrawable_size_is_refused_by_name(tmp_path, old, new, name):
     ("c1_units = 8", "c1_units = 6"),
     ("r1_segments = 6", "r1_segments = 2"),
     ("mpi = {width = 0.30, length = 1.90, fingers = 1}", "mpi = {width = 0.30, length = 1.90, fingers = 2}"),
+    ('folded = "mcasc"', 'folded = "mcasc mcut"'),
+    ('folded = "mcasc"', 'folded = ""'),
 ])
 def test_a_drawable_change_just_inside_the_limits_passes(tmp_path, old, new):
     result = check(edited(tmp_path, old, new))
@@ -239,3 +250,10 @@ def test_a_net_with_no_free_place_is_refused():
     routing.choose("one")
     with pytest.raises(RuntimeError, match="two"):
         routing.choose("two")
+
+
+def test_a_parameter_file_for_a_test_cell_is_refused(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "tabcell.cells", "check", "inverter_pair_test", str(nbti_sensor.PARAMETERS)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "blocks" in result.stderr

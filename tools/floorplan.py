@@ -6,7 +6,11 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 420
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tabcell import kits  # noqa: E402
+
+WIDTH = 400
 
 
 def parts(layout):
@@ -30,22 +34,19 @@ def table(layout):
     return "\n".join(rows)
 
 
-def draw(gds, output):
-    import os
-
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+def draw(gds, output, box):
+    properties = kits.load("ihp-sg13g2").klayout_path() / "tech" / "sg13g2.lyp"
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.max_hier()
     view.load_layer_props(str(properties))
-    view.zoom_fit()
-    box = view.box()
-    view.save_image(str(output), WIDTH, round(WIDTH * box.height() / box.width()))
+    view.zoom_box(box.enlarged(2.0, 2.0))
+    view.save_image(str(output), WIDTH, round(WIDTH * (box.height() + 4.0) / (box.width() + 4.0)))
 
 
 layout = db.Layout()
 layout.read(gds)  # noqa: F821 (set by -rd)
 if not layout.top_cells():
     sys.exit(f"{gds} has no top cell")  # noqa: F821
-draw(gds, output)  # noqa: F821
+draw(gds, output, layout.top_cell().dbbox())  # noqa: F821
 print(table(layout))

@@ -12,7 +12,9 @@ STOP_NS = sizing.END_NS + 3
 def prepare(folder, netlist):
     """The signoff netlist with the shift sources at 0 mV and without the shorted dummies of the
     layout, written beside the run, and the names of the sources."""
-    text, _ = netlists.without_shorted(emulation.shift_gate(netlist.read_text(), 0))
+    original = netlist.read_text()
+    top = netlists.root(original)
+    text, _ = netlists.without_shorted(emulation.shift_gate(original, 0, top=top), top)
     path = folder / "shifted.spice"
     path.write_text(text)
     return path, emulation.sources(text)

@@ -8,7 +8,7 @@ from tabcell.params import ParameterError
 from tabcell.primitives import MATCHED_SUFFIX, cap_array, on_grid, resistor_string
 from tabcell.primitives.mos_row import RING_WIDTH, Unit
 
-LAYOUT_FIELDS = {"dummies": int, "r1_segments": int, "rbias_segments": int}
+LAYOUT_FIELDS = {"dummies": int, "r1_segments": int, "rbias_segments": int, "folded": str}
 
 # The halves by their letter in the matched rows: A is the stressed half, B the reference.
 # Each maps the nets of its subcircuit that the top cell names.
@@ -114,6 +114,14 @@ def check(sizes):
             raise ParameterError(f"{name}.length = {sizes[name]['length']} um gives segments of {piece:g} um with "
                                  f"layout.{name}_segments = {segments}, which are off the {kit.GRID * 1000:g} nm grid "
                                  f"or below the rppd minimum")
+    for device in layout["folded"].split():
+        rows = [group for group in MATCHED if group[0] == device]
+        if not rows:
+            raise ParameterError(f"layout.folded names {device}, which leads no matched row "
+                                 f"({', '.join(group[0] for group in MATCHED)})")
+        if sizes["devices"][device]["fingers"] % 4:
+            raise ParameterError(f"layout.folded names {device}, whose {sizes['devices'][device]['fingers']} fingers "
+                                 f"do not split into two tiers of A B B A")
     units = sizes["integrator"]["c1_units"]
     if units % 2:
         raise ParameterError(f"integrator.c1_units = {units} must be even: C1 of each half fills two columns "
@@ -164,35 +172,42 @@ def _shared_unit(device, fingers):
 
 
 def matched_rows(sizes):
-    """Each matched row: its name, device kind, finger size and units from left to right.
+    """Each matched row: its name, device kind, finger size and its tiers of units from left to right.
 
     The units of a device are whole in the order A B where it has one finger, and halved in
     A B B A otherwise. A shared device of the row splits around them where it has an even
-    finger count and sits between them where it has an odd one.
+    finger count and sits between them where it has an odd one. A row that layout.folded
+    names is drawn in two tiers of A B B A inside its one ring, each with a quarter of each
+    device, and a shared device of an odd finger count sits in the lower tier.
     """
     rows = []
+    devices = sizes["devices"]
+    folded = sizes["layout"]["folded"].split()
     for group in MATCHED:
         own = [device for device in group if device not in SHARED_DEVICES]
         shared = [device for device in group if device in SHARED_DEVICES]
-        devices = sizes["devices"]
         halved = all(devices[device]["fingers"] % 2 == 0 for device in own)
-        parts = 2 if halved else 1
+        count = 2 if group[0] in folded else 1
+        parts = 2 * count if halved else 1
         sides = {half: [_core_unit(device, half, devices[device]["fingers"] // parts) for device in own]
                  for half in HALVES}
-        units = sides["A"] + sides["B"][::-1]
-        if halved:
-            units += sides["B"] + sides["A"][::-1]
-        for device in shared:
-            fingers = devices[device]["fingers"]
-            if fingers % 2 == 0:
-                end = _shared_unit(device, fingers // 2)
-                units = [end] + units + [end]
-            else:
-                middle = len(units) // 2
-                units = units[:middle] + [_shared_unit(device, fingers)] + units[middle:]
+        tiers = []
+        for tier in range(count):
+            units = sides["A"] + sides["B"][::-1]
+            if halved:
+                units += sides["B"] + sides["A"][::-1]
+            for device in shared:
+                fingers = devices[device]["fingers"]
+                if fingers % (2 * count) == 0:
+                    end = _shared_unit(device, fingers // (2 * count))
+                    units = [end] + units + [end]
+                elif tier == 0:
+                    middle = len(units) // 2
+                    units = units[:middle] + [_shared_unit(device, fingers)] + units[middle:]
+            tiers.append(units)
         size = devices[own[0]]
         rows.append({"name": "_".join(group), "kind": TRANSISTORS[own[0]][0], "width": size["width"],
-                     "length": size["length"], "units": units, "matched": True, "split": not halved and not shared})
+                     "length": size["length"], "tiers": tiers, "matched": True, "split": not halved and not shared})
     return rows
 
 
@@ -220,7 +235,7 @@ def mux_rows(sizes):
             pick = [_unit(kind, nets, size["fingers"]) for _, nets in sides["A"][kind]]
             mirror = [_unit(kind, nets, size["fingers"]) for _, nets in sides["B"][kind]][::-1]
             rows.append({"name": f"{instance}_{kind}", "kind": kind, "width": size["width"], "length": size["length"],
-                         "units": pick + mirror, "matched": False, "split": True})
+                         "tiers": [pick + mirror], "matched": False, "split": True})
     return rows
 
 
@@ -248,7 +263,7 @@ def shared_rows(sizes):
     rows = []
     for (group, kind, width, length), units in groups.items():
         name = f"{group}_{kind}_{round(width * 1000)}_{round(length * 1000)}"
-        rows.append({"name": name, "group": group, "kind": kind, "width": width, "length": length, "units": units,
+        rows.append({"name": name, "group": group, "kind": kind, "width": width, "length": length, "tiers": [units],
                      "matched": False})
     return rows
 
@@ -296,19 +311,47 @@ def _row_element(layout, kit, row, dummies):
     from tabcell.primitives.mos_row import draw_ring, draw_row
     from tabcell.primitives.painter import Painter
 
-    upper, lower = _tracks(row["units"], row.get("split", False))
+    # tiers stacked a ring width apart with their centres on one line
     suffix = MATCHED_SUFFIX if row["matched"] else "_row"
-    drawn = draw_row(layout, kit, row["name"], row["kind"], row["width"], row["length"], row["units"],
-                     dummies if row["matched"] else 0, upper, lower, suffix=suffix, clearance=RING_CLEARANCE)
+    tiers = row["tiers"]
+    group = layout.create_cell(row["name"] + suffix) if len(tiers) > 1 else None
+    pins, inner, centre, rungs = [], None, None, []
+    for index, units in enumerate(tiers):
+        upper, lower = _tracks(units, row.get("split", False))
+        name, tier_suffix = (f"{row['name']}_tier{index + 1}", "") if group else (row["name"], suffix)
+        drawn = draw_row(layout, kit, name, row["kind"], row["width"], row["length"], units,
+                         dummies if row["matched"] else 0, upper, lower, suffix=tier_suffix, clearance=RING_CLEARANCE)
+        x0, y0, x1, y1 = drawn["ring_inner"]
+        centre = drawn["centre"] if centre is None else centre
+        dx = _grid(centre - drawn["centre"], kit)
+        dy = 0.0 if inner is None else _grid(inner[3] + RING_WIDTH - y0, kit)
+        if inner is not None:
+            rungs.append(inner[3])
+        if group:
+            group.insert(db.DCellInstArray(drawn["cell"].cell_index(), db.DTrans(db.DVector(dx, dy))))
+        else:
+            group = drawn["cell"]
+        box = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        inner = box if inner is None else (min(inner[0], box[0]), inner[1], max(inner[2], box[2]), box[3])
+        pins += [Pin(net, y + dy, left + dx, right + dx, "Metal2") for net, y, left, right in drawn["pins"]]
     cell = layout.create_cell(f"{row['name']}_ringed")
-    cell.insert(db.DCellInstArray(drawn["cell"].cell_index(), db.DTrans()))
-    outer = draw_ring(Painter(layout, cell, kit), drawn["ring_inner"], row["kind"])
+    cell.insert(db.DCellInstArray(group.cell_index(), db.DTrans()))
+    paint = Painter(layout, cell, kit)
+    outer = draw_ring(paint, inner, row["kind"])
+
+    # a rung of tap between the tiers closes a ring around each and takes their rail connections
+    for y in rungs:
+        rung = (inner[0] - RING_WIDTH, y, inner[2] + RING_WIDTH, y + RING_WIDTH)
+        paint.box("Activ", *rung)
+        paint.box("Metal1", *rung)
+        paint.contacts(inner[0], y, inner[2], y + RING_WIDTH, pitch=0.40)
+        if row["kind"] == "nmos":
+            grow = kit.rule("pSD.c1")
+            paint.box("pSD", rung[0] - grow, y - grow, rung[2] + grow, y + RING_WIDTH + grow)
     box = outer
     if row["kind"] == "nmos":
         grow = kit.rule("pSD.c1")
         box = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    inner = drawn["ring_inner"]
-    pins = [Pin(net, y, left, right, "Metal2") for net, y, left, right in drawn["pins"]]
     pins.append(Pin(RAILS[row["kind"]], inner[1] - RING_WIDTH / 2, inner[0] - RING_WIDTH, inner[2] + RING_WIDTH, "Metal1"))
     return Element(row["name"], cell, box, pins)
 
