@@ -72,3 +72,18 @@ def test_schematic_ratio_matches_the_width_over_length_ratio(tmp_path):
     figures = spice.run(body, tmp_path, netlists=[ROOT / "build" / "netlist" / "current_mirror_test.spice"])
     assert figures["iin_ua"] == pytest.approx(10.0, rel=1e-3)
     assert figures["iout_ua"] / figures["iin_ua"] == pytest.approx(expected, rel=0.05)
+
+
+def test_the_strap_from_the_input_to_the_gates_sits_at_the_middle_of_the_row(tmp_path):
+    import klayout.db as db
+
+    from conftest import draw_cell, read_layout
+
+    layout = read_layout(draw_cell("current_mirror_test", tmp_path))
+    top = layout.top_cell()
+    diffusion = db.Region(top.begin_shapes_rec(layout.layer(*KIT.LAYERS["Activ"])))
+    gates = db.Region(top.begin_shapes_rec(layout.layer(*KIT.LAYERS["GatPoly"]))).merged()
+    devices = diffusion.interacting(gates).bbox().to_dtype(layout.dbu)
+    (strap,) = [polygon.bbox().to_dtype(layout.dbu)
+                for polygon in db.Region(top.begin_shapes_rec(layout.layer(*KIT.LAYERS["Metal3"]))).merged().each()]
+    assert strap.center().x == pytest.approx(devices.center().x, abs=0.01)

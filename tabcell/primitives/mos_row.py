@@ -167,13 +167,13 @@ def draw_row(layout, kit, name, device, width, length, units, dummies, drain_tra
     pins = []
     for terminals, found in ((("drain", "source"), upper_levels), (("gate",), lower_levels)):
         for track, y in found:
-            left, right = first, last
+            reach_left, reach_right = first, last
             if track in shared:
                 joined = [(start, end) for unit, _, _, _, start, end in placed
                           if unit is not None and track in [getattr(unit, terminal) for terminal in terminals]]
-                left, right = min(start for start, _ in joined), max(end for _, end in joined)
-            paint.box("Metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-            pins.append((track, y, left, right))
+                reach_left, reach_right = min(start for start, _ in joined), max(end for _, end in joined)
+            paint.box("Metal2", reach_left, y - TRACK_WIDTH / 2, reach_right, y + TRACK_WIDTH / 2)
+            pins.append((track, y, reach_left, reach_right))
 
     return {"cell": cell, "centre": right / 2, "ring_inner": ring_inner, "tracks": tracks, "pins": pins,
             "span": (first, last)}
