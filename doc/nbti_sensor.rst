@@ -139,7 +139,7 @@ Mtie rests because TIE is the NAND2 of TEST and MEAS, which is high in stress mo
 Benches
 -------
 
-Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.benches.NAME``, that edits the netlist that signoff gives it with ``shift_gate``, runs ngspice with one thread in its run folder and prints its figures as ``name = number``. It runs on the netlist that signoff extracts from the layout, and on the schematic under ``signoff sim ... --schematic``. Before it simulates, the bench leaves out every device whose terminals all lie on one net, the dummies of the matched rows, which carry no current and whose capacitances join a net to itself (``tabcell.netlist.without_shorted``). On the extraction of an earlier draw of this layout, whose rows were stacked in another order, a 50 ns transient at tt took 13.8 s without the dummies against 16.2 s with them, and OUTSTR at its end agreed to 1e-7 V. That comparison ran by hand and its deck was not kept. ``tests/test_netlist.py`` holds the waveform of a small row with and without its dummies to 1 uV. A bench exits non-zero when a simulation fails or leaves a figure out, and it leaves out a figure that is undefined, such as the linearity of a flat curve, so that its row reads unmet. The transients use the bench stimulus above with a 20 ps step, and read both outputs 2 ns after the seventh pulse. signoff's [spice] options set reltol to 1e-4.
+Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.benches.NAME``, that edits the netlist that signoff gives it with ``shift_gate``, runs ngspice with one thread in its run folder and prints its figures as ``name = number``. It runs on the netlist that signoff extracts from the layout, and on the schematic under ``signoff sim ... --schematic``. Before it simulates, the bench leaves out every device whose terminals all lie on one net, the dummies of the matched rows, which carry no current and whose capacitances join a net to itself (``tabcell.netlist.without_shorted``). On the extraction of an earlier draw of this layout, whose rows were stacked in another order, a 50 ns transient at tt took 13.8 s without the dummies against 16.2 s with them, and OUTSTR at its end agreed to 1e-7 V. The deck of that comparison was not kept. ``tests/test_netlist.py`` holds the waveform of a small row with and without its dummies to 1 uV. A bench exits non-zero when a simulation fails or leaves a figure out, and it leaves out a figure that is undefined, such as the linearity of a flat curve, so that its row reads unmet. The transients use the bench stimulus above with a 20 ps step, and read both outputs 2 ns after the seventh pulse. signoff's [spice] options set reltol to 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -278,12 +278,12 @@ The four runs shared the machine, so their times compare only roughly. At the ch
      - 0.729
      - 1.966
 
-The 20 ps step moves the gain by 0.17 % at tt and 0.03 % at ss_cold. The figures of the schematic under Results were made with the 10 ps step.
+The 20 ps step moves the gain by 0.17 % at tt and 0.03 % at ss_cold. The figures of the schematic under Results were made with the 10 ps step. On the extracted netlist of commit 042478b, with the 20 ps step and without the dummies, the whole ``signoff run signoff/nbti_sensor.toml`` took 949 s on eight cores and 74 minutes of one core: 548 s for the benches and 400 s for the four faults.
 
 Layout
 ------
 
-``tabcell/blocks/nbti_layout.py`` draws the sensor with the kit's SG13_dev PCells and its own wires, and ``make`` writes it to ``build/gds/nbti_sensor.gds`` with ``klayout -zz -r tools/draw.py -rd cell=nbti_sensor``. It reads every size from ``tabcell/params/nbti_sensor.toml``. The ``[layout]`` table there gives the finger count of the dummies and the segment counts of R1 and of each half of the bias resistor, so a change of sizes redraws the layout without a change of code. ``python -m tabcell.cells check nbti_sensor [FILE]``, which ``make`` runs first, refuses a size that can't be drawn and names the parameter.
+``tabcell/blocks/nbti_layout.py`` draws the sensor with the kit's SG13_dev PCells and its own wires, and ``make`` writes it to ``build/gds/nbti_sensor.gds`` with ``klayout -zz -r tools/draw.py -rd cell=nbti_sensor``. It reads every size from ``tabcell/params/nbti_sensor.toml``. The ``[layout]`` table there gives the finger count of the dummies, the segment counts of R1 and of each half of the bias resistor, and the matched rows drawn in two tiers, so a change of sizes redraws the layout without a change of code. ``python -m tabcell.cells check nbti_sensor [FILE]``, which ``make`` runs first, refuses a size that can't be drawn and names the parameter.
 
 Floorplan
 ~~~~~~~~~
@@ -396,14 +396,14 @@ The parts are stacked on one centre line. The shared control is at the bottom, t
      - 26.1
      - 8.1
      - 212
-   * - ``c1_array``
-     - 24.1
-     - 46.6
-     - 1123
    * - ``mtie``
      - 6.9
      - 5.3
      - 37
+   * - ``c1_array``
+     - 24.1
+     - 46.6
+     - 1123
    * - ``mhold``
      - 6.9
      - 5.7
@@ -413,9 +413,9 @@ The parts are stacked on one centre line. The shared control is at the bottom, t
      - 5.3
      - 37
    * - ``mcasc_mcascref``
-     - 60.1
-     - 7.7
-     - 464
+     - 35.3
+     - 13.3
+     - 470
    * - ``mcut``
      - 11.2
      - 6.4
@@ -433,16 +433,16 @@ The parts are stacked on one centre line. The shared control is at the bottom, t
      - 5.9
      - 51
    * - the cell
-     - 66.8
-     - 241.1
-     - 16105
+     - 41.6
+     - 246.7
+     - 10262
 
-The parts take about a quarter of the cell. Its width is set by the row of Mcasc, whose 20 fingers of each half make it 60 um wide, and the rails run outside it. The area stretch row of 400 um2 is missed by a factor of 40, and R1 and the bias resistor alone take about 1160 um2 of it.
+The parts take about two fifths of the cell. Drawn in one tier, the row of Mcasc, with 20 fingers in each half, was 60 um wide and made the cell 66.8 um wide and 16105 um2; in two tiers it is 35 um wide, and the resistor strings and the row of Mp2 and Mp3 now set the width with it. The area stretch row of 400 um2 is missed by a factor of 26, and R1 and the bias resistor alone take about 1160 um2.
 
 Matched rows
 ~~~~~~~~~~~~
 
-Each pair of like devices of the two halves is one matched row, whose cell name ends in ``_matched``: Mnm, Mni, Mn1, Mp1, Mpi, Mpm, Mn2 with the shared Mdiode, Mp2 with Mp3, Mtie, Mhold, Mpark, Mcasc with the shared Mcascref, Mcut and Mndisch. A is the stressed half and B the reference half. A device of one finger is whole in the order A B, and a device of an even finger count is halved in the order A B B A. Mp2 and Mp3 of each half sit side by side in each place of that order. A shared device with an even finger count is halved at both ends of its row (Mdiode), and one with an odd count sits in the middle (Mcascref). Each row has one dummy finger at both ends, whose terminals all join the ring.
+Each pair of like devices of the two halves is one matched row, whose cell name ends in ``_matched``: Mnm, Mni, Mn1, Mp1, Mpi, Mpm, Mn2 with the shared Mdiode, Mp2 with Mp3, Mtie, Mhold, Mpark, Mcasc with the shared Mcascref, Mcut and Mndisch. A is the stressed half and B the reference half. A device of one finger is whole in the order A B, and a device of an even finger count is halved in the order A B B A. Mp2 and Mp3 of each half sit side by side in each place of that order. A shared device with an even finger count is halved at both ends of its row (Mdiode), and one with an odd count sits in the middle (Mcascref). Each row has one dummy finger at both ends, whose terminals all join the ring. A row that ``layout.folded`` names is drawn in two tiers inside its one ring, each tier in the order A B B A with a quarter of each device and its own dummies, and a rung of tap between the tiers closes a ring around each. Mcasc is drawn so, with Mcascref in the middle of the lower tier.
 
 R1 of both halves is one rppd string of 12 segments of 25.55 um in the order A B B A, and the bias resistor is a second string whose two halves, A and B of the string, are joined in series. Both strings are turned by a quarter, so that each segment end has a height of its own. C1 is one cap_cmim array of 3 um units in the columns A B B A B A A B, two rows of each, with a ring of dummy units. That order is common-centroid and maps A onto B under a half turn of the array. The array has no tap ring of its own, because it sits above the transistors. Its Metal5 sheet of bottom plates is tied to VSS by via stacks on the rings of the nMOS rows beneath it.
 
@@ -453,7 +453,7 @@ Routing
 
 Every row carries its nets on Metal2 tracks, drains and sources above the devices and gates below, and every net joins its rows through one vertical Metal3 spine, so that a Metal2 track crosses only spines. The spines of the stressed half lie left of the centre line, and the spine of each partner net of the reference half lies at the mirrored place. Shared nets take the free place nearest their tracks. VDD and VSS run on both sides of the cell and join every ring on Metal2. The outputs rise from their rows to a via stack outside the bar of each half's C1, from Metal3 to TopMetal2. That stack is the only joint between a C1 and its output.
 
-In a row of A B the tracks of both halves lie at one height, each spanning its own units, so they are mirror images. In a row of A B B A each pair of tracks stacks about the most sensitive pair, A inside B, and a shared net of such a row gets a track at both ends, so that each half sees the same neighbours. The spines of node x keep 2.4 um from any other spine, and those of the other nets of the core and the bias 1.8 um, because the first extraction, with every spine at the 0.6 um pitch, gave RET 23 fF to MEASB over the height of the cell.
+In a row of A B the tracks of both halves lie at one height, each spanning its own units, so they are mirror images. In a row of A B B A each pair of tracks stacks about the most sensitive pair, A inside B, and a shared net of such a row gets a track at both ends, so that each half sees the same neighbours. The spines of node x keep 2.4 um from any other spine, and those of the other nets of the core and the bias 1.8 um, because the first extraction of this layout, with every spine at the 0.6 um pitch, gave RET 23 fF to MEASB over the height of the cell, which cancelled most of the lift that Mkick gives it when MEAS rises.
 
 Ports and labels
 ~~~~~~~~~~~~~~~~
@@ -473,7 +473,7 @@ The three layout faults are patches in ``tests/faults/`` that signoff applies to
    * - fault
      - patch changes
      - must fail
-     - run on commit a382598
+     - run on commit 042478b
    * - open_integrator_via
      - leaves out the via stack from OUTSTR up to the bar of its C1
      - lvs
@@ -490,7 +490,7 @@ The three layout faults are patches in ``tests/faults/`` that signoff applies to
 Wiring after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off run on commit a382598 extracted the wiring capacitance below from the layout (``build/signoff/nbti_sensor/netlists/nbti_sensor.spice``, the sum of the ``Cw`` elements on each net).
+The sign-off run on commit 042478b extracted the wiring capacitance below from the layout (``build/signoff/nbti_sensor/netlists/nbti_sensor.spice``, the sum of the ``Cw`` elements on each net).
 
 .. list-table::
    :header-rows: 1
@@ -511,15 +511,77 @@ The sign-off run on commit a382598 extracted the wiring capacitance below from t
      - 14.41
      - 13.45
    * - d2, the mirror gate
-     - 28.72
-     - 29.35
+     - 28.41
+     - 29.03
    * - output (``OUTSTR``, ``OUTREF``)
-     - 22.60
-     - 24.21
+     - 22.56
+     - 24.16
 
-Of the capacitance on node x, 2.78 fF lies between the two x nets. The two x nets differ by 4 %. RET carries 26.4 fF and VCASC 70.0 fF of wiring, most of the latter to VDD, which its decoupling device ties it to anyway.
+Of the capacitance on node x, 2.78 fF lies between the two x nets. The two x nets differ by 4 %. RET carries 26.4 fF and VCASC 59.2 fF of wiring, most of the latter to VDD, which its decoupling device ties it to anyway.
 
-The wiring of node x is more than the design tolerates. Design review V6 found that 2 fF more on each x takes the gain at ss_cold from 0.541 to 0.396 mV/mV on the schematic, and five separate ringed rows carry node x here over about 30 um of spine. The sensor repair that the robustness issues carry makes the gain tolerant of it (``tabcell:robustness:node_x``), and the figures after extraction stand in ``signoff/pending``.
+The wiring of node x is more than the design tolerates. Design review V6 found that 2 fF more on each x takes the gain at ss_cold from 0.541 to 0.396 mV/mV on the schematic, and five separate ringed rows carry node x here over about 30 um of spine. Making the gain tolerant of it is the repair that the second robustness issue asks for (``tabcell:robustness:node_x``). Until then the rows judged after extraction stand in ``signoff/pending`` with the figures below.
+
+.. list-table:: Rows after extraction, ``signoff run signoff/nbti_sensor.toml`` on commit 042478b
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - gain (mV/mV), worse load
+     - at least 0.5
+     - -0.0016
+     - -0.0005
+     - 0.137
+     - -0.0012
+     - -0.0019
+   * - linearity (% of span)
+     - at most 10
+     - 7.40
+     - 1.90
+     - 4.56
+     - 4.05
+     - 13.88
+   * - gain_temperature (%)
+     - at most 15
+     - 138
+     - 131
+     - 63
+     - 290
+     - 195
+   * - valid_time (ns)
+     - at most 100
+     - 147
+     - 253
+     - 1634
+     - 142
+     - 157
+   * - supply_current (uA)
+     - at most 25
+     - 38.0
+     - 34.8
+     - 45.0
+     - 37.6
+     - 38.3
+   * - reset (mV)
+     - at most 0.5
+     - 0.028
+     - 0.018
+     - 0.894
+     - 0.030
+     - 0.026
+   * - emulation (mV)
+     - at most 0.4
+     - below 1e-13
+     - below 1e-13
+     - below 1e-13
+     - below 1e-13
+     - below 1e-13
+
+The gain spread over the 40 samples at tt is 0.91 of its mean, since the mean gain is near zero. Only the emulation row is met, since it does not depend on the charge. The supply current rises by more than half against the schematic. That rise is not analysed yet; the wiring that every pulse charges in both halves is a likely part of it. These rows are left to the next issue, which judges every row after extraction, and to the robustness repair.
 
 Results
 -------
