@@ -278,7 +278,7 @@ The four runs shared the machine, so their times compare only roughly. At the ch
      - 0.729
      - 1.966
 
-The 20 ps step moves the gain by 0.17 % at tt and 0.03 % at ss_cold. The figures of the schematic under Results were made with the 10 ps step. On the extracted netlist of commit 042478b, with the 20 ps step and without the dummies, the whole ``signoff run signoff/nbti_sensor.toml`` took 949 s on eight cores and 74 minutes of one core: 548 s for the benches and 400 s for the four faults.
+The 20 ps step moves the gain by 0.17 % at tt and 0.03 % at ss_cold. The figures of the schematic under Results were made with the 10 ps step. On the extracted netlist of commit 042478b, with the 20 ps step and without the dummies, the whole ``signoff run signoff/nbti_sensor.toml`` took 949 s on eight cores and 74 minutes of one core: 548 s for the benches and 400 s for the four faults. ``.ci/run`` on a clean clone of commit dd77185, held to two cores with an empty HOME, took 2958 s: 91 s to build, 178 s for pytest, 476 s for the sizing check, 42 s for the primitives' sign-off and 2164 s for the sensor's.
 
 Layout
 ------

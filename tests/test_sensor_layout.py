@@ -206,22 +206,23 @@ def router(pins):
     return Router(None, KIT, pins, 0.0, 100.0, 12.0)
 
 
-def test_spines_whose_heights_overlap_keep_their_pitch():
-    pins = [Pin("one", 10.0, -1.0, 1.0, "Metal2"), Pin("one", 20.0, -1.0, 1.0, "Metal2"),
-            Pin("two", 15.0, -1.0, 1.0, "Metal2"), Pin("two", 25.0, -1.0, 1.0, "Metal2")]
+def two_spines(first, second):
+    """The places of two nets' spines, each net with pins at the two heights given."""
+    pins = [Pin(net, y, -1.0, 1.0, "Metal2") for net, heights in (("one", first), ("two", second)) for y in heights]
     routing = router(pins)
     routing.choose("one")
     routing.choose("two")
-    assert abs(routing.spines["one"] - routing.spines["two"]) >= nbti_layout.SPINE_PITCH - 1e-9
+    return routing.spines["one"], routing.spines["two"]
+
+
+def test_spines_whose_heights_overlap_keep_their_pitch():
+    one, two = two_spines((10.0, 20.0), (15.0, 25.0))
+    assert abs(one - two) >= nbti_layout.SPINE_PITCH - 1e-9
 
 
 def test_spines_apart_in_height_may_share_a_place():
-    pins = [Pin("one", 10.0, -1.0, 1.0, "Metal2"), Pin("one", 12.0, -1.0, 1.0, "Metal2"),
-            Pin("two", 20.0, -1.0, 1.0, "Metal2"), Pin("two", 22.0, -1.0, 1.0, "Metal2")]
-    routing = router(pins)
-    routing.choose("one")
-    routing.choose("two")
-    assert routing.spines["one"] == routing.spines["two"]
+    one, two = two_spines((10.0, 12.0), (20.0, 22.0))
+    assert one == two
 
 
 def test_a_net_of_the_stressed_half_mirrors_its_partner():

@@ -541,11 +541,10 @@ def via3(paint, x, y, pad=PAD):
 def layout(path=nbti_sensor.PARAMETERS):
     """The sensor drawn into a new layout, with its ports as Metal3 pins on the cell boundary."""
     import klayout.db as db
-    from tabcell import kits
     from tabcell.primitives.painter import Painter
 
     sizes = read(path)
-    kit = kits.load(sizes["kit"].NAME)
+    kit = sizes["kit"]
     drawing = db.Layout()
     drawing.dbu = kit.DBU
     drawing.technology_name = kit.TECHNOLOGY
