@@ -59,8 +59,13 @@ check-rings: $(RING_CELLS:%=build/gds/%.gds) $(VENV)/installed
 sizing-check: all
 	$(VENV)/bin/python -m tabcell.sizing --check --workers $(WORKERS)
 
-stress-bias: build/netlist/nbti_sensor.spice $(VENV)/installed
-	$(VENV)/bin/python -m tabcell.benches.stress_bias $<
+# the flat netlist that signoff extracts from the layout and simulates
+build/extracted/nbti_sensor.spice: build/gds/nbti_sensor.gds build/netlist/nbti_sensor.spice signoff/nbti_sensor.toml
+	signoff extract signoff/nbti_sensor.toml nbti_sensor
+
+stress-bias: build/netlist/nbti_sensor.spice build/extracted/nbti_sensor.spice $(VENV)/installed
+	$(VENV)/bin/python -m tabcell.benches.stress_bias build/netlist/nbti_sensor.spice
+	$(VENV)/bin/python -m tabcell.benches.stress_bias build/extracted/nbti_sensor.spice --schematic build/netlist/nbti_sensor.spice
 
 signoff: all
 	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml &&) true

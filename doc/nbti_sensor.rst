@@ -134,7 +134,31 @@ In stress mode no pMOS of the measured path may sit under stress except the stre
 
 Mtie rests because TIE is the NAND2 of TEST and MEAS, which is high in stress mode. Mcasc rests because the bias is off, so VCASC floats up towards VDD through the diode-connected Mcascref (T2). Mcut has its gate on CUT, which is low in stress mode, but both its diffusions sit at VSS with C1, and Mpark has its gate on PARK, which is high.
 
-``make check`` runs the check on the schematic at the five corners of the limits file (``make stress-bias``).
+``make check`` runs the check at the five corners of the limits file on the schematic and on the netlist that signoff extracts from the layout (``make stress-bias``). The extracted netlist is written by ``signoff extract signoff/nbti_sensor.toml nbti_sensor`` to ``build/extracted/nbti_sensor.spice``, and the check is called on it with ``--schematic build/netlist/nbti_sensor.spice``. Its transistors are single fingers with Magic's own names, so each pMOS finger is judged as the schematic device with the same gate net and the same two diffusion nets in either order, and a device takes the largest voltage of its fingers. A finger whose diffusions lie on one net and that matches no device is a dummy, carries no current and is left out. A finger that matches no device otherwise fails the check, and so does a device of the sets that no finger matches.
+
+.. list-table:: Worst pMOS that must rest, ``make stress-bias`` on the layout of commit 77af2a1, limit 0.60 V
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 0.162 V, Mcut of xstress
+     - 0.158 V, Mcut of xstress
+   * - ss_cold
+     - 0.261 V, Mcut of xreference
+     - 0.253 V, Mcut of xstress
+   * - ff_hot
+     - 0.157 V, Mcut of xstress
+     - 0.157 V, Mcut of xstress
+   * - sf
+     - 0.151 V, Mcut of xstress
+     - 0.148 V, Mcut of xstress
+   * - fs
+     - 0.174 V, Mcut of xstress
+     - 0.169 V, Mcut of xstress
+
+The two views agree within 10 mV at every device at tt. The stressed Mpi sees the full 1.2 V in both.
 
 Benches
 -------
@@ -187,7 +211,7 @@ Every bench of ``signoff/nbti_sensor.toml`` is a command, ``python3 -m tabcell.b
 
 The gain is the least-squares slope of Vdiff over 0, 10, 20, 30 and 40 mV, and the resolution is the shift that moves Vdiff by 1 mV on the slope between 0 and 0.5 mV. The zero-shift Vdiff of the mismatch bench is the offset of a fresh sensor. No row subtracts it. After the sign-off, ``python -m tabcell.benches.offsets`` collects it from every sample into ``build/signoff/nbti_sensor/spec/mismatch/offsets.txt`` with its mean and sigma, and ``make check`` fails when a sample is missing.
 
-The valid time runs from MEAS rising until Vdiff enters, for good, the band of 0.25 mV about its held value, which is Vdiff at the end of the 2 us hold, the longest MEAS-high time. The settle transient may take steps of up to 50 ps in the hold, where nothing switches. ``signoff/nbti_sensor.toml`` adds a printed row of its own, ``hold_vdiff_mismatch``, which runs the settle bench in 5 fixed-seed samples at tt and at ff_hot, where the hold leaks most, because a read-out may sample Vdiff at any time in the hold (design review S2 and U3). The row has no limit and gates nothing.
+The valid time runs from MEAS rising until Vdiff enters, for good, the band of 0.25 mV about its held value, which is Vdiff at the end of the 2 us hold, the longest MEAS-high time. The settle transient may take steps of up to 100 ps in the hold, where nothing switches. ``signoff/nbti_sensor.toml`` adds a printed row of its own, ``hold_vdiff_mismatch``, which runs the settle bench in 5 fixed-seed samples at tt and at ff_hot, where the hold leaks most, because a read-out may sample Vdiff at any time in the hold (design review S2 and U3). The row has no limit and gates nothing.
 
 ``signoff run`` does not run the timing bench, since no row reads it. It is run by hand::
 
@@ -465,7 +489,7 @@ Checks of the layout
 
 ``signoff run signoff/nbti_sensor.toml`` runs the kit's KLayout DRC deck and the LVS of signoff, which compares Magic's extraction with ``build/netlist/nbti_sensor.spice``, the netlist that the benches run. Both pass. ``make check-rings`` runs ``tabcell.checks.rings`` on the sensor's GDS too, and it passes with all 16 matched cells, the 14 rows and the two resistor strings, inside closed rings. ``tests/test_sensor_layout.py`` holds the generator to one instance of each matched row in a ring, to the port table on Metal3 pins at the boundary with no pin under an inner label, to the same Metal2, Metal3 and TopMetal2 on the nets of both halves, and to a refusal by name of an undrawable size.
 
-The three layout faults are patches in ``tests/faults/`` that signoff applies to a copy of the project.
+The layout faults are patches in ``tests/faults/`` that signoff applies to a copy of the project. The short_outputs patch has two entries in ``signoff/nbti_sensor.toml``, one for each check that it must fail.
 
 .. list-table::
    :header-rows: 1
@@ -486,6 +510,14 @@ The three layout faults are patches in ``tests/faults/`` that signoff applies to
      - draws the matched row of Mpi without its ring
      - the closed-ring check, ``make check-rings``
      - caught: mpi_matched is not inside a closed, contacted tap ring
+   * - short_outputs_lvs
+     - draws a Metal3 bridge between the pins of OUTSTR and OUTREF at the upper edge
+     - lvs
+     - RUN_SHORT_LVS
+   * - short_outputs_gain
+     - the same patch
+     - the gain row, on the extraction of the patched layout at every corner
+     - RUN_SHORT_GAIN
 
 Wiring after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~

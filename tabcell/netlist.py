@@ -173,3 +173,46 @@ def replace_subcircuit(text, name, body):
     if end is None:
         raise NetlistError(f"subcircuit {name} has no .ends")
     return "\n".join(lines[:start] + body.rstrip("\n").splitlines() + lines[end + 1:]) + "\n"
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+def value(text):
+    """A SPICE number with its scale suffix, such as 2.0212e-16 or 0.41f, as a float."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def capacitances(text, top=None):
+    """{(net, net): fF} of the capacitor elements of `top`, flattened, with each pair in sorted order.
+
+    Capacitors between the same two nets are summed, and one that joins a net to itself is left out.
+    """
+    top = top or root(text)
+    found = {}
+    for leaf in flatten(text, top):
+        if leaf.path.rsplit(".", 1)[-1][0].lower() != "c":
+            continue
+        if len(leaf.nets) != 2:
+            raise NetlistError(f"capacitor {leaf.path} has {len(leaf.nets)} nets")
+        if leaf.nets[0] == leaf.nets[1]:
+            continue
+        pair = tuple(sorted(leaf.nets))
+        found[pair] = found.get(pair, 0.0) + value(leaf.model) * 1e15
+    return found
+
+
+def net_capacitance(pairs, net):
+    """The total capacitance on `net` in fF and its share to each other net, largest first."""
+    shares = {}
+    for (first, second), farads in pairs.items():
+        if net in (first, second):
+            other = second if first == net else first
+            shares[other] = shares.get(other, 0.0) + farads
+    if not shares:
+        raise NetlistError(f"no capacitor lies on {net}")
+    return sum(shares.values()), dict(sorted(shares.items(), key=lambda item: -item[1]))

@@ -25,6 +25,10 @@ CORNERS = {
 }
 CROSSINGS = ("ss_hot", "ff_cold")
 SIZING_CONDITIONS = ("tt", "ss_cold", "ff_hot", "sf", "fs", "ff_cold")
+
+# The full search found the least readings at the committed count and one fewer at these two
+# conditions, ff_hot with no load and ss_cold with 50 fF, so the check in CI runs only there.
+CHECK_CONDITIONS = ("ff_hot", "ss_cold")
 TEMPERATURES = (-40, 0, 27, 85, 125)
 TIMING_CORNERS = ("tt", "ss_cold")
 TIMING_CHANGE = 0.05
@@ -358,6 +362,12 @@ def choose(figures, conditions=SIZING_CONDITIONS):
     return 1, readings(figures, 1, conditions)[0.0][1]
 
 
+def holds(figures, units, conditions=CHECK_CONDITIONS):
+    """Whether the rule keeps `units` of C1 at `conditions`: one unit fewer saturates the reading
+    and `units` does not."""
+    return (units == 1 or saturated(figures, units - 1, conditions)) and not saturated(figures, units, conditions)
+
+
 def worst_gains(figures, units):
     """The least predicted gain over every condition and both loads at `units`, with where it falls."""
     table = {(corner, load): predicted_gain(values["curves"], units * values["unit_ff"] + load)
@@ -643,20 +653,28 @@ def main(argv=None):
     sizes = nbti_sensor.read(PARAMETERS)
     committed = sizes["integrator"]["c1_units"]
     if arguments.check:
-        # the check needs only the two curves of the rule at the conditions that may size C1
-        figures = study(netlist, sizes, arguments.workers, conditions=SIZING_CONDITIONS, shifts=(0, RULE_SHIFT_MV),
+        # the check needs only the two curves of the rule at the conditions that set it
+        figures = study(netlist, sizes, arguments.workers, conditions=CHECK_CONDITIONS, shifts=(0, RULE_SHIFT_MV),
                         pulses=False)
-        units, condition = choose(figures)
-        if units != committed:
-            print(f"FAIL the parameter file holds {committed} C1 units, the sizing chooses {units} at {condition}")
+        where = " and ".join(CHECK_CONDITIONS)
+        for units in (committed - 1, committed):
+            if units >= 1:
+                least = readings(figures, units, CHECK_CONDITIONS)
+                print(f"{units} units at {where}: least gain {least[0.0][0]:.3f} mV/mV with no load ({least[0.0][1]}), "
+                      f"{least[LOAD_FF][0]:.3f} with {LOAD_FF:g} fF ({least[LOAD_FF][1]})")
+        if not holds(figures, committed):
+            print(f"FAIL at {where} the rule does not choose the {committed} C1 units of the parameter file")
             return 1
-        print(f"PASS the parameter file holds the {units} C1 units that the sizing chooses at {condition}")
+        print(f"PASS at {where} one unit fewer saturates the reading and the {committed} C1 units of the parameter file do not")
         return 0
 
     figures = study(netlist, sizes, arguments.workers)
     units, condition = choose(figures)
     print(f"C1: {units} units of {sizes['integrator']['c1_unit']} um ({units * figures[condition]['unit_ff']:.1f} fF "
           f"at {condition})")
+    setting = {where for _, where in readings(figures, max(units - 1, 1), SIZING_CONDITIONS).values()}
+    if not setting <= set(CHECK_CONDITIONS):
+        print(f"the rule is set at {', '.join(sorted(setting))}, so CHECK_CONDITIONS must name them for make sizing-check")
     for corner, values in figures.items():
         pulse = values["pulse"]
         print(f"{corner}: charge per pulse {values['charge_pc'] * 1e3:.1f} fC, Vmax {values['vmax']:.3f} V, "

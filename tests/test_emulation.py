@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from tabcell import emulation, netlist
 from tabcell.emulation import EmulationError
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
 
 
 def shifted_lines(text, shift_mv=40, **nets):
@@ -73,3 +77,23 @@ def test_two_tops_without_a_name_fail(cases):
 ])
 def test_pieces_of_a_net(net, name, expected):
     assert emulation.on_net(net, name) is expected
+
+
+def test_magic_rc_netlist_shifts_the_stressed_mpi_alone():
+    # design review P1: Magic's own names, with every net split into NET__k pieces
+    text = (FIXTURES / "magic_rc_excerpt.spice").read_text()
+    lines = shifted_lines(text)
+    assert emulation.sources("\n".join(lines)) == ["vshift_1"]
+    assert "vshift_1 shift_gate_1 str_in__label7xt5 dc 40m" in lines
+    shifted = [line for line in lines if "shift_gate_1" in line and not line.startswith("vshift")]
+    assert [line.split()[0] for line in shifted] == ["X61"]
+    for kept in ("X39 VDD__label0xt108 ref_in__label9xt5 ref_out__label10xt2", "X142 VDD__label0xt12",
+                 "X167 str_in__label7xt0", "X118 xstress_xcore_mid__a_n426_15946t1 str_in__label7xt3"):
+        assert any(line.startswith(kept) for line in lines), kept
+
+
+def test_magic_rc_netlist_reference_mpi_has_its_source_first():
+    # Magic wrote the reference Mpi with VDD as drain, so it is found only with the diffusions swapped
+    text = emulation.shift_gate((FIXTURES / "magic_rc_excerpt.spice").read_text(), 40, gate="ref_in", output="ref_out")
+    assert "X39 VDD__label0xt108 shift_gate_1 ref_out__label10xt2 VDD__label0xt31 sg13_lv_pmos" in text
+    assert emulation.sources(text) == ["vshift_1"]

@@ -133,3 +133,34 @@ meas tran fall find v(y) at=0.15n
     assert figures["reduced"]["fall"] == pytest.approx(figures["full"]["fall"], abs=1e-6)
     assert figures["reduced"]["late"] == pytest.approx(figures["full"]["late"], abs=1e-6)
     assert 0.1 < figures["full"]["fall"] < 1.1
+
+
+@pytest.mark.parametrize("text, expected", [("0.41f", 0.41e-15), ("2.0212e-16", 2.0212e-16), ("1.5p", 1.5e-12),
+                                            ("3meg", 3e6), ("12", 12.0), ("2uF", 2e-6)])
+def test_spice_numbers_with_their_scales(text, expected):
+    assert netlist.value(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["abc", "1.2.3", "", "f1"])
+def test_a_garbled_number_fails(text):
+    with pytest.raises(NetlistError, match="not a SPICE number"):
+        netlist.value(text)
+
+
+def test_capacitors_of_one_pair_add_in_either_order(cases):
+    pairs = netlist.capacitances((cases / "wiring_capacitors.spice").read_text())
+    assert pairs == pytest.approx({("OUTSTR", "VSS"): 1.5, ("OUTREF", "OUTSTR"): 0.25, ("OUTREF", "VSS"): 4.0})
+
+
+def test_the_largest_share_of_a_net_comes_first(cases):
+    pairs = netlist.capacitances((cases / "wiring_capacitors.spice").read_text())
+    total, shares = netlist.net_capacitance(pairs, "OUTSTR")
+    assert total == pytest.approx(1.75) and list(shares) == ["VSS", "OUTREF"]
+    total, shares = netlist.net_capacitance(pairs, "OUTREF")
+    assert total == pytest.approx(4.25) and list(shares) == ["VSS", "OUTSTR"]
+
+
+def test_a_net_without_capacitors_fails(cases):
+    pairs = netlist.capacitances((cases / "wiring_capacitors.spice").read_text())
+    with pytest.raises(NetlistError, match="no capacitor lies on str_out"):
+        netlist.net_capacitance(pairs, "str_out")

@@ -251,3 +251,22 @@ def test_the_worse_linearity_of_the_two_loads():
     assert sizing._worse(3.4, 1.2) == 3.4
     assert sizing._worse(None, 1.2) is None
     assert sizing._worse(1.2, None) is None
+
+
+def test_the_check_holds_only_the_chosen_count():
+    # 6 units saturate the clipped reading and 7 do not
+    figures = {"a": condition(10.0)}
+    assert sizing.holds(figures, 7, ("a",))
+    assert not sizing.holds(figures, 6, ("a",)) and not sizing.holds(figures, 8, ("a",))
+
+
+def test_the_check_holds_in_either_order_of_its_conditions():
+    heavy, light = condition(10.0), condition(5.0)
+    assert sizing.holds({"a": heavy, "b": light}, 7, ("a", "b"))
+    assert sizing.holds({"a": light, "b": heavy}, 7, ("b", "a"))
+    assert not sizing.holds({"a": heavy, "b": light}, 4, ("b", "a"))
+
+
+def test_the_check_needs_its_conditions():
+    with pytest.raises(SizingError, match="no charge curves at ss_cold"):
+        sizing.holds({"ff_hot": condition(10.0)}, 7)

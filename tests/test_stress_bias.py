@@ -3,6 +3,7 @@ import pytest
 from tabcell.benches import stress_bias
 from tabcell.benches.stress_bias import StressError
 from tabcell.blocks import nbti_sensor
+from tabcell.netlist import Leaf
 
 STRESSED = ["xstress.xcore.xmpi"]
 RESTING = ["xstress.xcore.xmp1", "xreference.xcore.xmpi"]
@@ -106,3 +107,38 @@ def test_every_set_of_the_generator_names_pmos_devices():
     assert {"xstress.xcore.xmcut", "xreference.xcore.xmpark", "xcontrol.xmtimer"} <= set(resting)
     with pytest.raises(Exception, match="nbti_other"):
         nbti_sensor.stress_sets("nbti_other")
+
+
+def leaf(path, nets, model=stress_bias.PMOS):
+    return Leaf(path, model, tuple(nets.split()), ())
+
+
+SCHEMATIC = [leaf("xstress.xcore.xmp1", "xstress.xcore.y str_out VDD VDD"),
+             leaf("xbias.xmdecouple", "VDD vcasc VDD VDD"),
+             leaf("xstress.xcore.xmn1", "n1 str_out y VSS", "sg13_lv_nmos")]
+
+
+def test_fingers_in_either_order_and_on_rc_pieces_are_one_device():
+    fingers = [leaf("X1", "xstress_xcore_y str_out VDD VDD"), leaf("X2", "VDD__label0xt3 str_out__label8xt1 xstress_xcore_y VDD")]
+    assert stress_bias.schematic_devices(fingers, SCHEMATIC) == {"X1": ["xstress.xcore.xmp1"], "X2": ["xstress.xcore.xmp1"]}
+
+
+def test_a_finger_of_no_schematic_device_fails():
+    with pytest.raises(StressError, match="X3 on xstress_xcore_y str_in VDD matches no device"):
+        stress_bias.schematic_devices([leaf("X3", "xstress_xcore_y str_in VDD VDD")], SCHEMATIC)
+
+
+def test_a_dummy_is_left_out_but_a_gate_capacitor_is_kept():
+    fingers = [leaf("X4", "VDD str_out VDD VDD"), leaf("X5", "VDD vcasc VDD VDD"), leaf("X6", "VSS VSS VSS VSS")]
+    assert stress_bias.schematic_devices(fingers, SCHEMATIC) == {"X5": ["xbias.xmdecouple"]}
+
+
+def test_an_extraction_without_pmos_fails():
+    with pytest.raises(StressError, match="no pMOS that carries current"):
+        stress_bias.schematic_devices([leaf("X7", "n1 str_out y VSS", "sg13_lv_nmos")], SCHEMATIC)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.5), (0.5, 0.2)])
+def test_a_device_takes_its_most_stressed_finger(first, second):
+    devices = {"X1": ["xstress.xcore.xmp1"], "X2": ["xstress.xcore.xmp1"]}
+    assert stress_bias.by_device({"X1": first, "X2": second}, devices) == {"xstress.xcore.xmp1": 0.5}

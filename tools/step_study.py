@@ -1,4 +1,5 @@
-"""Time and figures of the gain and settle benches at several time steps and tolerances, on the schematic."""
+"""Time and figures of the gain and settle benches at several time steps and tolerances, on the schematic
+or, with --netlist, on an extracted netlist."""
 import argparse
 import sys
 import time
@@ -7,18 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tabcell import kits, sizing  # noqa: E402
+from tabcell import sizing  # noqa: E402
 from tabcell.benches import gain, harness, sensor, settle  # noqa: E402
 
 RUNS = ROOT / "build" / "step_study"
-
-
-def header(folder, corner, reltol):
-    process, res, cap, temp = sizing.CORNERS[corner]
-    lines = kits.load("ihp-sg13g2").spice_model_lines(process, res, cap)
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines + [f".option reltol={reltol}", f".temp {temp}", ".param vdd=1.2"]) + "\n")
-    return path
 
 
 def main(argv=None):
@@ -34,27 +27,28 @@ def main(argv=None):
         return settle_study(arguments)
     for reltol in arguments.reltol:
         for step in arguments.steps:
-            folder = RUNS / f"{arguments.corner}_{reltol}_{step}"
+            folder = RUNS / arguments.netlist.parent.name / f"{arguments.corner}_{reltol}_{step}"
             folder.mkdir(parents=True, exist_ok=True)
             start = time.time()
-            worst, per_load = gain.figures_of(gain.run(folder, header(folder, arguments.corner, reltol), arguments.netlist,
-                                                       step))
+            vdiff = gain.run(folder, sensor.header(folder, arguments.corner, reltol), arguments.netlist, step)
+            worst, per_load = gain.figures_of(vdiff)
             seconds = time.time() - start
             transients = len(gain.SHIFTS_MV) * len(gain.LOADS_FF)
             print(f"{arguments.corner} reltol {reltol} step {step}: {seconds:.1f} s for {transients} transients; "
                   + ", ".join(f"{name} {value:.5g}" for name, value in worst.items() if value is not None)
-                  + "; " + ", ".join(f"{load} fF gain {row['gain']:.5g}" for load, row in per_load.items()))
+                  + "; " + ", ".join(f"{load} fF gain {row['gain']:.5g}" for load, row in per_load.items())
+                  + "; " + ", ".join(f"{load} fF Vdiff {curve[0]:.4f} to {curve[40]:.4f} mV" for load, curve in vdiff.items()))
     return 0
 
 
 def settle_study(arguments):
     for reltol in arguments.reltol:
         for tmax in arguments.tmax:
-            folder = RUNS / f"settle_{arguments.corner}_{reltol}_{tmax}"
+            folder = RUNS / arguments.netlist.parent.name / f"settle_{arguments.corner}_{reltol}_{tmax}"
             folder.mkdir(parents=True, exist_ok=True)
             start = time.time()
             shifted, sources = sensor.prepare(folder, arguments.netlist)
-            deck = sensor.deck("settle", header(folder, arguments.corner, reltol), shifted, sizing.LOAD_FF,
+            deck = sensor.deck("settle", sensor.header(folder, arguments.corner, reltol), shifted, sizing.LOAD_FF,
                                settle.control(sources, tmax))
             harness.run(folder, "settle", deck)
             figures = settle.figures_of(folder / settle.WAVES)

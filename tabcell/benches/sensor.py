@@ -1,4 +1,4 @@
-from tabcell import emulation, sizing
+from tabcell import emulation, kits, sizing
 from tabcell import netlist as netlists
 
 INSTANCE = "xdut vdd 0 meas test stress outstr outref nbti_sensor"
@@ -53,3 +53,12 @@ def required(labels):
 def label(value):
     """A figure name's part for a number such as 0.5 or -40."""
     return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+def header(folder, corner, reltol="1e-4", vdd=1.2):
+    """A header of the kit's models at one of the sizing's conditions, for studies outside signoff."""
+    process, res, cap, temp = sizing.CORNERS[corner]
+    lines = kits.load("ihp-sg13g2").spice_model_lines(process, res, cap)
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines + [f".option reltol={reltol}", f".temp {temp}", f".param vdd={vdd}"]) + "\n")
+    return path

@@ -6,9 +6,10 @@ HOLD_NS = 2000
 BAND_MV = 0.25
 WAVES = "settle.txt"
 
-# The hold has no edges after the seventh pulse, so the step may grow there up to TMAX. At
-# 200 ps Vdiff after the pulses moved by 4 % against the gain bench's 10 ps, at 50 ps by 0.1 %.
-TMAX = "50p"
+# The hold has no edges after the seventh pulse, so the step may grow there up to TMAX. On the
+# extracted netlist 100 ps moved the valid time by 3 ns and the hold change of Vdiff by 0.03 mV
+# against 50 ps at ff_hot, in half the time (doc/nbti_sensor.rst, Run time).
+TMAX = "100p"
 
 
 def control(sources, tmax=TMAX):

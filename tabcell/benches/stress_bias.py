@@ -88,6 +88,53 @@ def source_gate_voltages(leaves, ports, voltages):
     return found
 
 
+def base_net(net):
+    """A net of an extracted netlist without the __k suffix of an "rc" piece, in lower case."""
+    return net.lower().split("__")[0]
+
+
+def schematic_devices(extracted_leaves, schematic_leaves):
+    """{finger path: [schematic paths]} for every pMOS finger of an extracted netlist that carries current.
+
+    A finger belongs to the schematic devices with its gate net and the same two diffusion nets in
+    either order, after the schematic's inner nets are named as Magic names them (x1/n becomes x1_n).
+    Parallel devices of the schematic share such a signature, so a finger may belong to several.
+    A finger that belongs to no device fails, unless its two diffusions lie on one net: such a finger
+    carries no current, as the dummies at the ends of a row do, and is left out. A dummy with the
+    signature of a gate capacitor such as Mdecouple is judged with it, at the same voltage.
+    """
+    def signature(nets):
+        drain, gate, source = (base_net(netlists.flat_name(net)) for net in nets[:3])
+        return gate, frozenset((drain, source))
+
+    devices = {}
+    for leaf in schematic_leaves:
+        if leaf.model.lower() == PMOS:
+            devices.setdefault(signature(leaf.nets), []).append(leaf.path)
+    found = {}
+    for leaf in extracted_leaves:
+        if leaf.model.lower() != PMOS:
+            continue
+        key = signature(leaf.nets)
+        if key not in devices and len(key[1]) == 1:
+            continue
+        if key not in devices:
+            raise StressError(f"the extracted pMOS {leaf.path} on {' '.join(leaf.nets[:3])} matches no device of the schematic")
+        found[leaf.path] = devices[key]
+    if not found:
+        raise StressError("the extracted netlist has no pMOS that carries current")
+    return found
+
+
+def by_device(voltages, devices):
+    """The source-gate voltage of each schematic device: the largest of its fingers."""
+    found = {}
+    for finger, paths in devices.items():
+        for path in paths:
+            found[path] = max(found.get(path, voltages[finger]), voltages[finger])
+    return found
+
+
 def classify(path, stressed, resting, allowed):
     if path in stressed:
         return "stressed Mpi"
@@ -113,8 +160,12 @@ def judge(voltages, stressed, resting, allowed, limit=LIMIT):
     return Verdict(voltages, classes, worst, failures)
 
 
-def check(netlist, cell, corner, folder):
-    """The stress-mode operating point of `cell` at one corner, judged."""
+def check(netlist, cell, corner, folder, schematic=None):
+    """The stress-mode operating point of `cell` at one corner, judged.
+
+    With `schematic`, the text of the schematic netlist, `netlist` is an extraction of it, and each
+    finger is judged as the schematic device that it belongs to.
+    """
     cells = netlists.subcircuits(netlist)
     if cell not in cells:
         raise StressError(f"the netlist has no subcircuit {cell}")
@@ -126,7 +177,13 @@ def check(netlist, cell, corner, folder):
     spice.run(body(cell, ports), folder, netlists=[folder / "cells.spice"], **sizing._corner(corner))
     if not (folder / LISTING).exists():
         raise StressError(f"ngspice wrote no {LISTING} in {folder}")
-    voltages = source_gate_voltages(netlists.flatten(netlist, cell), ports, read_listing((folder / LISTING).read_text()))
+    leaves = netlists.flatten(netlist, cell)
+    if schematic is not None:
+        devices = schematic_devices(leaves, netlists.flatten(schematic, cell))
+        leaves = [leaf for leaf in leaves if leaf.path in devices]
+    voltages = source_gate_voltages(leaves, ports, read_listing((folder / LISTING).read_text()))
+    if schematic is not None:
+        voltages = by_device(voltages, devices)
     return judge(voltages, *nbti_sensor.stress_sets(cell))
 
 
@@ -142,12 +199,15 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--cell", choices=tuple(nbti_sensor.SIDES), default="nbti_sensor")
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
+    parser.add_argument("--schematic", type=Path, help="the schematic netlist of an extracted NETLIST")
     arguments = parser.parse_args(argv)
     text = arguments.netlist.read_text()
+    schematic = arguments.schematic.read_text() if arguments.schematic else None
+    view = "extracted" if schematic else "schematic"
     failed = False
     for corner in arguments.corners:
-        verdict = check(text, arguments.cell, corner, RUNS / arguments.cell / corner)
-        print(f"{arguments.cell} in stress mode at {corner}, MEAS and STRESS low")
+        verdict = check(text, arguments.cell, corner, RUNS / f"{arguments.cell}_{view}" / corner, schematic)
+        print(f"{arguments.cell} ({view}) in stress mode at {corner}, MEAS and STRESS low")
         print(table(verdict))
         path, value = verdict.worst
         print(f"worst device that must rest: {path} at {value:.3f} V, limit {LIMIT:.2f} V")
@@ -155,7 +215,7 @@ def main(argv=None):
             print(f"FAIL {failure}")
         failed = failed or bool(verdict.failures)
         print()
-    print("FAIL" if failed else "PASS", f"stress-mode bias of {arguments.cell} at {', '.join(arguments.corners)}")
+    print("FAIL" if failed else "PASS", f"stress-mode bias of {arguments.cell} ({view}) at {', '.join(arguments.corners)}")
     return 1 if failed else 0
 
 
