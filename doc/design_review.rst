@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. The fourth (U1 to U3) lists the three rows that the sensor as first built missed on the schematic, found by its sign-off run and by runs on copies of it. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The last section lists the cases that the sensor's layout must hold. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
+The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. The fourth (U1 to U3) lists the three rows that the sensor as first built missed on the schematic, found by its sign-off run and by runs on copies of it. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The last two sections list the cases that the sensor's layout and its extraction must hold. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
 
 First review
 ------------
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-Each case held for the plan as written. S1 and S2 were first simulated on one sensor half, whose sizing report ``doc/nbti_half_sizing.rst`` gives the figures, and S1 to S3 are now checked by the sensor's benches on its schematic. S4 waits for the crossing study, which is open in ``signoff/pending``.
+Each case held for the plan as written. S1 and S2 were first simulated on one sensor half, whose sizing report ``doc/nbti_half_sizing.rst`` gives the figures, and S1 to S3 are now checked by the sensor's benches on its schematic. S4 is covered by the crossing study on the extracted sensor, which has run once; its gain misses the row there as at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ Each case held for the plan as written. S1 and S2 were first simulated on one se
      - The remaining corner crossings, such as ss at 125 C, are checked with "the shortest bench", which is a .dc bench without test pulses. A gain that falls to 0.45 mV/mV at ss and 125 C would pass the gain row at ss_cold, the temperature row and the emulation row, and the corners would count as closed.
      - serious
      - The gain bench, with all its shifts, is the one run at every remaining crossing, and it is repeated on the final extracted netlist.
-     - The crossing study (``tabcell:crossings:nbti_sensor``).
+     - The crossing study: the gain bench on the extracted netlist at ss at 125 C, ff at -40 C, and at 1.08 and 1.32 V at tt, ss_cold and ff_hot, with the commands in ``doc/nbti_sensor.rst`` (Results after layout, Crossings). It runs outside CI.
 
 Third review
 ------------
@@ -169,7 +169,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - In the slow-ramp regime the charge rises towards cold, so ff at -40 C carries more charge than ff_hot, where C1 was sized. A drawable candidate reached 825 mV there against a Vmax near 0.73 V, and gave 0.450 mV/mV at ss and 125 C against 0.534 at ss_cold.
      - serious
      - C1 is sized at the condition that needs the most units, ff at -40 C among them, and the gain is reported at ss at 125 C and ff at -40 C beside the five corners.
-     - ``tabcell.sizing`` and its report ``doc/nbti_half_sizing.rst``; the crossing study on the extracted sensor (``tabcell:crossings:nbti_sensor``).
+     - ``tabcell.sizing`` and its report ``doc/nbti_half_sizing.rst``; the crossing study on the extracted sensor (``doc/nbti_sensor.rst``, Results after layout, Crossings).
 
 Fourth review
 -------------
@@ -230,3 +230,28 @@ The sensor's layout must hold the three cases below. They come from the plan's l
      - serious
      - The three planted faults open_integrator_via, narrow_spacing and drop_guard_ring are patches in ``tests/faults/`` that say in their first lines that they are deliberate test bugs. The first drops the only via stack from OUTSTR to its C1, the second adds a Metal1 tab M1.b less 10 nm from the ring above, with the rule read from the kit module, and the third draws the row of Mpi without its ring.
      - The ``[[fault]]`` entries of ``signoff/nbti_sensor.toml``: LVS must fail the first, DRC the second, and ``make check-rings`` the third, which it does by naming mpi_matched.
+
+After extraction
+----------------
+
+Every row of the sensor is judged on the netlist that signoff extracts from the layout with Magic. The two cases below must hold there, and each names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - The emulation finds the stressed Mpi by its nets. Magic's flat netlist names a net by the top cell's label and, with "rc" parasitics, splits it into ``NET__k`` pieces, and it writes source and drain of a finger in the order of the drawing. A selection that reads only the schematic's names and order would shift no finger, or only some of them, and every bench on the extraction would read a sensor with less shift than it was given.
+     - serious
+     - ``shift_gate`` matches a net by its pieces and takes either order of the diffusions, and fails when it selects no device.
+     - ``tests/test_emulation.py`` on ``tests/fixtures/magic_rc_excerpt.spice``, an excerpt of Magic's own "rc" netlist of the sensor: only the stressed Mpi is shifted, and the reference Mpi, which Magic wrote with VDD first, is found when its nets are named. The emulation row of ``signoff run`` passes on the extracted netlist.
+   * - P2
+     - A short between OUTSTR and OUTREF, such as a Metal3 bridge where both pins leave the upper edge, makes both outputs one net, so Vdiff is zero at every shift while each output alone still looks sound.
+     - serious
+     - The planted fault ``tests/faults/short_outputs.patch`` draws that bridge in the layout generator. It has two ``[[fault]]`` entries in ``signoff/nbti_sensor.toml``.
+     - LVS must fail ``short_outputs_lvs``, and the gain row, run at every corner on the extraction of the patched layout, must fail ``short_outputs_gain``. The first is caught on commit 797cef9. The second can catch nothing while the extracted gain fails without it, so it stands in ``signoff/pending``. On the patched layout signoff refuses to extract the cell, since two of its ports are one net, so the gain row gets no value there rather than a gain of zero (``doc/nbti_sensor.rst``, Checks of the layout).

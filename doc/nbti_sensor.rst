@@ -304,6 +304,130 @@ The four runs shared the machine, so their times compare only roughly. At the ch
 
 The 20 ps step moves the gain by 0.17 % at tt and 0.03 % at ss_cold. The figures of the schematic under Results were made with the 10 ps step. On the extracted netlist of commit 042478b, with the 20 ps step and without the dummies, the whole ``signoff run signoff/nbti_sensor.toml`` took 949 s on eight cores and 74 minutes of one core: 548 s for the benches and 400 s for the four faults. ``.ci/run`` on a clean clone of commit dd77185, held to two cores with an empty HOME, took 2958 s: 91 s to build, 178 s for pytest, 476 s for the sizing check, 42 s for the primitives' sign-off and 2164 s for the sensor's.
 
+The step was studied again on the extracted netlist of the layout of commit 77af2a1, with ``python tools/step_study.py --netlist build/extracted/nbti_sensor.spice --corner CORNER --steps STEP``. On that netlist the gain is near zero at tt and ss_cold, so the table gives Vdiff at 0 and 40 mV of shift with the 50 fF load beside the gain, and ff_hot, the one corner with a clear gain, decides. The runs shared eight cores with up to nine other simulations, so their times compare only roughly.
+
+.. list-table:: Gain bench on the extracted netlist, reltol 1e-4
+   :header-rows: 1
+
+   * - corner
+     - step
+     - time of 12 transients (s)
+     - gain (mV/mV)
+     - Vdiff at 0 and 40 mV, 50 fF (mV)
+   * - tt
+     - 10 ps
+     - 238
+     - -0.00158
+     - 14.944, 14.898
+   * - tt
+     - 20 ps
+     - 149
+     - -0.00159
+     - 14.945, 14.899
+   * - tt
+     - 40 ps
+     - 96
+     - -0.00164
+     - 14.948, 14.901
+   * - tt
+     - 80 ps
+     - 84
+     - -0.00172
+     - 14.948, 14.898
+   * - ss_cold
+     - 20 ps
+     - 157
+     - -0.00050
+     - 14.089, 14.074
+   * - ss_cold
+     - 40 ps
+     - 105
+     - -0.00050
+     - 14.091, 14.076
+   * - ss_cold
+     - 80 ps
+     - 77
+     - -0.00052
+     - 14.093, 14.078
+   * - ff_hot
+     - 10 ps
+     - 205
+     - 0.13627
+     - 38.931, 44.419
+   * - ff_hot
+     - 20 ps
+     - 154
+     - 0.13706
+     - 38.920, 44.440
+   * - ff_hot
+     - 40 ps
+     - 92
+     - 0.14134
+     - 38.765, 44.450
+   * - ff_hot
+     - 80 ps
+     - 79
+     - 0.14908
+     - 38.530, 44.524
+
+At ff_hot the 20 ps step moves the gain by 0.6 % against 10 ps, and 40 ps by 3.7 %, so the benches keep 20 ps. A transient on the extracted netlist is not limited by its step alone, since 80 ps takes about half of the time of 20 ps.
+
+The settle bench holds MEAS high for 2 us, and its 15 runs took the largest share of the sign-off. Its largest step was studied on the same netlist with ``python tools/step_study.py --bench settle --netlist build/extracted/nbti_sensor.spice --corner CORNER --tmax TMAX``.
+
+.. list-table:: Settle bench on the extracted netlist, reltol 1e-4, 20 ps step
+   :header-rows: 1
+
+   * - corner
+     - largest step
+     - time (s)
+     - valid time (ns)
+     - hold change of Vdiff (mV)
+     - held Vdiff (mV)
+   * - tt
+     - 50 ps
+     - 115
+     - 147.13
+     - -0.1464
+     - 14.753
+   * - tt
+     - 100 ps
+     - 61
+     - 147.13
+     - -0.1464
+     - 14.750
+   * - tt
+     - 200 ps
+     - 34
+     - 147.11
+     - -0.1479
+     - 14.749
+   * - ff_hot
+     - 50 ps
+     - 109
+     - 1634.3
+     - 4.480
+     - 48.905
+   * - ff_hot
+     - 100 ps
+     - 54
+     - 1637.6
+     - 4.506
+     - 49.015
+   * - ff_hot
+     - 200 ps
+     - 33
+     - 1629.9
+     - 4.518
+     - 49.261
+
+The settle bench now takes steps of up to 100 ps. Against 50 ps it moves the valid time by 3 ns and the hold change of Vdiff by 0.03 mV at ff_hot, in half the time, while 200 ps moves the held Vdiff by 0.36 mV, more than the 0.25 mV band of the valid time.
+
+The sizing check in ``make check`` runs the charge curves only at ff_hot and ss_cold, where the full search found the least readings with no load and with 50 fF at the committed 8 units and at 7 (``doc/nbti_half_sizing.rst``). It checks that 7 units saturate the reading there and 8 do not. ``python -m tabcell.sizing --check --workers 2`` took 153 s on commit 797cef9, on a machine shared with other runs, against 476 s for the earlier check at six conditions. The full search prints a line when the conditions that set the rule are no longer these two.
+
+With the settle bench at 100 ps and the two faults of short_outputs added, the whole ``signoff run signoff/nbti_sensor.toml`` on commit 797cef9 took 940 s on eight cores: 409 s for the benches and 522 s for the six faults. The halve_c1 fault took 514 s of that, since it runs the gain bench at every corner, while short_outputs_gain ends within seconds, because signoff does not extract its layout.
+
+The extraction keeps signoff's default detail, parasitics "c": wiring capacitance without wire resistance. For a comparison, ``parasitics = "rc"`` was set in a copy of the configuration and ``signoff extract signoff/nbti_sensor.toml nbti_sensor`` run on the layout of commit 77af2a1. The netlist grew from 1188 to 5715 lines with 2756 wire resistors. ``python tools/step_study.py --netlist build/extracted/nbti_sensor.spice --corner tt --steps 20p`` on it took 457 s for the six transients with no load, against about 75 s on the "c" netlist, and gave Vdiff of 20.054 mV at 0 mV of shift and 19.991 mV at 40 mV, against 20.067 and 20.004 mV. The wire resistance moves Vdiff by 0.013 mV there and makes every transient about six times slower, which the 60 minutes of CI can't hold, so "c" is kept.
+
 Layout
 ------
 
@@ -497,7 +621,7 @@ The layout faults are patches in ``tests/faults/`` that signoff applies to a cop
    * - fault
      - patch changes
      - must fail
-     - run on commit 042478b
+     - run on commit 797cef9
    * - open_integrator_via
      - leaves out the via stack from OUTSTR up to the bar of its C1
      - lvs
@@ -513,107 +637,301 @@ The layout faults are patches in ``tests/faults/`` that signoff applies to a cop
    * - short_outputs_lvs
      - draws a Metal3 bridge between the pins of OUTSTR and OUTREF at the upper edge
      - lvs
-     - RUN_SHORT_LVS
+     - caught: the ports OUTSTR and OUTREF are shorted
    * - short_outputs_gain
      - the same patch
      - the gain row, on the extraction of the patched layout at every corner
-     - RUN_SHORT_GAIN
+     - not judged: the gain row fails without the fault, and on the patched layout signoff refuses to extract the cell because its ports OUTSTR and OUTREF are shorted, so the row has no value there
 
 Wiring after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off run on commit 042478b extracted the wiring capacitance below from the layout (``build/signoff/nbti_sensor/netlists/nbti_sensor.spice``, the sum of the ``Cw`` elements on each net).
+signoff extracts the layout with Magic into a flat netlist with a wiring capacitor between each pair of nets that have one, and no wire resistance (parasitics "c"), and every bench of the sensor runs on that netlist. ``python tools/wiring_study.py wiring --nets NET ...`` sums the capacitors on each net of ``build/extracted/nbti_sensor.spice``, which ``signoff extract signoff/nbti_sensor.toml nbti_sensor`` writes. On the layout of commit 797cef9, which is drawn as on commit 042478b, it gives the figures below. The sum for OUTSTR was repeated with ``awk`` over the ``C`` lines of the netlist and agreed to 0.01 fF.
 
-.. list-table::
+.. list-table:: Wiring capacitance of the sensor's nets
    :header-rows: 1
 
    * - net
      - stressed half (fF)
      - reference half (fF)
+     - largest share
    * - node x (``str_out``, ``ref_out``)
      - 7.33
      - 7.63
+     - 2.78 fF between the two
    * - inverter input (``str_in``, ``ref_in``)
      - 7.05
      - 7.11
+     - 2.2 and 2.5 fF to VSS
    * - y
      - 4.34
      - 4.73
+     - 2.0 and 2.2 fF to n1
    * - n1
      - 14.41
      - 13.45
+     - 3.92 fF between the two
    * - d2, the mirror gate
      - 28.41
      - 29.03
+     - 11.95 fF between the two
+   * - d3, the drain of Mp3
+     - 38.71
+     - 41.19
+     - 11.4 and 12.1 fF to d4
+   * - d4, the drain of Mcasc
+     - 26.47
+     - 28.96
+     - 7.5 and 6.3 fF to VCASC
    * - output (``OUTSTR``, ``OUTREF``)
      - 22.56
      - 24.16
+     - 6.19 fF between the two
 
-Of the capacitance on node x, 2.78 fF lies between the two x nets. The two x nets differ by 4 %. RET carries 26.4 fF and VCASC 59.2 fF of wiring, most of the latter to VDD, which its decoupling device ties it to anyway.
+Of the shared nets, RET carries 26.4 fF and VCASC 59.2 fF, most of the latter to VDD, which its decoupling device ties it to anyway. The control nets carry the most: MEASB 96.5 fF, LIFT 80.2 fF, CUT 70.5 fF, PARK 58.3 fF and TIE 48.6 fF, largely between each other, since their spines run beside each other over the height of the cell. In all the extraction holds 820 fF of wiring, 101 fF of it on the nodes inside the two resistor strings.
 
-The wiring of node x is more than the design tolerates. Design review V6 found that 2 fF more on each x takes the gain at ss_cold from 0.541 to 0.396 mV/mV on the schematic, and five separate ringed rows carry node x here over about 30 um of spine. Making the gain tolerant of it is the repair that the second robustness issue asks for (``tabcell:robustness:node_x``). Until then the rows judged after extraction stand in ``signoff/pending`` with the figures below.
+Results after layout
+--------------------
 
-.. list-table:: Rows after extraction, ``signoff run signoff/nbti_sensor.toml`` on commit 042478b
+Every row of the specification is judged on the extracted netlist by ``signoff run signoff/nbti_sensor.toml``. On the layout of commit 797cef9 only the emulation row holds. The charge of both halves is lost in the extraction, for the reason given below, so every row that depends on it fails. These rows stand in ``signoff/pending`` with their figures until the robustness repair of node x.
+
+.. list-table:: Rows after layout, ``signoff run signoff/nbti_sensor.toml`` on commit 797cef9, against the schematic under Results
    :header-rows: 1
 
    * - row
      - limit
+     - after layout, worst
+     - schematic, worst
+   * - gain (mV/mV), worse load
+     - at least 0.5
+     - -0.0019 at fs
+     - 0.541 at ss_cold
+   * - linearity (% of span), worse load
+     - at most 10
+     - 13.9 at fs
+     - 1.47 at ff_hot
+   * - gain_spread, 40 samples at tt
+     - at most 0.05
+     - 0.91
+     - 0.0328
+   * - gain_temperature (%)
+     - at most 15
+     - 290 at sf
+     - 13.1 at sf
+   * - valid_time (ns)
+     - at most 100
+     - 1638 at ff_hot
+     - 36.8 at ss_cold
+   * - supply_current (uA)
+     - at most 25
+     - 45.0 at ff_hot
+     - 24.4 at ff_hot
+   * - reset (mV)
+     - at most 0.5
+     - 0.894 at ff_hot
+     - 0.309 at ff_hot
+   * - emulation (mV)
+     - at most 0.4
+     - below 1e-13, met
+     - below 1e-13
+   * - resolution (mV), stretch
+     - at most 0.5
+     - 10.3 at ff_hot, not measured at the other corners, whose gain is near zero
+     - 1.96 at ss_cold
+   * - stress_power (uW), stretch
+     - at most 1
+     - 0.600 at ff_hot, met
+     - 0.330 at ff_hot
+   * - area (um2), stretch
+     - at most 400
+     - 10262
+     - none
+   * - leak_sensitivity, printed only
+     - none
+     - -1.35 to 8.64
+     - -1.42 to 8.53
+
+.. list-table:: Rows after layout at each corner, the same run
+   :header-rows: 1
+
+   * - row
      - tt
      - ss_cold
      - ff_hot
      - sf
      - fs
    * - gain (mV/mV), worse load
-     - at least 0.5
      - -0.0016
      - -0.0005
      - 0.137
      - -0.0012
      - -0.0019
-   * - linearity (% of span)
-     - at most 10
+   * - linearity (% of span), worse load
      - 7.40
      - 1.90
      - 4.56
      - 4.05
      - 13.88
    * - gain_temperature (%)
-     - at most 15
      - 138
      - 131
      - 63
      - 290
      - 195
    * - valid_time (ns)
-     - at most 100
      - 147
      - 253
-     - 1634
+     - 1638
      - 142
      - 157
    * - supply_current (uA)
-     - at most 25
      - 38.0
      - 34.8
      - 45.0
      - 37.6
      - 38.3
    * - reset (mV)
-     - at most 0.5
      - 0.028
      - 0.018
      - 0.894
      - 0.030
      - 0.026
    * - emulation (mV)
-     - at most 0.4
      - below 1e-13
      - below 1e-13
      - below 1e-13
      - below 1e-13
      - below 1e-13
+   * - stress_power (uW), stretch
+     - 0.380
+     - 0.351
+     - 0.600
+     - 0.385
+     - 0.377
+   * - leak_sensitivity, printed only
+     - 7.01
+     - -1.35
+     - 8.56
+     - 8.64
+     - 5.56
 
-The gain spread over the 40 samples at tt is 0.91 of its mean, since the mean gain is near zero. Only the emulation row is met, since it does not depend on the charge. The supply current rises by more than half against the schematic. That rise is not analysed yet; the wiring that every pulse charges in both halves is a likely part of it. These rows are left to the next issue, which judges every row after extraction, and to the robustness repair.
+The schematic's figures come from the run on commit ff1c238 given under Results. The emulation row holds because ``shift_gate`` finds the stressed Mpi in Magic's netlist (design review P1), and it does not depend on the charge. The printed row ``hold_vdiff_mismatch`` gives -0.60 to -0.08 mV at tt and 3.48 to 9.75 mV at ff_hot over its 5 samples.
+
+Gain at tt against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the gain bench gives 0.705 mV/mV on the schematic and -0.0016 mV/mV after extraction, both with the 20 ps step and the 50 fF load. The capacitance that the layout adds on OUT would lower the gain only by its share of the total. C1 is 8 units of 13.98 fF at tt, 111.8 fF, from the sizing's unit run. Each output carries 16.4 fF of wiring to other nets and 6.19 fF to the other output, which the difference of the outputs sees twice, so about 28.8 fF in all. With the 50 fF load the gain falls by the factor 161.8 / 190.6 = 0.849, to 0.598 mV/mV, and with no load by 111.8 / 140.6 = 0.795, from 1.015 to 0.807. ``python tools/wiring_study.py bench --corner tt OUTSTR=16.37 OUTREF=17.97 OUTSTR,OUTREF=6.19`` adds these capacitors to the schematic and gives 0.599 and 0.810 mV/mV. The capacitance on OUT therefore explains a loss of 15 %, and the rest of the loss is a finding.
+
+``tools/wiring_study.py bench --extraction build/extracted/nbti_sensor.spice`` adds every wiring capacitor of the extraction between nets of the schematic to the schematic, 719 fF, and leaves out the 101 fF on the nodes inside the resistor strings. At tt it gives -0.0017 mV/mV, and Vdiff of 14.93 mV at 0 mV of shift and 14.88 mV at 40 mV with 50 fF, against -0.0016 mV/mV, 14.95 and 14.90 mV from the extracted netlist. The wiring capacitance thus accounts for the whole loss, and the transistors as Magic extracts them, finger by finger with their own diffusion areas, add nothing measurable to it.
+
+.. list-table:: Gain at tt with parts of the extraction's wiring added to the schematic, ``python tools/wiring_study.py bench --corner tt --extraction build/extracted/nbti_sensor.spice [--only NET ...] [--without NET ...]``
+   :header-rows: 1
+
+   * - wiring added
+     - gain with 50 fF (mV/mV)
+     - gain with no load (mV/mV)
+   * - none
+     - 0.705
+     - 1.015
+   * - on node x of both halves only
+     - 0.328
+     - 0.474
+   * - on n1 of both halves only
+     - 0.426
+     - 0.611
+   * - on d2 of both halves only
+     - 0.377
+     - 0.541
+   * - on node x, n1 and d2 only
+     - 0.907
+     - 1.307
+   * - on node x, n1, d2 and the outputs only
+     - 0.778
+     - 1.056
+   * - all but node x
+     - -0.040
+     - -0.056
+   * - all but CUT, PARK and TIE
+     - 0.806
+     - 1.090
+   * - all but MEASB and LIFT
+     - 0.009
+     - 0.012
+   * - all
+     - -0.0012
+     - -0.0017
+
+No single net explains the loss. Transient runs of the gain deck at 0 mV of shift on the schematic and on the extracted netlist, probing the nets of the stressed half in the fourth TEST-low window, from 27.5 to 30 ns, show where the charge is lost. These runs used a deck written for the purpose that was not kept. On the schematic TIE rises within 0.1 ns of TEST falling, node x rises from about 28.0 ns and reaches 0.83 V at 29.0 ns, y falls, n1 rises to 0.45 V and d2 falls to 0.63 V, so Mn2 and the mirror carry the charge for about the last 1 ns of the window. After extraction the inverter input falls about 0.2 ns later and TIE takes about 1 ns to rise, and node x reaches only 0.44 V at 29.0 ns and 0.83 V at 29.9 ns. y does not fall before TEST rises at 30 ns, n1 stays near 0.34 V, d2 stays near 1.0 V, and no charge reaches C1. The semi-inverter turns the slope of node x into a pulse only when x crosses its threshold inside the window, so a delay of a few hundred picoseconds in the logic nets and a slower ramp of x together remove the whole pulse, while either alone, as in the table, leaves part of it. The outputs then hold only what the control nets couple into them when MEAS rises. LIFT, which rises by 1.2 V then, has 2.97 fF to OUTREF and 0.97 fF to OUTSTR. Over the 186 and 184 fF of the two outputs with the 50 fF load that difference alone gives about 13 mV, near the 15 mV at which Vdiff sits at every shift.
+
+The gain of the sensor thus depends on a timing margin inside each TEST-low window that the layout's wiring uses up. Making the reading tolerant of it is the repair of node x that the second robustness issue carries (``tabcell:robustness:node_x``, design review V6).
+
+One layout attempt was run on a copy of the project. With the spines of MEAS, TEST, MEASB, LIFT, TIE, CUT, PARK and SLOW 1.8 um from any other spine, as for the analog nets, the cell kept its size, and CUT fell to 30.6 fF, PARK to 36.2 fF, TIE to 26.8 fF, MEASB to 49.4 fF and LIFT to 33.1 fF. The gain on its extraction, by ``python tools/step_study.py --netlist build/extracted/nbti_sensor.spice --corner C --steps 20p``, was -0.0006 mV/mV at tt, -0.0007 at ss_cold and 0.175 at ff_hot, so the change was not kept.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The supply bench gives 38.0 uA at tt and 45.0 uA at ff_hot after extraction, against 17.3 and 24.4 uA on the schematic. ``python tools/wiring_study.py bench --bench supply --corner C --extraction build/extracted/nbti_sensor.spice`` gives 38.5 uA at tt and 45.4 uA at ff_hot for the schematic with the extraction's wiring added, and 17.3 and 24.4 uA without it, so the wiring accounts for the rise. By hand, the nets that switch with every TEST pulse draw about 160 fC from VDD in each period: TIE with 48.6 fF swings fully, LIFT is held at VDD against the 29.1 fF that couples it to TEST, the inverter inputs and the multiplexer nets add about 26.6 fF, node x and y about 24 fF, and s3 about 25.5 fF with a swing of some 0.4 V. Over seven periods that is 1.1 pC, or about 32 uA averaged over the 35 ns from MEAS rising to the end of the seventh pulse. The estimate is of the same size as the rise of about 21 uA, which is smaller also because the extracted sensor no longer draws the mirror current that the schematic's pulses carry.
+
+Hold at ff_hot
+~~~~~~~~~~~~~~
+
+At ff_hot the outputs after the seventh pulse sit at 0.077 V (OUTSTR) and 0.121 V (OUTREF) after extraction, against 0.585 V and 0.613 V on the schematic. Over the 2 us hold they rise by 51.3 and 55.8 mV, and Vdiff by 4.48 mV, against 9.85, 9.99 and 0.148 mV on the schematic (``signoff sim signoff/nbti_sensor.toml settle --corner ff_hot``, with and without ``--schematic``, on the sizes of commit 77af2a1 with the 50 ps step of that commit). On the schematic nearly all of the rise comes in the first 50 ns, while the charge left on the drain of Mp3 flows out before the timer opens Mcut, and each output then rises by 1.4 mV to the end. After extraction the outputs rise by 33.7 and 39.5 mV in those first 50 ns and by a further 17.6 and 16.3 mV to the end, most of it before 500 ns, and Vdiff falls by about 0.3 mV per us from 1 us on. The drains of Mp3 and Mcasc carry 38.7 to 41.2 fF and 26.5 to 29.0 fF of wiring, which may hold the larger charge of the tail, and outputs held near VSS may draw more leakage than at the schematic's 0.6 V. Neither was separated by a run. The valid time of 1638 ns at ff_hot comes from this drift, which moves Vdiff out of the 0.25 mV band about its final value.
+
+Crossings
+~~~~~~~~~
+
+The gain bench, with all its shifts and both loads, was run on the extraction of the layout of commit 77af2a1 at the two temperature crossings and at both ends of the stretch supply window (design review S4 and T10). Each command ran in its own copy of the project.
+
+.. list-table:: Gain after layout at the crossings (mV/mV)
+   :header-rows: 1
+
+   * - crossing
+     - 50 fF
+     - no load
+     - linearity, worse load (%)
+     - command
+   * - ss at 125 C
+     - -0.0003
+     - -0.0004
+     - 4.7
+     - ``signoff sim signoff/nbti_sensor.toml gain --corner ss_cold --at temp=125``
+   * - ff at -40 C
+     - 0.093
+     - 0.131
+     - 9.3
+     - ``signoff sim signoff/nbti_sensor.toml gain --corner ff_hot --at temp=-40``
+   * - tt at 1.08 V
+     - -0.0005
+     - -0.0006
+     - 4.3
+     - ``signoff sim signoff/nbti_sensor.toml gain --corner tt --at vdd=1.08,1.32``
+   * - tt at 1.32 V
+     - -0.043
+     - -0.058
+     - 4.0
+     - the same
+   * - ss_cold at 1.08 V
+     - 0.00002
+     - 0.00002
+     - 11.6
+     - ``signoff sim signoff/nbti_sensor.toml gain --corner ss_cold --at vdd=1.08,1.32``
+   * - ss_cold at 1.32 V
+     - -0.0002
+     - -0.0002
+     - 28.6
+     - the same
+   * - ff_hot at 1.08 V
+     - 0.058
+     - 0.080
+     - 15.0
+     - ``signoff sim signoff/nbti_sensor.toml gain --corner ff_hot --at vdd=1.08,1.32``
+   * - ff_hot at 1.32 V
+     - 0.233
+     - 0.331
+     - 1.1
+     - the same
+
+The gain misses its row at every crossing, as at the five corners. Only the fast process collects some charge, and more of it at the higher supply, where node x rises faster. The crossings will be run again on the layout that the robustness repair draws.
 
 Results
 -------
@@ -730,7 +1048,7 @@ The worse load is 50 fF for the gain at every corner. Without a read-out load th
      - 0.990
      - ``signoff sim signoff/nbti_sensor.toml gain --schematic --corner ff_hot --at temp=-40``
 
-At ss at 125 C the margin on the gain row is 2 %. The crossing study that the plan asks for on the extracted netlist is still open (``tabcell:crossings:nbti_sensor``).
+At ss at 125 C the margin on the gain row is 2 %. The same crossings on the extracted netlist are under Results after layout.
 
 Mismatch
 --------

@@ -12,7 +12,7 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
 | one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` by its effect on the reading at the corners and two crossings, see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; layout generator with a matched row in its own ring for each pair of like devices, DRC and LVS clean in `signoff run`, every matched row inside a closed ring; on the schematic every row of the specification is met at the five corners (the gain spread misses its limit at ss_cold, 8.2 % against 5 %, outside CI); after extraction the wiring of node x (7.3 fF) takes the gain to about zero, so the rows judged on the extracted netlist stand open in `signoff/pending`; see `doc/nbti_sensor.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; layout generator with a matched row in its own ring for each pair of like devices, DRC and LVS clean in `signoff run`, every matched row inside a closed ring; on the schematic every row of the specification is met at the five corners (the gain spread misses its limit at ss_cold, 8.2 % against 5 %, outside CI); after extraction the wiring delays node x and the logic nets until no charge reaches C1 in the TEST-low window, so only the emulation row holds and the other rows stand open in `signoff/pending`; the stress-mode check passes on the extracted netlist too; see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -33,11 +33,15 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
     make              # creates .venv and .venv-hdl21, then builds every netlist and layout into build/
     make check-rings  # fails unless every matched pair of the test cells and the sensor lies in a closed tap ring
-    make stress-bias  # fails unless every pMOS of the sensor's measured path but the stressed Mpi rests in stress mode
+    make stress-bias  # fails unless every pMOS of the sensor's measured path but the stressed Mpi rests in stress mode, on the schematic and the extraction
     make check        # make, the ring check, pytest, the sizing and stress-mode checks, signoff run on both configurations, and the offset table
     signoff sim signoff/nbti_sensor.toml gain --schematic --corner tt   # a sensor bench on the schematic
     signoff sim signoff/nbti_sensor.toml timing --schematic   # TEST timing and STRESS level, which no row reads
     .venv/bin/python tools/step_study.py --steps 10p 20p --reltol 1e-4 1e-5   # the gain bench at several steps and tolerances
+    .venv/bin/python tools/step_study.py --netlist build/extracted/nbti_sensor.spice --bench settle --tmax 50p 100p   # the same on the extraction
+    signoff extract signoff/nbti_sensor.toml nbti_sensor   # writes the extracted netlist to build/extracted/, as make stress-bias does
+    .venv/bin/python tools/wiring_study.py wiring --nets OUTSTR OUTREF   # the wiring capacitance of nets in the extraction
+    .venv/bin/python tools/wiring_study.py bench --corner tt --extraction build/extracted/nbti_sensor.spice   # the gain bench on the schematic with the extraction's wiring added
     klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png   # the floorplan picture and the area of each part
     .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40   # the half's gain spread and offset
@@ -47,7 +51,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 `signoff/nbti_half.toml` is a design configuration of one sensor half for `signoff sim`. It has no locked limits, and `make check` does not run it.
 
-`make check` is the test command, and `.ci/run` calls it. Its sizing check reruns the charge measurements of `tabcell.sizing` and fails unless they choose the C1 that the parameter file holds. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
+`make check` is the test command, and `.ci/run` calls it. Its sizing check reruns the charge measurements of `tabcell.sizing` at ff_hot and ss_cold, the two conditions that set the rule in the full search, and fails unless one unit fewer than the C1 of the parameter file saturates the reading and that C1 does not. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
 
 The netlists come from Hdl21 7.0 and ihp-hdl21 7.0, both from PyPI, in `.venv-hdl21`. `make` builds that environment with the first of `python3.12`, `python3.11` and `python3` that is version 3.11 or 3.12, and stops at once with one line naming those versions when none is (`make HDL21_INTERPRETERS=...` gives other candidates). Every size is written with its unit prefix (`w='1000n'`), because the kit's subcircuits read a bare number in metres.
 
