@@ -189,7 +189,7 @@ The sensor as first built, at commit 2402b82, missed the gain row at every corne
      - C1 was sized so that the seventh pulse stays below the output at which the charge per pulse has fallen by 2 %, at the condition of most charge. That gave 11 units, and the gain at ss_cold was 0.334 mV/mV, while 5 units met the row at every corner. The rule guarded a bend of the curve that this integrator does not show: when it saturates the gain collapses and the line stays straight.
      - serious
      - The sizing defines saturation by the reading. It predicts the gain at each count with no load and with 50 fF, and C1 saturates when the least no-load gain falls below the least loaded gain. The count is the fewest units that do not saturate, found by counting down, and the report gives the least gain at one unit fewer and more. The aim of 10 % margin on the gain row is not met, see the sensor's results.
-     - ``tests/test_sizing.py`` tests the rule just past its limit, in both orders, with missing and garbled curves, and the count-down. ``make sizing-check`` reruns the sizing. The gain bench in ``signoff run`` judges the row at the five corners, and ``signoff sim ... gain --at temp=...`` gives the two crossings.
+     - ``tests/test_sizing.py`` tests the rule just past its limit, in both orders, with missing and garbled curves, and the count-down. ``make sizing-check`` reruns the rule at ff_hot and ss_cold, where it is set, for the committed count and one fewer. The gain bench in ``signoff run`` judges the row at the five corners, and ``signoff sim ... gain --at temp=...`` gives the two crossings.
    * - U2
      - At sf the gain changed by 21.7 % from -40 to 125 C. Node x nearly completes its ramp at -40 C in both halves, so the shift makes less difference there, and the gain rose from 0.336 mV/mV at -40 C to 0.423 at 125 C.
      - serious

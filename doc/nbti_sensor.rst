@@ -422,7 +422,7 @@ The settle bench holds MEAS high for 2 us, and its 15 runs took the largest shar
 
 The settle bench now takes steps of up to 100 ps. Against 50 ps it moves the valid time by 3 ns and the hold change of Vdiff by 0.03 mV at ff_hot, in half the time, while 200 ps moves the held Vdiff by 0.36 mV, more than the 0.25 mV band of the valid time.
 
-The sizing check in ``make check`` runs the charge curves only at ff_hot and ss_cold, where the full search found the least readings with no load and with 50 fF at the committed 8 units and at 7 (``doc/nbti_half_sizing.rst``). It checks that 7 units saturate the reading there and 8 do not. ``python -m tabcell.sizing --check --workers 2`` took 153 s on commit 797cef9, on a machine shared with other runs, against 476 s for the earlier check at six conditions. The full search prints a line when the conditions that set the rule are no longer these two.
+The sizing check in ``make check`` runs the charge curves only at ff_hot and ss_cold. The study of the check run over all six sizing conditions, by a script written for the purpose that was not kept, found the least readings at 7 units at ff_hot with no load (0.500 mV/mV) and at ss_cold with 50 fF (0.640), and at the committed 8 units both at ss_cold (0.821 and 0.583). The report of the full search gives the same 0.500 mV/mV at 7 units (``doc/nbti_half_sizing.rst``), and the check prints these four figures. It checks that 7 units saturate the reading at the two conditions and 8 do not. ``python -m tabcell.sizing --check --workers 2`` took 153 s on commit 797cef9, on a machine shared with other runs, against 476 s for the earlier check at six conditions. The full search prints a line when the conditions that set the rule are no longer these two.
 
 With the settle bench at 100 ps and the two faults of short_outputs added, the whole ``signoff run signoff/nbti_sensor.toml`` on commit 797cef9 took 940 s on eight cores: 409 s for the benches and 522 s for the six faults. The halve_c1 fault took 514 s of that, since it runs the gain bench at every corner, while short_outputs_gain ends within seconds, because signoff does not extract its layout.
 
