@@ -26,8 +26,9 @@ CORNERS = {
 CROSSINGS = ("ss_hot", "ff_cold")
 SIZING_CONDITIONS = ("tt", "ss_cold", "ff_hot", "sf", "fs", "ff_cold")
 
-# The full search found the least readings at the committed count and one fewer at these two
-# conditions, ff_hot with no load and ss_cold with 50 fF, so the check in CI runs only there.
+# Over the six sizing conditions the least readings at the committed count and one fewer fall at
+# ff_hot with no load and at ss_cold with 50 fF, so the check in CI runs only at these two. The
+# full search prints a line when that changes.
 CHECK_CONDITIONS = ("ff_hot", "ss_cold")
 TEMPERATURES = (-40, 0, 27, 85, 125)
 TIMING_CORNERS = ("tt", "ss_cold")
