@@ -1,5 +1,5 @@
-"""Wiring capacitance of chosen nets in an extracted netlist, and the gain bench on the schematic with
-such capacitance added, so that a change of gain after extraction can be traced to the nets that carry it."""
+"""Wiring capacitance of chosen nets in an extracted netlist, and the gain or supply bench on the schematic
+with such capacitance added, so that a change after extraction can be traced to the nets that carry it."""
 import argparse
 import sys
 from pathlib import Path
