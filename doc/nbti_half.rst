@@ -213,7 +213,19 @@ The searches of attempts 6 to 9 rank each candidate by ``tools/conversion_search
    * - 12
      - The sizes of the whole sensor against gain, temperature and supply together, with the cut of attempt 10, by ``tools/sensor_screen.py``, which runs the sensor with one C1 unit drawn and the rest of C1 and the load as ideal capacitors, so that one run gives every C1 count. Searches ``tools/sensor_screen.py --search 2 25 --start tools/screen_starts/w1.toml``, stopped after 23 rounds, and ``--search 4 19 --start tools/screen_starts/z4.toml`` and ``--search 5 19 --start tools/screen_starts/z4.toml``, each changing one size a round; then single changes by hand from the best of search 5, which led to ``tools/screen_starts/h1.toml``. The committed sizes are h1 with Mndisch of two fingers, for the reset row (commit ff1c238)
      - The screen scored the start w1 at 0.588 mV/mV at its worst condition, ss_hot with 50 fF, with C1 of 8 units, but at 28.5 uA, above the supply row. Search 2 kept candidates of up to 0.59 mV/mV near 28.4 uA and up to 0.62 mV/mV above 30 uA. Searches 4 and 5 started from z4, which scored 0.488 mV/mV at 25.0 uA and 10.6 %, and search 5 came to 0.510 mV/mV at 24.97 uA and 9.5 %. The supply at ff_hot of the half breaks down into about 1.9 uA in Mpi, 1.1 in Mp1, 1.2 to 2.4 in Mp2, 2.9 to 3.9 in the output stage, 2.4 in the multiplexer, 3.5 to 4.1 in the bias and 1 in the control. A narrower Mcascref with Mcasc and fewer Mdiode fingers scaled the bias down, and a wider Mcut and Mhold raised the headroom at ff_hot. Mn1's width trades gain against supply. The sign-off figures of the committed sensor are under Where the design stands.
+   * - 13
+     - Studies of issue 22 on commit 376c1ec, each a netlist written by ``python tools/netlist_variant.py build/netlist/nbti_sensor.spice OUT CHANGE...`` and run by ``python tools/wiring_study.py bench --schematic OUT --corner C --vdd V``, with ``--extraction build/extracted/nbti_sensor.spice`` where the figure is after layout. The figures were made with working copies of these two tools, which were then committed with the same changes under the names used here. Gains are the worse of the two loads, in mV/mV
+     - After layout, the TIE wiring is the largest single cause: without its capacitors the extraction reads 0.597 at tt, 0.266 at ff_hot and 0 at ss_cold. TIE rises about 1 ns after TEST falls, while mhold has already joined s3 to VDD, so mtie pulls d2 towards VDD at the start of each pulse. ``tie_driver=1200`` alone gives 0.032 at tt, and with ``hold_gate=600``, which turns mhold on only after TIE has risen, a probe with a local inverter in place of the NAND2 gave 0.40 at tt and 0.32 at ff_hot. Every variant stays at 0 at ss_cold, where node x reaches 0.86 V at the end of the TEST-low time against 1.11 V on the schematic, and the headroom table shows that the semi-inverter there runs on the charge of y alone. On the schematic, ``split_bias=16 rbias.length=700000`` (the bias resistor fed from VDD and VCASC set by its own branch) raised ss_cold at 1.14 V from 0.317 to 0.374 and ss at 125 C from 0.511 to 0.592, but ff_hot at 1.26 V fell from 0.609 to 0.324 as C1 saturated; with 1100 um the gain fell at every condition (ss_cold 0.288). ``vcasc_kick=4000,1000,4`` lowered ss_cold at 1.2 V to 0.506 and at 1.14 V to 0.268. ``tie_driver=1200 hold_gate=600`` on the schematic gave 0.002 at ss_cold and 1.14 V. None was kept; the committed sizes are those of attempt 12.
 
+
+Headroom
+--------
+
+``tools/headroom.py`` solves two operating points of the schematic and lists, for each branch from VDD down, what each device needs of the supply: a diode its gate-source voltage, a current source its saturation voltage and a switch the drop across it. The bias resistor takes what the rest leaves, which sets the bias current. Between pulses MEAS and TEST are high. In a pulse TEST is held low, node x of both halves is held at 0.7 V and both outputs at 0.6 V. The semi-inverter conducts only while Mp1 and Mn1 are both on, so that branch needs the threshold of each, with the source of Mn1 lifted to the R1 return. The table below is written by ``python tools/headroom.py --corner ss_cold --vdd 1.14 --out 0.6 --x 0.7 --write doc/headroom_ss_cold.rst``, and ``tests/test_headroom.py`` holds it against a fresh operating point within 30 mV.
+
+.. include:: headroom_ss_cold.rst
+
+Two branches run out of supply at ss_cold. The bias stacks the diode-connected Mcascref and Mdiode, 0.93 V of the 1.14 V, so the bias resistor keeps only 0.092 V, against 0.137 V at 1.2 V, and the bias current falls by a third. The semi-inverter needs the threshold of Mp1, that of Mn1 and the return, 1.35 V, which is more than the supply even at 1.2 V (1.36 V there). At ss_cold Mp1 and Mn1 are therefore never on together, and the charge of each pulse comes from the charge that y holds when Mn1 turns on. At tt and 1.2 V the same branch leaves 0.091 V. The mirror and the output stage leave more than 0.3 V at ss_cold and 1.14 V.
 
 Where the design stands
 -----------------------

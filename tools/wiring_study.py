@@ -84,20 +84,21 @@ def run_bench(arguments):
         described = (f"the wiring of {arguments.extraction.name}" + "".join(f" less {net}" for net in arguments.without)
                      + (f" on {', '.join(arguments.only)}" if arguments.only else "")
                      + f" ({sum(found.values()):.1f} fF; {unknown:.1f} fF on nets that the schematic lacks left out)")
-    folder = RUNS / arguments.bench / arguments.corner / name
+    folder = RUNS / arguments.bench / f"{arguments.corner}_{arguments.vdd:g}" / arguments.schematic.stem / name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "schematic.spice"
     netlist.write_text(added(arguments.schematic.read_text(), pairs))
-    header = sensor.header(folder, arguments.corner)
+    header = sensor.header(folder, arguments.corner, vdd=arguments.vdd)
     if arguments.bench == "supply":
         shifted, _ = sensor.prepare(folder, netlist)
         harness.run(folder, "supply", supply.deck(header, shifted))
-        figures = supply.figures_of(folder / supply.WAVES, 1.2)
-        print(f"{arguments.corner}, added {described}: supply {figures['idd_meas_ua']:.2f} uA while MEAS is high")
+        figures = supply.figures_of(folder / supply.WAVES, arguments.vdd)
+        print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic.stem}, added {described}: "
+              f"supply {figures['idd_meas_ua']:.2f} uA while MEAS is high")
         return 0
     vdiff = gain.run(folder, header, netlist)
     worst, per_load = gain.figures_of(vdiff)
-    print(f"{arguments.corner}, added {described}: gain {worst['gain_mv_per_mv']:.4f} mV/mV; "
+    print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic.stem}, added {described}: gain {worst['gain_mv_per_mv']:.4f} mV/mV; "
           + ", ".join(f"{load} fF: gain {row['gain']:.4f}, Vdiff {vdiff[load][0]:.2f} to {vdiff[load][40]:.2f} mV"
                       for load, row in per_load.items()))
     return 0
@@ -114,6 +115,7 @@ def main(argv=None):
     schematic.add_argument("--bench", choices=("gain", "supply"), default="gain")
     schematic.add_argument("--corner", default="tt", choices=sizing.CORNERS)
     schematic.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    schematic.add_argument("--vdd", type=float, default=1.2)
     schematic.add_argument("add", nargs="*", help="NET=fF to VSS, or NET,NET=fF between two nets")
     schematic.add_argument("--extraction", type=Path, help="add every capacitor of this extracted netlist")
     schematic.add_argument("--without", nargs="+", default=[], help="nets whose capacitors the extraction does not add")
