@@ -12,7 +12,7 @@ TABLE = ROOT / "doc" / "headroom_ss_cold.rst"
 
 
 def bias_values(vcasc=0.569, top=0.452, ret=0.360, vdd=1.14):
-    values = {"vdd": vdd, "xbias.top": top, "ret": ret}
+    values = {headroom.voltage(net): volts for net, volts in (("vdd", vdd), ("xbias.top", top), ("ret", ret))}
     for path, vgs, vds, vdss, vth in (("xbias.xmcascref", -(vdd - vcasc), -(vdd - vcasc), -0.147, -0.434),
                                       ("xbias.xmbias", -vcasc, -(vcasc - top), -0.104, -0.519),
                                       ("xbias.xmdiode", ret, ret, 0.086, 0.421)):
@@ -44,11 +44,6 @@ def test_the_tightest_branch_is_the_one_with_least_margin(order):
     margins = {"first": 0.21, "second": -0.05}
     rows = {name: {"margin": margins[name]} for name in order}
     assert headroom.tightest(rows) == "second"
-
-
-def test_a_garbled_print_line_fails():
-    with pytest.raises(headroom.HeadroomError, match="unreadable"):
-        headroom.parse("v(xdut.ret) = nan-ish")
 
 
 def test_a_table_without_rows_or_with_a_word_for_a_number_fails(bias_only):

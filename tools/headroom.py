@@ -5,16 +5,14 @@ Headroom of each branch of the sensor from operating points of the schematic: be
 gate-source, drain-source and saturation voltages, and what the branch leaves of VDD.
 """
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tabcell import kits, sizing, spice  # noqa: E402
-from tabcell.benches import sensor  # noqa: E402
+from tabcell import sizing  # noqa: E402
+from tabcell.benches import harness, sensor  # noqa: E402
 
 SCHEMATIC = ROOT / "build" / "netlist" / "nbti_sensor.spice"
 RUNS = ROOT / "build" / "headroom"
@@ -77,33 +75,18 @@ def deck(header, netlist, state, out_volts, x_volts):
             if device[1] in ("pmos", "nmos"):
                 lines += [f"let {label(device[0], quantity)} = @{device_name(*device[:2])}[{quantity}]"
                           for quantity in QUANTITIES]
-    vectors = sorted({line.split()[1] for line in lines if line.startswith("let ")})
-    lines += [f"print {vector}" for vector in vectors]
-    lines += [f"print v({net})" if net == "outstr" else f"print v(xdut.{net})" for net in nets(state)]
-    return "\n".join(lines + ["print v(vdd)", ".endc", ".end"]) + "\n"
+    for net in nets(state) + ["vdd"]:
+        lines.append(f"let {voltage(net)} = v({net if net in ('outstr', 'vdd') else 'xdut.' + net})")
+    lines += [f"print {line.split()[1]}" for line in lines if line.startswith("let ")]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def voltage(net):
+    return f"v_{net.replace('.', '_')}"
 
 
 def label(path, quantity):
     return f"{path.replace('.', '_')}_{quantity}"
-
-
-def parse(log):
-    """`name = number` and `v(net) = number` lines of an ngspice print, keyed by name or net."""
-    values = {}
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) != 2:
-            continue
-        key, text = parts[0].strip(), parts[1].strip()
-        if key.startswith("v(") and key.endswith(")"):
-            key = key[2:-1].removeprefix("xdut.")
-        elif not key.replace("_", "").isalnum():
-            continue
-        try:
-            values[key] = float(text)
-        except ValueError:
-            raise HeadroomError(f"unreadable value in line: {line.strip()}") from None
-    return values
 
 
 def branch_rows(values, state):
@@ -116,7 +99,7 @@ def branch_rows(values, state):
         for device in devices:
             if device[1] not in ("pmos", "nmos"):
                 path, top, bottom = device
-                drop = value(values, top) - value(values, bottom)
+                drop = value(values, voltage(top)) - value(values, voltage(bottom))
                 entries.append({"device": path, "role": RESISTOR, "vgs": None, "vds": drop, "vdss": None,
                                 "vth": None, "needs": 0.0, "saturated": None})
                 continue
@@ -125,8 +108,8 @@ def branch_rows(values, state):
             needs = {DIODE: vgs, SOURCE: vdss, SWITCH: vds, THRESHOLD: vth}[role]
             entries.append({"device": path, "role": role, "vgs": vgs, "vds": vds, "vdss": vdss, "vth": vth,
                             "needs": needs, "saturated": vds >= vdss if role == SOURCE else None})
-        vdd = value(values, "vdd")
-        foot_volts = 0.0 if foot == "0" else value(values, foot)
+        vdd = value(values, voltage("vdd"))
+        foot_volts = 0.0 if foot == "0" else value(values, voltage(foot))
         rows[name] = {"devices": entries, "needs": sum(entry["needs"] for entry in entries) + foot_volts,
                       "foot": foot_volts, "vdd": vdd}
         rows[name]["margin"] = vdd - rows[name]["needs"]
@@ -150,19 +133,11 @@ def run(netlist, corner, vdd, out_volts, x_volts):
     folder = RUNS / f"{corner}_{vdd:g}"
     folder.mkdir(parents=True, exist_ok=True)
     header = sensor.header(folder, corner, vdd=vdd)
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ngbehavior=hsa",
-                                                  *kits.load("ihp-sg13g2").spice_init_lines()]) + "\n")
     rows = {}
     for state in STATES:
-        (folder / f"{state}.sp").write_text(deck(header, netlist, state, out_volts, x_volts))
-        result = subprocess.run(["ngspice", "-b", f"{state}.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
-        log = result.stdout + result.stderr
-        (folder / f"{state}.out").write_text(log)
-        errors = spice.problems(log)
-        if result.returncode or errors:
-            raise HeadroomError(f"ngspice failed in {folder / state}.sp: {errors[0] if errors else result.returncode}")
-        rows.update(branch_rows(parse(log), state))
+        text = deck(header, netlist, state, out_volts, x_volts)
+        printed = [line.split()[1] for line in text.splitlines() if line.startswith("print ")]
+        rows.update(branch_rows(harness.run(folder, state, text, printed), state))
     return rows
 
 
@@ -234,7 +209,7 @@ def main(argv=None):
             command = (f"python tools/headroom.py --corner {arguments.corner} --vdd {arguments.vdd:g} "
                        f"--out {arguments.out:g} --x {arguments.x:g}")
             arguments.write.write_text(table(rows, command))
-    except HeadroomError as error:
+    except (HeadroomError, harness.BenchError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     return 0
