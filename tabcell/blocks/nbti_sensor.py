@@ -13,51 +13,49 @@ CORE = {
     "mni": ("nmos", "inverter under test"),
     "mpm": ("pmos", "MEAS gate, holds the inverter output high in stress mode"),
     "mnm": ("nmos", "MEAS gate, in series with mni"),
-    "mp1": ("pmos", "semi-inverter"),
-    "mn1": ("nmos", "semi-inverter, its source on n1"),
-    "mn2": ("nmos", "turns the n1 pulse into a current"),
-    "mp2": ("pmos", "mirror input, diode-connected on the drain of mn2"),
-    "mp3": ("pmos", "mirror output, charges C1"),
-    "mhold": ("pmos", "joins the source of mp3 to VDD while TEST is low"),
-    "mtie": ("pmos", "ties the gate of mp3 to its source while TEST is high"),
-    "mcasc": ("pmos", "current source from the drain of mp3 towards OUT, its gate on VCASC"),
-    "mcut": ("pmos", "joins the drain of mcasc to OUT until the hold timer has run out after the last pulse"),
-    "mpark": ("pmos", "holds the drain of mcasc at the source of mp3 once the hold timer has run out"),
+    "mp1": ("pmos", "detector, long so that its gate is the drawn capacitance of node x"),
+    "mn1": ("nmos", "detector, pulls DRIVE low once node x has crossed its threshold"),
+    "mprun": ("pmos", "detector, pulls DRIVE high once the replica has crossed its threshold"),
+    "mnrun": ("nmos", "detector, in the stack under mn1, off once the replica has crossed"),
+    "mptest": ("pmos", "detector, pulls DRIVE high while TEST is high"),
+    "mntest": ("nmos", "detector, in the stack under mnrun, on while TEST is low"),
+    "mpmeas": ("pmos", "detector, holds DRIVE high in stress mode"),
+    "mnmeas": ("nmos", "detector, at the foot of the stack"),
+    "mhold": ("pmos", "joins the source of msource to VDD while TEST is low"),
+    "msource": ("pmos", "charges C1 while DRIVE is low"),
     "mndisch": ("nmos", "resets C1 while MEAS is low, its source on LIFT"),
+    "mswitch": ("pmos", "starts the replica ramp; in the stressed half its drain is on VDD and it only loads IN alike"),
+    "mreset": ("nmos", "discharges the replica node while IN is high; in the stressed half its drain is on VSS"),
+    "mresetm": ("nmos", "MEAS gate, in series with mreset"),
 }
 
-# devices of the bias, which the two halves share
-BIAS = {
-    "mcascref": ("pmos", "diode-connected copy of mcasc that sets VCASC"),
-    "mbias": ("pmos", "joins VCASC to the bias resistor while MEAS is high"),
-    "mdiode": ("nmos", "diode-connected copy of mn2 that sets the R1 return"),
-    "mreturn": ("nmos", "holds the R1 return at VSS while MEAS is low"),
-    "mkick": ("nmos", "gate capacitor from MEAS to the R1 return, lifts it when MEAS rises"),
-    "mdecouple": ("pmos", "gate capacitor from VCASC to VDD, which holds VCASC while the current sources switch"),
+# devices of the replica ramp, which the two halves share
+REPLICA = {
+    "mramp": ("pmos", "current source that charges the replica node while mswitch of the reference half is on"),
+    "mhigh": ("pmos", "holds the replica node high in stress mode"),
+    "mp1r": ("pmos", "detector of the replica node, the finger of mp1"),
+    "mpmeasr": ("pmos", "detector, holds RUN high in stress mode"),
+    "mn1r": ("nmos", "detector, pulls RUN low once the replica node has crossed its threshold"),
+    "mnmeasr": ("nmos", "detector, at the foot of the stack"),
 }
 
-# devices of the hold timer in the shared control
-TIMER = {
-    "mtimer": ("pmos", "current source on VCASC that charges SLOW while MEAS is high"),
-    "mclear": ("nmos", "clears SLOW while TEST is low or MEAS is low"),
-    "mdelay": ("nmos", "gate capacitor on SLOW, which sets the delay of the hold timer with mtimer"),
-}
-
-TRANSISTORS = {**CORE, **BIAS, **TIMER}
+TRANSISTORS = {**CORE, **REPLICA}
 
 # drain, gate and source of every transistor, by the nets of its subcircuit; the body is
 # VDD for pMOS and VSS for nMOS. While MEAS is high, LIFT is at VDD and the gate of mndisch
-# at VSS, so mndisch leaks into OUT only as much as the output below LIFT allows, far less
-# than with its source on VSS.
+# at VSS, so mndisch leaks into OUT only as much as the output below LIFT allows.
 NETS = {
     "mpi": ("X", "IN", "VDD"), "mpm": ("X", "MEAS", "VDD"), "mni": ("X", "IN", "mid"), "mnm": ("mid", "MEAS", "VSS"),
-    "mp1": ("y", "X", "VDD"), "mn1": ("y", "X", "n1"),
-    "mn2": ("d2", "n1", "VSS"), "mp2": ("d2", "d2", "VDD"), "mp3": ("d3", "d2", "s3"),
-    "mhold": ("s3", "TEST", "VDD"), "mtie": ("d2", "TIE", "s3"), "mcasc": ("d4", "VCASC", "d3"),
-    "mcut": ("OUT", "CUT", "d4"), "mpark": ("d4", "PARK", "s3"), "mndisch": ("OUT", "MEASB", "LIFT"),
-    "mcascref": ("VCASC", "VCASC", "VDD"), "mbias": ("top", "MEASB", "VCASC"), "mdiode": ("RET", "RET", "VSS"),
-    "mreturn": ("RET", "MEASB", "VSS"), "mkick": ("RET", "MEAS", "RET"), "mdecouple": ("VDD", "VCASC", "VDD"),
-    "mtimer": ("slow", "VCASC", "VDD"), "mclear": ("slow", "TIE", "VSS"), "mdelay": ("VSS", "slow", "VSS"),
+    "mp1": ("drive", "X", "VDD"), "mn1": ("drive", "X", "stack1"),
+    "mprun": ("drive", "RUN", "VDD"), "mnrun": ("stack1", "RUN", "stack2"),
+    "mptest": ("drive", "PICK", "VDD"), "mntest": ("stack2", "PICK", "stack3"),
+    "mpmeas": ("drive", "MEAS", "VDD"), "mnmeas": ("stack3", "MEAS", "VSS"),
+    "mhold": ("top", "TEST", "VDD"), "msource": ("OUT", "drive", "top"), "mndisch": ("OUT", "MEASB", "LIFT"),
+    "mswitch": ("RAMP", "IN", "VDD"),
+    "mramp": ("XR", "MEASB", "RAMP"), "mhigh": ("XR", "MEAS", "VDD"),
+    "mreset": ("XR", "IN", "low"), "mresetm": ("low", "MEAS", "VSS"),
+    "mp1r": ("RUN", "XR", "VDD"), "mpmeasr": ("RUN", "MEAS", "VDD"),
+    "mn1r": ("RUN", "XR", "foot"), "mnmeasr": ("foot", "MEAS", "VSS"),
 }
 RAILS = {"pmos": "VDD", "nmos": "VSS"}
 
@@ -67,55 +65,50 @@ NAND = {"mpa": ("pmos", "Y", "A", "VDD"), "mpb": ("pmos", "Y", "B", "VDD"),
 INVERTER = {"mp": ("pmos", "Y", "A", "VDD"), "mn": ("nmos", "Y", "A", "VSS")}
 
 # the gates of the input multiplexer and of the shared control: (instance, gate, A, B, Y)
-MUX_GATES = (("nand_test", NAND, "TEST", "MEAS", "pick_test"), ("nand_stress", NAND, "STRESS", "MEASB", "pick_stress"),
-             ("nand_out", NAND, "pick_test", "pick_stress", "IN"))
-CONTROL_GATES = (("nand_tie", NAND, "TEST", "MEAS", "TIE"), ("inverter_meas", INVERTER, "MEAS", None, "MEASB"),
-                 ("inverter_lift", INVERTER, "MEASB", None, "LIFT"), ("inverter_park", INVERTER, "slow", None, "PARK"),
-                 ("inverter_cut", INVERTER, "PARK", None, "CUT"))
+MUX_GATES = (("nand_test", NAND, "TEST", "MEAS", "PICK"), ("nand_stress", NAND, "STRESS", "MEASB", "pick_stress"),
+             ("nand_out", NAND, "PICK", "pick_stress", "IN"))
+CONTROL_GATES = (("inverter_meas", INVERTER, "MEAS", None, "MEASB"), ("inverter_lift", INVERTER, "MEASB", None, "LIFT"))
 
-# pMOS devices of one core and of the shared control and bias that the charge passes through or
-# that set it. NBTI in any of them would move the reading, so they must rest in stress mode
-# (design review R1 and T2), as must the reference Mpi.
-CORE_PATH = ("xmp1", "xmp2", "xmp3", "xmhold", "xmtie", "xmcasc", "xmcut", "xmpark")
-SHARED_PATH = ("xcontrol.xnand_tie.xmpa", "xcontrol.xinverter_lift.xmp", "xcontrol.xmtimer", "xcontrol.xinverter_cut.xmp",
-               "xbias.xmcascref", "xbias.xmbias", "xbias.xmdecouple")
+# pMOS devices of one core and of the replica that the charge passes through or that set it.
+# NBTI in any of them would move the reading, so they must rest in stress mode (design review
+# R1 and T2), as must the reference Mpi.
+CORE_PATH = ("xmp1", "xmprun", "xmptest", "xmhold", "xmsource", "xmswitch")
+SHARED_PATH = ("xreplica.xmramp", "xreplica.xmp1r", "xcontrol.xinverter_lift.xmp")
 
 # pMOS devices that may rest under stress, by path or path prefix, each with the reason
 SIDE_STRESS_ALLOWED = {
     "xcore.xmpm": "holds x high in stress mode and is off while a measurement runs",
+    "xcore.xmpmeas": "holds DRIVE high in stress mode and is off while a measurement runs",
     "xmux.": "the measured falling edge of the multiplexer's output is driven by its nMOS devices",
 }
 SHARED_STRESS_ALLOWED = {
     "xcontrol.xinverter_meas.": "the MEAS inverter switches only when a measurement starts or ends",
-    "xcontrol.xnand_tie.xmpb": "its gate is MEAS, so it pulls TIE high only in stress mode and is off while a measurement runs",
-    "xcontrol.xinverter_park.xmp": "it drives PARK of the hold timer, so its ageing moves only when the hold begins, "
-                                   "tens of nanoseconds after the last pulse",
+    "xreplica.xmhigh": "holds the replica node high in stress mode and is off while a measurement runs",
+    "xreplica.xmpmeasr": "holds RUN high in stress mode and is off while a measurement runs",
 }
 
 # the prefix of each half in the flat netlist of each cell, and whether that half is stressed
 SIDES = {"nbti_half": {"": True}, "nbti_sensor": {"xstress.": True, "xreference.": False}}
 
 LOGIC = ("pmos", "nmos")
-RESISTORS = ("r1", "rbias")
 DEVICE_FIELDS = {"width": float, "length": float, "fingers": int}
-RESISTOR_FIELDS = {"width": float, "length": float}
 INTEGRATOR_FIELDS = {"c1_unit": float, "c1_units": int}
 
 # pairs drawn by one matched primitive, which share their finger
-MIRRORS = (("mp2", "mp3"), ("mn2", "mdiode"), ("mcascref", "mcasc"))
+MIRRORS = (("mp1", "mp1r"),)
 
-CORE_PORTS = ("VDD", "VSS", "IN", "X", "MEAS", "MEASB", "LIFT", "TEST", "TIE", "CUT", "PARK", "VCASC", "OUT", "RET")
-MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "IN")
-CONTROL_PORTS = ("VDD", "VSS", "MEAS", "TEST", "VCASC", "MEASB", "LIFT", "TIE", "CUT", "PARK")
-BIAS_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RET", "VCASC")
+CORE_PORTS = ("VDD", "VSS", "IN", "X", "MEAS", "MEASB", "LIFT", "TEST", "PICK", "RUN", "RAMP", "XR", "OUT")
+MUX_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "TEST", "STRESS", "PICK", "IN")
+CONTROL_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "LIFT")
+REPLICA_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "RAMP", "XR", "RUN")
 HALF_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUT")
-SIDE_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "LIFT", "TEST", "TIE", "CUT", "PARK", "VCASC", "RET", "STRESS", "IN", "X", "OUT")
+SIDE_PORTS = ("VDD", "VSS", "MEAS", "MEASB", "LIFT", "TEST", "RUN", "RAMP", "XR", "STRESS", "IN", "X", "OUT")
 SENSOR_PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUTSTR", "OUTREF")
 CELLS = ("nbti_sensor", "nbti_half")
 
 
 def read(path=PARAMETERS):
-    """Sizes of one half, of its logic and of the bias, checked against what the primitives can draw."""
+    """Sizes of one half, of its logic and of the replica, checked against what the primitives can draw."""
     data = params.read(path)
     kit = kits.load(data["kit"])
     if "devices" not in data:
@@ -145,10 +138,6 @@ def read(path=PARAMETERS):
         if values["fingers"] < 1:
             raise ParameterError(f"logic.{name}.fingers = {values['fingers']} must be at least 1")
         sizes["logic"][name] = values
-    for name in RESISTORS:
-        sizes[name] = params.section(data, name, RESISTOR_FIELDS)
-        if sizes[name]["width"] < kit.rppd_min_width() - 1e-9 or sizes[name]["length"] < kit.rppd_min_length() - 1e-9:
-            raise ParameterError(f"{name} = {sizes[name]} is below the rppd minimum of {kit.rppd_min_width()} um")
     sizes["integrator"] = params.section(data, "integrator", INTEGRATOR_FIELDS)
     if sizes["integrator"]["c1_unit"] < kit.cmim_min_side() - 1e-9:
         raise ParameterError(f"integrator.c1_unit = {sizes['integrator']['c1_unit']} um is below the cmim minimum")
@@ -163,12 +152,6 @@ def _mos(devices, size, kind):
     values = devices["mos_params"](w=round(size["width"] * size["fingers"] * 1000) * n,
                                    l=round(size["length"] * 1000) * n, ng=size["fingers"])
     return devices[kind](values)
-
-
-def _rppd(devices, size):
-    from hdl21.prefix import n
-
-    return devices["rppd"](devices["res_params"](w=round(size["width"] * 1000) * n, l=round(size["length"] * 1000) * n))
 
 
 def _add(module, devices, sizes, device, net):
@@ -189,15 +172,22 @@ def _module(name, ports, signals=()):
 
 
 def core_module(sizes, name="nbti_half_core"):
-    """One half without C1: the gated inverter, the semi-inverter with R1, mn2, the mirror and its output stage."""
+    """One half without C1: the gated inverter, the detector that drives msource, and the output stage."""
     devices = sizes["kit"].hdl21_devices()
-    module, net = _module(name, CORE_PORTS, ("mid", "y", "n1", "d2", "s3", "d3", "d4"))
-    for device in (entry for entry in NETS if entry in CORE):
+    module, net = _module(name, CORE_PORTS, ("mid", "stack1", "stack2", "stack3", "drive", "top", "low"))
+    for device in CORE:
         _add(module, devices, sizes, device, net)
+    return module
 
-        # R1 in the pull-down of the semi-inverter
-        if device == "mn1":
-            module.add(_rppd(devices, sizes["r1"])(p=net["n1"], n=net["RET"], b=net["VSS"]), name="r1")
+
+def replica_module(sizes, name="nbti_replica"):
+    """The replica ramp that both halves share: a current source of the inverter's kind that charges XR
+    while mswitch of the reference half is on, and a detector like that of the halves, whose output RUN
+    ends the charge of both halves. mreset of the reference half discharges XR between the pulses."""
+    devices = sizes["kit"].hdl21_devices()
+    module, net = _module(name, REPLICA_PORTS, ("foot",))
+    for device in REPLICA:
+        _add(module, devices, sizes, device, net)
     return module
 
 
@@ -221,44 +211,19 @@ def _gate(sizes, transistors, name, ports, signals=()):
 
 def mux_module(sizes, nand, name="nbti_mux"):
     """The NAND-NAND input multiplexer of one half: TEST while MEAS is high, STRESS while it is low."""
-    module, net = _module(name, MUX_PORTS, ("pick_test", "pick_stress"))
+    module, net = _module(name, MUX_PORTS, ("pick_stress",))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
     for instance, _, first, second, output in MUX_GATES:
         module.add(nand(**supply, A=net[first], B=net[second], Y=net[output]), name=instance)
     return module
 
 
-def control_module(sizes, nand, inverter, name="nbti_control"):
-    """The shared TEST gate of mtie, the MEAS and LIFT inverters and the hold timer."""
-    module, net = _module(name, CONTROL_PORTS, ("slow",))
+def control_module(sizes, inverter, name="nbti_control"):
+    """The shared MEAS and LIFT inverters."""
+    module, net = _module(name, CONTROL_PORTS)
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    devices = sizes["kit"].hdl21_devices()
-    for instance, kind, first, second, output in CONTROL_GATES:
-        inputs = dict(A=net[first], B=net[second]) if second else dict(A=net[first])
-        module.add((nand if kind is NAND else inverter)(**supply, **inputs, Y=net[output]), name=instance)
-
-        # hold timer: SLOW rises with a small copy of the bias current while TEST is high, so CUT
-        # opens mcut only once TEST has stayed high for several pulse periods, and the charge on the
-        # drain of mp3 still reaches OUT after each pulse
-        if instance == "inverter_lift":
-            for device in TIMER:
-                _add(module, devices, sizes, device, net)
-    return module
-
-
-def bias_module(sizes, name="nbti_bias"):
-    """The shared bias while MEAS is high: one current from VDD through the diode-connected mcascref,
-    which sets VCASC for both current sources, the bias resistor and the diode-connected copy of mn2,
-    which sets the R1 return."""
-    devices = sizes["kit"].hdl21_devices()
-    module, net = _module(name, BIAS_PORTS, ("top",))
-
-    # The bias current alone would take longer than the 2 ns before the first test pulse to
-    # lift the return from VSS, so the channel of mkick couples the MEAS edge onto it.
-    for device in BIAS:
-        _add(module, devices, sizes, device, net)
-        if device == "mbias":
-            module.add(_rppd(devices, sizes["rbias"])(p=net["top"], n=net["RET"], b=net["VSS"]), name="rbias")
+    for instance, _, first, _, output in CONTROL_GATES:
+        module.add(inverter(**supply, A=net[first], Y=net[output]), name=instance)
     return module
 
 
@@ -272,56 +237,62 @@ def c1_units(sizes, module, top, bottom):
         module.add(devices["cmim"](devices["cap_params"](w=side, l=side))(p=top, n=bottom), name=f"c1_{index + 1}")
 
 
-def half_module(sizes, name="nbti_half"):
-    """The stressed half standing alone: its core, input multiplexer and C1, with a control and a bias of its own."""
+def _cells(sizes):
     nand, inverter = nand_module(sizes), inverter_module(sizes)
-    core, mux = core_module(sizes), mux_module(sizes, nand)
-    control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
-    module, net = _module(name, HALF_PORTS, ("str_in", "str_out", "measb", "lift", "tie", "cut", "park", "ret",
-                                               "vcasc"))
+    return (core_module(sizes), mux_module(sizes, nand), control_module(sizes, inverter), replica_module(sizes))
+
+
+def half_module(sizes, name="nbti_half"):
+    """The stressed half standing alone: its core, input multiplexer and C1, with a control and a replica of its own."""
+    core, mux, control, replica = _cells(sizes)
+    module, net = _module(name, HALF_PORTS, ("str_in", "str_out", "pick", "measb", "lift", "run", "ramp", "xr"))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], VCASC=net["vcasc"], MEASB=net["measb"], LIFT=net["lift"], TIE=net["tie"],
-                       CUT=net["cut"], PARK=net["park"]), name="control")
+    module.add(control(**supply, MEAS=net["MEAS"], MEASB=net["measb"], LIFT=net["lift"]), name="control")
+    module.add(replica(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RAMP=net["ramp"], XR=net["xr"], RUN=net["run"]),
+               name="replica")
     module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["measb"], TEST=net["TEST"], STRESS=net["STRESS"],
-                   IN=net["str_in"]), name="mux")
+                   PICK=net["pick"], IN=net["str_in"]), name="mux")
     module.add(core(**supply, IN=net["str_in"], X=net["str_out"], MEAS=net["MEAS"], MEASB=net["measb"], LIFT=net["lift"],
-                    TEST=net["TEST"], TIE=net["tie"], CUT=net["cut"], PARK=net["park"], VCASC=net["vcasc"], OUT=net["OUT"], RET=net["ret"]), name="core")
-    module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"], VCASC=net["vcasc"]), name="bias")
+                    TEST=net["TEST"], PICK=net["pick"], RUN=net["run"], RAMP=net["ramp"], XR=net["xr"], OUT=net["OUT"]),
+               name="core")
     c1_units(sizes, module, net["OUT"], net["VSS"])
     return module
 
 
 def side_module(sizes, core, mux, name="nbti_side"):
     """One half of the sensor: its input multiplexer, its core and its C1."""
-    module, net = _module(name, SIDE_PORTS)
+    module, net = _module(name, SIDE_PORTS, ("pick",))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["MEASB"], TEST=net["TEST"], STRESS=net["STRESS"], IN=net["IN"]),
-               name="mux")
+    module.add(mux(**supply, MEAS=net["MEAS"], MEASB=net["MEASB"], TEST=net["TEST"], STRESS=net["STRESS"],
+                   PICK=net["pick"], IN=net["IN"]), name="mux")
     module.add(core(**supply, IN=net["IN"], X=net["X"], MEAS=net["MEAS"], MEASB=net["MEASB"], LIFT=net["LIFT"],
-                    TEST=net["TEST"], TIE=net["TIE"], CUT=net["CUT"], PARK=net["PARK"], VCASC=net["VCASC"], OUT=net["OUT"], RET=net["RET"]), name="core")
+                    TEST=net["TEST"], PICK=net["pick"], RUN=net["RUN"], RAMP=net["RAMP"], XR=net["XR"], OUT=net["OUT"]),
+               name="core")
     c1_units(sizes, module, net["OUT"], net["VSS"])
     return module
 
 
 def sensor_module(sizes, name="nbti_sensor"):
-    """The stressed and the reference half, with one TEST gate, MEAS inverter and bias for both.
+    """The stressed and the reference half, with one control and one replica ramp for both.
 
     Both halves are instances of one subcircuit. The reference half's STRESS input is tied to VDD,
-    so its inverter input stays high and its Mpi rests in stress mode.
+    so its inverter input stays high and its Mpi rests in stress mode. Its mswitch and mreset start
+    and reset the replica ramp; those of the stressed half have their drains on the rails, so that
+    both inputs carry the same load.
     """
-    nand, inverter = nand_module(sizes), inverter_module(sizes)
-    side = side_module(sizes, core_module(sizes), mux_module(sizes, nand))
-    control, bias = control_module(sizes, nand, inverter), bias_module(sizes)
-    module, net = _module(name, SENSOR_PORTS, ("str_in", "str_out", "ref_in", "ref_out", "measb", "lift", "tie", "cut",
-                                               "park", "ret", "vcasc"))
+    core, mux, control, replica = _cells(sizes)
+    side = side_module(sizes, core, mux)
+    module, net = _module(name, SENSOR_PORTS, ("str_in", "str_out", "ref_in", "ref_out", "measb", "lift", "run", "ramp",
+                                               "xr"))
     supply = dict(VDD=net["VDD"], VSS=net["VSS"])
-    shared = dict(supply, MEAS=net["MEAS"], MEASB=net["measb"], LIFT=net["lift"], TEST=net["TEST"], TIE=net["tie"],
-                  CUT=net["cut"], PARK=net["park"], VCASC=net["vcasc"], RET=net["ret"])
-    module.add(control(**supply, MEAS=net["MEAS"], TEST=net["TEST"], VCASC=net["vcasc"], MEASB=net["measb"], LIFT=net["lift"], TIE=net["tie"],
-                       CUT=net["cut"], PARK=net["park"]), name="control")
-    module.add(bias(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RET=net["ret"], VCASC=net["vcasc"]), name="bias")
-    module.add(side(**shared, STRESS=net["STRESS"], IN=net["str_in"], X=net["str_out"], OUT=net["OUTSTR"]), name="stress")
-    module.add(side(**shared, STRESS=net["VDD"], IN=net["ref_in"], X=net["ref_out"], OUT=net["OUTREF"]), name="reference")
+    shared = dict(supply, MEAS=net["MEAS"], MEASB=net["measb"], LIFT=net["lift"], TEST=net["TEST"], RUN=net["run"])
+    module.add(control(**supply, MEAS=net["MEAS"], MEASB=net["measb"], LIFT=net["lift"]), name="control")
+    module.add(replica(**supply, MEAS=net["MEAS"], MEASB=net["measb"], RAMP=net["ramp"], XR=net["xr"], RUN=net["run"]),
+               name="replica")
+    module.add(side(**shared, RAMP=net["VDD"], XR=net["VSS"], STRESS=net["STRESS"], IN=net["str_in"], X=net["str_out"], OUT=net["OUTSTR"]),
+               name="stress")
+    module.add(side(**shared, RAMP=net["ramp"], XR=net["xr"], STRESS=net["VDD"], IN=net["ref_in"], X=net["ref_out"], OUT=net["OUTREF"]),
+               name="reference")
     return module
 
 
