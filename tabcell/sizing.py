@@ -8,7 +8,7 @@ from pathlib import Path
 from tabcell import emulation, measure, params, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "netlist" / "nbti_half.spice"
+NETLIST = ROOT / "build" / "netlist" / "nbti_sensor.spice"
 RUNS = ROOT / "build" / "sizing"
 REPORT = ROOT / "doc" / "nbti_half_sizing.rst"
 PARAMETERS = params.PARAMS_DIR / "nbti_sensor.toml"
@@ -27,9 +27,9 @@ CROSSINGS = ("ss_hot", "ff_cold")
 SIZING_CONDITIONS = ("tt", "ss_cold", "ff_hot", "sf", "fs", "ff_cold")
 
 # Over the six sizing conditions the least readings at the committed count and one fewer fall at
-# ff_hot with no load and at ss_cold with 50 fF, so the check in CI runs only at these two. The
-# full search prints a line when that changes.
-CHECK_CONDITIONS = ("ff_hot", "ss_cold")
+# ff_cold and ff_hot, so the check in CI runs only at these two. The full search prints a line when
+# that changes.
+CHECK_CONDITIONS = ("ff_cold", "ff_hot")
 TEMPERATURES = (-40, 0, 27, 85, 125)
 TIMING_CORNERS = ("tt", "ss_cold")
 TIMING_CHANGE = 0.05
@@ -42,6 +42,10 @@ LOADS_FF = (0.0, LOAD_FF)
 SATURATION_DROP = 0.02
 RULE_SHIFT_MV = 40
 MAX_UNITS = 60
+
+# C1 of each half fills whole columns of the common-centroid array, two columns a half, so that
+# the array can only draw an even count: the rule steps through even counts
+UNIT_STEP = 2
 SUPPLY_LIMIT_UA = 25.0
 
 # the bench stimulus of the plan: MEAS rises at 10 ns, TEST falls first at 12.5 ns, 5 ns period, 20 ps edges
@@ -53,60 +57,61 @@ TEST_LOW_NS = 2.48
 END_NS = FIRST_EDGE_NS + PERIOD_NS * PULSES
 PULSE_WAVES = "pulse.txt"
 
-# each part of the half has a supply source of its own; the sensor has two cores and two
-# multiplexers but one control and one bias
-SUPPLIES = {"core": "Vdd", "mux": "Vddmux", "control": "Vddcontrol", "bias": "Vddbias"}
-SENSOR_COUNT = {"core": 2, "mux": 2, "control": 1, "bias": 1}
-SUPPLIES_NETS = ("vdd", "vddmux", "vddcontrol", "vddbias")
-PARTS = "nbti_half_parts"
+# the sensor with its C1 units taken out, so that a run can hold both outputs or give them any C1
+PARTS = "nbti_sensor_parts"
+PORTS = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUTSTR", "OUTREF")
 
 
 class SizingError(RuntimeError):
     pass
 
 
-def half_parts(netlist):
-    """The half's netlist with a subcircuit that holds its control, multiplexer, core and bias, each on a
-    supply of its own, so that the supply current of every part can be measured."""
-    from tabcell.blocks import nbti_sensor
+def sensor_parts(netlist, pairs=None, c1=False):
+    """The sensor flat, without its C1 units unless `c1`, and with a capacitor across each pair of nets of
+    `pairs` ({(net, net): fF}), such as the wiring allowance."""
+    from tabcell import netlist as netlists
 
-    nets = {"VSS": "0", "MEAS": "meas", "MEASB": "measb", "LIFT": "lift", "TEST": "test", "STRESS": "stress", "TIE": "tie", "CUT": "cut", "PARK": "park",
-            "IN": "str_in", "X": "str_out", "OUT": "out", "RET": "ret", "VCASC": "vcasc"}
-    instances = (("xcontrol", "vddcontrol", nbti_sensor.CONTROL_PORTS, "nbti_control"),
-                 ("xmux", "vddmux", nbti_sensor.MUX_PORTS, "nbti_mux"),
-                 ("xcore", "vdd", nbti_sensor.CORE_PORTS, "nbti_half_core"),
-                 ("xbias", "vddbias", nbti_sensor.BIAS_PORTS, "nbti_bias"))
-    lines = [f".subckt {PARTS} {' '.join(SUPPLIES_NETS)} meas test stress out"]
-    lines += [f"{name} {' '.join(supply if port == 'VDD' else nets[port] for port in ports)} {cell}"
-              for name, supply, ports, cell in instances]
-    return netlist.rstrip("\n") + "\n" + "\n".join(lines + [f".ends {PARTS}"]) + "\n"
+    if "nbti_sensor" not in netlists.subcircuits(netlist):
+        raise SizingError("the netlist has no subcircuit nbti_sensor")
+    leaves = [leaf for leaf in netlists.flatten(netlist, "nbti_sensor") if c1 or not re.search(r"\.xc1_\d+$", leaf.path)]
+    lines = [f".subckt {PARTS} {' '.join(PORTS)}", *(netlists.element_line(leaf) for leaf in leaves)]
+    lines += [f"cwire_{index} {first} {second} {farads:g}f"
+              for index, ((first, second), farads) in enumerate((pairs or {}).items(), start=1)]
+    return "\n".join(lines + [f".ends {PARTS}"]) + "\n"
+
+
+def with_allowance(netlist):
+    """`sensor_parts` with the wiring allowance of the conversion added (tabcell.wiring)."""
+    from tabcell import wiring
+
+    return sensor_parts(netlist, wiring.allowance_pairs(netlist))
 
 
 def shifted(netlist, shift_mv):
-    """The netlist of `half_parts` with the gate-side shift of the half's Mpi."""
-    return emulation.shift_gate(netlist, shift_mv, top=PARTS, supply="vdd")
+    """The netlist of `sensor_parts` with the gate-side shift of the stressed Mpi."""
+    return emulation.shift_gate(netlist, shift_mv, top=PARTS)
 
 
 def _instance():
-    return f"xhalf {' '.join(SUPPLIES_NETS)} meas test stress out {PARTS}"
+    return f"xdut vdd 0 meas test stress outstr outref {PARTS}"
 
 
-def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES, first_edge_ns=FIRST_EDGE_NS, stress="{vdd}", meas_fall_ns=None):
+def sources(test_low_ns=TEST_LOW_NS, pulses=PULSES, first_edge_ns=FIRST_EDGE_NS, stress="{vdd}", meas_fall_ns=None,
+            test_high_ns=None):
     """MEAS, the test pulses and STRESS, as the plan's bench stimulus gives them. STRESS is high unless
-    `stress` gives another level or waveform, and MEAS stays high unless `meas_fall_ns` says when it falls."""
+    `stress` gives another level or waveform, and MEAS stays high unless `meas_fall_ns` says when it falls.
+    TEST stays high for the rest of the 5 ns period unless `test_high_ns` gives its high time."""
     fall = f" {meas_fall_ns}n {{vdd}} {meas_fall_ns + EDGE_NS}n 0" if meas_fall_ns is not None else ""
+    period = PERIOD_NS if test_high_ns is None else test_low_ns + test_high_ns + 2 * EDGE_NS
     return f"""Vmeas meas 0 pwl(0 0 {MEAS_RISE_NS}n 0 {MEAS_RISE_NS + EDGE_NS}n {{vdd}}{fall})
-Vtest test 0 pulse({{vdd}} 0 {first_edge_ns}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {PERIOD_NS}n {pulses})
+Vtest test 0 pulse({{vdd}} 0 {first_edge_ns}n {EDGE_NS}n {EDGE_NS}n {test_low_ns:.4f}n {period:g}n {pulses})
 Vstress stress 0 {stress}"""
 
 
 def stimulus(test_low_ns=TEST_LOW_NS, pulses=PULSES):
-    """Supplies, the sources, and the parts of one half with OUT left open."""
+    """The supply, the sources, and the sensor with its outputs left to the deck."""
     return f"""
 Vdd vdd 0 {{vdd}}
-Vddmux vddmux 0 {{vdd}}
-Vddcontrol vddcontrol 0 {{vdd}}
-Vddbias vddbias 0 {{vdd}}
 {sources(test_low_ns, pulses)}
 {_instance()}
 """
@@ -118,15 +123,13 @@ def pulses_end_ns(test_low_ns=TEST_LOW_NS):
 
 
 def supply_lines(test_low_ns=TEST_LOW_NS):
-    """Average current of each supply from MEAS rising to the end of the seventh test pulse."""
-    return "\n".join(f".meas tran supply_{part} avg i({source}) from={MEAS_RISE_NS}n to={pulses_end_ns(test_low_ns):.4f}n"
-                     for part, source in SUPPLIES.items())
+    """Average current from VDD from MEAS rising to the end of the seventh test pulse."""
+    return f".meas tran supply avg i(Vdd) from={MEAS_RISE_NS}n to={pulses_end_ns(test_low_ns):.4f}n"
 
 
 def supply_figures(figures):
-    """Supply currents in uA, positive out of VDD, of each part, the half and the sensor."""
-    parts = {part: -figures[f"supply_{part}"] * 1e6 for part in SUPPLIES}
-    return dict(parts, half=sum(parts.values()), sensor=sum(SENSOR_COUNT[part] * value for part, value in parts.items()))
+    """Supply current of the sensor in uA, positive out of VDD."""
+    return {"sensor": -figures["supply"] * 1e6}
 
 
 def _corner(name, temperature=None):
@@ -149,18 +152,20 @@ def run_all(jobs, workers):
 
 
 def held_body(volts, step="5p"):
-    """OUT held at `volts`; the charge of all pulses into the holding source is printed."""
+    """Both outputs held at `volts`; the charge of all pulses into the source that holds OUTSTR is printed."""
     return stimulus() + f"""
-Vheld out 0 dc {volts}
+Vheld outstr 0 dc {volts}
+Vheldref outref 0 dc {volts}
 .tran {step} {END_NS + 1}n
 .meas tran charge integ i(Vheld) from={FIRST_EDGE_NS - 0.5}n to={END_NS}n
 """
 
 
 def pulse_body():
-    """One test pulse with OUT held at VSS; the current into OUT is written for the pulse figures."""
+    """One test pulse with both outputs held at VSS; the current into OUTSTR is written for the pulse figures."""
     return stimulus(pulses=1) + f"""
-Vheld out 0 dc 0
+Vheld outstr 0 dc 0
+Vheldref outref 0 dc 0
 .control
 tran 2p {FIRST_EDGE_NS + PERIOD_NS}n
 wrdata {PULSE_WAVES} i(Vheld)
@@ -176,7 +181,7 @@ def pulse_figures(path, test_low_ns=TEST_LOW_NS):
     time, waves = measure.read_wrdata(path, ["current"])
     start, end = FIRST_EDGE_NS * 1e-9, (FIRST_EDGE_NS + PERIOD_NS) * 1e-9
     rising = (FIRST_EDGE_NS + EDGE_NS + test_low_ns) * 1e-9
-    # the current that mp3 delivers flows into the holding source at its positive end
+    # the current that msource delivers flows into the holding source at its positive end
     current = waves["current"]
     window = (time >= start) & (time <= rising)
     if not window.any():
@@ -212,16 +217,20 @@ print unit_ff
 
 
 def output_load(c1_units, side_um, load_ff):
-    """C1 as cap_cmim units on OUT and the read-out load beside it."""
-    units = "\n".join(f"xc1_{index} out 0 cap_cmim w={side_um}u l={side_um}u" for index in range(c1_units))
-    return units + "\n" + (f"Cload out 0 {load_ff}f" if load_ff else "")
+    """C1 as cap_cmim units on each output and the read-out load beside it."""
+    lines = []
+    for output in ("outstr", "outref"):
+        lines += [f"xc1_{output}_{index} {output} 0 cap_cmim w={side_um}u l={side_um}u" for index in range(c1_units)]
+        if load_ff:
+            lines.append(f"Cload_{output} {output} 0 {load_ff}f")
+    return "\n".join(lines)
 
 
 def transient_body(c1_units, side_um, load_ff, test_low_ns=TEST_LOW_NS):
     """The seven pulses into C1 and the read-out load; OUT is read after the last pulse, the supplies over the pulses."""
     return stimulus(test_low_ns) + output_load(c1_units, side_um, load_ff) + f"""
 .tran 5p {END_NS + 3}n
-.meas tran out_end find v(out) at={END_NS + 2}n
+.meas tran out_end find v(outstr) at={END_NS + 2}n
 {supply_lines(test_low_ns)}
 """
 
@@ -230,8 +239,8 @@ def hold_body(c1_units, side_um, load_ff):
     """The seven pulses, then TEST high and MEAS high until HOLD_NS: the output must stay where it ended."""
     return stimulus() + output_load(c1_units, side_um, load_ff) + f"""
 .tran 5p {HOLD_NS}n
-.meas tran out_end find v(out) at={END_NS + 2}n
-.meas tran out_held find v(out) at={HOLD_NS - 1}n
+.meas tran out_end find v(outstr) at={END_NS + 2}n
+.meas tran out_held find v(outstr) at={HOLD_NS - 1}n
 """
 
 
@@ -350,23 +359,27 @@ def saturated(figures, units, conditions=SIZING_CONDITIONS):
     return least[0.0][0] < least[LOAD_FF][0]
 
 
-def choose(figures, conditions=SIZING_CONDITIONS):
-    """C1 units: one more than the largest count that saturates the reading, and the condition whose
-    reading with no load was the least at that count, where saturation last set the weakest reading."""
+def choose(figures, conditions=SIZING_CONDITIONS, step=UNIT_STEP):
+    """C1 units: one step more than the largest count of the step that saturates the reading, and the
+    condition whose reading with no load was the least at that count, where saturation last set the
+    weakest reading."""
     # Counted down from the largest count, since a deeply saturated reading can cross the loaded one
     # again at a count of one or two.
-    if saturated(figures, MAX_UNITS, conditions):
-        raise SizingError(f"even {MAX_UNITS} units saturate the reading")
-    for units in range(MAX_UNITS - 1, 0, -1):
+    largest = MAX_UNITS - MAX_UNITS % step
+    if saturated(figures, largest, conditions):
+        raise SizingError(f"even {largest} units saturate the reading")
+    for units in range(largest - step, 0, -step):
         if saturated(figures, units, conditions):
-            return units + 1, readings(figures, units, conditions)[0.0][1]
-    return 1, readings(figures, 1, conditions)[0.0][1]
+            return units + step, readings(figures, units, conditions)[0.0][1]
+    return step, readings(figures, step, conditions)[0.0][1]
 
 
-def holds(figures, units, conditions=CHECK_CONDITIONS):
-    """Whether the rule keeps `units` of C1 at `conditions`: one unit fewer saturates the reading
-    and `units` does not."""
-    return (units == 1 or saturated(figures, units - 1, conditions)) and not saturated(figures, units, conditions)
+def holds(figures, units, conditions=CHECK_CONDITIONS, step=UNIT_STEP):
+    """Whether the rule keeps `units` of C1 at `conditions`: `units` is a count of the step, one step
+    fewer saturates the reading and `units` does not."""
+    if units % step:
+        return False
+    return (units == step or saturated(figures, units - step, conditions)) and not saturated(figures, units, conditions)
 
 
 def worst_gains(figures, units):
@@ -414,7 +427,7 @@ def predictions(figures, units):
 
 
 def transients(netlist, sizes, units, workers):
-    """The seven-pulse bench of the half with the chosen C1: at every condition with each load, at the five
+    """The seven-pulse bench of the sensor with the chosen C1: at every condition with each load, at the five
     temperatures at tt, and with a shorter and a longer TEST-low time; and the hold at every condition."""
     side = sizes["integrator"]["c1_unit"]
     edited = {shift: shifted(netlist, shift) for shift in SHIFTS_MV}
@@ -502,11 +515,11 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
     worst = min(CORNERS, key=gains.get)
     corners = [corner for corner in CORNERS if corner not in CROSSINGS]
     worst_corner = min(corners, key=gains.get)
-    neighbours = [count for count in (units - 1, units, units + 1) if count >= 1]
+    neighbours = [count for count in (units - UNIT_STEP, units, units + UNIT_STEP) if count >= 1]
     least = {count: worst_gains(figures, count) for count in neighbours}
     change = runs["gain_change_pct"]
-    supply = {corner: runs[corner]["supply_ua"] for corner in CORNERS}
-    heaviest = max(corners, key=lambda corner: supply[corner]["sensor"])
+    supply = {corner: runs[corner]["supply_ua"]["sensor"] for corner in CORNERS}
+    heaviest = max(corners, key=supply.get)
     halves = {corner: max((table[corner][("half_c1", load)]["linearity_pct"] for load in LOADS_FF
                            if table[corner][("half_c1", load)]["linearity_pct"] is not None), default=None)
               for corner in CORNERS}
@@ -516,45 +529,45 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
     text = [
         ".. generated by python -m tabcell.sizing; edit tabcell/sizing.py, not this file",
         "",
-        "Integrator sizing of one sensor half",
-        "====================================",
+        "Integrator sizing of the sensor",
+        "===============================",
         "",
         f"Every figure here comes from ``python -m tabcell.sizing`` on commit {commit}, with the sizes of "
-        "``tabcell/params/nbti_sensor.toml`` and the schematic netlist ``build/netlist/nbti_half.spice``. "
-        "The runs drive MEAS and TEST from ideal sources, with STRESS high, into the half's own TEST gate, input multiplexer "
-        "and bias. They are pre-layout figures of one half, not sign-off figures of the sensor. "
+        "``tabcell/params/nbti_sensor.toml`` and the schematic netlist ``build/netlist/nbti_sensor.spice`` with the "
+        "wiring allowance of ``tabcell/params/nbti_wiring_allowance.toml`` added. The runs drive MEAS and TEST from ideal "
+        "sources, with STRESS high, into the whole sensor with its C1 units taken out, so that both outputs can be held "
+        "or given any C1. They are pre-layout figures, not sign-off figures. "
         "ss_hot is the ss corner at 125 C and ff_cold the ff corner at -40 C, each with the passives of its corner.",
         "",
         "C1",
         "--",
         "",
-        f"C1 is {units} cap_cmim units of {side:g} um, {units * sizing['unit_ff']:.1f} fF at {condition}. "
+        f"C1 is {units} cap_cmim units of {side:g} um in each half, {units * sizing['unit_ff']:.1f} fF at {condition}. "
         "Without saturation a lighter read-out load always reads more, since the charge meets less capacitance. "
         "C1 saturates the reading when the least gain with no load, over "
         f"{', '.join(SIZING_CONDITIONS)}, falls below the least gain with the 50 fF load over the same conditions, "
         "so that saturation at the condition of most charge, and not the load, sets the weakest reading. "
-        f"C1 is the fewest units that do not saturate the reading, and {condition} gave the least reading with no load "
-        "at one unit fewer, so a reader lighter than 50 fF never reads less than the weakest loaded reader "
-        "(second review, case 1, and fourth review, U1). "
-        "Each gain of the rule is predicted from the charge curves below at 0 and 40 mV of shift. "
-        f"The plan's area goal leaves about 40 fF a half, so this C1 is {units * sizing['unit_ff'] / 40:.1f} times that budget.",
+        f"C1 is the fewest units that do not saturate the reading, counted in steps of {UNIT_STEP}, since each half "
+        f"fills whole columns of the common-centroid array, and {condition} gave the least reading with no load "
+        "one step fewer (second review, case 1, and fourth review, U1). "
+        "Each gain of the rule is predicted from the charge curves below at 0 and 40 mV of shift.",
         "",
         _table(["C1 units", "least predicted gain (mV/mV)", "where"],
                [[str(count), f"{least[count][0]:.3f}", f"{least[count][1][0]}, {least[count][1][1]:g} fF"]
                 for count in neighbours]),
         "The table gives the least gain that the charge curves predict over all seven conditions and both loads "
-        "at the chosen count and at one unit fewer and more.",
+        "at the chosen count and one step fewer and more.",
         "",
-        "Vmax is the held output at which the charge per pulse has fallen by 2 %, where the output stage starts "
-        "to compress it. The charge per pulse is the charge of all seven pulses into the held output, divided by seven, "
-        "so it includes what Mn2 conducts between the pulses. "
-        "The single-pulse figures come from a run with one pulse and the output held at VSS. "
-        "The current limit is the largest current into OUT while TEST is low, and the onset the time from TEST falling "
+        "The charge per pulse is the charge of all seven pulses into OUTSTR held at a fixed voltage, divided by seven. "
+        "Vmax is the held output at which it has fallen by 2 %, where msource leaves saturation. "
+        "The single-pulse figures come from a run with one pulse and both outputs held at VSS. "
+        "The current limit is the largest current into OUTSTR while TEST is low, and the onset the time from TEST falling "
         "until the current reaches half of it. The limit times the time from the onset until TEST rises is the "
-        "rectangle estimate of one pulse's charge.",
+        "rectangle that the charge would fill if the replica did not end it; the ratio of the two shows how much of "
+        "the TEST-low time the window takes.",
         "",
         _table(["condition", "charge per pulse (fC)", "Vmax (V)", "current limit (uA)", "onset (ns)",
-                "one pulse (fC)", "rectangle estimate (fC)"],
+                "one pulse (fC)", "rectangle to TEST rising (fC)"],
                [[corner, f"{values['charge_pc'] * 1e3:.2f}", f"{values['vmax']:.3f}",
                  f"{values['pulse']['limit_ua']:.2f}", _number(values['pulse']['onset_ns'], 2),
                  f"{values['pulse']['charge_pc'] * 1e3:.2f}", f"{values['pulse']['estimate_pc'] * 1e3:.2f}"]
@@ -562,9 +575,9 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "Gain",
         "----",
         "",
-        "The gain of the half is the least-squares slope of Vdiff against the gate-side shift of Mpi over 0 to 40 mV, "
-        "where Vdiff is the output after seven pulses at no shift less the output at the shift, with C1 and with "
-        "no load or 50 fF of load. "
+        "The gain is the least-squares slope of Vdiff against the gate-side shift of the stressed Mpi over 0 to 40 mV, "
+        "where Vdiff is OUTSTR after seven pulses at no shift less OUTSTR at the shift, with C1 and with "
+        "no load or 50 fF of load on each output. "
         "The transient columns come from the seven-pulse bench. The predicted columns come from the charge-per-pulse curves, "
         "each packet taken at the output that it starts from, and they are the second simulation that the transient figures "
         f"are held against. Half of C1, {units // 2} units, is predicted only, for the halve_c1 fault, "
@@ -593,18 +606,14 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "--------------",
         "",
         "The supply current is the average current from VDD from MEAS rising to the end of the seventh test pulse, "
-        "as the limits file defines it, in the seven-pulse run without shift. The half is its core, input multiplexer, "
-        "TEST gate and bias. The sensor has two cores and two multiplexers but shares one TEST gate and one bias, "
-        "and its column counts them so.",
+        "as the limits file defines it, in the seven-pulse run without shift, with 50 fF on each output.",
         "",
-        _table(["condition", "half (uA)", "bias alone (uA)", "core (uA)", "multiplexer (uA)", "sensor (uA)"],
-               [[corner, f"{supply[corner]['half']:.2f}", f"{supply[corner]['bias']:.2f}", f"{supply[corner]['core']:.2f}",
-                 f"{supply[corner]['mux']:.2f}", f"{supply[corner]['sensor']:.2f}"] for corner in CORNERS]),
+        _table(["condition", "sensor (uA)"], [[corner, f"{supply[corner]:.2f}"] for corner in CORNERS]),
         "TEST timing",
         "-----------",
         "",
-        f"The charge depends on how long TEST stays low. The seven-pulse bench was run with the TEST-low time "
-        f"{TIMING_CHANGE * 100:g} % shorter and {TIMING_CHANGE * 100:g} % longer than the nominal {TEST_LOW_NS} ns, with the 5 ns period kept.",
+        f"The seven-pulse bench was run with the TEST-low time {TIMING_CHANGE * 100:g} % shorter and "
+        f"{TIMING_CHANGE * 100:g} % longer than the nominal {TEST_LOW_NS} ns, with the 5 ns period kept.",
         "",
         _table(["corner", "gain, nominal (mV/mV)", "gain, shorter (mV/mV)", "change (%)", "gain, longer (mV/mV)", "change (%)"],
                [[corner, _number(runs[corner]["gain"], 3), _number(runs[f"{corner}_short"]["gain"], 3),
@@ -613,24 +622,23 @@ def report(sizes, figures, choice, table, gain_factors, runs, commit):
         "Hold",
         "----",
         "",
-        f"After the seventh pulse TEST stays high, mhold is off and mtie holds Mp3 off. Once the hold timer has run out, "
-        f"mcut disconnects OUT from the current source and mpark holds the drain of mcasc at the source of Mp3, "
-        f"so OUT keeps its charge for as long as MEAS stays high. The longest MEAS-high time checked is {HOLD_NS / 1000:g} us. The table gives the change of OUT "
+        f"After the seventh pulse TEST stays high, so mhold and msource are off and OUT keeps its charge for as long as "
+        f"MEAS stays high. The longest MEAS-high time checked is {HOLD_NS / 1000:g} us. The table gives the change of OUTSTR "
         "from 2 ns after the seventh pulse to that time, with no shift (second review, case 2).",
         "",
-        _table(["condition", "change of OUT (mV)"], [[corner, f"{runs['hold_mv'][corner]:.2f}"] for corner in CORNERS]),
+        _table(["condition", "change of OUTSTR (mV)"], [[corner, f"{runs['hold_mv'][corner]:.2f}"] for corner in CORNERS]),
         "Against the specification",
         "-------------------------",
         "",
-        f"The gain row asks for at least 0.5 mV/mV at every corner with either load. Among the five corners the half "
+        f"The gain row asks for at least 0.5 mV/mV at every corner with either load. Among the five corners the sensor "
         f"reaches {gains[worst_corner]:.3f} mV/mV at {worst_corner}, "
         + _verdict(gains[worst_corner], 0.5, lower=True)
         + f" With the crossings its least gain is {gains[worst]:.3f} mV/mV, at {worst}. "
         + f"The temperature row allows a change of 15 %. The gain at tt changes by {_number(change, 1)} % from -40 to 125 C, "
         + _verdict(change, 15, lower=False)
-        + f" The supply row allows {SUPPLY_LIMIT_UA:g} uA for the sensor. Counted as above, the sensor draws at most "
-        f"{supply[heaviest]['sensor']:.2f} uA, at {heaviest}, "
-        + _verdict(supply[heaviest]["sensor"], SUPPLY_LIMIT_UA, lower=False)
+        + f" The supply row allows {SUPPLY_LIMIT_UA:g} uA. The sensor draws at most "
+        f"{supply[heaviest]:.2f} uA, at {heaviest}, "
+        + _verdict(supply[heaviest], SUPPLY_LIMIT_UA, lower=False)
         + " The linearity row allows 10 % of span."
         + f" With half of C1 the predicted linearity reaches at most {_number(largest_half, 2)} %, "
         + ("so the halve_c1 fault would be caught." if largest_half is not None and largest_half > 10
@@ -650,7 +658,7 @@ def main(argv=None):
 
     if not NETLIST.exists():
         raise SizingError(f"{NETLIST} does not exist; run make first")
-    netlist = half_parts(NETLIST.read_text())
+    netlist = with_allowance(NETLIST.read_text())
     sizes = nbti_sensor.read(PARAMETERS)
     committed = sizes["integrator"]["c1_units"]
     if arguments.check:
@@ -658,7 +666,7 @@ def main(argv=None):
         figures = study(netlist, sizes, arguments.workers, conditions=CHECK_CONDITIONS, shifts=(0, RULE_SHIFT_MV),
                         pulses=False)
         where = " and ".join(CHECK_CONDITIONS)
-        for units in (committed - 1, committed):
+        for units in (committed - UNIT_STEP, committed):
             if units >= 1:
                 least = readings(figures, units, CHECK_CONDITIONS)
                 print(f"{units} units at {where}: least gain {least[0.0][0]:.3f} mV/mV with no load ({least[0.0][1]}), "
@@ -666,14 +674,15 @@ def main(argv=None):
         if not holds(figures, committed):
             print(f"FAIL at {where} the rule does not choose the {committed} C1 units of the parameter file")
             return 1
-        print(f"PASS at {where} one unit fewer saturates the reading and the {committed} C1 units of the parameter file do not")
+        print(f"PASS at {where} {UNIT_STEP} units fewer saturate the reading and the {committed} C1 units of the "
+              "parameter file do not")
         return 0
 
     figures = study(netlist, sizes, arguments.workers)
     units, condition = choose(figures)
     print(f"C1: {units} units of {sizes['integrator']['c1_unit']} um ({units * figures[condition]['unit_ff']:.1f} fF "
           f"at {condition})")
-    setting = {where for _, where in readings(figures, max(units - 1, 1), SIZING_CONDITIONS).values()}
+    setting = {where for _, where in readings(figures, max(units - UNIT_STEP, 1), SIZING_CONDITIONS).values()}
     if not setting <= set(CHECK_CONDITIONS):
         print(f"the rule is set at {', '.join(sorted(setting))}, so CHECK_CONDITIONS must name them for make sizing-check")
     for corner, values in figures.items():

@@ -41,8 +41,7 @@ def test_committed_sizes_are_drawable():
 
 @pytest.mark.parametrize("old, new, message", [
     ("mpi = {width = ", "mpx = {width = ", "unknown"),
-    ("mkick = {", "# mkick = {", "missing"),
-    ("[r1]", "[resistor]", r"\[r1\]"),
+    ("mramp = {", "# mramp = {", "missing"),
     ("[logic]", "[gates]", r"\[logic\]"),
     ("c1_units = ", "c1_count = ", "c1_units"),
 ])
@@ -52,37 +51,31 @@ def test_malformed_sizes_are_refused(tmp_path, old, new, message):
 
 
 def test_finger_below_the_kit_minimum_is_refused(tmp_path):
-    path = edited(tmp_path, device_line("mtie"), "mtie = {width = 0.29, length = 0.13, fingers = 1}")
-    with pytest.raises(ParameterError, match="mtie.width"):
+    path = edited(tmp_path, device_line("mhold"), "mhold = {width = 0.29, length = 0.13, fingers = 1}")
+    with pytest.raises(ParameterError, match="mhold.width"):
         nbti_sensor.read(path)
 
 
 @pytest.mark.parametrize("fingers, good", [(1, True), (2, True), (4, True), (3, False), (0, False)])
 def test_a_device_is_one_finger_or_an_even_count(tmp_path, fingers, good):
-    path = edited(tmp_path, device_line("mtie"), f"mtie = {{width = 0.30, length = 0.13, fingers = {fingers}}}")
+    path = edited(tmp_path, device_line("mhold"), f"mhold = {{width = 0.30, length = 0.13, fingers = {fingers}}}")
     if good:
         nbti_sensor.read(path)
     else:
-        with pytest.raises(ParameterError, match="mtie.fingers"):
+        with pytest.raises(ParameterError, match="mhold.fingers"):
             nbti_sensor.read(path)
 
 
-def test_mirror_output_repeats_the_input_finger(tmp_path):
-    mp2 = nbti_sensor.read()["devices"]["mp2"]
-    wider = f"mp3 = {{width = {mp2['width'] + 0.01:.2f}, length = {mp2['length']:.2f}, fingers = {mp2['fingers']}}}"
-    with pytest.raises(ParameterError, match="mp3"):
-        nbti_sensor.read(edited(tmp_path, device_line("mp3"), wider))
-    if mp2["fingers"] > 1:
-        fewer = f"mp3 = {{width = {mp2['width']:.2f}, length = {mp2['length']:.2f}, fingers = 1}}"
-        with pytest.raises(ParameterError, match="mp3"):
-            nbti_sensor.read(edited(tmp_path, device_line("mp3"), fewer))
+def test_the_replica_detector_repeats_the_finger_of_the_half_detector(tmp_path):
+    mp1 = nbti_sensor.read()["devices"]["mp1"]
+    longer = f"mp1r = {{width = {mp1['width']:.2f}, length = {mp1['length'] + 0.01:.2f}, fingers = {mp1['fingers']}}}"
+    with pytest.raises(ParameterError, match="mp1r"):
+        nbti_sensor.read(edited(tmp_path, device_line("mp1r"), longer))
 
 
 def test_netlist_holds_every_device_once_with_prefixed_sizes(netlist):
-    core = instances(netlist, "nbti_half_core")
-    assert set(core) == {f"x{name}" for name in nbti_sensor.CORE} | {"xr1"}
-    bias = {name[1:].split("_")[0] for name in instances(netlist, "nbti_bias")}
-    assert set(nbti_sensor.BIAS) <= bias <= set(nbti_sensor.BIAS) | set(nbti_sensor.RESISTORS)
+    assert set(instances(netlist, "nbti_half_core")) == {f"x{name}" for name in nbti_sensor.CORE}
+    assert set(instances(netlist, "nbti_replica")) == {f"x{name}" for name in nbti_sensor.REPLICA}
     for value in re.findall(r"\b[wl]='([^']*)'", netlist):
         assert re.fullmatch(r"[0-9.]+n", value), value
     units = nbti_sensor.read()["integrator"]["c1_units"]
@@ -93,20 +86,23 @@ def test_half_holds_no_ideal_element(netlist):
     lines = [line for line in netlist.splitlines() if line and not line.startswith(("*", "+", "."))]
     assert lines and all(line.startswith("x") for line in lines)
     models = set(re.findall(r"^\+ (\w+) $", netlist, re.MULTILINE))
-    assert models <= {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "nbti_half_core", "nbti_bias",
+    assert models <= {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "nbti_half_core", "nbti_replica",
                       "nbti_mux", "nbti_control", "nbti_nand2", "nbti_inverter"}
 
 
-def test_tie_gate_is_the_nand_of_test_and_meas(netlist):
-    # design review T2: a TEST inverter would hold mtie's gate at 0 V for the whole stress time
+def test_the_detector_takes_the_pick_of_the_multiplexer_and_the_run_of_the_replica(netlist):
+    # the charge of a pulse ends at the replica's crossing, or at the latest when TEST rises
     core = instances(netlist, "nbti_half_core")
-    assert core["xmtie"][0][1] == "TIE"
-    control = instances(netlist, "nbti_control")
-    assert control["xnand_tie"] == (["VDD", "VSS", "TEST", "MEAS", "TIE"], "nbti_nand2")
+    assert core["xmptest"][0][1] == "PICK" and core["xmntest"][0][1] == "PICK"
+    assert core["xmprun"][0][1] == "RUN" and core["xmnrun"][0][1] == "RUN"
+    mux = instances(netlist, "nbti_mux")
+    assert mux["xnand_test"] == (["VDD", "VSS", "TEST", "MEAS", "PICK"], "nbti_nand2")
     half = instances(netlist, "nbti_half")
-    control_nets = dict(zip(nbti_sensor.CONTROL_PORTS, half["xcontrol"][0]))
+    mux_nets = dict(zip(nbti_sensor.MUX_PORTS, half["xmux"][0]))
     core_nets = dict(zip(nbti_sensor.CORE_PORTS, half["xcore"][0]))
-    assert core_nets["TIE"] == control_nets["TIE"]
+    replica_nets = dict(zip(nbti_sensor.REPLICA_PORTS, half["xreplica"][0]))
+    assert core_nets["PICK"] == mux_nets["PICK"]
+    assert core_nets["RUN"] == replica_nets["RUN"] and core_nets["XR"] == replica_nets["XR"]
 
 
 def test_inverter_pair_test_draws_the_sensor_inverter():
@@ -121,10 +117,10 @@ def test_inverter_pair_test_draws_the_sensor_inverter():
 
 
 def test_no_device_of_the_measured_path_rests_under_stress(netlist, tmp_path):
-    # design review R1 and T2, on the half with its own TEST gate and bias
+    # design review R1 and T2, on the half with its own control and replica
     from tabcell.benches import stress_bias
 
     verdict = stress_bias.check(netlist, "nbti_half", "tt", tmp_path)
     assert not verdict.failures, verdict.failures
     assert verdict.voltages["xcore.xmpi"] > 1.0
-    assert {"xcore.xmtie", "xcore.xmcasc", "xcore.xmhold", "xcore.xmp3", "xcore.xmp2"} <= set(verdict.voltages)
+    assert {"xcore.xmp1", "xcore.xmprun", "xcore.xmhold", "xcore.xmsource", "xreplica.xmramp"} <= set(verdict.voltages)

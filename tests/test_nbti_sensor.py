@@ -35,15 +35,23 @@ def test_the_reference_multiplexer_holds_stress_at_vdd(leaves):
     assert leaves["xreference.xmux.xnand_out.xmna"].nets[0] == "ref_in"
 
 
-def test_one_control_one_bias_and_a_c1_for_each_half(sensor_netlist, leaves):
+def test_one_control_one_replica_and_a_c1_for_each_half(sensor_netlist, leaves):
     top = netlists.subcircuits(sensor_netlist)["nbti_sensor"][1]
     assert sorted((instance.name, instance.model) for instance in top) == [
-        ("xbias", "nbti_bias"), ("xcontrol", "nbti_control"), ("xreference", "nbti_side"), ("xstress", "nbti_side")]
+        ("xcontrol", "nbti_control"), ("xreference", "nbti_side"), ("xreplica", "nbti_replica"), ("xstress", "nbti_side")]
     units = nbti_sensor.read()["integrator"]["c1_units"]
     for half, output in (("xstress", "OUTSTR"), ("xreference", "OUTREF")):
         c1 = [leaf for path, leaf in leaves.items() if path.startswith(f"{half}.xc1_")]
         assert len(c1) == units and all(leaf.model == "cap_cmim" and leaf.nets == (output, "VSS") for leaf in c1)
-    assert len([path for path in leaves if path.endswith(".xmcascref")]) == 1
+    assert len([path for path in leaves if path.endswith(".xmramp")]) == 1
+
+
+def test_only_the_reference_half_starts_and_resets_the_replica(leaves):
+    assert leaves["xreference.xcore.xmswitch"].nets[:3] == ("ramp", "ref_in", "VDD")
+    assert leaves["xreplica.xmramp"].nets[2] == "ramp"
+    assert leaves["xreference.xcore.xmreset"].nets[:2] == ("xr", "ref_in")
+    assert leaves["xstress.xcore.xmswitch"].nets[:3] == ("VDD", "str_in", "VDD")
+    assert leaves["xstress.xcore.xmreset"].nets[:2] == ("VSS", "str_in")
 
 
 def test_the_sensor_holds_only_kit_devices_and_no_multiplied_subcircuit(sensor_netlist, leaves):

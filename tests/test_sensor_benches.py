@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import model_header
-from tabcell.benches import gain, harness, sensor, temperature
+from tabcell.benches import gain, harness, sensor, temperature, timing
 from test_nbti_sensor import half_gain_at
 
 
@@ -62,3 +62,36 @@ def test_an_error_inside_control_fails_although_ngspice_exits_0(tmp_path):
     deck = "* divider\nV1 a 0 1\nR1 a 0 1k\n.control\nalter v.xdut.vshift_9 dc = 0.04\nop\nlet whole = v(a)\nprint whole\n.endc\n.end\n"
     with pytest.raises(harness.BenchError, match="no such device"):
         harness.run(tmp_path, "divider", deck, ("whole",))
+
+
+def timing_curves(standard=(0.0, 20.0), cliff=(0.5, 19.0)):
+    vdiff = {"standard": dict(zip((0, 40), standard)), "cliff": dict(zip((0, 40), cliff))}
+    vdiff.update({name: dict(zip((0, 40), standard)) for name in ("early", "stress_low")})
+    return vdiff
+
+
+def test_the_cliff_change_by_hand():
+    # the two-point gain falls from 20 / 40 to 18.5 / 40 mV/mV, by 7.5 %
+    figures = timing.figures_of(timing_curves())
+    assert figures["cliff_gain_change_pct"] == pytest.approx(-7.5)
+    assert figures["change_early_40_mv"] == 0
+    assert timing.figures_of(timing_curves(cliff=(0.0, 24.0)))["cliff_gain_change_pct"] == pytest.approx(20.0)
+
+
+def test_a_flat_standard_curve_leaves_the_cliff_change_undefined():
+    assert timing.figures_of(timing_curves(standard=(3.0, 3.0)))["cliff_gain_change_pct"] is None
+
+
+def test_the_shortened_window_in_the_waveform_of_its_deck(tmp_path):
+    # TEST of the cliff run at half VDD: low for 2.0 ns within 20 ps, high for 2.5 ns
+    from tabcell import sizing
+
+    sources = sizing.sources(**timing.STIMULI["cliff"])
+    start, period = sizing.FIRST_EDGE_NS, 4.5
+    deck = "\n".join(["* cliff stimulus", ".param vdd=1.2", sources, ".control", f"tran 1p {start + 3 * period}n",
+                      f"meas tran fall when v(test)=0.6 fall=2", f"meas tran rise when v(test)=0.6 rise=2",
+                      f"meas tran again when v(test)=0.6 fall=3", ".endc", ".end"])
+    figures = harness.run(tmp_path, "cliff", deck, ("fall", "rise", "again"))
+    low, high = (figures["rise"] - figures["fall"]) * 1e9, (figures["again"] - figures["rise"]) * 1e9
+    print(f"TEST low {low:.4f} ns, high {high:.4f} ns at half VDD")
+    assert low == pytest.approx(2.0, abs=0.02) and high == pytest.approx(2.5, abs=0.02)

@@ -45,24 +45,17 @@ def area(table, name):
     return table[name]["width"] * table[name]["fingers"] * table[name]["length"]
 
 
-def resistor_ohm(sizes, name):
-    sheet, ends, widening = sg13g2.rppd_model_constants("typ")
-    return sheet * sizes[name]["length"] / (sizes[name]["width"] + widening)
-
-
 def output_charge(sizes, volts):
     units, side = sizes["integrator"]["c1_units"], sizes["integrator"]["c1_unit"]
     return (units * (side * side * 1.5 + 4 * side * 0.04) + sizing.LOAD_FF) * 1e-15 * volts
 
 
 def test_the_supply_current_against_a_hand_sum(prepared):
-    # The charges that VDD delivers while MEAS is high, summed by hand as for the half in
-    # tests/test_sizing.py, for two halves and one bias: the gates on the inputs and on node x of
-    # each half once a pulse, the charge through each R1, the charge into each C1 and its load
-    # with the mirror's input branch, and the bias current over the window.
+    # The charges that VDD delivers while MEAS is high, summed by hand: once a pulse the gates on
+    # the input of each half, on node x and on the replica node up to their peaks, the gate of
+    # msource in each half and the gates that RUN drives, and the charge into each C1 and its load.
     folder, header, shifted, _ = prepared
-    probes = ("v(xdut.str_out)", "v(xdut.ref_out)", "v(xdut.xstress_xcore_n1)", "v(xdut.xreference_xcore_n1)",
-              "v(xdut.ret)", "v(xdut.vcasc)", "v(outstr)", "v(outref)")
+    probes = ("v(xdut.str_out)", "v(xdut.ref_out)", "v(xdut.xr)", "v(outstr)", "v(outref)")
     measured, time, waves = supply_run(folder, header, shifted, probes)
     sizes = nbti_sensor.read()
     devices, logic = sizes["devices"], sizes["logic"]
@@ -76,44 +69,39 @@ def test_the_supply_current_against_a_hand_sum(prepared):
                               for pulse in range(sizing.PULSES)]))
 
     hand = 0.0
-    for x, n1, out in (("v(xdut.str_out)", "v(xdut.xstress_xcore_n1)", "v(outstr)"),
-                       ("v(xdut.ref_out)", "v(xdut.xreference_xcore_n1)", "v(outref)")):
+    for x, out in (("v(xdut.str_out)", "v(outstr)"), ("v(xdut.ref_out)", "v(outref)")):
         x_charge = (pmos * area(devices, "mp1") + nmos * area(devices, "mn1")) * pulse_peaks(waves[x])
-        gate_charge = vdd * (pmos * area(devices, "mpi") + nmos * area(devices, "mni") + pmos * area(logic, "pmos")
-                             + nmos * area(logic, "nmos") + pmos * area(devices, "mtie"))
-        output = output_charge(sizes, float(waves[out][window][-1]))
-        mirror = output * devices["mp2"]["fingers"] / devices["mp3"]["fingers"]
-        r1_charge = np.trapezoid(np.clip(waves[n1][window] - waves["v(xdut.ret)"][window], 0, None),
-                                 time[window]) / resistor_ohm(sizes, "r1")
-        hand += sizing.PULSES * (x_charge + gate_charge) + r1_charge + output + mirror
-    bias = float(np.mean(waves["v(xdut.vcasc)"][window] - waves["v(xdut.ret)"][window])) / resistor_ohm(sizes, "rbias")
-    hand = hand / (end - start) + bias
+        gate_charge = vdd * (pmos * area(devices, "mpi") + nmos * area(devices, "mni") + pmos * area(devices, "mswitch")
+                             + nmos * area(devices, "mreset") + pmos * area(logic, "pmos") + nmos * area(logic, "nmos")
+                             + pmos * area(devices, "msource") + pmos * area(devices, "mprun")
+                             + nmos * area(devices, "mnrun"))
+        hand += sizing.PULSES * (x_charge + gate_charge) + output_charge(sizes, float(waves[out][window][-1]))
+    replica = (pmos * area(devices, "mp1r") + nmos * area(devices, "mn1r")) * pulse_peaks(waves["v(xdut.xr)"])
+    hand = (hand + sizing.PULSES * replica) / (end - start)
     print(f"supply while measuring: {measured:.2f} uA from the bench, {hand * 1e6:.2f} uA by hand")
     assert 0.7 < hand * 1e6 / measured < 1.3
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: C1 with its load and the bias current carry about a quarter of the supply charge")
-def test_the_supply_current_against_the_charge_of_c1_and_the_bias_alone(prepared):
+                   reason="listed miss: C1 with its load carries well under half of the supply charge")
+def test_the_supply_current_against_the_charge_of_c1_alone(prepared):
     folder, header, shifted, _ = prepared
-    probes = ("v(xdut.ret)", "v(xdut.vcasc)", "v(outstr)", "v(outref)")
+    probes = ("v(outstr)", "v(outref)")
     measured, time, waves = supply_run(folder, header, shifted, probes)
     sizes = nbti_sensor.read()
     start, end = sizing.MEAS_RISE_NS * 1e-9, sizing.pulses_end_ns() * 1e-9
     window = (time >= start) & (time <= end)
     outputs = sum(output_charge(sizes, float(waves[out][window][-1])) for out in ("v(outstr)", "v(outref)"))
-    bias = float(np.mean(waves["v(xdut.vcasc)"][window] - waves["v(xdut.ret)"][window])) / resistor_ohm(sizes, "rbias")
-    hand = outputs / (end - start) + bias
-    print(f"supply while measuring: {measured:.2f} uA from the bench, {hand * 1e6:.2f} uA from C1, loads and bias")
+    hand = outputs / (end - start)
+    print(f"supply while measuring: {measured:.2f} uA from the bench, {hand * 1e6:.2f} uA from C1 and the loads")
     assert 0.7 < hand * 1e6 / measured < 1.3
 
 
 def test_the_hold_drift_at_ff_hot_against_the_leakage_into_out(sensor_netlist, tmp_path):
-    # The settle run at ff_hot gives the rise of OUTSTR late in the hold, once the hold timer has
-    # cut OUT off. An operating point of the sensor in the same state (MEAS and TEST high, so the
-    # timer has run out) with OUTSTR held at the voltage of the run gives the current that the
-    # off mcut and mndisch leave into OUT; that current over 1.7 us and the output's capacitance
-    # must give the same rise within a factor of 1.5.
+    # The settle run at ff_hot gives the rise of OUTSTR late in the hold. An operating point of the
+    # sensor in the same state (MEAS and TEST high) with OUTSTR held at the voltage of the run gives
+    # the current that the off msource and mndisch leave into OUT; that current over 1.7 us and the
+    # output's capacitance must give the same rise within a factor of 1.5.
     (tmp_path / "cells.spice").write_text(sensor_netlist)
     shifted, sources = sensor.prepare(tmp_path, tmp_path / "cells.spice")
     header = model_header(tmp_path, "ff_hot")
@@ -131,9 +119,8 @@ def test_the_hold_drift_at_ff_hot_against_the_leakage_into_out(sensor_netlist, t
         "* leakage into OUT in the hold", f".include {header}", f".include {shifted}",
         "Vdd vdd 0 {vdd}", "Vmeas meas 0 {vdd}", "Vtest test 0 {vdd}", "Vstress stress 0 {vdd}",
         f"Vheld outstr 0 {held}", "xdut vdd 0 meas test stress outstr outref nbti_sensor",
-        f"Cref outref 0 {sizing.LOAD_FF}f", ".control", "op", "let leak = i(Vheld)", "let cut = v(xdut.cut)", "print leak", "print cut", ".endc", ".end"])
-    figures = harness.run(tmp_path, "leak", leak_deck, ["leak", "cut"])
-    assert figures["cut"] > 1.1, "the hold timer has not run out in the operating point"
+        f"Cref outref 0 {sizing.LOAD_FF}f", ".control", "op", "let leak = i(Vheld)", "print leak", ".endc", ".end"])
+    figures = harness.run(tmp_path, "leak", leak_deck, ["leak"])
     # i(Vheld) is positive where the circuit pushes current into the held node
     predicted = figures["leak"] * (end - start) / capacitance
     print(f"OUTSTR rose {rise * 1e3:.3f} mV from 300 ns to the end of the hold; {figures['leak'] * 1e12:.2f} pA "

@@ -12,9 +12,12 @@ from tabcell import kits
 from tabcell.blocks import nbti_layout, nbti_sensor
 from tabcell.blocks.nbti_layout import Pin, Router
 from tabcell.checks import rings
-from tabcell.primitives import mos_row
+from tabcell.primitives import cap_array, mos_row
 
 KIT = kits.load("ihp-sg13g2")
+
+# the sizing rewrites c1_units, so the cases below start from the line that it wrote last
+C1_UNITS = re.search(r"^c1_units = \d+$", nbti_sensor.PARAMETERS.read_text(), re.MULTILINE).group(0)
 WIRING = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
           "TopVia2", "TopMetal2")
 
@@ -41,6 +44,12 @@ def edited(folder, old, new):
 def check(parameters):
     return subprocess.run([sys.executable, "-m", "tabcell.cells", "check", "nbti_sensor", str(parameters)],
                           cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture
+def sizes(tmp_path):
+    """The sensor's sizes with a C1 count that the array can draw, for the tests of the row tables."""
+    return nbti_layout.read(edited(tmp_path, C1_UNITS, "c1_units = 6"))
 
 
 @pytest.fixture(scope="module")
@@ -80,17 +89,43 @@ def test_each_matched_pair_is_placed_once_inside_a_closed_ring(sensor_gds):
     layout = read_layout(sensor_gds)
     placed = Counter(cell.name for cell, _ in rings.matched_instances(layout, layout.top_cell()))
     expected = {"_".join(group) + "_matched" for group in nbti_layout.MATCHED}
-    expected |= {"r1_segments_matched", "rbias_segments_matched"}
     assert set(placed) == expected
     assert set(placed.values()) == {1}
     assert checked == len(expected)
 
 
-def test_a_folded_row_is_one_matched_instance_in_two_tiers(sensor_gds):
-    layout = read_layout(sensor_gds)
-    (cell,) = [cell for cell, _ in rings.matched_instances(layout, layout.top_cell()) if cell.name == "mcasc_mcascref_matched"]
-    tiers = sorted(layout.cell(instance.cell_index).name for instance in cell.each_inst())
-    assert tiers == ["mcasc_mcascref_tier1", "mcasc_mcascref_tier2"]
+def test_every_device_of_a_half_has_a_matched_row_and_the_replica_the_rest(sizes):
+    matched = [device for group in nbti_layout.MATCHED for device in group]
+    assert len(matched) == len(set(matched))
+    assert set(nbti_sensor.CORE) <= set(matched)
+    rows = [row for row in nbti_layout.shared_rows(sizes) if row["group"] == "replica"]
+    assert sum(len(row["units"]) for row in rows) == len(set(nbti_sensor.REPLICA) - set(matched))
+
+
+def test_the_replica_detector_sits_between_the_halves_in_the_row_of_mp1(sizes):
+    rows = {row["name"]: row for row in nbti_layout.matched_rows(sizes)}
+    stressed, replica, reference = rows["mp1_mp1r"]["units"]
+    assert (stressed.drain, stressed.gate) == ("xstress.xcore.drive", "str_out")
+    assert (replica.drain, replica.gate) == ("run", "xr")
+    assert (reference.drain, reference.gate) == ("xreference.xcore.drive", "ref_out")
+
+
+def test_the_halves_take_their_own_ramp_and_replica_node(sizes):
+    assert nbti_layout.side_net("A", "RAMP") == "VDD" and nbti_layout.side_net("A", "XR") == "VSS"
+    assert nbti_layout.side_net("B", "RAMP") == "ramp" and nbti_layout.side_net("B", "XR") == "xr"
+    rows = {row["name"]: row for row in nbti_layout.matched_rows(sizes)}
+    stressed, reference = rows["mswitch"]["units"]
+    assert (stressed.drain, stressed.source) == (None, None)
+    assert reference.drain == "ramp"
+
+
+@pytest.mark.parametrize("units, rows, columns", [(6, 3, 4), (8, 2, 8), (2, 1, 4)])
+def test_c1_of_each_half_fills_whole_columns_of_a_common_centroid_array(sizes, units, rows, columns):
+    sizes["integrator"] = dict(sizes["integrator"], c1_units=units)
+    p = nbti_layout.c1_parameters(sizes)
+    cap_array.check(p, KIT)
+    assert (p.rows, p.columns) == (rows, columns)
+    assert p.assignment.count("A") == p.assignment.count("B") == units
 
 
 def test_ports_are_metal3_pins_on_the_boundary_and_inner_labels_are_not(sensor_gds):
@@ -127,8 +162,8 @@ def test_the_halves_see_the_same_wiring(sensor_gds):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: in the rows of A B B A the strips of the reference half climb one track "
-                          "pitch further, so OUTREF has about a third more Metal1 than OUTSTR")
+                   reason="listed miss: in the row of A B B A of mndisch the strips of the reference half climb one "
+                          "track pitch further, so OUTREF has about a quarter more Metal1 than OUTSTR")
 def test_the_halves_see_the_same_first_metal(sensor_gds):
     area = wiring(sensor_gds)
     for stressed, reference in (("OUTSTR", "OUTREF"), ("str_out", "ref_out"), ("str_in", "ref_in")):
@@ -141,15 +176,14 @@ def test_the_outputs_reach_their_capacitors(sensor_gds):
 
 
 @pytest.mark.parametrize("old, new, name", [
-    ("mpi = {width = 0.30, length = 1.90, fingers = 1}", "mpi = {width = 0.29, length = 1.90, fingers = 1}", "mpi.width"),
-    ("mcasc = {width = 0.46, length = 0.86, fingers = 20}", "mcasc = {width = 0.46, length = 0.86, fingers = 21}",
-     "mcasc.fingers"),
-    ("c1_units = 8", "c1_units = 7", "c1_units"),
-    ("r1_segments = 6", "r1_segments = 5", "r1_segments"),
-    ("rbias_segments = 6", "rbias_segments = 7", "rbias_segments"),
+    ("mpi = {width = 0.30, length = 1.00, fingers = 1}", "mpi = {width = 0.29, length = 1.00, fingers = 1}", "mpi.width"),
+    ("mndisch = {width = 0.30, length = 0.13, fingers = 2}", "mndisch = {width = 0.30, length = 0.13, fingers = 3}",
+     "mndisch.fingers"),
+    ("mndisch = {width = 0.30, length = 0.13, fingers = 2}", "mndisch = {width = 10.10, length = 0.13, fingers = 2}",
+     "mndisch.width"),
+    (C1_UNITS, "c1_units = 7", "c1_units"),
+    (C1_UNITS, "c1_units = 3", "c1_units"),
     ("dummies = 1", "dummies = 0", "dummies"),
-    ('folded = "mcasc"', 'folded = "mpi"', "layout.folded"),
-    ('folded = "mcasc"', 'folded = "mcascref"', "layout.folded"),
 ])
 def test_an_undrawable_size_is_refused_by_name(tmp_path, old, new, name):
     result = check(edited(tmp_path, old, new))
@@ -158,21 +192,15 @@ def test_an_undrawable_size_is_refused_by_name(tmp_path, old, new, name):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("c1_units = 8", "c1_units = 6"),
-    ("r1_segments = 6", "r1_segments = 2"),
-    ("mpi = {width = 0.30, length = 1.90, fingers = 1}", "mpi = {width = 0.30, length = 1.90, fingers = 2}"),
-    ('folded = "mcasc"', 'folded = "mcasc mcut"'),
-    ('folded = "mcasc"', 'folded = ""'),
+    (C1_UNITS, "c1_units = 8"),
+    (C1_UNITS, "c1_units = 2"),
+    ("mpi = {width = 0.30, length = 1.00, fingers = 1}", "mpi = {width = 0.30, length = 1.00, fingers = 2}"),
+    ("mp1r = {width = 0.30, length = 1.00, fingers = 1}", "mp1r = {width = 0.30, length = 1.00, fingers = 2}"),
+    ("mndisch = {width = 0.30, length = 0.13, fingers = 2}", "mndisch = {width = 10.00, length = 0.13, fingers = 2}"),
 ])
 def test_a_drawable_change_just_inside_the_limits_passes(tmp_path, old, new):
     result = check(edited(tmp_path, old, new))
     assert result.returncode == 0, result.stderr
-
-
-def test_segments_off_the_drawing_grid_are_refused(tmp_path):
-    result = check(edited(tmp_path, "length = 153.3", "length = 153.31"))
-    assert result.returncode != 0
-    assert "r1_segments" in result.stderr and "grid" in result.stderr
 
 
 def test_missing_or_garbled_layout_table_is_refused(tmp_path):
@@ -180,14 +208,14 @@ def test_missing_or_garbled_layout_table_is_refused(tmp_path):
     missing = tmp_path / "missing.toml"
     missing.write_text(re.sub(r"^\[layout\]$", "[spare]", text, flags=re.MULTILINE))
     garbled = tmp_path / "garbled.toml"
-    garbled.write_text(text.replace("r1_segments = 6", "r1_segments = six"))
+    garbled.write_text(text.replace("dummies = 1", "dummies = one"))
     assert "[layout]" in check(missing).stderr
     assert check(garbled).returncode != 0
     assert check(tmp_path / "absent.toml").returncode != 0
 
 
 def test_the_layout_generator_stops_on_an_undrawable_size(tmp_path):
-    result, path = draw(tmp_path, edited(tmp_path, "c1_units = 8", "c1_units = 7"))
+    result, path = draw(tmp_path, edited(tmp_path, C1_UNITS, "c1_units = 7"))
     assert result.returncode != 0
     assert "c1_units" in result.stdout + result.stderr
     assert not path.exists()
@@ -226,12 +254,12 @@ def test_spines_apart_in_height_may_share_a_place():
 
 
 def test_a_net_of_the_stressed_half_mirrors_its_partner():
-    pins = [Pin("xstress.xcore.y", 10.0, -3.0, 3.0, "Metal2"), Pin("xstress.xcore.y", 14.0, -3.0, 3.0, "Metal2"),
-            Pin("xreference.xcore.y", 11.0, -3.0, 3.0, "Metal2"), Pin("xreference.xcore.y", 15.0, -3.0, 3.0, "Metal2")]
+    pins = [Pin(f"{prefix}.xcore.stack1", y + shift, -3.0, 3.0, "Metal2")
+            for prefix, shift in (("xstress", 0.0), ("xreference", 1.0)) for y in (10.0, 14.0)]
     routing = router(pins)
-    routing.choose("xstress.xcore.y", -1)
-    assert routing.spines["xstress.xcore.y"] < 0
-    assert routing.spines["xreference.xcore.y"] == -routing.spines["xstress.xcore.y"]
+    routing.choose("xstress.xcore.stack1", -1)
+    assert routing.spines["xstress.xcore.stack1"] < 0
+    assert routing.spines["xreference.xcore.stack1"] == -routing.spines["xstress.xcore.stack1"]
 
 
 @pytest.mark.parametrize("first, second", [("str_out", "other"), ("other", "str_out")])
@@ -243,6 +271,14 @@ def test_node_x_keeps_other_spines_away_in_either_order(first, second):
     gap = abs(routing.spines["str_out"] - routing.spines["other"])
     assert gap >= nbti_layout.QUIET_X - 1e-9
     assert abs(routing.spines["str_out"] - routing.spines["ref_out"]) >= nbti_layout.QUIET_X - 1e-9
+
+
+def test_the_replica_node_keeps_other_spines_away_as_node_x_does():
+    pins = [Pin(net, y, -0.5, 0.5, "Metal2") for net in ("xr", "other") for y in (10.0, 20.0)]
+    routing = router(pins)
+    routing.choose("xr")
+    routing.choose("other")
+    assert abs(routing.spines["xr"] - routing.spines["other"]) >= nbti_layout.QUIET_X - 1e-9
 
 
 def test_a_net_with_no_free_place_is_refused():

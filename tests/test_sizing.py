@@ -8,23 +8,25 @@ from tabcell.blocks import nbti_sensor
 from tabcell.sizing import SizingError
 
 
-def test_the_sizing_shifts_only_the_core_mpi_of_the_half(half_netlist):
+def test_the_sizing_shifts_only_the_stressed_mpi(sensor_netlist):
     from tabcell import emulation
 
-    text = sizing.shifted(sizing.half_parts(half_netlist), 40)
+    text = sizing.shifted(sizing.sensor_parts(sensor_netlist), 40)
     assert emulation.sources(text) == ["vshift_1"]
     shifted = [line for line in text.splitlines() if " shift_gate_1 " in line]
-    assert [line.split()[0] for line in shifted if line.startswith("x")] == ["xcore_xmpi"]
+    assert [line.split()[0] for line in shifted if line.startswith("x")] == ["xstress_xcore_xmpi"]
     assert "vshift_1 shift_gate_1 str_in dc 40m" in text.splitlines()
 
 
-def test_the_parts_of_the_half_sit_on_their_own_supplies(half_netlist):
+def test_the_parts_leave_out_c1_and_add_the_wiring(sensor_netlist):
     from tabcell import netlist
 
-    leaves = netlist.flatten(sizing.half_parts(half_netlist), sizing.PARTS)
-    supplies = {leaf.path.split(".")[0]: leaf.nets[2] for leaf in leaves
-                if leaf.model == "sg13_lv_pmos" and leaf.path.endswith((".xmpa", ".xmpi", ".xmcascref"))}
-    assert supplies == {"xcontrol": "vddcontrol", "xmux": "vddmux", "xcore": "vdd", "xbias": "vddbias"}
+    text = sizing.sensor_parts(sensor_netlist, {("str_out", "VSS"): 1.5, ("str_out", "ref_out"): 0.25})
+    leaves = netlist.flatten(text, sizing.PARTS)
+    assert not [leaf for leaf in leaves if leaf.model == "cap_cmim"]
+    assert "cwire_1 str_out VSS 1.5f" in text.splitlines() and "cwire_2 str_out ref_out 0.25f" in text.splitlines()
+    with pytest.raises(SizingError, match="no subcircuit nbti_sensor"):
+        sizing.sensor_parts(".subckt other a b\n.ends other\n")
 
 
 def test_saturation_voltage_by_hand():
@@ -74,13 +76,13 @@ def test_the_rule_just_past_the_limit():
     assert sizing.predicted_gain(curves, 60.0) == pytest.approx(-1.25)
     figures = {"a": condition(10.0)}
     assert sizing.saturated(figures, 6, ("a",)) and not sizing.saturated(figures, 7, ("a",))
-    assert sizing.choose(figures, ("a",)) == (7, "a")
+    assert sizing.choose(figures, ("a",), step=1) == (7, "a")
 
 
 def test_outputs_within_the_curves_never_saturate_the_reading():
     # 70 fC into one unit of 100 fF ends at 0.7 V, inside the curve
     flat = {0: [(0.0, 0.010), (1.2, 0.010)], 40: [(0.0, 0.009), (1.2, 0.009)]}
-    assert sizing.choose({"a": {"curves": flat, "unit_ff": 100.0}}, ("a",)) == (1, "a")
+    assert sizing.choose({"a": {"curves": flat, "unit_ff": 100.0}}, ("a",), step=1) == (1, "a")
 
 
 def test_no_charge_is_counted_above_the_highest_held_output():
@@ -93,16 +95,17 @@ def test_the_count_is_one_above_the_largest_saturated_count(monkeypatch):
     # a deeply saturated reading at one unit may cross the loaded reading again, so the search runs down
     monkeypatch.setattr(sizing, "saturated", lambda figures, units, conditions: units == 2)
     monkeypatch.setattr(sizing, "readings", lambda figures, units, conditions: {0.0: (0.1, "a"), 50.0: (0.2, "a")})
-    assert sizing.choose({}, ("a",)) == (3, "a")
+    assert sizing.choose({}, ("a",), step=1) == (3, "a")
+    assert sizing.choose({}, ("a",)) == (4, "a")
 
 
 def test_the_condition_of_most_charge_sets_c1_in_either_order():
     # half the charge alone would do with 4 units, since 3 units clip its reference at 1.0 V; with
     # both, 7 units are needed, and the light condition's 50 fF reading (0.73) is the least
     heavy, light = condition(10.0), condition(5.0)
-    assert sizing.choose({"b": light}, ("b",)) == (4, "b")
-    assert sizing.choose({"a": heavy, "b": light}, ("a", "b")) == (7, "a")
-    assert sizing.choose({"a": light, "b": heavy}, ("a", "b")) == (7, "b")
+    assert sizing.choose({"b": light}, ("b",), step=1) == (4, "b")
+    assert sizing.choose({"a": heavy, "b": light}, ("a", "b"), step=1) == (7, "a")
+    assert sizing.choose({"a": light, "b": heavy}, ("a", "b"), step=1) == (7, "b")
     least = sizing.readings({"a": heavy, "b": light}, 7, ("a", "b"))
     assert least[50.0] == (pytest.approx(3.5 / 120 * 1e3 / 40), "b")
 
@@ -144,18 +147,16 @@ def test_a_file_without_units_is_refused(tmp_path):
         sizing.write_units(copy, 3)
 
 
-# Listed miss: in the first pulse of the committed half most of the charge flows after TEST rises,
-# from the source node of mp3 before mtie stops it, and VCASC has not come down yet, so the
-# rectangle counts about a fifth of the pulse's charge at tt (doc/nbti_half_sizing.rst).
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the first pulse's charge is mostly its tail after TEST rises")
-def test_charge_per_pulse_against_the_limit_times_the_time_after_onset(tmp_path):
-    netlist = sizing.half_parts((ROOT / "build" / "netlist" / "nbti_half.spice").read_text())
+# Listed miss: the replica ends each pulse's charge well before TEST rises, so the rectangle from
+# the onset to TEST rising counts about three times the pulse's charge (doc/nbti_half_sizing.rst).
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the replica ends the charge before TEST rises")
+def test_charge_per_pulse_against_the_limit_times_the_time_after_onset(sensor_netlist, tmp_path):
+    netlist = sizing.sensor_parts(sensor_netlist)
     sizing._run((tmp_path / "pulse", netlist, sizing.pulse_body(), sizing._corner("tt")))
     pulse = sizing.pulse_figures(tmp_path / "pulse" / sizing.PULSE_WAVES)
 
-    # Once mn2's mirrored current exceeds what mcasc passes, OUT receives the limit until TEST
-    # rises, so one pulse's charge is close to a rectangle of the limit from the half-height
-    # onset on. The band fails a charge that is off by a factor of 2 either way.
+    # Once msource is on, OUT receives its current until the replica or TEST ends the pulse. The band
+    # fails a charge that is off by a factor of 2 either way.
     assert 0.6 < pulse["charge_pc"] / pulse["estimate_pc"] < 1.6
     assert 0 < pulse["onset_ns"] < sizing.TEST_LOW_NS
 
@@ -195,57 +196,6 @@ def test_unit_capacitance_against_area_and_perimeter(tmp_path):
     assert figures["unit_ff"] == pytest.approx(9 * 1.5 + 12 * 0.04, rel=0.02)
 
 
-def test_supply_current_against_charges_per_pulse(tmp_path):
-    # The half's supply current, measured as the limits file defines it, is held to a hand sum of the
-    # charges that VDD delivers: gates on the input and on node x, the multiplexer's inner node and
-    # TIE, charged once a pulse; the charge through R1; the charge into C1 and its load with the
-    # mirror's input branch; and the bias current over the whole window.
-    import numpy as np
-
-    from tabcell import measure
-    from tabcell.kits import sg13g2
-
-    sizes = nbti_sensor.read()
-    devices, logic = sizes["devices"], sizes["logic"]
-    netlist = sizing.half_parts((ROOT / "build" / "netlist" / "nbti_half.spice").read_text())
-    units, side = sizes["integrator"]["c1_units"], sizes["integrator"]["c1_unit"]
-    body = sizing.stimulus() + sizing.output_load(units, side, sizing.LOAD_FF) + f"""
-.control
-tran 5p {sizing.END_NS + 3}n
-{sizing.supply_lines().replace('.meas', 'meas')}
-wrdata waves.txt v(xhalf.str_out) v(xhalf.xcore.n1) v(xhalf.ret) v(xhalf.vcasc) v(out)
-.endc
-"""
-    figures = sizing._run((tmp_path, netlist, body, sizing._corner("tt")))
-    measured = sizing.supply_figures(figures)["half"]
-    time, waves = measure.read_wrdata(tmp_path / "waves.txt", ["x", "n1", "ret", "vcasc", "out"])
-
-    def area(name, table=devices):
-        return table[name]["width"] * table[name]["fingers"] * table[name]["length"]
-
-    def resistor_ohm(name):
-        sheet, ends, widening = sg13g2.rppd_model_constants("typ")
-        return sheet * sizes[name]["length"] / (sizes[name]["width"] + widening)
-
-    nmos, pmos = sg13g2.gate_capacitance("nmos") * 1e-15, sg13g2.gate_capacitance("pmos") * 1e-15
-    vdd, start, end = 1.2, sizing.MEAS_RISE_NS * 1e-9, sizing.pulses_end_ns() * 1e-9
-    window = (time >= start) & (time <= end)
-
-    # node x rises to its peak once a pulse
-    peaks = [waves["x"][(time >= (sizing.FIRST_EDGE_NS + sizing.PERIOD_NS * pulse) * 1e-9)
-                        & (time <= (sizing.FIRST_EDGE_NS + sizing.PERIOD_NS * pulse + sizing.TEST_LOW_NS) * 1e-9)].max()
-             for pulse in range(sizing.PULSES)]
-    x_charge = (pmos * area("mp1") + nmos * area("mn1")) * float(np.mean(peaks))
-    gate_charge = vdd * (pmos * area("mpi") + nmos * area("mni") + pmos * area("pmos", logic) + nmos * area("nmos", logic)
-                         + pmos * area("mtie"))
-    output = (units * (side * side * 1.5 + 4 * side * 0.04) + sizing.LOAD_FF) * 1e-15 * float(waves["out"][-1])
-    mirror = output * devices["mp2"]["fingers"] / devices["mp3"]["fingers"]
-    r1_charge = np.trapezoid(np.clip(waves["n1"][window] - waves["ret"][window], 0, None), time[window]) / resistor_ohm("r1")
-    bias = float(np.mean(waves["vcasc"][window] - waves["ret"][window])) / resistor_ohm("rbias")
-    hand = (sizing.PULSES * (x_charge + gate_charge) + r1_charge + output + mirror) / (end - start) + bias
-    assert 0.7 < hand * 1e6 / measured < 1.3, (hand * 1e6, measured)
-
-
 def test_the_worse_linearity_of_the_two_loads():
     assert sizing._worse(1.2, 3.4) == 3.4
     assert sizing._worse(3.4, 1.2) == 3.4
@@ -256,17 +206,24 @@ def test_the_worse_linearity_of_the_two_loads():
 def test_the_check_holds_only_the_chosen_count():
     # 6 units saturate the clipped reading and 7 do not
     figures = {"a": condition(10.0)}
-    assert sizing.holds(figures, 7, ("a",))
-    assert not sizing.holds(figures, 6, ("a",)) and not sizing.holds(figures, 8, ("a",))
+    assert sizing.holds(figures, 7, ("a",), step=1)
+    assert not sizing.holds(figures, 6, ("a",), step=1) and not sizing.holds(figures, 8, ("a",), step=1)
+
+
+def test_the_check_takes_only_even_counts_in_steps_of_two():
+    # 6 units saturate the clipped reading, so the rule in steps of two keeps 8 and refuses 7
+    figures = {"a": condition(10.0)}
+    assert sizing.choose(figures, ("a",)) == (8, "a")
+    assert sizing.holds(figures, 8, ("a",)) and not sizing.holds(figures, 7, ("a",))
 
 
 def test_the_check_holds_in_either_order_of_its_conditions():
     heavy, light = condition(10.0), condition(5.0)
-    assert sizing.holds({"a": heavy, "b": light}, 7, ("a", "b"))
-    assert sizing.holds({"a": light, "b": heavy}, 7, ("b", "a"))
-    assert not sizing.holds({"a": heavy, "b": light}, 4, ("b", "a"))
+    assert sizing.holds({"a": heavy, "b": light}, 7, ("a", "b"), step=1)
+    assert sizing.holds({"a": light, "b": heavy}, 7, ("b", "a"), step=1)
+    assert not sizing.holds({"a": heavy, "b": light}, 4, ("b", "a"), step=1)
 
 
 def test_the_check_needs_its_conditions():
-    with pytest.raises(SizingError, match="no charge curves at ss_cold"):
-        sizing.holds({"ff_hot": condition(10.0)}, 7)
+    with pytest.raises(SizingError, match="no charge curves at ff_hot"):
+        sizing.holds({"ff_cold": condition(10.0)}, 8)

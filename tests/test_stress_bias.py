@@ -77,18 +77,18 @@ def test_the_sensor_rests_in_stress_mode(sensor_netlist, tmp_path):
     assert not verdict.failures, verdict.failures
     assert verdict.voltages["xstress.xcore.xmpi"] > 1.0
 
-    # design review T2: mtie, driven by the NAND2 of TEST and MEAS, and mcasc, on VCASC, rest
+    # design review T2: the detector's pMOS on RUN and on PICK and msource rest in both halves
     for half in ("xstress", "xreference"):
-        for device in ("xmtie", "xmcasc"):
+        for device in ("xmprun", "xmptest", "xmsource"):
             path = f"{half}.xcore.{device}"
             assert verdict.classes[path] == "must rest" and verdict.voltages[path] < 0.1
 
 
 @pytest.mark.parametrize("old, new, stressed", [
     # the reference's STRESS input on VSS instead of VDD stresses the reference Mpi
-    ("ret VDD ref_in ref_out OUTREF", "ret VSS ref_in ref_out OUTREF", "xreference.xcore.xmpi"),
-    # mtie's gate on VSS, as a TEST inverter would hold it in stress mode
-    ("+ d2 TIE s3 VDD", "+ d2 VSS s3 VDD", "xstress.xcore.xmtie"),
+    ("xr VDD ref_in ref_out OUTREF", "xr VSS ref_in ref_out OUTREF", "xreference.xcore.xmpi"),
+    # the gate of the detector's pMOS on RUN held at VSS, as an inverted replica output would hold it
+    ("+ drive RUN VDD VDD", "+ drive VSS VDD VDD", "xstress.xcore.xmprun"),
 ])
 def test_one_more_stressed_device_fails(sensor_netlist, tmp_path, old, new, stressed):
     assert old in sensor_netlist
@@ -99,12 +99,14 @@ def test_one_more_stressed_device_fails(sensor_netlist, tmp_path, old, new, stre
 def test_every_set_of_the_generator_names_pmos_devices():
     stressed, resting, allowed = nbti_sensor.stress_sets("nbti_sensor")
     assert stressed == ["xstress.xcore.xmpi"]
-    assert "xreference.xcore.xmpi" in resting and "xcontrol.xnand_tie.xmpa" in resting
+    assert {"xreference.xcore.xmpi", "xreference.xcore.xmswitch", "xreplica.xmramp"} <= set(resting)
     assert all(nbti_sensor.TRANSISTORS[path.rsplit(".x", 1)[1]][0] == "pmos"
-               for path in resting if ".xcore." in path or path.startswith("xbias."))
-    assert set(allowed) == {"xstress.xcore.xmpm", "xreference.xcore.xmpm", "xstress.xmux.", "xreference.xmux.",
-                            "xcontrol.xinverter_meas.", "xcontrol.xnand_tie.xmpb", "xcontrol.xinverter_park.xmp"}
-    assert {"xstress.xcore.xmcut", "xreference.xcore.xmpark", "xcontrol.xmtimer"} <= set(resting)
+               for path in resting if ".xcore." in path or path.startswith("xreplica."))
+    assert set(allowed) == {"xstress.xcore.xmpm", "xreference.xcore.xmpm", "xstress.xcore.xmpmeas",
+                            "xreference.xcore.xmpmeas", "xstress.xmux.", "xreference.xmux.", "xstress.xcore.xmswitch",
+                            "xcontrol.xinverter_meas.", "xreplica.xmhigh", "xreplica.xmpmeasr"}
+    assert {"xstress.xcore.xmhold", "xreference.xcore.xmsource", "xreplica.xmp1r"} <= set(resting)
+    assert "xstress.xcore.xmswitch" not in resting
     with pytest.raises(Exception, match="nbti_other"):
         nbti_sensor.stress_sets("nbti_other")
 

@@ -1,8 +1,8 @@
 """python tools/headroom.py [--corner ss_cold] [--vdd 1.14] [--out 0.6]
 
-Headroom of each branch of the sensor from operating points of the schematic: between pulses
-(MEAS and TEST high) and in a pulse (TEST held low, node x and both outputs held by sources), each device's
-gate-source, drain-source and saturation voltages, and what the branch leaves of VDD.
+Headroom of each branch of the sensor from an operating point of the schematic in a pulse (TEST held low,
+node x of both halves, the replica node and both outputs held by sources), each device's gate-source,
+drain-source and saturation voltages, and what the branch leaves of VDD.
 """
 import argparse
 import sys
@@ -22,23 +22,19 @@ RUNS = ROOT / "build" / "headroom"
 # what the rest leaves, which sets the branch's current, so it needs nothing.
 DIODE, SOURCE, SWITCH, RESISTOR = "diode", "source", "switch", "resistor"
 
-# The semi-inverter passes current only while Mp1 and Mn1 are both on, so the branch needs the
-# threshold of each, with Mn1's source lifted to the R1 return.
+# A device that passes current only above its threshold needs that threshold.
 THRESHOLD = "threshold"
 
 # branches from VDD down, by state; each device is (path, kind, role) and a resistor is
-# (path, top net, bottom net); the last entry names the net at the foot of the branch
+# (path, top net, bottom net); the last entry names the net at the foot of the branch. Between
+# the pulses no branch of the sensor conducts, so only the pulse is solved.
 BRANCHES = {
-    "bias": ("between", [("xbias.xmcascref", "pmos", DIODE), ("xbias.xmbias", "pmos", SWITCH),
-                         ("xbias.xrbias", "xbias.top", "ret"), ("xbias.xmdiode", "nmos", DIODE)], "0"),
-    "mirror at rest": ("between", [("xstress.xcore.xmp2", "pmos", DIODE), ("xstress.xcore.xmn2", "nmos", SOURCE)], "0"),
-    "semi-inverter": ("pulse", [("xstress.xcore.xmp1", "pmos", THRESHOLD), ("xstress.xcore.xmn1", "nmos", THRESHOLD),
-                                ("xstress.xcore.xr1", "xstress.xcore.n1", "ret")], "ret"),
-    "mirror in a pulse": ("pulse", [("xstress.xcore.xmp2", "pmos", DIODE), ("xstress.xcore.xmn2", "nmos", SOURCE)], "0"),
-    "output": ("pulse", [("xstress.xcore.xmhold", "pmos", SWITCH), ("xstress.xcore.xmp3", "pmos", SOURCE),
-                         ("xstress.xcore.xmcasc", "pmos", SOURCE), ("xstress.xcore.xmcut", "pmos", SWITCH)], "outstr"),
+    "inverter under test": ("pulse", [("xstress.xcore.xmpi", "pmos", SOURCE)], "str_out"),
+    "replica ramp": ("pulse", [("xreference.xcore.xmswitch", "pmos", SWITCH), ("xreplica.xmramp", "pmos", SOURCE)], "xr"),
+    "output": ("pulse", [("xstress.xcore.xmhold", "pmos", SWITCH), ("xstress.xcore.xmsource", "pmos", SOURCE)],
+               "outstr"),
 }
-STATES = {"between": "{vdd}", "pulse": "0"}
+STATES = {"pulse": "0"}
 QUANTITIES = ("vgs", "vds", "vdss", "vth")
 COLUMNS = ("vgs", "vds", "vdss", "vth", "needs")
 
@@ -61,12 +57,13 @@ def nets(state):
     return sorted(found - {"0"})
 
 
-def deck(header, netlist, state, out_volts, x_volts):
+def deck(header, netlist, state, out_volts, x_volts, replica_volts):
     lines = [f"* operating point, {state}", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
              "Vmeas meas 0 {vdd}", f"Vtest test 0 {STATES[state]}", "Vstress stress 0 {vdd}", sensor.INSTANCE]
     if state == "pulse":
         lines += [f"Vhold_str outstr 0 {out_volts}", f"Vhold_ref outref 0 {out_volts}",
-                  f"Vramp_str xdut.str_out 0 {x_volts}", f"Vramp_ref xdut.ref_out 0 {x_volts}"]
+                  f"Vramp_str xdut.str_out 0 {x_volts}", f"Vramp_ref xdut.ref_out 0 {x_volts}",
+                  f"Vramp_replica xdut.xr 0 {replica_volts}"]
     lines += [".control", "op"]
     for name, (chosen, devices, _) in BRANCHES.items():
         if chosen != state:
@@ -129,13 +126,13 @@ def tightest(rows):
     return min(rows, key=lambda name: rows[name]["margin"])
 
 
-def run(netlist, corner, vdd, out_volts, x_volts):
+def run(netlist, corner, vdd, out_volts, x_volts, replica_volts):
     folder = RUNS / f"{corner}_{vdd:g}"
     folder.mkdir(parents=True, exist_ok=True)
     header = sensor.header(folder, corner, vdd=vdd)
     rows = {}
     for state in STATES:
-        text = deck(header, netlist, state, out_volts, x_volts)
+        text = deck(header, netlist, state, out_volts, x_volts, replica_volts)
         printed = [line.split()[1] for line in text.splitlines() if line.startswith("print ")]
         rows.update(branch_rows(harness.run(folder, state, text, printed), state))
     return rows
@@ -200,14 +197,17 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.14)
     parser.add_argument("--out", type=float, default=0.6, help="the held outputs in a pulse, in V")
     parser.add_argument("--x", type=float, default=0.9, help="node x of both halves held in a pulse, in V")
+    parser.add_argument("--replica", type=float, default=0.3,
+                        help="the replica node held in a pulse, in V; below the detector's threshold, so that msource is on")
     parser.add_argument("--write", type=Path, help="write the table for the documents here")
     arguments = parser.parse_args(argv)
     try:
-        rows = run(arguments.netlist.resolve(), arguments.corner, arguments.vdd, arguments.out, arguments.x)
+        rows = run(arguments.netlist.resolve(), arguments.corner, arguments.vdd, arguments.out, arguments.x,
+                   arguments.replica)
         print(report(rows, arguments.corner, arguments.vdd))
         if arguments.write:
             command = (f"python tools/headroom.py --corner {arguments.corner} --vdd {arguments.vdd:g} "
-                       f"--out {arguments.out:g} --x {arguments.x:g}")
+                       f"--out {arguments.out:g} --x {arguments.x:g} --replica {arguments.replica:g}")
             arguments.write.write_text(table(rows, command))
     except (HeadroomError, harness.BenchError) as error:
         print(f"headroom: {error}", file=sys.stderr)

@@ -1,19 +1,26 @@
 """Wiring capacitance of chosen nets in an extracted netlist, and the gain or supply bench on the schematic
 with such capacitance added, so that a change after extraction can be traced to the nets that carry it."""
 import argparse
+import hashlib
+import math
+import os
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tabcell import netlist as netlists, sizing  # noqa: E402
-from tabcell.benches import gain, harness, sensor, supply  # noqa: E402
+from tabcell.benches import gain, harness, sensor, supply, timing  # noqa: E402
+from tabcell.wiring import (ALLOWANCE, RESISTOR, TOP, WIRING_MAP, WiringError, checked, inner_nets,  # noqa: E402
+                            micrometres, nets_of, read_allowance, schematic_nets, split)
+from tabcell.wiring import allowance as wiring_allowance  # noqa: E402
 
 RUNS = ROOT / "build" / "wiring_study"
 SCHEMATIC = ROOT / "build" / "netlist" / "nbti_sensor.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "nbti_sensor.spice"
-TOP = "nbti_sensor"
 
 
 def report(arguments):
@@ -25,12 +32,12 @@ def report(arguments):
     return 0
 
 
-def added(text, pairs):
-    """The top of the schematic, flat, with a capacitor across each pair of nets of `pairs` ({(net, net): fF}).
-    Inner nets are named as Magic names them (xstress_xcore_n1)."""
+def added(text, pairs, strings=None):
+    """The top of the schematic, flat, with each resistor of `strings` split into its segments and a capacitor
+    across each pair of nets of `pairs` ({(net, net): fF}). Inner nets are named as Magic names them (xstress_xcore_n1)."""
     ports, _ = netlists.subcircuits(text)[TOP]
-    leaves = netlists.flatten(text, TOP)
-    unknown = sorted({net for pair in pairs for net in pair} - schematic_nets(text))
+    leaves = split(netlists.flatten(text, TOP), strings or {})
+    unknown = sorted({net for pair in pairs for net in pair} - nets_of(leaves, ports))
     if unknown:
         raise SystemExit(f"the schematic's top has no net {', '.join(unknown)}")
     lines = [f".subckt {TOP} {' '.join(ports)}", *(netlists.element_line(leaf) for leaf in leaves)]
@@ -54,7 +61,7 @@ def pairs_of(words):
 def extracted_pairs(path, without, known, only=()):
     """Every capacitor of an extraction between nets of the schematic, less those on a net of `without`
     and, where `only` names nets, those on none of them; and the capacitance left out on nets that
-    the schematic lacks, such as the nodes inside a resistor string."""
+    the schematic lacks, such as floating pieces of the layout."""
     pairs, unknown = {}, 0.0
     for pair, farads in netlists.capacitances(path.read_text(), TOP).items():
         if set(pair) & set(without) or only and not set(pair) & set(only):
@@ -66,62 +73,236 @@ def extracted_pairs(path, without, known, only=()):
     return pairs, unknown
 
 
-def schematic_nets(text):
-    ports, _ = netlists.subcircuits(text)[TOP]
-    return {netlists.flat_name(net) for leaf in netlists.flatten(text, TOP) for net in leaf.nets} | set(ports)
+def kept(pairs, without, only):
+    """The pairs less those on a net of `without` and, where `only` names nets, those on none of them."""
+    return {pair: farads for pair, farads in pairs.items()
+            if not set(pair) & set(without) and (not only or set(pair) & set(only))}
+
+
+def strings_of(extraction, schematic):
+    """{resistor: {"nets": [net, net], "segments": [{"nets": [net, net], "w": um, "l": um}]}} of every rppd
+    resistor of the schematic's top, as the extraction draws it: segments in series from the resistor's
+    first net to its second, joined through inner nets that the schematic lacks."""
+    known = schematic_nets(schematic)
+    segments = [leaf for leaf in netlists.flatten(extraction, TOP)
+                if leaf.model == RESISTOR and leaf.nets[0] != leaf.nets[1]]
+    strings = {}
+    for resistor in netlists.flatten(schematic, TOP):
+        if resistor.model != RESISTOR:
+            continue
+        name = netlists.flat_name(resistor.path)
+        start, end = (netlists.flat_name(net) for net in resistor.nets[:2])
+        chains = [walk(start, segment, segments, known) for segment in segments if start in segment.nets[:2]]
+        found = [chain for chain in chains if chain[-1]["nets"][1] == end]
+        if len(found) != 1:
+            raise SystemExit(f"the extraction has {len(found)} strings of {RESISTOR} segments from {start} to {end}, "
+                             f"where {name} lies, not one")
+        strings[name] = {"nets": [start, end], "segments": found[0]}
+        checked(name, strings[name], resistor)
+    return strings
+
+
+def walk(start, segment, segments, known):
+    """The segments in series from `start` through `segment` to the next net of `known`."""
+    chain, net = [], start
+    while True:
+        first, second = segment.nets[:2]
+        following = second if first == net else first
+        chain.append({"nets": [net, following], "w": micrometres(segment, "w"), "l": micrometres(segment, "l")})
+        if following in known:
+            return chain
+        joined = [other for other in segments if following in other.nets[:2] and other is not segment]
+        if len(joined) != 1:
+            raise SystemExit(f"the inner net {following} of the resistor string from {start} joins "
+                             f"{len(joined) + 1} segments, not 2")
+        if len(chain) == len(segments):
+            raise SystemExit(f"the resistor string from {start} closes on itself")
+        net, segment = following, joined[0]
+
+
+def write_allowance(arguments, argv):
+    if arguments.scale is None or arguments.scale <= 0:
+        raise SystemExit("the allowance needs a --scale above 0")
+    schematic = arguments.schematic.read_text()
+    strings = strings_of(arguments.extraction.read_text(), schematic)
+    pairs, left_out = extracted_pairs(arguments.extraction, [], schematic_nets(schematic, strings))
+    scale = arguments.scale
+    worktree = os.path.relpath(arguments.schematic.resolve().parent.parent.parent, Path.cwd())
+    lines = [f"# Generated by tools/wiring_study.py from the extraction of commit {arguments.commit} at scale {scale:g}; "
+             "do not edit.",
+             "# The inputs are rebuilt in a worktree of that commit "
+             f"(git worktree add {worktree} {arguments.commit}), there with",
+             "#   make build/netlist/nbti_sensor.spice build/gds/nbti_sensor.gds",
+             "#   signoff extract signoff/nbti_sensor.toml nbti_sensor",
+             "# and the table from them, here, with",
+             "#   " + " ".join(["python tools/wiring_study.py", *map(shlex.quote, argv)]),
+             "# Every capacitor of the extraction between two nets of the schematic or on an inner net of one of its",
+             "# resistor strings, times the scale, in fF, and the segments of each string in series, w and l in um.",
+             f'commit = "{arguments.commit}"',
+             f"scale = {scale:g}",
+             "# on nets that are neither the schematic's nor inside a string, such as floating pieces; left out",
+             f"left_out_ff = {left_out * scale:.6g}",
+             "",
+             "capacitors = ["]
+    lines += [f'    ["{first}", "{second}", {farads * scale:.6g}],' for (first, second), farads in sorted(pairs.items())]
+    lines.append("]")
+    for name, string in strings.items():
+        lines += ["", f"[strings.{name}]", f'nets = ["{string["nets"][0]}", "{string["nets"][1]}"]', "segments = ["]
+        lines += [f'    {{nets = ["{segment["nets"][0]}", "{segment["nets"][1]}"], w = {segment["w"]:g}, l = {segment["l"]:g}}},'
+                  for segment in string["segments"]]
+        lines.append("]")
+    arguments.output.write_text("\n".join(lines) + "\n")
+    inner = sum(farads for pair, farads in pairs.items() if set(pair) & inner_nets(strings))
+    print(f"{arguments.output}: {len(pairs)} capacitors, {sum(pairs.values()) * scale:.2f} fF at scale {scale:g}, "
+          f"of which {inner * scale:.2f} fF on the inner nets of {len(strings)} resistor strings; "
+          f"{left_out * scale:.2f} fF left out")
+    return 0
+
+
+def filters(arguments):
+    return "".join(f" less {net}" for net in arguments.without) + (f" on {', '.join(arguments.only)}" if arguments.only else "")
+
+
+def wiring(arguments, text):
+    """The capacitors and resistor strings that a bench adds to the schematic, a name for its run folder, and
+    a description of them."""
+    if arguments.extraction:
+        scale = 1.0 if arguments.scale is None else arguments.scale
+        strings = strings_of(arguments.extraction.read_text(), text)
+        found, unknown = extracted_pairs(arguments.extraction, arguments.without, schematic_nets(text, strings),
+                                         arguments.only)
+        pairs = {pair: farads * scale for pair, farads in found.items()}
+        name = f"extraction_k{scale:g}"
+        described = (f"the wiring of {arguments.extraction} at K = {scale:g}{filters(arguments)} "
+                     f"({sum(pairs.values()):.1f} fF, {len(strings)} resistors split; "
+                     f"{unknown * scale:.1f} fF on nets that the schematic lacks left out)")
+    elif arguments.allowance:
+        whole, strings = wiring_allowance(text, arguments.scale, arguments.table, arguments.map)
+        scale = read_allowance(arguments.table)[0] if arguments.scale is None else arguments.scale
+        pairs = kept(whole, arguments.without, arguments.only)
+        name = f"allowance_k{scale:g}"
+        described = (f"the wiring allowance at K = {scale:g}{filters(arguments)} "
+                     f"({sum(pairs.values()):.1f} fF, {len(strings)} resistors split)")
+    else:
+        pairs, strings, name, described = {}, {}, "", ""
+    name += "".join(f"_without_{net}" for net in arguments.without) + "".join(f"_only_{net}" for net in arguments.only)
+
+    # capacitors given on the command line
+    for (first, second), farads in pairs_of(arguments.add).items():
+        pair = tuple(sorted((first, second)))
+        pairs[pair] = pairs.get(pair, 0.0) + farads
+    if arguments.add:
+        name = "_".join([name] * bool(name) + [word.replace(",", "-").replace("=", "_") for word in arguments.add])
+        described = " and ".join([described] * bool(described) + [" ".join(arguments.add)])
+    return pairs, strings, name or "none", described or "nothing"
 
 
 def run_bench(arguments):
-    pairs = pairs_of(arguments.add)
-    name = "_".join(word.replace(",", "-").replace("=", "_") for word in arguments.add) or "none"
-    described = " ".join(arguments.add) or "nothing"
-    if arguments.extraction:
-        found, unknown = extracted_pairs(arguments.extraction, arguments.without,
-                                         schematic_nets(arguments.schematic.read_text()), arguments.only)
-        pairs.update(found)
-        name = ("extraction" + "".join(f"_without_{net}" for net in arguments.without)
-                + "".join(f"_only_{net}" for net in arguments.only))
-        described = (f"the wiring of {arguments.extraction.name}" + "".join(f" less {net}" for net in arguments.without)
-                     + (f" on {', '.join(arguments.only)}" if arguments.only else "")
-                     + f" ({sum(found.values()):.1f} fF; {unknown:.1f} fF on nets that the schematic lacks left out)")
-    folder = RUNS / arguments.bench / f"{arguments.corner}_{arguments.vdd:g}" / arguments.schematic.stem / name
+    text = arguments.schematic.read_text()
+    if arguments.as_is:
+        name, described = "as_is", "as it is"
+    else:
+        pairs, strings, name, described = wiring(arguments, text)
+        described = f"added {described}"
+
+    # the folder is named by the netlist's content, since every netlist of the sensor is called nbti_sensor.spice,
+    # and a name of many nets is shortened, since a folder's name may not exceed 255 bytes
+    digest = hashlib.sha1(text.encode()).hexdigest()[:8]
+    if len(name) > 80:
+        name = f"{name[:60]}_{hashlib.sha1(name.encode()).hexdigest()[:8]}"
+    folder = RUNS / arguments.bench / f"{arguments.corner}_{arguments.vdd:g}" / f"{arguments.schematic.stem}_{digest}" / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "schematic.spice"
-    netlist.write_text(added(arguments.schematic.read_text(), pairs))
+    netlist = arguments.schematic.resolve()
+    if not arguments.as_is:
+        netlist = folder / "schematic.spice"
+        netlist.write_text(added(text, pairs, strings))
     header = sensor.header(folder, arguments.corner, vdd=arguments.vdd)
     if arguments.bench == "supply":
         shifted, _ = sensor.prepare(folder, netlist)
         harness.run(folder, "supply", supply.deck(header, shifted))
         figures = supply.figures_of(folder / supply.WAVES, arguments.vdd)
-        print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic.stem}, added {described}: "
+        print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic}, {described}: "
               f"supply {figures['idd_meas_ua']:.2f} uA while MEAS is high")
         return 0
     vdiff = gain.run(folder, header, netlist)
     worst, per_load = gain.figures_of(vdiff)
-    print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic.stem}, added {described}: gain {worst['gain_mv_per_mv']:.4f} mV/mV; "
+    print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic}, {described}: "
+          f"gain {worst['gain_mv_per_mv']:.4f} mV/mV; "
           + ", ".join(f"{load} fF: gain {row['gain']:.4f}, Vdiff {vdiff[load][0]:.2f} to {vdiff[load][40]:.2f} mV"
                       for load, row in per_load.items()))
+    if arguments.bench == "cliff":
+        shortened = gain.run(folder / "cliff", header, netlist, sources=sizing.sources(**timing.STIMULI["cliff"]))
+        cliff, cliff_loads = gain.figures_of(shortened)
+        print(f"{arguments.corner} at {arguments.vdd:g} V, with the TEST-low time 20 % shorter: "
+              f"gain {cliff['gain_mv_per_mv']:.4f} mV/mV, {change(cliff['gain_mv_per_mv'], worst['gain_mv_per_mv'])}; "
+              + ", ".join(f"{load} fF: {change(cliff_loads[load]['gain'], row['gain'])}"
+                          for load, row in per_load.items()))
     return 0
 
 
+def change(value, reference):
+    """The change of a gain against the bench stimulus, in words."""
+    if not reference:
+        return "change undefined, since the gain of the bench stimulus is 0"
+    return f"change {(value / reference - 1) * 100:+.1f} %"
+
+
+def fraction(text):
+    value = float(text)
+    if not value >= 0 or math.isinf(value):
+        raise argparse.ArgumentTypeError(f"the scale must be a fraction of 0 or more, not {text}")
+    return value
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python tools/wiring_study.py")
     commands = parser.add_subparsers(dest="command", required=True)
-    wiring = commands.add_parser("wiring", help="capacitance of each net in an extracted netlist")
-    wiring.add_argument("--netlist", type=Path, default=EXTRACTED)
-    wiring.add_argument("--nets", nargs="+", default=["OUTSTR", "OUTREF", "str_out", "ref_out"])
-    wiring.add_argument("--shares", type=int, default=4)
+    wiring_command = commands.add_parser("wiring", help="capacitance of each net in an extracted netlist")
+    wiring_command.add_argument("--netlist", type=Path, default=EXTRACTED)
+    wiring_command.add_argument("--nets", nargs="+", default=["OUTSTR", "OUTREF", "str_out", "ref_out"])
+    wiring_command.add_argument("--shares", type=int, default=4)
+    allowance = commands.add_parser("allowance", help="write the wiring allowance from a schematic and its extraction")
+    allowance.add_argument("--schematic", type=Path, required=True)
+    allowance.add_argument("--extraction", type=Path, required=True)
+    allowance.add_argument("--commit", required=True, help="the commit whose layout was extracted")
+    allowance.add_argument("--scale", type=fraction, required=True)
+    allowance.add_argument("--output", type=Path, default=ALLOWANCE)
     schematic = commands.add_parser("bench", help="the gain or supply bench on the schematic with capacitors added")
-    schematic.add_argument("--bench", choices=("gain", "supply"), default="gain")
+    schematic.add_argument("--bench", choices=("gain", "supply", "cliff"), default="gain",
+                           help="cliff runs the gain bench also with the TEST-low time 20 % shorter and the high time kept")
     schematic.add_argument("--corner", default="tt", choices=sizing.CORNERS)
-    schematic.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    schematic.add_argument("--schematic", "--netlist", dest="schematic", type=Path, default=SCHEMATIC)
     schematic.add_argument("--vdd", type=float, default=1.2)
     schematic.add_argument("add", nargs="*", help="NET=fF to VSS, or NET,NET=fF between two nets")
-    schematic.add_argument("--extraction", type=Path, help="add every capacitor of this extracted netlist")
-    schematic.add_argument("--without", nargs="+", default=[], help="nets whose capacitors the extraction does not add")
-    schematic.add_argument("--only", nargs="+", default=[], help="the nets whose capacitors alone the extraction adds")
+    source = schematic.add_mutually_exclusive_group()
+    source.add_argument("--extraction", type=Path, help="add every capacitor of this extracted netlist")
+    source.add_argument("--allowance", action="store_true", help="add the wiring allowance through the map")
+    source.add_argument("--as-is", action="store_true", help="run the bench on the netlist itself, such as an extraction")
+    schematic.add_argument("--table", type=Path, default=ALLOWANCE, help="the wiring allowance that --allowance adds")
+    schematic.add_argument("--map", type=Path, default=WIRING_MAP, help="the nets that take the allowance of old nets")
+    schematic.add_argument("--scale", type=fraction, help="with --extraction each capacitor times this; with "
+                           "--allowance the fraction of the first layout's wiring")
+    schematic.add_argument("--without", nargs="+", default=[], help="nets whose capacitors are not added")
+    schematic.add_argument("--only", nargs="+", default=[], help="the nets whose capacitors alone are added")
     arguments = parser.parse_args(argv)
-    return report(arguments) if arguments.command == "wiring" else run_bench(arguments)
+    if arguments.command == "wiring":
+        return report(arguments)
+    if arguments.command == "allowance":
+        try:
+            return write_allowance(arguments, argv)
+        except WiringError as error:
+            print(f"wiring_study: {error}", file=sys.stderr)
+            return 1
+    if arguments.scale is not None and not (arguments.extraction or arguments.allowance):
+        parser.error("--scale needs --extraction or --allowance")
+    if arguments.as_is and (arguments.add or arguments.without or arguments.only):
+        parser.error("--as-is adds nothing, so it takes no capacitors, --without or --only")
+    try:
+        return run_bench(arguments)
+    except WiringError as error:
+        print(f"wiring_study: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

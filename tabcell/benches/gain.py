@@ -28,13 +28,15 @@ def figures_of(vdiff):
     }, per_load
 
 
-def run(folder, header, netlist, step=sensor.STEP, loads=LOADS_FF):
-    """Vdiff in mV at every shift and load."""
-    shifted, sources = sensor.prepare(folder, netlist)
+def run(folder, header, netlist, step=sensor.STEP, loads=LOADS_FF, sources=None):
+    """Vdiff in mV at every shift and load, under the bench stimulus or under `sources`."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shifted, shift_sources = sensor.prepare(folder, netlist)
     labels = [sensor.label(shift) for shift in SHIFTS_MV]
     vdiff = {}
     for load in loads:
-        deck = sensor.deck(f"gain with {load} fF on each output", header, shifted, load, control(sources, step))
+        deck = sensor.deck(f"gain with {load} fF on each output", header, shifted, load, control(shift_sources, step),
+                           sources)
         figures = harness.run(folder, f"gain_{load}fF", deck, sensor.required(labels))
         vdiff[load] = {shift: sensor.vdiff_mv(figures, sensor.label(shift)) for shift in SHIFTS_MV}
     return vdiff

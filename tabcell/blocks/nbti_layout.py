@@ -3,27 +3,33 @@ from dataclasses import dataclass
 
 from tabcell import params
 from tabcell.blocks import nbti_sensor
-from tabcell.blocks.nbti_sensor import CONTROL_GATES, MUX_GATES, NETS, RAILS, TRANSISTORS
+from tabcell.blocks.nbti_sensor import CONTROL_GATES, MUX_GATES, NETS, RAILS, REPLICA, TRANSISTORS
 from tabcell.params import ParameterError
-from tabcell.primitives import MATCHED_SUFFIX, cap_array, on_grid, resistor_string
+from tabcell.primitives import MATCHED_SUFFIX, cap_array
 from tabcell.primitives.mos_row import RING_WIDTH, Unit
 
-LAYOUT_FIELDS = {"dummies": int, "r1_segments": int, "rbias_segments": int, "folded": str}
+LAYOUT_FIELDS = {"dummies": int}
 
 # The halves by their letter in the matched rows: A is the stressed half, B the reference.
-# Each maps the nets of its subcircuit that the top cell names.
+# Each maps the nets of its subcircuit that the top cell names; the stressed half has RAMP
+# and XR on the rails, so that its mswitch and mreset only load its input.
 HALVES = {
-    "A": ("xstress", {"IN": "str_in", "X": "str_out", "OUT": "OUTSTR", "STRESS": "STRESS"}),
-    "B": ("xreference", {"IN": "ref_in", "X": "ref_out", "OUT": "OUTREF", "STRESS": "VDD"}),
+    "A": ("xstress", {"IN": "str_in", "X": "str_out", "OUT": "OUTSTR", "STRESS": "STRESS", "PICK": "xstress.pick",
+                      "RAMP": "VDD", "XR": "VSS"}),
+    "B": ("xreference", {"IN": "ref_in", "X": "ref_out", "OUT": "OUTREF", "STRESS": "VDD", "PICK": "xreference.pick",
+                         "RAMP": "ramp", "XR": "xr"}),
 }
-SHARED = {"MEAS": "MEAS", "MEASB": "measb", "LIFT": "lift", "TEST": "TEST", "TIE": "tie", "CUT": "cut",
-          "PARK": "park", "VCASC": "vcasc", "RET": "ret", "VDD": "VDD", "VSS": "VSS"}
+SHARED = {"MEAS": "MEAS", "MEASB": "measb", "LIFT": "lift", "TEST": "TEST", "RUN": "run", "VDD": "VDD", "VSS": "VSS"}
 MIRRORED = {"str_in": "ref_in", "str_out": "ref_out", "OUTSTR": "OUTREF"}
 
-# matched rows of the halves, each with the shared device that is drawn in the same row
-MATCHED = (("mnm",), ("mni",), ("mn1",), ("mp1",), ("mpi",), ("mpm",), ("mn2", "mdiode"), ("mp2", "mp3"),
-           ("mtie",), ("mhold",), ("mpark",), ("mcasc", "mcascref"), ("mcut",), ("mndisch",))
-SHARED_DEVICES = {"mdiode", "mcascref"}
+# the replica ramp shares RAMP and XR with the reference half
+REPLICA_NETS = {**SHARED, "RAMP": "ramp", "XR": "xr"}
+
+# matched rows of the halves from the bottom up, each with the replica device that is drawn in the same row
+MATCHED = (("mnm",), ("mni",), ("mpm",), ("mpi",), ("mswitch",), ("mreset",), ("mresetm",),
+           ("mp1", "mp1r"), ("mn1",), ("mnrun",), ("mntest",), ("mnmeas",), ("mpmeas",), ("mptest",), ("mprun",),
+           ("mhold",), ("msource",), ("mndisch",))
+SHARED_DEVICES = set(REPLICA)
 
 # ports on the lower and the upper edge of the cell
 PORTS_BELOW = ("VDD", "VSS", "MEAS", "TEST", "STRESS")
@@ -32,18 +38,18 @@ PORTS_ABOVE = ("OUTSTR", "OUTREF")
 # nets that the emulation and the read-out find by name in the top cell
 INNER_LABELS = ("str_in", "str_out", "ref_in", "ref_out")
 
-# The charge of each half is set by how far its node x rises while TEST is low, and the
-# bias and the integrator carry small currents, so their spines keep away from every other
-# spine. A spine of a logic net beside RET over the height of the cell cancelled most of
-# the MEAS kick in the first extraction.
+# The charge of each half is set by the time between the crossing of its node x and that of
+# the replica node XR, both of which ramp slowly, so their spines keep furthest from every
+# other spine. The detector output, whose edge ends the charge, and the integrator keep a
+# smaller distance.
 QUIET_X = 2.4
 QUIET_ANALOG = 1.8
-ANALOG = {"str_out", "ref_out", "OUTSTR", "OUTREF", "ret", "vcasc", "xbias.top", "xbias.middle"}
-ANALOG_CORE = ("mid", "y", "n1", "d2", "s3", "d3", "d4")
-
+NODES_X = {"str_out", "ref_out", "xr"}
+ANALOG = {"OUTSTR", "OUTREF"}
+ANALOG_CORE = ("drive",)
 
 # nets of the stressed half from the most sensitive down; the rest follow by name
-SENSITIVE = ("str_out", "str_in", "OUTSTR")
+SENSITIVE = ("str_out", "xstress.xcore.drive", "str_in", "OUTSTR")
 
 # placement in um
 ROW_GAP = 1.0
@@ -62,7 +68,7 @@ SHEET_TAPS = 4
 
 def keep(net):
     """How far the spine of `net` keeps from any other spine, centre to centre, in um."""
-    if net in ("str_out", "ref_out"):
+    if net in NODES_X:
         return QUIET_X
     if net in ANALOG or any(net == f"{prefix}.xcore.{name}" for prefix in ("xstress", "xreference") for name in ANALOG_CORE):
         return QUIET_ANALOG
@@ -88,7 +94,6 @@ class Element:
     cell: object
     box: tuple
     pins: list
-    trans: object = None
 
 
 def read(path=nbti_sensor.PARAMETERS):
@@ -105,27 +110,13 @@ def check(sizes):
     layout = sizes["layout"]
     if layout["dummies"] < 1:
         raise ParameterError(f"layout.dummies = {layout['dummies']} must be at least 1 at each end of a matched row")
-    for name, halves in (("r1", 1), ("rbias", 2)):
-        segments = layout[f"{name}_segments"]
-        if segments < 2 or segments % 2:
-            raise ParameterError(f"layout.{name}_segments = {segments} must be even, for the interleaving ABBA")
-        piece = sizes[name]["length"] / halves / segments
-        if not on_grid(piece, kit.GRID) or piece < kit.rppd_min_length() - 1e-9:
-            raise ParameterError(f"{name}.length = {sizes[name]['length']} um gives segments of {piece:g} um with "
-                                 f"layout.{name}_segments = {segments}, which are off the {kit.GRID * 1000:g} nm grid "
-                                 f"or below the rppd minimum")
-    for device in layout["folded"].split():
-        rows = [group for group in MATCHED if group[0] == device]
-        if not rows:
-            raise ParameterError(f"layout.folded names {device}, which leads no matched row "
-                                 f"({', '.join(group[0] for group in MATCHED)})")
-        if sizes["devices"][device]["fingers"] % 4:
-            raise ParameterError(f"layout.folded names {device}, whose {sizes['devices'][device]['fingers']} fingers "
-                                 f"do not split into two tiers of A B B A")
+
+    # Each column of the cap_cmim array is joined by one line and holds units of one C1, so an
+    # odd count has no placement whose centroid is that of the other C1.
     units = sizes["integrator"]["c1_units"]
     if units % 2:
-        raise ParameterError(f"integrator.c1_units = {units} must be even: C1 of each half fills two columns "
-                             f"of the common-centroid array")
+        raise ParameterError(f"integrator.c1_units = {units} must be even: C1 of each half fills columns in pairs "
+                             f"placed about the centre of the common-centroid array")
     for part, size in sizes["devices"].items():
         if size["fingers"] > 1 and size["width"] * size["fingers"] / 2 > kit.MOS_MAX_WIDTH + 1e-9:
             raise ParameterError(f"{part}.width * {part}.fingers / 2 is above the kit maximum of "
@@ -165,49 +156,41 @@ def _core_unit(device, half, fingers):
     return _unit(TRANSISTORS[device][0], [side_net(half, net) for net in NETS[device]], fingers)
 
 
-def _shared_unit(device, fingers):
-    scope = "xcontrol" if device in nbti_sensor.TIMER else "xbias"
-    names = [SHARED.get(net, f"{scope}.{net}") for net in NETS[device]]
+def _replica_unit(device, fingers):
+    names = [REPLICA_NETS.get(net, f"xreplica.{net}") for net in NETS[device]]
     return _unit(TRANSISTORS[device][0], names, fingers)
 
 
 def matched_rows(sizes):
-    """Each matched row: its name, device kind, finger size and its tiers of units from left to right.
+    """Each matched row: its name, device kind, finger size and its units from left to right.
 
     The units of a device are whole in the order A B where it has one finger, and halved in
-    A B B A otherwise. A shared device of the row splits around them where it has an even
-    finger count and sits between them where it has an odd one. A row that layout.folded
-    names is drawn in two tiers of A B B A inside its one ring, each with a quarter of each
-    device, and a shared device of an odd finger count sits in the lower tier.
+    A B B A otherwise. A replica device of the row splits around them where it has an even
+    finger count and sits between them where it has an odd one.
     """
     rows = []
     devices = sizes["devices"]
-    folded = sizes["layout"]["folded"].split()
     for group in MATCHED:
         own = [device for device in group if device not in SHARED_DEVICES]
         shared = [device for device in group if device in SHARED_DEVICES]
         halved = all(devices[device]["fingers"] % 2 == 0 for device in own)
-        count = 2 if group[0] in folded else 1
-        parts = 2 * count if halved else 1
+        parts = 2 if halved else 1
         sides = {half: [_core_unit(device, half, devices[device]["fingers"] // parts) for device in own]
                  for half in HALVES}
-        tiers = []
-        for tier in range(count):
-            units = sides["A"] + sides["B"][::-1]
-            if halved:
-                units += sides["B"] + sides["A"][::-1]
-            for device in shared:
-                fingers = devices[device]["fingers"]
-                if fingers % (2 * count) == 0:
-                    end = _shared_unit(device, fingers // (2 * count))
-                    units = [end] + units + [end]
-                elif tier == 0:
-                    middle = len(units) // 2
-                    units = units[:middle] + [_shared_unit(device, fingers)] + units[middle:]
-            tiers.append(units)
+        units = sides["A"] + sides["B"][::-1]
+        if halved:
+            units += sides["B"] + sides["A"][::-1]
+        for device in shared:
+            fingers = devices[device]["fingers"]
+            if fingers % 2 == 0:
+                end = _replica_unit(device, fingers // 2)
+                units = [end] + units + [end]
+            else:
+                middle = len(units) // 2
+                units = units[:middle] + [_replica_unit(device, fingers)] + units[middle:]
         size = devices[own[0]]
         rows.append({"name": "_".join(group), "kind": TRANSISTORS[own[0]][0], "width": size["width"],
-                     "length": size["length"], "tiers": tiers, "matched": True, "split": not halved and not shared})
+                     "length": size["length"], "units": units, "matched": True, "split": not halved and not shared})
     return rows
 
 
@@ -235,12 +218,13 @@ def mux_rows(sizes):
             pick = [_unit(kind, nets, size["fingers"]) for _, nets in sides["A"][kind]]
             mirror = [_unit(kind, nets, size["fingers"]) for _, nets in sides["B"][kind]][::-1]
             rows.append({"name": f"{instance}_{kind}", "kind": kind, "width": size["width"], "length": size["length"],
-                         "tiers": [pick + mirror], "matched": False, "split": True})
+                         "units": pick + mirror, "matched": False, "split": True})
     return rows
 
 
 def shared_rows(sizes):
-    """Rows of the shared control and of the shared bias, one for each device size in each."""
+    """Rows of the shared control and of the replica devices that no matched row holds, one for
+    each device size in each."""
     groups = {}
     for instance, gate, first, second, output in CONTROL_GATES:
         inputs = {"A": SHARED.get(first, f"xcontrol.{first}"), "Y": SHARED.get(output, f"xcontrol.{output}"),
@@ -253,18 +237,17 @@ def shared_rows(sizes):
                 key = ("control", kind, size["width"], size["length"])
                 groups.setdefault(key, []).append(_unit(kind, nets, size["fingers"]))
     matched = {device for group in MATCHED for device in group}
-    for device in list(nbti_sensor.BIAS) + list(nbti_sensor.TIMER):
+    for device in REPLICA:
         if device in matched:
             continue
         size = sizes["devices"][device]
-        group = "bias" if device in nbti_sensor.BIAS else "control"
-        key = (group, TRANSISTORS[device][0], size["width"], size["length"])
-        groups.setdefault(key, []).append(_shared_unit(device, size["fingers"]))
+        key = ("replica", TRANSISTORS[device][0], size["width"], size["length"])
+        groups.setdefault(key, []).append(_replica_unit(device, size["fingers"]))
     rows = []
     for (group, kind, width, length), units in groups.items():
         name = f"{group}_{kind}_{round(width * 1000)}_{round(length * 1000)}"
-        rows.append({"name": name, "group": group, "kind": kind, "width": width, "length": length, "tiers": [units],
-                     "matched": False})
+        rows.append({"name": name, "group": group, "kind": kind, "width": width, "length": length, "units": units,
+                     "matched": False, "split": False})
     return rows
 
 
@@ -311,72 +294,22 @@ def _row_element(layout, kit, row, dummies):
     from tabcell.primitives.mos_row import draw_ring, draw_row
     from tabcell.primitives.painter import Painter
 
-    # tiers stacked a ring width apart with their centres on one line
+    upper, lower = _tracks(row["units"], row["split"])
     suffix = MATCHED_SUFFIX if row["matched"] else "_row"
-    tiers = row["tiers"]
-    group = layout.create_cell(row["name"] + suffix) if len(tiers) > 1 else None
-    pins, inner, centre, rungs = [], None, None, []
-    for index, units in enumerate(tiers):
-        upper, lower = _tracks(units, row.get("split", False))
-        name, tier_suffix = (f"{row['name']}_tier{index + 1}", "") if group else (row["name"], suffix)
-        drawn = draw_row(layout, kit, name, row["kind"], row["width"], row["length"], units,
-                         dummies if row["matched"] else 0, upper, lower, suffix=tier_suffix, clearance=RING_CLEARANCE)
-        x0, y0, x1, y1 = drawn["ring_inner"]
-        centre = drawn["centre"] if centre is None else centre
-        dx = _grid(centre - drawn["centre"], kit)
-        dy = 0.0 if inner is None else _grid(inner[3] + RING_WIDTH - y0, kit)
-        if inner is not None:
-            rungs.append(inner[3])
-        if group:
-            group.insert(db.DCellInstArray(drawn["cell"].cell_index(), db.DTrans(db.DVector(dx, dy))))
-        else:
-            group = drawn["cell"]
-        box = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-        inner = box if inner is None else (min(inner[0], box[0]), inner[1], max(inner[2], box[2]), box[3])
-        pins += [Pin(net, y + dy, left + dx, right + dx, "Metal2") for net, y, left, right in drawn["pins"]]
+    drawn = draw_row(layout, kit, row["name"], row["kind"], row["width"], row["length"], row["units"],
+                     dummies if row["matched"] else 0, upper, lower, suffix=suffix, clearance=RING_CLEARANCE)
+    inner = drawn["ring_inner"]
+    pins = [Pin(net, y, left, right, "Metal2") for net, y, left, right in drawn["pins"]]
     cell = layout.create_cell(f"{row['name']}_ringed")
-    cell.insert(db.DCellInstArray(group.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(drawn["cell"].cell_index(), db.DTrans()))
     paint = Painter(layout, cell, kit)
     outer = draw_ring(paint, inner, row["kind"])
-
-    # a rung of tap between the tiers closes a ring around each and takes their rail connections
-    for y in rungs:
-        rung = (inner[0] - RING_WIDTH, y, inner[2] + RING_WIDTH, y + RING_WIDTH)
-        paint.box("Activ", *rung)
-        paint.box("Metal1", *rung)
-        paint.contacts(inner[0], y, inner[2], y + RING_WIDTH, pitch=0.40)
-        if row["kind"] == "nmos":
-            grow = kit.rule("pSD.c1")
-            paint.box("pSD", rung[0] - grow, y - grow, rung[2] + grow, y + RING_WIDTH + grow)
     box = outer
     if row["kind"] == "nmos":
         grow = kit.rule("pSD.c1")
         box = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     pins.append(Pin(RAILS[row["kind"]], inner[1] - RING_WIDTH / 2, inner[0] - RING_WIDTH, inner[2] + RING_WIDTH, "Metal1"))
     return Element(row["name"], cell, box, pins)
-
-
-def _string_element(layout, kit, name, width, length, segments, ends):
-    """A resistor string turned by a quarter, so that each end has a height of its own."""
-    import klayout.db as db
-
-    p = resistor_string.Parameters(width=width, length=round(length / kit.GRID) * kit.GRID, gap=_rppd_gap(kit),
-                                   segments=segments, interleaving="ABBA", dummies=1)
-    drawn = resistor_string.string(layout, kit, p, name)
-    turn = db.DTrans(db.DTrans.R90)
-    box = drawn["cell"].dbbox().transformed(turn)
-    pins = []
-    for port, net in ends.items():
-        _, x, y = drawn["labels"][port]
-        point = turn * db.DPoint(x, y)
-        pins.append(Pin(net, point.y, point.x - 0.15, point.x + 0.15, "Metal1"))
-    outer = drawn["ring"]
-    pins.append(Pin("VSS", outer[0] + RING_WIDTH / 2, -outer[3], -outer[1], "Metal1"))
-    return Element(name, drawn["cell"], (box.left, box.bottom, box.right, box.top), pins, turn)
-
-
-def _rppd_gap(kit):
-    return math.ceil(kit.rppd_min_gap() / kit.GRID - 1e-6) * kit.GRID
 
 
 def c1_parameters(sizes):
@@ -394,32 +327,19 @@ def c1_parameters(sizes):
 
 
 def elements(layout, kit, sizes):
-    """Every part of the sensor from the bottom of the cell to its top, in its own frame."""
-    dummies = sizes["layout"]["dummies"]
-    matched = {row["name"]: row for row in matched_rows(sizes)}
-    rbias = sizes["rbias"]
-    segments = sizes["layout"]["rbias_segments"]
-    shared = shared_rows(sizes)
+    """Every part of the sensor from the bottom of the cell to its top, in its own frame.
 
-    # logic below, then the inverter under test and the semi-inverter, then R1 with the bias
-    # that sets its return, and the mirror and output stage under C1 at the top
-    parts = [_row_element(layout, kit, row, dummies) for row in shared if row["group"] == "control"]
-    parts += [_row_element(layout, kit, row, dummies) for row in mux_rows(sizes)]
-    for name in ("mnm", "mni", "mn1", "mp1", "mpi", "mpm"):
-        parts.append(_row_element(layout, kit, matched[name], dummies))
-    r1 = sizes["r1"]
-    segments = sizes["layout"]["r1_segments"]
-    parts.append(_string_element(layout, kit, "r1", r1["width"], r1["length"] / segments, segments,
-                                 {"A1": side_net("A", "n1"), "A2": "ret", "B1": side_net("B", "n1"), "B2": "ret"}))
-    parts.append(_row_element(layout, kit, matched["mn2_mdiode"], dummies))
-    parts += [_row_element(layout, kit, row, dummies) for row in shared if row["group"] == "bias"]
-    rbias = sizes["rbias"]
-    segments = sizes["layout"]["rbias_segments"]
-    parts.append(_string_element(layout, kit, "rbias", rbias["width"], rbias["length"] / 2 / segments, segments,
-                                 {"A1": "xbias.top", "A2": "xbias.middle", "B1": "xbias.middle", "B2": "ret"}))
-    for name in ("mp2_mp3", "mtie", "mhold", "mpark", "mcasc_mcascref", "mcut", "mndisch"):
-        parts.append(_row_element(layout, kit, matched[name], dummies))
-    return parts
+    The logic lies below, then the matched rows of the inverter under test with mswitch and
+    mreset, which share its input, the rows of the replica ramp, the detector rows from the
+    row of mp1 and mp1r on, and the output stage under C1 at the top. The replica rows sit
+    between mreset and mp1r, so that XR is as short as node x.
+    """
+    shared = shared_rows(sizes)
+    matched = matched_rows(sizes)
+    split = next(index for index, row in enumerate(matched) if row["name"].startswith("mp1"))
+    rows = [row for row in shared if row["group"] == "control"] + mux_rows(sizes) + matched[:split]
+    rows += [row for row in shared if row["group"] == "replica"] + matched[split:]
+    return [_row_element(layout, kit, row, sizes["layout"]["dummies"]) for row in rows]
 
 
 def _grid(value, kit):
@@ -557,13 +477,10 @@ def layout(path=nbti_sensor.PARAMETERS):
     pins = []
     boxes = {}
     for part, (dx, dy) in zip(parts, offsets):
-        shift = db.DTrans(db.DVector(dx, dy))
-        trans = shift * part.trans if part.trans is not None else shift
-        top.insert(db.DCellInstArray(part.cell.cell_index(), trans))
+        top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
         x0, y0, x1, y1 = part.box
         boxes[part.name] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
         pins += [Pin(pin.net, pin.y + dy, pin.left + dx, pin.right + dx, pin.layer) for pin in part.pins]
-    half_width = max(max(abs(box[0]), abs(box[2])) for box in boxes.values())
 
     # C1 of both halves above the output stage at the top edge, turned so that the bar of A is on the left
     c1 = cap_array.array(drawing, kit, c1_parameters(sizes), "c1_array", ring=False)
@@ -585,7 +502,8 @@ def layout(path=nbti_sensor.PARAMETERS):
     for net, x in (("OUTSTR", stack_x), ("OUTREF", -stack_x)):
         pins.append(Pin(net, stack_y, x, x, "TopMetal2"))
 
-    # boundary, then the spines: rails outside the rows, outputs at their stacks, the rest by stub length
+    # boundary, then the spines: rails outside the rows and C1, outputs at their stacks, the rest by stub length
+    half_width = max([max(abs(box[0]), abs(box[2])) for box in boxes.values()] + [extent.width() / 2, -stack_x])
     low = min(box[1] for box in boxes.values()) - MARGIN
     high = max(box[3] for box in boxes.values()) + MARGIN
     rail_x = math.ceil((half_width + RAIL_OUTSET) / SPINE_PITCH) * SPINE_PITCH
@@ -596,7 +514,7 @@ def layout(path=nbti_sensor.PARAMETERS):
         router.taken += [(-x, low, high, SPINE_PITCH), (x, low, high, SPINE_PITCH)]
     router.reserve("OUTSTR", stack_x)
     router.reserve("OUTREF", -stack_x)
-    order = ["str_out", "str_in"] + sorted(net for net in router.nets if net.startswith("xstress."))
+    order = ["str_out", "xr", "str_in"] + sorted(net for net in router.nets if net.startswith("xstress."))
     order += sorted(net for net in router.nets if net not in order and partner(net) is None and net not in rails)
     for net in order:
         if net in router.spines or net in rails or len(router.nets[net]) < 2 and net not in PORTS_BELOW:

@@ -72,7 +72,7 @@ CONTROL_GATES = (("inverter_meas", INVERTER, "MEAS", None, "MEASB"), ("inverter_
 # pMOS devices of one core and of the replica that the charge passes through or that set it.
 # NBTI in any of them would move the reading, so they must rest in stress mode (design review
 # R1 and T2), as must the reference Mpi.
-CORE_PATH = ("xmp1", "xmprun", "xmptest", "xmhold", "xmsource", "xmswitch")
+CORE_PATH = ("xmp1", "xmprun", "xmptest", "xmhold", "xmsource")
 SHARED_PATH = ("xreplica.xmramp", "xreplica.xmp1r", "xcontrol.xinverter_lift.xmp")
 
 # pMOS devices that may rest under stress, by path or path prefix, each with the reason
@@ -86,6 +86,11 @@ SHARED_STRESS_ALLOWED = {
     "xreplica.xmhigh": "holds the replica node high in stress mode and is off while a measurement runs",
     "xreplica.xmpmeasr": "holds RUN high in stress mode and is off while a measurement runs",
 }
+
+# mswitch of the reference half starts the replica ramp and must rest like the reference Mpi;
+# that of the stressed half shares the stressed input and only loads it
+INPUT_PATH = ("xmpi", "xmswitch")
+STRESSED_INPUT_ALLOWED = {"xcore.xmswitch": "has its drain on VDD in the stressed half, so it only loads IN and carries no charge"}
 
 # the prefix of each half in the flat netlist of each cell, and whether that half is stressed
 SIDES = {"nbti_half": {"": True}, "nbti_sensor": {"xstress.": True, "xreference.": False}}
@@ -303,7 +308,11 @@ def stress_sets(cell):
         raise ParameterError(f"{cell} is not one of {', '.join(SIDES)}")
     stressed, resting, allowed = [], list(SHARED_PATH), dict(SHARED_STRESS_ALLOWED)
     for prefix, aged in SIDES[cell].items():
-        (stressed if aged else resting).append(f"{prefix}xcore.xmpi")
+        if aged:
+            stressed.append(f"{prefix}xcore.xmpi")
+            allowed.update({prefix + path: reason for path, reason in STRESSED_INPUT_ALLOWED.items()})
+        else:
+            resting += [f"{prefix}xcore.{device}" for device in INPUT_PATH]
         resting += [f"{prefix}xcore.{device}" for device in CORE_PATH]
         allowed.update({prefix + path: reason for path, reason in SIDE_STRESS_ALLOWED.items()})
     return stressed, resting, allowed
