@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tabcell import netlist as netlists, sizing  # noqa: E402
-from tabcell.benches import gain, harness, sensor, supply, timing  # noqa: E402
+from tabcell.benches import gain, harness, sensor, supply, temperature, timing  # noqa: E402
 from tabcell.wiring import (ALLOWANCE, RESISTOR, TOP, WIRING_MAP, WiringError, checked, inner_nets,  # noqa: E402
                             micrometres, nets_of, read_allowance, schematic_nets, split)
 from tabcell.wiring import allowance as wiring_allowance  # noqa: E402
@@ -224,6 +224,12 @@ def run_bench(arguments):
         print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic}, {described}: "
               f"supply {figures['idd_meas_ua']:.2f} uA while MEAS is high")
         return 0
+    if arguments.bench == "temperature":
+        figures = temperature.run(folder, header, netlist)
+        print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic}, {described}: gain change "
+              f"{figures['gain_change_pct']:.2f} % from -40 to 125 C; "
+              + ", ".join(f"{degrees} C: {figures[f'gain_{sensor.label(degrees)}c']:.4f}" for degrees in temperature.TEMPERATURES))
+        return 0
     vdiff = gain.run(folder, header, netlist)
     worst, per_load = gain.figures_of(vdiff)
     print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic}, {described}: "
@@ -269,7 +275,7 @@ def main(argv=None):
     allowance.add_argument("--scale", type=fraction, required=True)
     allowance.add_argument("--output", type=Path, default=ALLOWANCE)
     schematic = commands.add_parser("bench", help="the gain or supply bench on the schematic with capacitors added")
-    schematic.add_argument("--bench", choices=("gain", "supply", "cliff"), default="gain",
+    schematic.add_argument("--bench", choices=("gain", "supply", "cliff", "temperature"), default="gain",
                            help="cliff runs the gain bench also with the TEST-low time 20 % shorter and the high time kept")
     schematic.add_argument("--corner", default="tt", choices=sizing.CORNERS)
     schematic.add_argument("--schematic", "--netlist", dest="schematic", type=Path, default=SCHEMATIC)

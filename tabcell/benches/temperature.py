@@ -27,15 +27,20 @@ def gains_of(figures):
     return gains
 
 
-def main():
-    folder, header, netlist = harness.inputs()
+def run(folder, header, netlist):
+    """The gain at each temperature and its change, as the figures that the bench prints."""
     shifted, sources = sensor.prepare(folder, netlist)
     deck = sensor.deck("gain at five temperatures", header, shifted, sizing.LOAD_FF, control(sources))
     labels = [f"t{sensor.label(temperature)}_s{shift}" for temperature in TEMPERATURES for shift in (0, SHIFT_MV)]
     gains = gains_of(harness.run(folder, "temperature", deck, sensor.required(labels)))
     figures = {f"gain_{sensor.label(temperature)}c": gain for temperature, gain in gains.items()}
     figures["gain_change_pct"] = measure.change_pct(gains, REFERENCE)
-    harness.print_figures(figures)
+    return figures
+
+
+def main():
+    folder, header, netlist = harness.inputs()
+    harness.print_figures(run(folder, header, netlist))
 
 
 if __name__ == "__main__":
