@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. The fourth (U1 to U3) lists the three rows that the sensor as first built missed on the schematic, found by its sign-off run and by runs on copies of it. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The last two sections list the cases that the sensor's layout and its extraction must hold. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
+The plan of the sensor was read twice before design work began. The first review (R1 to R11) found the faults below by reading and hand estimates, with no simulation, and the plan was changed for each of them. The second review (S1 to S4) found four more cases, again by reading. The third review (T1 to T10) read the plan again after the conversion of the half was redesigned. The fourth (U1 to U3) lists the three rows that the sensor as first built missed on the schematic, found by its sign-off run and by runs on copies of it. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The two sections after those list the cases that the sensor's layout and its extraction must hold, and the sixth review the cases of the redesigned conversion. Where that test belongs to a part that is not built yet, the part is named, and the item is open in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - In DC stress the reference inverter's output sits low, so the Mp1 of the reference semi-inverter has its full gate drive for as long as the stressed Mpi. It ages by a similar amount, narrows the reference pulse and cancels part of Vdiff, and no bench shifts it.
      - serious
      - The inverter under test becomes a NAND2 with MEAS. Mpm holds both inverter outputs high in stress mode, so neither Mp1 is stressed.
-     - ``python -m tabcell.benches.stress_bias``, run by ``make stress-bias`` in ``make check`` at the five corners, prints the source-gate voltage of every pMOS of the sensor in stress mode and fails when a device of the measured path other than the stressed Mpi sees more than half of VDD. The sets, with the reason for each device that may be stressed, are ``stress_sets`` of the generator. ``tests/test_stress_bias.py`` holds it to the sensor netlist with the reference's STRESS input on VSS and with Mtie's gate on VSS, both of which must fail. It runs on the schematic only, and its run on the extracted netlist is open (``tabcell:check:stress_bias``).
+     - ``python -m tabcell.benches.stress_bias``, run by ``make stress-bias`` in ``make check`` at the five corners, prints the source-gate voltage of every pMOS of the sensor in stress mode and fails when a device of the measured path other than the stressed Mpi sees more than half of VDD. The sets, with the reason for each device that may be stressed, are ``stress_sets`` of the generator. ``tests/test_stress_bias.py`` holds it to the sensor netlist with the reference's STRESS input on VSS and with the gate of the detector's pMOS on RUN at VSS, both of which must fail. ``make stress-bias`` runs it on the schematic and on the extracted netlist.
    * - R2
      - Halving C1 lowers the gain but hardly bends Vdiff, since OUTSTR moves only tens of millivolts over 0 to 40 mV of shift. Hand estimates gave 2 to 5 % of span, under the 10 % row, so the halve_c1 fault would pass unseen.
      - serious
@@ -129,7 +129,7 @@ The conversion was redesigned after the half as first built reached 0.122 mV/mV 
      - A TEST inverter on the gate of Mtie puts 0 V on it for the whole stress time, and Mcasc with its gate at VSS sits at about the threshold, so both age in both halves.
      - serious
      - Mtie is driven by a NAND2 of TEST and MEAS, which is high in stress mode. The plan put Mcasc's gate on MEAS inverted. The half as built makes Mcasc a current source whose gate is VCASC, which rests close to VDD while MEAS is low (1.15 V at tt in the test below), so it rests too.
-     - ``tests/test_nbti_half.py`` holds mtie's gate to the NAND2. The stress-mode bias check of R1 shows Mtie and Mcasc of both halves at rest in the sensor, which ``tests/test_stress_bias.py::test_the_sensor_rests_in_stress_mode`` asserts, and fails with Mtie's gate on VSS. The same check passes on the half alone in ``tests/test_nbti_half.py``.
+     - The present conversion has no Mtie and no Mcasc: the detector's pMOS on RUN and on PICK and msource take their place, each with its gate at VDD in stress mode. The stress-mode bias check of R1 shows them at rest in both halves, which ``tests/test_stress_bias.py::test_the_sensor_rests_in_stress_mode`` asserts, and fails with the gate of the pMOS on RUN at VSS. The same check passes on the half alone in ``tests/test_nbti_half.py``.
    * - T3
      - The studied Mpi of 0.31 by 0.50 um can't be drawn by the matched-pair primitive, and rounding it up doubles the device that sets the charge.
      - serious
@@ -194,7 +194,7 @@ The sensor as first built, at commit 2402b82, missed the gain row at every corne
      - At sf the gain changed by 21.7 % from -40 to 125 C. Node x nearly completes its ramp at -40 C in both halves, so the shift makes less difference there, and the gain rose from 0.336 mV/mV at -40 C to 0.423 at 125 C.
      - serious
      - R1 is 1.4 times longer, and Mp3 mirrors Mp2 five times with one finger of Mn2. With these sizes the difference of the two outputs' steps in one pulse at sf changes by 7.6 % from -40 to 125 C, against 16 % before. The sizes came from the sensor screen of attempt 12.
-     - The temperature bench in ``signoff run`` at the five corners, and ``tools/sensor_probe.py ramp --corner sf`` for node x and the step of each output at three temperatures.
+     - The temperature bench in ``signoff run`` at the five corners, and ``tools/sensor_probe.py ramp --corner sf`` (retired with the first conversion; it is at commit 66dd453) for node x and the step of each output at three temperatures.
    * - U3
      - At 125 C each output rose by 10 to 33 mV over the 2 us hold in mismatch samples, and Vdiff moved by up to 17 mV, against a reading of 18 mV at 40 mV of shift. The current came from the drain of Mcasc, which the subthreshold current of Mp3 and the junctions feed, less what Mndisch took to VSS.
      - serious
@@ -255,3 +255,43 @@ Every row of the sensor is judged on the netlist that signoff extracts from the 
      - serious
      - The planted fault ``tests/faults/short_outputs.patch`` draws that bridge in the layout generator. It has two ``[[fault]]`` entries in ``signoff/nbti_sensor.toml``.
      - LVS must fail ``short_outputs_lvs``, and the gain row, run at every corner on the extraction of the patched layout, must fail ``short_outputs_gain``. The first is caught on commit 797cef9. The second can catch nothing while the extracted gain fails without it, so it stands in ``signoff/pending``. On the patched layout signoff refuses to extract the cell, since two of its ports are one net, so the gain row gets no value there rather than a gain of zero (``doc/nbti_sensor.rst``, Checks of the layout).
+
+Sixth review
+------------
+
+The conversion was redesigned after the first layout's extraction read no gain. The cases below are those of the plan's sixth review. Each names the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - After extraction the gain of the first conversion was near zero. With a tenth of the first layout's wiring the gain at ss_cold fell from 0.541 to 0.371 mV/mV, with a quarter to 0.004, because the charge of a pulse was set by how far node x rose before TEST rose again, a timing edge that any delay moves.
+     - serious
+     - The charge of a pulse now flows from the crossing of node x to the crossing of a shared replica ramp, both well inside the TEST-low time, and the design is judged with the wiring allowance (``doc/nbti_half.rst``, Conversion and Wiring allowance).
+     - The K tables of ``doc/nbti_half.rst`` for the first and the present design (``tools/wiring_study.py bench --extraction`` and ``--allowance --scale K``), and the cliff runs there, which change the gain by at most 0.2 % with the allowance. After extraction of the column layout the cliff change is -13.5 to -73.0 % (``tabcell:robustness:window_cliff``).
+   * - X3
+     - The wiring study left out the 101 fF on inner nodes of the resistor strings, so the allowance might miss a delay of the return or of VCASC.
+     - serious
+     - ``tabcell/params/nbti_wiring_allowance.toml`` keeps the strings' segments and their inner nets, and the wiring study splits the strings of a schematic that has them. The run found only 13.8 fF on the strings' inner nets; 88.5 fF lies on floating pieces of the layout. The present design has no resistor.
+     - ``tests/test_wiring_study.py``; the comparison of the first design's schematic with all of its extraction's wiring, strings split, against the extraction at ff_hot gave 0.186 against 0.137 mV/mV, 36 % apart, from the transistors' diffusion model and not from wiring left out (``doc/nbti_half.rst``, Wiring allowance). This comparison is a listed miss.
+   * - X4
+     - The margin against wiring was proven at 1.2 V only, while wiring hurts most at slow, cold conditions and a low supply.
+     - serious
+     - The allowance runs at ss_cold and 1.14 V and at ss and 125 C, and the gain and temperature rows at K = 0.5.
+     - ``doc/nbti_half.rst``, Wiring allowance: the gain with the allowance is 0.940 mV/mV at ss_cold and 1.14 V and 0.812 at ss and 125 C; at K = 0.5 the gain holds at the five corners, but the temperature change at ss_cold is 23.6 % (``tabcell:robustness:wiring_margin``).
+   * - X5
+     - Drawn capacitance on every node whose delay sets the charge would add 12 to 18 uA at ff_hot.
+     - serious
+     - The only drawn capacitance is the gate of the detector's long mp1 on node x, which also limits its crowbar current, and the same gate on the replica node. No other net carries a drawn capacitor.
+     - The supply bench with the allowance: 24.53 uA at ff_hot and 1.2 V, 26.06 uA at 1.26 V against the row of 25 uA (``tabcell:robustness:supply_window``).
+   * - X6
+     - The allowance was keyed by the first layout's net names, so a net that the redesign adds would carry no wiring in the loop.
+     - serious
+     - ``tabcell/params/nbti_wiring_map.toml`` names for each new net the old net of its kind, and ``tabcell.wiring`` fails on a net that has neither an entry nor a mapping.
+     - ``tests/test_wiring_study.py``: a net without entry or mapping fails by name, and the map covers the generated sensor.

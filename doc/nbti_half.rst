@@ -1,7 +1,7 @@
 Sensor half
 ===========
 
-One half of ``nbti_sensor`` is an inverter under test that is gated by MEAS, a semi-inverter with the resistor R1 in its pull-down, and an integrator that turns the pulse on R1 into charge on C1. The stressed and the reference half are the same circuit. The sensor shares one TEST gate and one bias between its two halves, and gives each half an input multiplexer. The netlist ``nbti_half`` holds one core, one multiplexer, a TEST gate and a bias of its own, so that one half can be simulated alone. The generator is ``tabcell/blocks/nbti_sensor.py``, the sizes are in ``tabcell/params/nbti_sensor.toml``, and ``make`` writes the netlist to ``build/netlist/nbti_half.spice``. The whole sensor is described in ``doc/nbti_sensor.rst``.
+One half of ``nbti_sensor`` is an inverter under test that is gated by MEAS, a detector gate, and an output stage that charges the integrating capacitor C1 while the detector holds it on. The stressed and the reference half are the same circuit. The two halves share one replica ramp, which ends the charge of every pulse in both, and one pair of MEAS and LIFT inverters. The netlist ``nbti_half`` holds one core, one multiplexer, C1, and a control and a replica of its own, so that one half can be simulated alone. The generator is ``tabcell/blocks/nbti_sensor.py``, the sizes are in ``tabcell/params/nbti_sensor.toml``, and ``make`` writes the netlists to ``build/netlist/nbti_half.spice`` and ``build/netlist/nbti_sensor.spice``. The whole sensor is described in ``doc/nbti_sensor.rst``.
 
 Circuit
 -------
@@ -20,86 +20,60 @@ Circuit
      - MEAS gate: mpm in parallel with mpi, mnm in series with mni
    * - mp1, mn1
      - pMOS, nMOS
-     - semi-inverter; the source of mn1 is n1, the top of R1
-   * - r1
-     - rppd
-     - from n1 to the R1 return
-   * - mn2
-     - nMOS
-     - turns the rise of n1 into a current
-   * - mp2, mp3
-     - pMOS
-     - mirror; mp2 is diode-connected on the drain of mn2, mp3 has its source on mhold and its drain on mcasc
+     - detector on node x; mp1 is long, and its gate is the drawn capacitance of node x
+   * - mprun, mnrun
+     - pMOS, nMOS
+     - detector on RUN, the replica's output, which ends the charge
+   * - mptest, mntest
+     - pMOS, nMOS
+     - detector on PICK, the multiplexer's NAND2 of TEST and MEAS, which ends the charge at the latest when TEST rises
+   * - mpmeas, mnmeas
+     - pMOS, nMOS
+     - detector on MEAS, which holds DRIVE high in stress mode
    * - mhold
      - pMOS
-     - joins the source of mp3 to VDD while TEST is low
-   * - mtie
+     - joins the source of msource to VDD while TEST is low
+   * - msource
      - pMOS
-     - ties the gate of mp3 to its source while TEST is high, so that mp3 stops at once; its gate is TIE, the NAND2 of TEST and MEAS
-   * - mcasc
-     - pMOS
-     - current source from the drain of mp3 towards OUT; its gate is VCASC, so it passes at most a set current into C1
-   * - mcut
-     - pMOS
-     - joins the drain of mcasc to OUT; its gate is CUT, which opens it once the hold timer has run out
-   * - mpark
-     - pMOS
-     - holds the drain of mcasc at the source of mp3 while mcut is open; its gate is PARK, CUT inverted
+     - charges C1 while DRIVE, the detector's output, is low; its gate is at VSS then, so it is a current source of the inverter's kind
    * - mndisch
      - nMOS
      - resets C1 while MEAS is low; its source is LIFT, which is at VSS in stress mode and at VDD during a measurement
+   * - mswitch
+     - pMOS
+     - starts the replica ramp while IN is low; in the stressed half its drain is on VDD and it only loads IN as in the reference half
+   * - mreset, mresetm
+     - nMOS
+     - discharge the replica node while IN is high; in the stressed half their drain is on VSS
    * - c1
      - cap_cmim units
      - integrating capacitor from OUT to VSS
 
-.. list-table:: Devices of the bias, ``nbti_bias``, which the sensor shares
+The detector is a NAND4 of x, RUN, PICK and MEAS, with x on the nMOS next to its output. Its output DRIVE falls once node x has crossed the threshold of mn1 against the long mp1, and rises again when RUN or PICK falls. mn1 sits at the top of the stack, so the stack under it is already discharged when x rises and the threshold is that of one device.
+
+.. list-table:: Devices of the replica ramp, ``nbti_replica``, which the halves share
    :header-rows: 1
 
    * - device
      - type
      - function
-   * - mcascref
+   * - mramp
      - pMOS
-     - diode-connected copy of the finger of mcasc from VDD to VCASC
-   * - mbias
+     - current source of the inverter's kind, its gate on MEASB, which charges the replica node XR from RAMP while mswitch of the reference half is on
+   * - mhigh
      - pMOS
-     - joins VCASC to the bias resistor while MEAS is high
-   * - rbias
-     - rppd
-     - the bias resistor, from mbias to the R1 return
-   * - mdiode
-     - nMOS
-     - diode-connected copy of the finger of mn2 that sets the R1 return
-   * - mreturn
-     - nMOS
-     - holds the R1 return at VSS while MEAS is low
-   * - mkick
-     - nMOS
-     - gate capacitor from MEAS to the R1 return, which lifts the return when MEAS rises
-   * - mdecouple
+     - holds XR high in stress mode, as mpm holds node x
+   * - mp1r
      - pMOS
-     - gate capacitor from VCASC to VDD
+     - detector on XR, the finger of mp1, drawn in its matched row
+   * - mpmeasr
+     - pMOS
+     - detector on MEAS, which holds RUN high in stress mode
+   * - mn1r, mnmeasr
+     - nMOS
+     - detector stack, which pulls RUN low once XR has crossed its threshold
 
-The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, STRESS with MEAS inverted, and the two results into the inverter's input. The shared control ``nbti_control`` holds the NAND2 of TEST and MEAS, which drives TIE, the MEAS inverter, which drives MEASB, a second inverter from MEASB to LIFT, and the hold timer. All logic gates take the sizes of the ``[logic]`` table.
-
-.. list-table:: Devices of the hold timer in ``nbti_control``
-   :header-rows: 1
-
-   * - device
-     - type
-     - function
-   * - mtimer
-     - pMOS
-     - current source on VCASC that charges the node SLOW while MEAS is high
-   * - mclear
-     - nMOS
-     - clears SLOW while TIE is high, that is while TEST is low or MEAS is low
-   * - mdelay
-     - nMOS
-     - gate capacitor on SLOW, which sets the delay of the timer with mtimer
-   * - inverter_park, inverter_cut
-     - logic
-     - turn SLOW into PARK and CUT
+The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, which gives PICK, STRESS with MEAS inverted, and the two results into the inverter's input. The shared control ``nbti_control`` holds the MEAS inverter, which drives MEASB, and a second inverter from MEASB to LIFT. All logic gates take the sizes of the ``[logic]`` table.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -107,69 +81,205 @@ The input multiplexer ``nbti_mux`` is three NAND2 gates: TEST with MEAS, STRESS 
    * - subcircuit
      - ports
    * - ``nbti_half_core``
-     - VDD, VSS, IN, X, MEAS, MEASB, LIFT, TEST, TIE, CUT, PARK, VCASC, OUT, RET
+     - VDD, VSS, IN, X, MEAS, MEASB, LIFT, TEST, PICK, RUN, RAMP, XR, OUT
    * - ``nbti_mux``
-     - VDD, VSS, MEAS, MEASB, TEST, STRESS, IN
+     - VDD, VSS, MEAS, MEASB, TEST, STRESS, PICK, IN
    * - ``nbti_control``
-     - VDD, VSS, MEAS, TEST, VCASC, MEASB, LIFT, TIE, CUT, PARK
-   * - ``nbti_bias``
-     - VDD, VSS, MEAS, MEASB, RET, VCASC
+     - VDD, VSS, MEAS, MEASB, LIFT
+   * - ``nbti_replica``
+     - VDD, VSS, MEAS, MEASB, RAMP, XR, RUN
    * - ``nbti_half``
      - VDD, VSS, MEAS, TEST, STRESS, OUT
 
 IN is the input of the inverter under test and X its output. They are the nets ``str_in`` and ``str_out`` in ``nbti_half`` and in the stressed half of the sensor.
 
-Every device is one side of a matched pair, so its finger is at least 0.30 um wide on the 10 nm grid and it has one finger, drawn A B between dummies, or an even count, drawn A B B A. mp3 repeats the finger of mp2, mdiode that of mn2 and mcasc that of mcascref, each a whole number of times, so that each pair is one matched primitive. ``tabcell.blocks.nbti_sensor.read`` refuses any other size.
+Every device is one side of a matched pair, so its finger is at least 0.30 um wide on the 10 nm grid and it has one finger, drawn A B between dummies, or an even count, drawn A B B A. mp1r repeats the finger of mp1, so that the detectors of the halves and of the replica are drawn in one row. ``tabcell.blocks.nbti_sensor.read`` refuses any other size.
+
+Conversion
+----------
+
+The charge of one pulse flows through msource while DRIVE is low. DRIVE falls when node x of the half crosses the detector's threshold, and rises when the replica node XR crosses the threshold of the same kind of detector. Both nodes ramp up from the falling edge of TEST: x through mpi into its own capacitance, XR through mramp, a long pMOS with its gate at VSS, into the capacitance of its detector. mramp is weaker than mpi for the capacitance that it charges, so XR crosses later than x at every corner, and the window between the two crossings is no longer than the x ramp. msource passes a current of the inverter's kind, so the charge of one pulse is
+
+    Q = I(msource) * (t(XR) - t(x))
+
+An aged mpi delays the crossing of x by about the fraction of its drive current that the shift takes, and the stressed half collects less charge. Because the window is no longer than the ramp, that delay is a large part of it, and the charge per pulse changes by 6.9 to 10.0 % for 40 mV at the seven conditions of the sizing (the column dQ/Q of ``doc/nbti_half_sizing.rst``). The gain is
+
+    gain = 7 * I(msource) * dt(x) / (C1 + Cload) / 40 mV
+
+which does not depend on when the window ends. Three properties follow, each of which the first conversion lacked (Margin against wiring, and attempts 1 to 13).
+
+- Each pulse's charge is complete inside its TEST-low time. XR crosses well before TEST rises, so TEST and PICK end nothing, and a shorter TEST-low time changes the gain by at most 0.2 % (Cliff runs).
+- The window tracks the ramp. XR ramps through a current source of the inverter's kind into the gate of the same detector, so the window scales with the x ramp over process, temperature and supply, and the charge per pulse lies between 7.7 and 10.5 fC at the seven conditions of the sizing (``doc/nbti_half_sizing.rst``).
+- A delay common to both halves moves both ends of the window of both halves, and the difference of their outputs does not see it. Wiring on TEST, PICK, RUN or the logic lengthens or shortens the window and so the outputs, but not the gain, as long as the window stays open.
+
+The drawn capacitance of node x is the gate of mp1, 0.30 by 1.00 um, with that of mn1, 0.60 by 0.13 um: 6.5 fF by the oxide capacitance of the kit's PSP cards (``tabcell.kits.sg13g2.gate_capacitance``), 3.5 times the 1.8 fF of the allowance on ``str_out`` (Margin against wiring). mp1 is long so that its crowbar current while x ramps is small, and that length is what makes its gate the drawn share. The replica node carries the same detector gate, so wiring on x and on XR scales the two ramps alike.
 
 Operation
 ---------
 
-While MEAS is low, the multiplexer passes STRESS to the stressed inverter, mpm holds node x high, so mp1 rests, mndisch holds C1 at VSS through LIFT, mbias is off and mreturn holds the R1 return at VSS. VCASC then rests close to VDD, so mcascref, mcasc, mdecouple and mtimer rest too. TIE is high, so mtie rests and mclear holds SLOW at VSS. CUT is then low and PARK high, so mcut joins its source to OUT at VSS and rests, and mpark rests.
+While MEAS is low, the multiplexer passes STRESS to the stressed inverter, mpm holds node x high and mhigh holds XR high, and MEAS holds DRIVE and RUN high through mpmeas and mpmeasr, so msource, mp1, mp1r, mprun and mptest rest. TEST is high outside a measurement, so mhold rests, MEASB is high, so mramp rests, and the reference input is high, so mswitch of the reference half rests. mndisch holds C1 at VSS through LIFT.
 
-When MEAS rises, one current flows from VDD through mcascref, mbias, rbias and mdiode. It sets VCASC for the current sources of both halves and the R1 return for both mn2. mkick couples the MEAS edge onto the return, which the bias current alone would lift too slowly for the first pulse 2.5 ns later. Each falling edge of TEST turns mhold on and, one gate later, mtie off, and the multiplexer pulls IN low. Node x then rises at a rate set by mpi, mn1 follows it, and the current through R1 lifts n1 above the return. mn2 turns n1 into a current, which mp2 and mp3 mirror into C1 through mcasc, and mcasc caps it at what it passes at VCASC. In this slow-ramp regime the current into C1 starts late in the TEST-low time, as the onset column of the sizing report shows. An aged mpi slows node x, so the current starts later and the stressed half collects less charge. OUTREF - OUTSTR therefore grows with the shift.
+When MEAS rises, MEASB falls and puts the gates of mramp at VSS, and LIFT rises. Each falling edge of TEST raises PICK, the NAND2 of TEST and MEAS, and the multiplexer pulls IN low one gate later. mpi then charges node x, and mswitch of the reference half lets mramp charge XR. x crosses the detector's threshold first and DRIVE falls, so msource passes its current into C1 through mhold. XR crosses next, RUN falls and DRIVE rises, which ends the pulse. When TEST rises, mhold turns off at once, PICK falls, IN rises one gate later, and mni and mreset discharge x and XR for the next pulse.
 
-When TEST rises, mhold turns off at once and mtie ties the gate of mp3 to its source one gate later. The charge that mp3 has put on its drain node d3 then flows through mcasc into C1 over the next few nanoseconds, so most of each packet arrives after TEST rises: at ss_cold before this repair about five sixths of it (attempt 10 below). An output switch that opened with TEST would therefore lose most of the signal. VCASC, which rests close to VDD in stress mode, comes down only through the bias current of about 2 uA into mdecouple's gate of about 8 um2, which takes several nanoseconds by hand, so the first pulses deliver less charge than the later ones. In the committed sensor the first pulse delivers almost no charge at tt and the first two none at ss_cold, by ``tools/sensor_probe.py windows --units 8 --corner ss_cold tt ff_hot``, so the reading rests on the later pulses there, and the single-pulse figures of the sizing report are small except at ff_hot. Both effects are common to the two halves of the sensor.
+After the seventh pulse TEST stays high, so mhold and msource are off and OUT keeps its charge while MEAS stays high, for at most 2 us. At ff_hot OUT rises about 9 mV over the 2 us through the leakage of msource and mhold, alike in both halves (``doc/nbti_half_sizing.rst``, Hold). When MEAS falls, LIFT falls and mndisch resets C1.
 
-The charge depends on how long TEST stays low. The sizing report gives the gain at 5 % shorter and longer TEST-low time.
-
-After the seventh pulse TEST stays high, mhold is off and mtie holds mp3 off. While TEST is high, mtimer charges SLOW with a small copy of the bias current, and each falling edge of TEST clears it again, so SLOW stays low through the pulse train. After the last pulse SLOW keeps rising, and once it passes the threshold of inverter_park, 13 to 25 ns after TEST rose at the seven conditions of the sizing, CUT opens mcut and PARK lets mpark hold the drain of mcasc at the source of mp3. OUT is then joined only to the drain of the open mcut, whose gate at VDD lies above its source at the voltage of d2, and to mndisch, whose gate at VSS lies below both its diffusions, since LIFT is at VDD. OUT therefore keeps its charge while MEAS stays high, for at most 2 us. When MEAS falls, LIFT falls with one gate of delay, mndisch resets C1 through the LIFT inverter, and mclear resets the timer.
-
-The plan gave mcasc's gate to MEAS inverted and fed the return from two stacked pMOS. Both are changed here, after attempts 5 to 9 below. With its gate on MEAS inverted mcasc is a switch, the charge follows the steep rise of the mirrored current, and C1, which the condition of most charge sets, leaves the slow conditions with a small gain. With mcasc as a current source the gains of the committed half at the seven conditions lie between 0.523 and 0.808 mV/mV with 50 fF in the sizing report, against 0.384 to 0.809 in attempt 5. The current through the resistor grows with temperature, since the gate voltages of mcascref and mdiode that it leaves of VDD fall, and the bias draws 1.32 uA at ss_cold and 2.00 uA at ss_hot in the sizing report, which holds the gain at 125 C. Like the plan's mcasc, the current source rests in stress mode.
+The charge depends only weakly on TEST timing. The sizing report gives the gain at 5 % shorter and longer TEST-low time.
 
 Sizing
 ------
 
-``python -m tabcell.sizing`` fixes C1 and writes its unit count into the parameter file. It measures the charge per pulse against a held output at the five corners and at two crossings, ss at 125 C and ff at -40 C, and predicts from these curves the gain of the half at each count of C1 units with no read-out load and with 50 fF. Without saturation the lighter load always reads more. C1 is therefore said to saturate the reading when the least gain with no load falls below the least gain with 50 fF, and the sizing counts down from the largest count it tries and keeps the fewest units that do not saturate (second review, case 1, third review, T10, and fourth review, U1). ``doc/nbti_half_sizing.rst`` is its report, with the gain and each factor of it, the supply current of the half, the bias alone and the sensor, the TEST-timing runs and the hold.
+``python -m tabcell.sizing`` fixes C1 and writes its unit count into the parameter file. It runs the whole sensor with its C1 units taken out and the wiring allowance added (Wiring allowance below), measures the charge per pulse into OUTSTR held at fixed voltages at the five corners and at two crossings, ss at 125 C and ff at -40 C, and predicts from these curves the gain at each count of C1 units with no read-out load and with 50 fF. C1 saturates the reading when the least gain with no load falls below the least gain with 50 fF, and the sizing keeps the fewest units that do not saturate it (second review, case 1, third review, T10, and fourth review, U1). Each half fills two columns of the common-centroid array, so the count steps by two. ``doc/nbti_half_sizing.rst`` is its report, with the gain and each factor of it, the supply current, the TEST-timing runs and the hold. ``make sizing-check`` reruns the rule at the two conditions that set it, ff at -40 C and ff_hot, and fails unless two units fewer saturate the reading and the committed count does not.
+
+Headroom
+--------
+
+``tools/headroom.py`` solves the operating point of the schematic in a pulse, with TEST held low, node x of both halves, the replica node and both outputs held by sources, and lists what each device of each branch needs of the supply: a current source its saturation voltage and a switch the drop across it. Between the pulses no branch of the sensor conducts. The table below is written by ``python tools/headroom.py --corner ss_cold --vdd 1.14 --out 0.6 --x 0.6 --replica 0.3 --write doc/headroom_ss_cold.rst``, and ``tests/test_headroom.py`` holds it against a fresh operating point within 30 mV.
+
+.. include:: headroom_ss_cold.rst
+
+No branch stacks more than one saturation voltage and one switch (Supply window). At ss_cold and 1.14 V, mpi stays a current source until node x reaches 0.6 V, above the detector's threshold, and msource until OUT reaches 0.6 V, above the outputs of the gain bench with its load there (``doc/nbti_half_sizing.rst``). The detector passes no current of its own between its thresholds, so the headroom of the first semi-inverter (attempt 13) does not arise.
+
+Wiring allowance
+----------------
+
+The design is judged on the schematic with a wiring allowance added, the extraction of the first layout (commit 66dd453) at a quarter, because that layout's 719 fF of wiring took every row that depends on the charge from the schematic's figures to a gain near zero (the plan, Margin against wiring, and design review X1). ``tabcell/params/nbti_wiring_allowance.toml`` is the table, generated by ``python tools/wiring_study.py allowance --scale 0.25`` with the command and the commit in its first lines. Each capacitor stays between its two nets. The table also holds the segments of R1 and of the bias resistor of the first design with the capacitance of their inner nets, so that the old schematic is simulated with its strings split. ``tabcell/params/nbti_wiring_map.toml``, written by hand beside it, names for each net of the present schematic that the first layout lacks the old net of its kind whose allowance it takes, and sends to VSS the capacitance of the old nets that nothing takes. The first net that stands for an old net takes its capacitors to their other nets, and a further one gets the old net's whole capacitance to VSS, so that no coupling is counted twice. ``tabcell.wiring`` reads both and fails, by name, on a net that has neither an entry nor a mapping. The allowance puts 151.8 fF on the present schematic.
+
+``python tools/wiring_study.py bench --allowance --scale K --corner C`` runs the gain bench with the allowance scaled to the fraction K of the first layout's wiring, and ``--extraction FILE --scale K`` with the capacitors of an extraction, the resistor strings split. Gains in mV/mV, the worse of the two loads:
+
+.. list-table:: First design, schematic of commit 66dd453 with its extraction, strings split (``--extraction``)
+   :header-rows: 1
+
+   * - K (total wiring)
+     - 0
+     - 0.1 (73.2 fF)
+     - 0.25 (183.0 fF)
+     - 0.5 (366.0 fF)
+     - 1 (732.0 fF)
+   * - ss_cold
+     - 0.577
+     - 0.400
+     - 0.005
+     - 0.000
+     - 0.000
+   * - tt
+     - 0.741
+     - 0.718
+     - 0.496
+     - -0.101
+     - -0.002
+   * - ff_hot
+     - 0.727
+     - 0.693
+     - 0.655
+     - 0.497
+     - 0.186
+
+.. list-table:: Present design with the allowance (``--allowance``), on commit 116298d
+   :header-rows: 1
+
+   * - K (total wiring)
+     - 0
+     - 0.1 (60.7 fF)
+     - 0.25 (151.8 fF)
+     - 0.5 (303.7 fF)
+     - 1 (607.4 fF)
+   * - ss_cold
+     - 0.893
+     - 0.885
+     - 0.890
+     - 0.927
+     - 0.151
+   * - tt
+     - 0.853
+     - 0.836
+     - 0.834
+     - 0.874
+     - 0.147
+   * - ff_hot
+     - 0.774
+     - 0.744
+     - 0.741
+     - 0.826
+     - 0.144
+
+Splitting the strings raised the first design's gain by 5 to 7 % against the table of the plan, which left them whole: the segments' end contacts make each string about 1 % more resistive. At K = 1 the present design falls to about 0.15 mV/mV at the three corners, because the replica node then crosses after TEST has risen and TEST, not the replica, ends the charge. The 101 fF that the first wiring study left out lies mostly on 28 floating pieces of the layout that Magic ties to ground through 1e15 ohm (88.5 fF), and only 13.8 fF on the inner nets of the strings. Adding the floating pieces moves the first design's gain at ff_hot and K = 1 by about 1 %.
+
+The schematic of the first design with all of its extraction's wiring added and the strings split reads 0.186 mV/mV at ff_hot, against 0.137 on the extraction itself (``bench --netlist EXTRACTION --as-is``), 36 % apart where 10 % was asked. The difference is not wiring: the schematic's transistors use the kit's default ``pre_layout=1``, which adds estimated diffusion capacitance, while Magic writes ``pre_layout=0`` with the drawn areas. The same schematic with every transistor at ``pre_layout=0`` reads 0.112. The first design sits on a cliff at K = 1, where such device detail moves the gain by tens of percent. The comparison stays a listed miss.
+
+.. list-table:: Further runs of the present design with the allowance at K = 0.25, on commit fd5dac6
+   :header-rows: 1
+
+   * - run
+     - command
+     - figures
+   * - the gain at the remaining corners and crossings
+     - ``bench --allowance --corner C``
+     - sf 0.827, fs 0.841, ss at 125 C 0.812, ff at -40 C 0.819 mV/mV
+   * - the supply window
+     - ``bench --allowance --corner C --vdd V``
+     - ss_cold 0.940 at 1.14 V and 0.846 at 1.26 V; ss at 125 C 0.864 at 1.14 V; tt 0.878 at 1.14 V; ff_hot 0.775 at 1.14 V and 0.712 at 1.26 V
+   * - the allowance on x and the control nets alone
+     - ``bench --allowance --corner C --only str_out ref_out MEAS measb lift TEST run``
+     - tt 0.906, ss_cold 0.969, ff_hot 0.818, sf 0.905, fs 0.909 mV/mV
+   * - the temperature bench
+     - ``bench --allowance --bench temperature --corner C``
+     - gain change 10.2 % at tt, 8.9 % at ss_cold, 9.7 % at ff_hot, 8.5 % at sf, 11.8 % at fs
+   * - the temperature bench at K = 0.5
+     - ``bench --allowance --scale 0.5 --bench temperature --corner C``
+     - 7.9 % at tt, 23.6 % at ss_cold, 1.6 % at ff_hot, 10.0 % at sf, 7.2 % at fs
+   * - the gain at K = 0.5
+     - ``bench --allowance --scale 0.5 --corner C``
+     - sf 0.875, fs 0.876 mV/mV; the other corners as in the table above
+   * - the supply bench
+     - ``bench --allowance --bench supply --corner C --vdd V``
+     - 23.72 uA at tt, 23.52 at ss_cold, 24.53 at ff_hot, 24.11 at sf, 23.37 at fs; 26.06 uA at ff_hot and 1.26 V
+
+At ss_cold with K = 0.5 the gain at 85 C rises to 1.15 mV/mV against 0.93 at -40 C, so the temperature change there is 23.6 %. The cause was not separated by a run. A gain that rises with more wiring points to the end of the window coming near the rise of TEST, which K = 1 reaches at every corner. The supply current with the allowance meets the row at 1.2 V at every corner, but not at ff_hot and 1.26 V (26.06 uA against 25). Both aims stay open in ``signoff/pending``.
+
+Cliff runs
+----------
+
+``python tools/wiring_study.py bench --bench cliff --allowance --corner C --vdd V`` runs the gain bench under the bench stimulus and again with the TEST-low time shortened by 20 %, to 2.0 ns at half VDD, with the TEST-high time kept at 2.5 ns, and prints the change of the gain. ``tests/test_sensor_benches.py`` measures the shortened stimulus in the waveform of its deck: low for 2.0 ns and high for 2.5 ns at half VDD. The timing bench of ``signoff/nbti_sensor.toml`` prints the same change of the two-point gain as ``cliff_gain_change_pct`` at every corner.
+
+.. list-table:: Cliff runs with the allowance, on commit 116298d
+   :header-rows: 1
+
+   * - condition
+     - gain, bench stimulus (mV/mV)
+     - gain, TEST-low time 20 % shorter (mV/mV)
+     - change
+   * - ss_cold, 1.2 V
+     - 0.890
+     - 0.890
+     - 0.0 %
+   * - ss_cold, 1.14 V
+     - 0.940
+     - 0.940
+     - 0.0 %
+   * - ss at 125 C
+     - 0.812
+     - 0.811
+     - -0.1 %
+   * - tt
+     - 0.834
+     - 0.834
+     - 0.0 %
+   * - ff_hot
+     - 0.741
+     - 0.741
+     - -0.1 %
+
+The committed sizes of the first design with a quarter of its first layout's wiring fell from 0.428 to 0.002 mV/mV at tt in the same run. The present design's charge is complete inside its window at every condition of the table.
 
 Mismatch
 --------
 
-The gain spread and the zero-shift offset of the half come from signoff's mismatch samples on the half's design configuration ``signoff/nbti_half.toml``. Its bench ``python3 -m tabcell.benches.half`` runs seven pulses at 0 and at 40 mV of shift in one run, so that both see the same sample, with 50 fF on OUT, and prints the two-point gain and the zero-shift output. CI does not run this configuration, which has no locked limits. The run is::
-
-    signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40
-
-The run on the sizes of commit ff1c238, those of the sizing report, gave the following.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure over 40 samples at tt
-     - value
-   * - gain, sigma over mean
-     - 2.55 %
-   * - gain, least to greatest
-     - 0.709 to 0.794 mV/mV
-   * - zero-shift output, sigma
-     - 36.8 mV
-
-The zero-shift output is that of one half. The sensor's offset is the difference of two halves, so its sigma is about 1.4 times this, some 52 mV, and the sensor's mismatch bench gives 49.4 mV, which reads as about 70 mV of shift at the gain of tt. A reading is therefore the change of Vdiff from a value stored when the sensor was fresh (second review, case 3).
+The gain spread and the zero-shift offset come from signoff's mismatch samples. ``signoff sim signoff/nbti_sensor.toml mismatch --schematic --corner tt --samples 40``, run on the working tree before commit 116298d, whose schematic netlist is the same, gave a gain spread of 3.02 % (sigma over mean), gains of 0.801 to 0.903 mV/mV in the 40 samples, and a zero-shift Vdiff of -27.5 to 24.1 mV with a sigma of 14.3 mV, against 49.4 mV for the first design. A reading is the change of Vdiff from a value stored when the sensor was fresh (second review, case 3). The half's design configuration ``signoff/nbti_half.toml`` and its bench ``python3 -m tabcell.benches.half`` run one half with its own replica, outside CI.
 
 Design attempts
 ---------------
 
-The first half built (attempts 1 to 4) followed the paper's regime, in which the inverter's edge is fast and the n1 pulse is short. Its gain stayed near a quarter of the row, because 40 mV of shift changed the charge per pulse by only about 5 %, and C1, which the condition of most charge sets, left the slow corners with a small output. Studies of copies of that half outside the project then found the slow-ramp regime, in which node x is still rising when TEST returns high. Attempts 5 to 9 are of this half, in the slow-ramp regime, with the multiplexer and TEST gate of the sensor in the netlist.
-
-The searches of attempts 6 to 9 rank each candidate by ``tools/conversion_search.py``, a screen that runs seven pulses into a held output at ss_cold, ff_hot, ss_hot, ff_cold and tt at -40, 27 and 125 C, with and without 40 mV of shift, and predicts the gain after sizing. It also estimates the gain spread from a one-sigma threshold offset on each device of the half, one at a time. The screen uses a 10 ps step, where the sizing uses 5 ps, so its figures are estimates. A search runs as ``tools/conversion_search.py SEED INITIAL ROUNDS WORKERS``, and its start files are in ``tools/search_starts/``. Each gain below is of the half alone, before layout, and the supply current is that of the sensor counted from the half.
+Attempts 1 to 13 are of the first conversion, in which the charge of a pulse came from the semi-inverter with R1 in its pull-down, through Mn2 and a mirror into C1. The first half built (attempts 1 to 4) followed the paper's regime, in which the inverter's edge is fast and the n1 pulse is short. Its gain stayed near a quarter of the row, because 40 mV of shift changed the charge per pulse by only about 5 %. Attempts 5 to 13 are of the slow-ramp regime, in which node x is still rising when TEST returns high. That regime met the rows on the schematic but lost its gain to the first layout's wiring (design review X1). The scripts that these attempts name were retired with that topology and stay at the commits that the attempts name. Attempts 14 to 16 are of the present window conversion, each screened with the wiring allowance by ``tools/window_study.py``, which writes the study's netlists itself and runs seven pulses at 0 and 40 mV of shift with no load and with 50 fF at tt, ss_cold, ff_hot, ss at 125 C and ff at -40 C, and the supply bench at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -216,50 +326,17 @@ The searches of attempts 6 to 9 rank each candidate by ``tools/conversion_search
    * - 13
      - Studies of issue 22 on commit 376c1ec, each a netlist written by ``python tools/netlist_variant.py build/netlist/nbti_sensor.spice OUT CHANGE...`` and run by ``python tools/wiring_study.py bench --schematic OUT --corner C --vdd V``, with ``--extraction build/extracted/nbti_sensor.spice`` where the figure is after layout. The figures were made with working copies of these two tools, which were then committed with the same changes under the names used here. Gains are the worse of the two loads, in mV/mV
      - After layout, the TIE wiring is the largest single cause: without its capacitors the extraction reads 0.597 at tt, 0.266 at ff_hot and 0 at ss_cold. TIE rises about 1 ns after TEST falls, while mhold has already joined s3 to VDD, so mtie pulls d2 towards VDD at the start of each pulse. ``tie_driver=1200`` alone gives 0.032 at tt, and with ``hold_gate=600``, which turns mhold on only after TIE has risen, a probe with a local inverter in place of the NAND2 gave 0.40 at tt and 0.32 at ff_hot. Every variant stays at 0 at ss_cold, where node x reaches 0.86 V at the end of the TEST-low time against 1.11 V on the schematic, and the headroom table shows that the semi-inverter there runs on the charge of y alone. On the schematic, ``split_bias=16 rbias.length=700000`` (the bias resistor fed from VDD and VCASC set by its own branch) raised ss_cold at 1.14 V from 0.317 to 0.374 and ss at 125 C from 0.511 to 0.592, but ff_hot at 1.26 V fell from 0.609 to 0.324 as C1 saturated; with 1100 um the gain fell at every condition (ss_cold 0.288). ``vcasc_kick=4000,1000,4`` lowered ss_cold at 1.2 V to 0.506 and at 1.14 V to 0.268. ``tie_driver=1200 hold_gate=600`` on the schematic gave 0.002 at ss_cold and 1.14 V. None was kept; the committed sizes are those of attempt 12.
-
-
-Headroom
---------
-
-``tools/headroom.py`` solves two operating points of the schematic and lists, for each branch from VDD down, what each device needs of the supply: a diode its gate-source voltage, a current source its saturation voltage and a switch the drop across it. The bias resistor takes what the rest leaves, which sets the bias current. Between pulses MEAS and TEST are high. In a pulse TEST is held low, node x of both halves is held at 0.7 V and both outputs at 0.6 V. The semi-inverter conducts only while Mp1 and Mn1 are both on, so that branch needs the threshold of each, with the source of Mn1 lifted to the R1 return. The table below is written by ``python tools/headroom.py --corner ss_cold --vdd 1.14 --out 0.6 --x 0.7 --write doc/headroom_ss_cold.rst``, and ``tests/test_headroom.py`` holds it against a fresh operating point within 30 mV.
-
-.. include:: headroom_ss_cold.rst
-
-Two branches run out of supply at ss_cold. The bias stacks the diode-connected Mcascref and Mdiode, 0.93 V of the 1.14 V, so the bias resistor keeps only 0.092 V, against 0.137 V at 1.2 V, and the bias current falls by a third. The semi-inverter needs the threshold of Mp1, that of Mn1 and the return, 1.35 V, which is more than the supply even at 1.2 V (1.36 V there). At ss_cold Mp1 and Mn1 are therefore never on together, and the charge of each pulse comes from the charge that y holds when Mn1 turns on. At tt and 1.2 V the same branch leaves 0.091 V. The mirror and the output stage leave more than 0.3 V at ss_cold and 1.14 V.
+   * - 14
+     - The window conversion, in ``tools/window_study.py three_switches``: the charge of a pulse flows through mhold on TEST, mswitch on a NAND2 detector of node x and mstop on the output of a replica inverter with its own NAND-NAND input, in series above a long pMOS whose gate is MEASB, with the hold timer, mcut and mpark of attempt 12. Then ``three_switches_without_timer``, without the timer, mcut and mpark and with a weaker replica; ``dynamic_detector``, whose detectors are precharged by TIE in place of a pMOS on the ramp; and ``high_trip``, in which a second detector on the reference half's own node x, tripping near VDD less a pMOS threshold, ends the window in place of a replica. Each with the allowance at the five conditions of the screen, ``python tools/window_study.py VARIANT`` with the code of commit 116298d
+     - The first variant reached 1.019 mV/mV at its worst (ff_hot, 50 fF) against the slow-ramp half's zero after layout, but drew 37.5 uA at ff_hot. Without the timer and with the weaker replica the outputs rose to 1.1 to 1.3 V with no load, C1 saturated and the worst gain was 0.130 (ff_cold), at 37.8 uA. The dynamic detectors fought their precharge after TEST rose and reached 0.422 at ff_hot, at 34.7 uA. The high threshold moved with the threshold of the pMOS and the nMOS apart, so the window nearly closed at ss_cold (0.380) and ss at 125 C and opened wide at tt (2.37): that variant was dropped.
+   * - 15
+     - One switch in the output path under a NAND4 of node x, the replica's detector, pick_test and MEAS, with a replica node charged by a long pMOS on MEASB through a switch on the reference input, and mcasc on MEASB under mswitch: ``cascode_source`` (mcasc two fingers of 0.30 by 1.00 um) and ``long_cascode_source`` (one finger of 0.30 by 2.00 um), with the code of commit 116298d
+     - ``cascode_source`` reached 0.777 mV/mV at its worst with 32.7 uA, with no-load outputs near 0.9 V. ``long_cascode_source`` fell to 0.185: the channel charge of the long mcasc, whose gate stays at VSS, drains into OUT for over a nanosecond after the window has closed, a third or more of each packet and the same for any shift. That was seen in a transient probe whose deck was not kept.
+   * - 16
+     - msource switched at its gate by the detector, under mhold on TEST, so that no node between the source and OUT keeps charge after the window: ``gate_switched_source``, with a buffered NAND4 on the replica node, and ``gate_switched_source_lean``, with a NAND2 detector of a wider nMOS on the replica node, a weaker mramp (0.30 by 1.50 um) and a narrower detector stack, with the code of commit 116298d. The lean variant is the committed circuit, moved into the generator with mswitch and mreset in both halves for equal input loads, and sized by ``python -m tabcell.sizing`` on commit 116298d, which chose 6 units of C1
+     - 0.772 mV/mV at its worst with 28.2 uA, then 0.785 with 24.9 uA for the lean variant. The committed sensor with the allowance reaches 0.741 to 0.890 mV/mV at the five corners and 0.812 and 0.819 at the crossings, 8.5 to 11.8 % over temperature, 23.4 to 24.5 uA at 1.2 V, and a cliff change of at most 0.2 % (Wiring allowance and Cliff runs). After the column layout's extraction its rows that depend on the charge fail (``doc/nbti_sensor.rst``, Results after layout).
 
 Where the design stands
 -----------------------
 
-With the sizes of attempt 12 and C1 of 8 units the sensor meets the gain, temperature and valid-time rows on the schematic at the five corners, and keeps the rows that it met before. The figures come from ``signoff run signoff/nbti_sensor.toml`` on the sizes of commit ff1c238, and ``doc/nbti_sensor.rst`` gives them by corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - sensor, schematic
-     - met
-   * - gain
-     - at least 0.5 mV/mV at every corner, and at the two crossings
-     - 0.541 at ss_cold, 0.648 at sf, 0.706 at tt, 0.717 at ff_hot, 0.747 at fs; 0.510 at ss at 125 C and 0.693 at ff at -40 C
-     - yes
-   * - gain_temperature
-     - at most 15 %
-     - 13.1 % at sf, 4.5 to 7.8 % at the other corners
-     - yes
-   * - valid_time
-     - at most 100 ns
-     - 35.2 to 36.8 ns
-     - yes
-   * - supply_current
-     - at most 25 uA
-     - 24.4 uA at ff_hot
-     - yes
-   * - gain_spread
-     - sigma over mean at most 5 %
-     - 3.3 % over 40 samples at tt, 8.2 % at ss_cold
-     - at tt
-
-Four figures stay short of what the repair aimed for. The gain has 8 % of margin at ss_cold and 2 % at ss at 125 C, where 10 % was the aim. The sizing's rule chose 8 units because the charge curves of the half predict 0.500 mV/mV at ff_hot with no load at 7 units, while ``tools/sensor_screen.py --evaluate tools/screen_starts/h1.toml`` gives 0.565 mV/mV as the least gain of the whole sensor at 7 units over its conditions, and 0.521 at 8, where the gain bench's least figure over the five corners and both crossings is 0.510, at ss at 125 C. Near saturation the prediction is not close: at 8 units it gives 1.018 mV/mV at ff_hot with no load against 0.716 from the transient of the sizing report. A rule that runs on the sensor rather than on the half would likely choose one unit fewer. The gain spread at ss_cold misses its limit. ``doc/nbti_sensor.rst`` relates it under Mismatch to the first pulses, which deliver no charge there. In one of the 5 mismatch samples at ff_hot, Vdiff changes by 0.64 mV over the hold, most of it before the hold timer opens Mcut. And the supply current leaves 2.5 % of margin at ff_hot.
-
-Two directions would serve the first two of these. VCASC could be settled before the first pulse, as mkick does for the return, so that every pulse carries charge at ss_cold. And the sizing could predict from runs of the whole sensor, with its shared bias, in place of the half.
+On the schematic with the wiring allowance the present conversion meets the gain, temperature and supply rows at the five corners (the sizing report gives its linearity with the allowance too), the gain row also at ss_cold and 1.14 V and at ss and 125 C with more than 10 % of margin, and the gain row at K = 0.5. The cliff runs move the gain by at most 0.2 %. Two aims of the conversion stay short: the temperature row at K = 0.5 at ss_cold (23.6 %) and the supply current at ff_hot and 1.26 V (26.06 uA). The column layout that draws it misses every row that depends on the charge after extraction, because its wiring is larger than the allowance and differs between the halves (``doc/nbti_sensor.rst``, Results after layout), which the compact floorplan is to repair. On the bare schematic the valid-time and reset rows are met (``signoff sim ... --schematic``), and the gain spread at tt is 3.02 %. Every open item is in ``signoff/pending``.

@@ -244,7 +244,7 @@ The check does not look at:
 Results
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on extracted netlists. The inverter pair's row is from the run on commit 13a657b, where the test cell draws the sensor's own inverter in the order A B with the Mpi of 0.30 by 1.90 um, and the other rows from the run on commit 30bb455, whose cells are unchanged. Both ended in SIGNOFF PASS.
+The figures below come from ``signoff run signoff/primitives.toml`` on extracted netlists. The inverter pair's row is from the run on the sources of commit fd5dac6, where the test cell draws the sensor's own inverter in the order A B with the Mpi of 0.30 by 1.00 um and one finger of Mni, and the other rows from the run on commit 30bb455, whose cells are unchanged. Both ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -258,11 +258,11 @@ The figures below come from ``signoff run signoff/primitives.toml`` on extracted
      - fs
    * - pair_skew (%)
      - at most 1
-     - 0.900
-     - 0.899
-     - 0.881
-     - 0.903
-     - 0.895
+     - 0.395
+     - 0.392
+     - 0.397
+     - 0.396
+     - 0.394
    * - mirror_ratio (%)
      - at most 2
      - 0.00006
@@ -285,4 +285,4 @@ The figures below come from ``signoff run signoff/primitives.toml`` on extracted
      - 0.023
      - 0.023
 
-The extracted wiring is the only systematic difference between A and B in these netlists, so the ratio rows measure the symmetry of the layout. The cap array's extraction gives A and B identical wiring, hence the exact zero. The stretch row pair_skew_spread, 40 mismatch samples at tt, reached 3.91 % at 3 sigma against its goal of 5 % in the same run. pair_skew of the sensor's inverter in the order A B is at most 0.90 %, close to its limit of 1 %, against about 0.18 % for the earlier test cell, a faster inverter in the order A B B A.
+The extracted wiring is the only systematic difference between A and B in these netlists, so the ratio rows measure the symmetry of the layout. The cap array's extraction gives A and B identical wiring, hence the exact zero. The stretch row pair_skew_spread, 40 mismatch samples at tt, reached 3.89 % at 3 sigma against its goal of 5 % in the same run. pair_skew of the sensor's inverter in the order A B is at most 0.40 %, against 0.90 % for the slower inverter of the first conversion and about 0.18 % for the earliest test cell, a faster inverter in the order A B B A.

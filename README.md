@@ -11,8 +11,8 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | rppd resistor string (`resistor_string_test`) | drawn, DRC and LVS clean, `res_ratio` met at all five corners after extraction with wire resistance |
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
-| one sensor half (`nbti_half`) | schematic generator with its input multiplexer, TEST gate and bias, C1 sized by `tabcell.sizing` by its effect on the reading at the corners and two crossings, see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared TEST gate, bias and hold timer, the NBTI emulation and the stress-mode bias check; layout generator with a matched row in its own ring for each pair of like devices, DRC and LVS clean in `signoff run`, every matched row inside a closed ring; on the schematic every row of the specification is met at the five corners (the gain spread misses its limit at ss_cold, 8.2 % against 5 %, outside CI); after extraction the wiring delays node x and the logic nets until no charge reaches C1 in the TEST-low window, so only the emulation row holds and the other rows stand open in `signoff/pending`; the stress-mode check passes on the extracted netlist too; see `doc/nbti_sensor.rst` |
+| one sensor half (`nbti_half`) | schematic generator of one half with its input multiplexer, control and replica ramp; the charge of a pulse flows from the crossing of node x to that of the shared replica ramp; C1 sized by `tabcell.sizing` on the whole sensor with the wiring allowance, see `doc/nbti_half.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared replica ramp and control, the NBTI emulation and the stress-mode bias check; the column layout of the first floorplan redrawn for the present circuit, DRC and LVS clean in `signoff run`, every matched row inside a closed ring; on the schematic with the wiring allowance the gain, temperature and supply rows are met at the five corners and a 20 % shorter TEST-low time moves the gain by at most 0.2 %; after extraction the column's wiring, two and a half times the allowance and lopsided, lets the replica end the window after TEST rises, so only linearity, reset and emulation hold and the other rows stand open in `signoff/pending`; see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -42,16 +42,17 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
     signoff extract signoff/nbti_sensor.toml nbti_sensor   # writes the extracted netlist to build/extracted/, as make stress-bias does
     .venv/bin/python tools/wiring_study.py wiring --nets OUTSTR OUTREF   # the wiring capacitance of nets in the extraction
     .venv/bin/python tools/wiring_study.py bench --corner tt --extraction build/extracted/nbti_sensor.spice   # the gain bench on the schematic with the extraction's wiring added
+    .venv/bin/python tools/wiring_study.py bench --allowance --scale 0.25 --corner ss_cold   # the same with the wiring allowance, at a fraction K of the first layout's wiring
+    .venv/bin/python tools/wiring_study.py bench --bench cliff --allowance --corner tt   # the gain with the TEST-low time 20 % shorter; --bench supply and temperature too
+    .venv/bin/python tools/wiring_study.py allowance --scale 0.25 --schematic S --extraction E --commit C   # rewrites the allowance from the first layout (see its first lines)
+    .venv/bin/python tools/window_study.py gate_switched_source_lean   # the screen of a variant of the window conversion (doc/nbti_half.rst, attempts 14 to 16)
     klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png   # the floorplan picture and the area of each part
-    .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor half and rewrites its report
+    .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor with the wiring allowance and rewrites its report
     signoff sim signoff/nbti_half.toml mismatch --schematic --samples 40   # the half's gain spread and offset
-    .venv/bin/python tools/conversion_search.py --evaluate tabcell/params/nbti_sensor.toml 8   # the half's screen of a sizing
-    .venv/bin/python tools/sensor_screen.py --evaluate tabcell/params/nbti_sensor.toml   # the whole sensor's screen of a sizing
-    .venv/bin/python tools/sensor_probe.py leakage --corner ff_hot   # the current of each device on OUTSTR in the hold; also windows, ramp and timer
 
 `signoff/nbti_half.toml` is a design configuration of one sensor half for `signoff sim`. It has no locked limits, and `make check` does not run it.
 
-`make check` is the test command, and `.ci/run` calls it. Its sizing check reruns the charge measurements of `tabcell.sizing` at ff_hot and ss_cold, the two conditions that set the rule in the full search, and fails unless one unit fewer than the C1 of the parameter file saturates the reading and that C1 does not. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
+`make check` is the test command, and `.ci/run` calls it. Its sizing check reruns the charge measurements of `tabcell.sizing` at ff at -40 C and ff_hot, the two conditions that set the rule in the full search, and fails unless two units fewer than the C1 of the parameter file saturate the reading and that C1 does not. The layouts go to `build/gds/`, the schematic netlists to `build/netlist/`, and the sign-off reports to `build/signoff/NAME/`. Nothing under `build/` is committed.
 
 The netlists come from Hdl21 7.0 and ihp-hdl21 7.0, both from PyPI, in `.venv-hdl21`. `make` builds that environment with the first of `python3.12`, `python3.11` and `python3` that is version 3.11 or 3.12, and stops at once with one line naming those versions when none is (`make HDL21_INTERPRETERS=...` gives other candidates). Every size is written with its unit prefix (`w='1000n'`), because the kit's subcircuits read a bare number in metres.
 
