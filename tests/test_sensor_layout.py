@@ -98,7 +98,7 @@ def test_every_device_of_a_half_has_a_matched_row_and_the_replica_the_rest(sizes
     matched = [device for group in nbti_layout.MATCHED for device in group]
     assert len(matched) == len(set(matched))
     assert set(nbti_sensor.CORE) <= set(matched)
-    rows = [row for row in nbti_layout.shared_rows(sizes) if row["group"] == "replica"]
+    rows = nbti_layout.replica_rows(sizes)
     assert sum(len(row["units"]) for row in rows) == len(set(nbti_sensor.REPLICA) - set(matched))
 
 
@@ -294,3 +294,118 @@ def test_a_parameter_file_for_a_test_cell_is_refused(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "blocks" in result.stderr
+
+
+def test_the_floorplan_places_every_row_once(sizes):
+    rows = nbti_layout.logic_rows(sizes) + nbti_layout.matched_rows(sizes) + nbti_layout.replica_rows(sizes)
+    nbti_layout.check_floorplan([row["name"] for row in rows])
+
+
+@pytest.mark.parametrize("floorplan, flips, message", [
+    ((("a", "b"), ("c", "a")), (), "places a more than once"),
+    ((("a", "b"), ("c", "d")), (), "do not draw: d"),
+    ((("a",), ("c",)), (), "leaves out the rows b"),
+    ((("a", "b"), ("c",)), ("e",), "flips rows that it does not place: e"),
+])
+def test_a_floorplan_that_misplaces_a_row_fails_by_name(floorplan, flips, message):
+    with pytest.raises(nbti_layout.FloorplanError, match=message):
+        nbti_layout.check_floorplan(["a", "b", "c"], floorplan, flips)
+
+
+@pytest.mark.parametrize("boundary", [(0.0, 0.0, 50.01, 40.0), (-1.0, 0.0, 40.0, 50.02)])
+def test_a_floorplan_just_past_its_box_fails(boundary):
+    with pytest.raises(nbti_layout.FloorplanError, match="does not fit its box of 50 by 50 um"):
+        nbti_layout.check_fit(boundary, (50.0, 50.0))
+
+
+def test_a_floorplan_that_fills_its_box_passes():
+    nbti_layout.check_fit((-10.0, 0.0, 40.0, 50.0), (50.0, 50.0))
+
+
+@pytest.mark.parametrize("boxes", [{"one": (0.0, 0.0, 2.0, 2.0), "two": (1.99, 1.0, 3.0, 3.0)},
+                                   {"two": (1.99, 1.0, 3.0, 3.0), "one": (0.0, 0.0, 2.0, 2.0)}])
+def test_two_rows_on_top_of_each_other_fail_by_name(boxes):
+    with pytest.raises(nbti_layout.FloorplanError, match="one and two are placed on top of each other"):
+        nbti_layout.check_overlaps(boxes)
+
+
+def test_rows_that_only_touch_pass():
+    nbti_layout.check_overlaps({"one": (0.0, 0.0, 2.0, 2.0), "two": (2.0, 0.0, 3.0, 2.0), "three": (0.0, 2.0, 2.0, 3.0)})
+
+
+@pytest.mark.parametrize("layer", [None, "Metal3", "Poly"])
+def test_a_pin_on_no_layer_that_the_router_joins_fails_by_net(layer):
+    with pytest.raises(nbti_layout.FloorplanError, match="pin of one at y = 10"):
+        router([Pin("two", 5.0, -1.0, 1.0, "Metal2"), Pin("one", 10.0, -1.0, 1.0, layer)])
+
+
+def test_a_spine_keeps_within_its_column_about_its_centre():
+    pins = [Pin("one", y, 29.0, 31.0, "Metal2") for y in (10.0, 20.0)]
+    routing = Router(None, KIT, pins, 0.0, 100.0, 3.0, centre=30.0)
+    routing.choose("one")
+    assert 29.0 - 1e-9 <= routing.spines["one"] <= 31.0 + 1e-9
+
+
+def test_a_spine_reaches_the_height_of_its_line_across_columns():
+    pins = [Pin("one", y, -1.0, 1.0, "Metal2") for y in (10.0, 12.0)]
+    routing = Router(None, KIT, pins, 0.0, 100.0, 3.0, reach={"one": [30.0]})
+    assert routing.extent("one") == (10.0, 30.0)
+
+
+def test_a_spine_leans_towards_the_column_that_its_line_joins():
+    pins = [Pin("one", y, -2.0, 2.0, "Metal2") for y in (10.0, 12.0)]
+    routing = Router(None, KIT, pins, 0.0, 100.0, 3.0, pull={"one": 20.0})
+    routing.choose("one")
+    assert routing.spines["one"] == pytest.approx(1.8)
+
+
+def test_lines_whose_spans_overlap_take_heights_apart():
+    lines = nbti_layout.Trunks()
+    first = lines.place("one", 10.0, 0.0, 20.0, KIT)
+    second = lines.place("two", 10.0, 15.0, 30.0, KIT)
+    assert first == 10.0 and abs(second - first) >= nbti_layout.TRUNK_PITCH - 1e-9
+
+
+def test_lines_apart_in_span_may_share_a_height():
+    lines = nbti_layout.Trunks()
+    assert lines.place("one", 10.0, 0.0, 5.0, KIT) == lines.place("two", 10.0, 8.0, 12.0, KIT) == 10.0
+
+
+def test_a_line_with_no_free_height_fails_by_name():
+    lines = nbti_layout.Trunks()
+    lines.place("one", 10.0, 0.0, 20.0, KIT)
+    with pytest.raises(nbti_layout.FloorplanError, match="line of two"):
+        lines.place("two", 10.0, 5.0, 25.0, KIT, 10.0, 10.0)
+
+
+def test_a_line_keeps_clear_of_a_blocked_box():
+    lines = nbti_layout.Trunks()
+    lines.block((4.0, 9.0, 6.0, 11.0))
+    y = lines.place("one", 10.0, 0.0, 20.0, KIT)
+    assert y - nbti_layout.SPINE_WIDTH / 2 >= 11.0 + nbti_layout.TRUNK_SPACE - 1e-9 or \
+        y + nbti_layout.SPINE_WIDTH / 2 <= 9.0 - nbti_layout.TRUNK_SPACE + 1e-9
+
+
+@pytest.mark.parametrize("spans, height", [([(10.0, 20.0), (15.0, 30.0)], 17.5), ([(15.0, 30.0), (10.0, 20.0)], 17.5),
+                                           ([(0.0, 4.0), (10.0, 12.0)], 7.0), ([(10.0, 12.0), (0.0, 4.0)], 7.0)])
+def test_a_line_lies_in_the_middle_of_the_common_span_or_of_the_gap(spans, height):
+    assert nbti_layout.ideal_height(spans) == pytest.approx(height)
+
+
+def test_pieces_leave_out_the_rails_and_span_the_pins_of_each_column():
+    columns = [[Pin("one", 3.0, 0, 1, "Metal2"), Pin("one", 7.0, 0, 1, "Metal2"), Pin("VSS", 1.0, 0, 1, "Metal1")],
+               [Pin("one", 5.0, 0, 1, "Metal2")]]
+    assert nbti_layout.pieces_of(columns) == {"one": {0: (3.0, 7.0), 1: (5.0, 5.0)}}
+
+
+def test_a_flipped_row_has_its_box_and_pins_mirrored():
+    part = nbti_layout.Element("row", None, (-1.0, -2.0, 3.0, 5.0), [Pin("one", 4.0, 0.0, 1.0, "Metal2")])
+    turned = nbti_layout.flipped(part)
+    assert turned.box == (-1.0, -5.0, 3.0, 2.0) and turned.pins[0].y == -4.0 and turned.flip
+    assert nbti_layout.flipped(turned).box == part.box
+
+
+def test_the_sensor_fits_the_box_of_the_floorplan(sensor_gds):
+    layout = read_layout(sensor_gds)
+    box = layout.top_cell().dbbox()
+    assert box.width() <= nbti_layout.BOX[0] + 1e-6 and box.height() <= nbti_layout.BOX[1] + 1e-6

@@ -148,3 +148,41 @@ def test_a_string_of_another_length_fails(cases):
     schematic = (cases / "wiring_string_schematic.spice").read_text().replace("3000n", "2500n")
     with pytest.raises(WiringError, match="string of xr is 3 um long"):
         study.strings_of((cases / "wiring_string_extraction.spice").read_text(), schematic)
+
+
+def test_a_capacitor_to_a_net_against_x_counts_twice_and_the_other_x_once():
+    pairs = {("str_in", "str_out"): 0.5, ("ref_out", "str_out"): 0.7, ("VSS", "str_out"): 1.0,
+             ("str_out", "xstress_xcore_drive"): 0.2, ("ref_in", "ref_out"): 0.4}
+    assert study.weighted_x(pairs, "str_out") == pytest.approx(2.4 + 0.5 + 0.2)
+    assert study.weighted_x(pairs, "ref_out") == pytest.approx(1.1 + 0.4)
+
+
+def test_a_net_without_capacitors_totals_zero():
+    assert study.totals({("a", "b"): 1.5}, ["a", "c"]) == {"a": 1.5, "c": 0.0}
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 9.4), (9.4, 10.0)])
+def test_the_difference_of_two_nets_is_taken_of_the_larger_in_either_order(first, second):
+    assert study.difference_pct(first, second) == pytest.approx(6.0)
+
+
+def test_two_nets_without_wiring_can_not_be_compared():
+    with pytest.raises(SystemExit, match="no wiring"):
+        study.difference_pct(0.0, 0.0)
+
+
+@pytest.mark.parametrize("points", [{"a": (1.1, 3.0), "b": (0.7, 1.0)}, {"b": (0.7, 1.0), "a": (1.1, 3.0)}])
+def test_the_largest_change_heads_the_sensitivity_table_in_either_order(points):
+    rows = study.sensitivity_rows((1.0, 2.0), points)
+    assert [row[0] for row in rows] == ["b", "a"]
+    assert rows[0][2] == pytest.approx(-30.0) and rows[1][3] == pytest.approx(1.0)
+
+
+def test_a_sensitivity_table_about_a_zero_figure_fails():
+    with pytest.raises(SystemExit, match="is 0"):
+        study.sensitivity_rows((0.0, 0.0), {"a": (0.1, 0.0)})
+
+
+def test_a_table_of_an_absent_extraction_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit, match="does not exist"):
+        study.main(["table", "--after", str(tmp_path / "absent.spice")])

@@ -1,6 +1,7 @@
 """Wiring capacitance of chosen nets in an extracted netlist, and the gain or supply bench on the schematic
 with such capacitance added, so that a change after extraction can be traced to the nets that carry it."""
 import argparse
+import concurrent.futures
 import hashlib
 import math
 import os
@@ -246,6 +247,150 @@ def run_bench(arguments):
     return 0
 
 
+# nets that swing against each node x in a pulse: its inverter's input and its detector's output
+AGAINST = {"str_out": ("str_in", "xstress_xcore_drive"), "ref_out": ("ref_in", "xreference_xcore_drive")}
+PAIRS = (("str_out", "ref_out"), ("OUTSTR", "OUTREF"))
+
+
+def totals(pairs, nets):
+    """{net: fF} of the capacitors on each net of `nets`, 0 where none lies."""
+    found = dict.fromkeys(nets, 0.0)
+    for pair, farads in pairs.items():
+        for net in set(pair):
+            if net in found:
+                found[net] += farads
+    return found
+
+
+def weighted_x(pairs, net):
+    """The wiring of a node x with each capacitor to a net that swings against it counted twice."""
+    return totals(pairs, [net])[net] + sum(farads for pair, farads in pairs.items()
+                                           if net in pair and set(pair) & set(AGAINST[net]))
+
+
+def difference_pct(first, second):
+    """How far two wirings differ, in per cent of the larger; fails where both are 0."""
+    larger = max(first, second)
+    if larger <= 0:
+        raise SystemExit("both nets carry no wiring, so they can't be compared")
+    return abs(first - second) / larger * 100
+
+
+def wiring_table(arguments):
+    text = arguments.schematic.read_text()
+    allowance_pairs, strings = wiring_allowance(text, None, arguments.table, arguments.map)
+    known = schematic_nets(text, strings)
+    nets = sorted(known - {"VDD", "VSS"})
+    columns = {"allowance": allowance_pairs}
+    for name, path in (("before", arguments.before), ("after", arguments.after)):
+        if path is None:
+            continue
+        if not path.exists():
+            raise SystemExit(f"the extraction {path} does not exist")
+        found, _ = extracted_pairs(path, [], known)
+        if not found:
+            raise SystemExit(f"{path} has no capacitor between nets of the schematic")
+        columns[name] = found
+    sums = {name: totals(pairs, nets) for name, pairs in columns.items()}
+    last = "after" if "after" in columns else "allowance"
+    headers = {"allowance": "allowance (fF)", "before": "before (fF)", "after": "after (fF)"}
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    print("   * - net")
+    for name in columns:
+        print(f"     - {headers[name]}")
+    print("     - within the allowance")
+    for net in nets:
+        print(f"   * - {net}")
+        for name in columns:
+            print(f"     - {sums[name][net]:.2f}")
+        print(f"     - {'yes' if sums[last][net] <= sums['allowance'][net] + 1e-9 else 'no'}")
+    print()
+    for name, pairs in columns.items():
+        print(f"{name}: {sum(pairs.values()):.1f} fF between nets of the schematic; "
+              + ", ".join(f"{net} {weighted_x(pairs, net):.2f} fF with the nets against it twice" for net in AGAINST)
+              + "; " + ", ".join(f"{one} and {other} differ by {difference_pct(sums[name][one], sums[name][other]):.1f} %"
+                                 for one, other in PAIRS))
+    return 0
+
+
+# ports that the benches drive from sources, where added capacitance changes nothing
+DRIVEN = ("VDD", "VSS", "MEAS", "TEST", "STRESS")
+
+
+def gain_point(schematic, pairs, strings, corner, vdd, folder):
+    """The worse gain of the two loads and the zero-shift Vdiff of that load, in mV/mV and mV."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "schematic.spice"
+    netlist.write_text(added(schematic.read_text(), pairs, strings))
+    vdiff = gain.run(folder, sensor.header(folder, corner, vdd=vdd), netlist)
+    worst, per_load = gain.figures_of(vdiff)
+    load = min(per_load, key=lambda name: per_load[name]["gain"])
+    return worst["gain_mv_per_mv"], vdiff[load][0]
+
+
+def supply_point(schematic, pairs, strings, corner, vdd, folder):
+    """The supply current while MEAS is high, in uA, twice, so that it reads like a gain point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "schematic.spice"
+    netlist.write_text(added(schematic.read_text(), pairs, strings))
+    shifted, _ = sensor.prepare(folder, netlist)
+    harness.run(folder, "supply", supply.deck(sensor.header(folder, corner, vdd=vdd), shifted))
+    current = supply.figures_of(folder / supply.WAVES, vdd)["idd_meas_ua"]
+    return current, current
+
+
+POINTS = {"gain": (gain_point, "gain (mV/mV)", "gain change per fF (%)", "zero-shift Vdiff change per fF (mV)"),
+          "supply": (supply_point, "supply current (uA)", "change per fF (%)", "change per fF (uA)")}
+
+
+def sensitivity_rows(base, points):
+    """Rows of (net, gain, gain change per fF in %, zero-shift Vdiff change per fF in mV) from the base point
+    and {net: point}, each point (gain, Vdiff) with 1 fF more on the net; largest gain change first."""
+    base_gain, base_vdiff = base
+    if not base_gain:
+        raise SystemExit("the figure with the allowance alone is 0, so no change can be given in per cent")
+    rows = [(net, value, (value / base_gain - 1) * 100, vdiff - base_vdiff) for net, (value, vdiff) in points.items()]
+    return sorted(rows, key=lambda row: (-abs(row[2]), row[0]))
+
+
+def sensitivity(arguments):
+    text = arguments.schematic.read_text()
+    whole, strings = wiring_allowance(text, arguments.scale, arguments.table, arguments.map)
+    nets = sorted(schematic_nets(text, strings) - set(DRIVEN))
+    digest = hashlib.sha1(text.encode()).hexdigest()[:8]
+    folder = (RUNS / "sensitivity" / arguments.bench / f"{arguments.corner}_{arguments.vdd:g}"
+              / f"{arguments.schematic.stem}_{digest}")
+    point, *headers = POINTS[arguments.bench]
+    jobs = {"allowance": whole}
+    for net in nets:
+        pair = tuple(sorted((net, "VSS")))
+        jobs[net] = {**whole, pair: whole.get(pair, 0.0) + arguments.step}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {name: pool.submit(point, arguments.schematic, pairs, strings, arguments.corner, arguments.vdd,
+                                     folder / name) for name, pairs in jobs.items()}
+        points = {name: future.result() for name, future in futures.items()}
+    base = points.pop("allowance")
+    scale = arguments.step
+    print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic} with the wiring allowance "
+          f"({sum(whole.values()):.1f} fF): {headers[0]} {base[0]:.4f}"
+          + (f", zero-shift Vdiff {base[1]:.3f} mV" if arguments.bench == "gain" else "")
+          + f"; {scale:g} fF more to VSS on each net below")
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for cell in ("net", *headers):
+        print(f"   {'*' if cell == 'net' else ' '} - {cell}")
+    for net, value, percent, vdiff in sensitivity_rows(base, points):
+        print(f"   * - {net}")
+        print(f"     - {value:.4f}")
+        print(f"     - {percent / scale:+.2f}")
+        print(f"     - {vdiff / scale:+.3f}")
+    return 0
+
+
 def change(value, reference):
     """The change of a gain against the bench stimulus, in words."""
     if not reference:
@@ -274,6 +419,22 @@ def main(argv=None):
     allowance.add_argument("--commit", required=True, help="the commit whose layout was extracted")
     allowance.add_argument("--scale", type=fraction, required=True)
     allowance.add_argument("--output", type=Path, default=ALLOWANCE)
+    listing = commands.add_parser("table", help="the wiring of every net beside its allowance, before and after")
+    listing.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    listing.add_argument("--before", type=Path, help="the extraction of an earlier layout")
+    listing.add_argument("--after", type=Path, default=EXTRACTED)
+    listing.add_argument("--table", type=Path, default=ALLOWANCE)
+    listing.add_argument("--map", type=Path, default=WIRING_MAP)
+    table = commands.add_parser("sensitivity", help="the gain change for 1 fF more on each net, with the allowance")
+    table.add_argument("--bench", choices=tuple(POINTS), default="gain")
+    table.add_argument("--corner", default="ss_cold", choices=sizing.CORNERS)
+    table.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    table.add_argument("--vdd", type=float, default=1.2)
+    table.add_argument("--step", type=float, default=1.0, help="the capacitance added to each net, in fF")
+    table.add_argument("--jobs", type=int, default=4, help="gain benches at once, each ngspice with one thread")
+    table.add_argument("--table", type=Path, default=ALLOWANCE)
+    table.add_argument("--map", type=Path, default=WIRING_MAP)
+    table.add_argument("--scale", type=fraction)
     schematic = commands.add_parser("bench", help="the gain or supply bench on the schematic with capacitors added")
     schematic.add_argument("--bench", choices=("gain", "supply", "cliff", "temperature"), default="gain",
                            help="cliff runs the gain bench also with the TEST-low time 20 % shorter and the high time kept")
@@ -294,6 +455,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.command == "wiring":
         return report(arguments)
+    if arguments.command == "table":
+        try:
+            return wiring_table(arguments)
+        except WiringError as error:
+            print(f"wiring_study: {error}", file=sys.stderr)
+            return 1
+    if arguments.command == "sensitivity":
+        try:
+            return sensitivity(arguments)
+        except WiringError as error:
+            print(f"wiring_study: {error}", file=sys.stderr)
+            return 1
     if arguments.command == "allowance":
         try:
             return write_allowance(arguments, argv)

@@ -31,9 +31,9 @@ MATCHED = (("mnm",), ("mni",), ("mpm",), ("mpi",), ("mswitch",), ("mreset",), ("
            ("mhold",), ("msource",), ("mndisch",))
 SHARED_DEVICES = set(REPLICA)
 
-# ports on the lower and the upper edge of the cell
-PORTS_BELOW = ("VDD", "VSS", "MEAS", "TEST", "STRESS")
-PORTS_ABOVE = ("OUTSTR", "OUTREF")
+# ports on the lower edge of the cell, and the outputs among them, which lie on the edge nearer to the output stage
+PORTS_BELOW = ("VDD", "VSS", "MEAS", "TEST", "STRESS", "OUTSTR", "OUTREF")
+OUTPUTS = ("OUTSTR", "OUTREF")
 
 # nets that the emulation and the read-out find by name in the top cell
 INNER_LABELS = ("str_in", "str_out", "ref_in", "ref_out")
@@ -42,8 +42,8 @@ INNER_LABELS = ("str_in", "str_out", "ref_in", "ref_out")
 # the replica node XR, both of which ramp slowly, so their spines keep furthest from every
 # other spine. The detector output, whose edge ends the charge, and the integrator keep a
 # smaller distance.
-QUIET_X = 2.4
-QUIET_ANALOG = 1.8
+QUIET_X = 1.2
+QUIET_ANALOG = 1.2
 NODES_X = {"str_out", "ref_out", "xr"}
 ANALOG = {"OUTSTR", "OUTREF"}
 ANALOG_CORE = ("drive",)
@@ -52,18 +52,48 @@ ANALOG_CORE = ("drive",)
 SENSITIVE = ("str_out", "xstress.xcore.drive", "str_in", "OUTSTR")
 
 # placement in um
-ROW_GAP = 1.0
-RING_CLEARANCE = 0.8
+ROW_GAP = 0.4
+# two NWells of VDD closer than NW.b would have to merge
+WELL_GAP = 0.65
+RING_CLEARANCE = 0.4
 SPINE_PITCH = 0.6
 SPINE_WIDTH = 0.3
 SPINE_CLEARANCE = 0.6
 PAD = 0.3
-MARGIN = 1.0
+MARGIN = 0.6
 PIN_LENGTH = 0.6
-CHANNEL = 3.0
-RAIL_OUTSET = 1.2
+CHANNEL = 0.6
+RAIL_OUTSET = 0.3
 STACK_OUTSET = 1.0
 SHEET_TAPS = 4
+SHEET_INSET = 1.0
+TRUNK_PITCH = 0.6
+TRUNK_SPACE = 0.3
+STACK_HALF = 1.0
+BUS_BAND = 1.8
+
+# columns of the floorplan from the left, each with its rows from the bottom up
+FLOORPLAN = (
+    ("mprun", "mnrun", "mn1", "mpm", "mpi", "mni", "mntest", "mnmeas", "mnm",),
+    ("mndisch", "msource", "mp1_mp1r", "mhigh_mpmeasr", "mreset", "mn1r_mnmeasr", "mramp", "mhold",),
+    ("mresetm", "mpmeas", "mptest", "logic_nmos", "logic_pmos", "mswitch",),
+)
+
+# rows drawn upside down, with their gate tracks above their devices
+FLIPPED = ("logic_pmos", "mhigh_mpmeasr", "mhold", "mn1", "mn1r_mnmeasr", "mni", "mnm", "mnmeas", "mp1_mp1r", "mpi", "mpm", "mptest", "mramp", "mreset", "msource")
+
+# the box that the floorplan must fit, width by height in um, under the first step's 2500 um2
+BOX = (54.0, 46.0)
+
+# C1 lies above the column of this row
+OUTPUT_ROW = "msource"
+
+# layers on which a row offers its pins to the router
+PIN_LAYERS = ("Metal1", "Metal2")
+
+
+class FloorplanError(ValueError):
+    pass
 
 
 def keep(net):
@@ -94,6 +124,15 @@ class Element:
     cell: object
     box: tuple
     pins: list
+    flip: bool = False
+    well: bool = False
+
+
+def flipped(part):
+    """The part mirrored about its x axis, so that its gate tracks lie above its devices."""
+    x0, y0, x1, y1 = part.box
+    pins = [Pin(pin.net, -pin.y, pin.left, pin.right, pin.layer) for pin in part.pins]
+    return Element(part.name, part.cell, (x0, -y1, x1, -y0), pins, not part.flip, part.well)
 
 
 def read(path=nbti_sensor.PARAMETERS):
@@ -189,8 +228,9 @@ def matched_rows(sizes):
                 middle = len(units) // 2
                 units = units[:middle] + [_replica_unit(device, fingers)] + units[middle:]
         size = devices[own[0]]
+        middle = all(devices[device]["fingers"] % 2 for device in shared)
         rows.append({"name": "_".join(group), "kind": TRANSISTORS[own[0]][0], "width": size["width"],
-                     "length": size["length"], "units": units, "matched": True, "split": not halved and not shared})
+                     "length": size["length"], "units": units, "matched": True, "split": not halved and middle})
     return rows
 
 
@@ -203,51 +243,51 @@ def _gate_units(gate, inputs, scope):
     return units
 
 
-def mux_rows(sizes):
-    """Two rows for each gate of the input multiplexers, one of pMOS and one of nMOS, with the
-    units of the reference half mirroring those of the stressed half."""
+def logic_rows(sizes):
+    """One row of pMOS and one of nMOS for the gates of both input multiplexers and of the control.
+
+    The units of the stressed half lie on the left, those of the reference half mirror them on
+    the right, and the shared control sits between them.
+    """
     rows = []
-    for instance, gate, first, second, output in MUX_GATES:
-        sides = {}
-        for half in HALVES:
-            net = {name: side_net(half, name, "xmux") for name in (first, second, output)}
-            inputs = {"A": net[first], "B": net[second], "Y": net[output], "VDD": "VDD", "VSS": "VSS"}
-            sides[half] = _gate_units(gate, inputs, f"{HALVES[half][0]}.xmux.x{instance}")
-        for kind in ("pmos", "nmos"):
-            size = sizes["logic"][kind]
-            pick = [_unit(kind, nets, size["fingers"]) for _, nets in sides["A"][kind]]
-            mirror = [_unit(kind, nets, size["fingers"]) for _, nets in sides["B"][kind]][::-1]
-            rows.append({"name": f"{instance}_{kind}", "kind": kind, "width": size["width"], "length": size["length"],
-                         "units": pick + mirror, "matched": False, "split": True})
+    for kind in ("pmos", "nmos"):
+        size = sizes["logic"][kind]
+        sides = {half: [] for half in HALVES}
+        for instance, gate, first, second, output in MUX_GATES:
+            for half in HALVES:
+                net = {name: side_net(half, name, "xmux") for name in (first, second, output)}
+                inputs = {"A": net[first], "B": net[second], "Y": net[output], "VDD": "VDD", "VSS": "VSS"}
+                found = _gate_units(gate, inputs, f"{HALVES[half][0]}.xmux.x{instance}")[kind]
+                sides[half] += [_unit(kind, nets, size["fingers"]) for _, nets in found]
+        shared = []
+        for instance, gate, first, second, output in CONTROL_GATES:
+            inputs = {"A": SHARED.get(first, f"xcontrol.{first}"), "Y": SHARED.get(output, f"xcontrol.{output}"),
+                      "VDD": "VDD", "VSS": "VSS"}
+            if second:
+                inputs["B"] = SHARED.get(second, f"xcontrol.{second}")
+            found = _gate_units(gate, inputs, f"xcontrol.x{instance}")[kind]
+            shared += [_unit(kind, nets, size["fingers"]) for _, nets in found]
+        rows.append({"name": f"logic_{kind}", "kind": kind, "width": size["width"], "length": size["length"],
+                     "units": sides["A"] + shared + sides["B"][::-1], "matched": False, "split": True})
     return rows
 
 
-def shared_rows(sizes):
-    """Rows of the shared control and of the replica devices that no matched row holds, one for
-    each device size in each."""
+def replica_rows(sizes):
+    """Rows of the replica devices that no matched row holds, one for each device size, each
+    named by its devices."""
     groups = {}
-    for instance, gate, first, second, output in CONTROL_GATES:
-        inputs = {"A": SHARED.get(first, f"xcontrol.{first}"), "Y": SHARED.get(output, f"xcontrol.{output}"),
-                  "VDD": "VDD", "VSS": "VSS"}
-        if second:
-            inputs["B"] = SHARED.get(second, f"xcontrol.{second}")
-        for kind, found in _gate_units(gate, inputs, f"xcontrol.x{instance}").items():
-            size = sizes["logic"][kind]
-            for _, nets in found:
-                key = ("control", kind, size["width"], size["length"])
-                groups.setdefault(key, []).append(_unit(kind, nets, size["fingers"]))
     matched = {device for group in MATCHED for device in group}
     for device in REPLICA:
         if device in matched:
             continue
         size = sizes["devices"][device]
-        key = ("replica", TRANSISTORS[device][0], size["width"], size["length"])
-        groups.setdefault(key, []).append(_replica_unit(device, size["fingers"]))
+        key = (TRANSISTORS[device][0], size["width"], size["length"])
+        groups.setdefault(key, []).append(device)
     rows = []
-    for (group, kind, width, length), units in groups.items():
-        name = f"{group}_{kind}_{round(width * 1000)}_{round(length * 1000)}"
-        rows.append({"name": name, "group": group, "kind": kind, "width": width, "length": length, "units": units,
-                     "matched": False, "split": False})
+    for (kind, width, length), devices in groups.items():
+        units = [_replica_unit(device, sizes["devices"][device]["fingers"]) for device in devices]
+        rows.append({"name": "_".join(devices), "group": "replica", "kind": kind, "width": width, "length": length,
+                     "units": units, "matched": False, "split": False})
     return rows
 
 
@@ -285,8 +325,10 @@ def _tracks(units, split):
 
 
 def _pairs(nets):
+    """Levels of a split row: each pair at one height, and each shared net on a height of its own that spans
+    only the units that it joins, such as the replica node over the replica's unit in the middle."""
     pairs = [(net, partner(net)) for net in _order(nets) if net in MIRRORED or net.startswith("xstress.")]
-    return [pair if pair[1] in nets else pair[0] for pair in pairs] + [net for net in nets if partner(net) is None]
+    return [pair if pair[1] in nets else pair[0] for pair in pairs] + [(net,) for net in nets if partner(net) is None]
 
 
 def _row_element(layout, kit, row, dummies):
@@ -309,7 +351,7 @@ def _row_element(layout, kit, row, dummies):
         grow = kit.rule("pSD.c1")
         box = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     pins.append(Pin(RAILS[row["kind"]], inner[1] - RING_WIDTH / 2, inner[0] - RING_WIDTH, inner[2] + RING_WIDTH, "Metal1"))
-    return Element(row["name"], cell, box, pins)
+    return Element(row["name"], cell, box, pins, well=row["kind"] == "pmos")
 
 
 def c1_parameters(sizes):
@@ -327,63 +369,119 @@ def c1_parameters(sizes):
 
 
 def elements(layout, kit, sizes):
-    """Every part of the sensor from the bottom of the cell to its top, in its own frame.
-
-    The logic lies below, then the matched rows of the inverter under test with mswitch and
-    mreset, which share its input, the rows of the replica ramp, the detector rows from the
-    row of mp1 and mp1r on, and the output stage under C1 at the top. The replica rows sit
-    between mreset and mp1r, so that XR is as short as node x.
-    """
-    shared = shared_rows(sizes)
-    matched = matched_rows(sizes)
-    split = next(index for index, row in enumerate(matched) if row["name"].startswith("mp1"))
-    rows = [row for row in shared if row["group"] == "control"] + mux_rows(sizes) + matched[:split]
-    rows += [row for row in shared if row["group"] == "replica"] + matched[split:]
-    return [_row_element(layout, kit, row, sizes["layout"]["dummies"]) for row in rows]
+    """Every row of the sensor in its own frame, by name."""
+    rows = logic_rows(sizes) + matched_rows(sizes) + replica_rows(sizes)
+    parts = {row["name"]: _row_element(layout, kit, row, sizes["layout"]["dummies"]) for row in rows}
+    return {name: flipped(part) if name in FLIPPED else part for name, part in parts.items()}
 
 
 def _grid(value, kit):
     return round(value / kit.GRID) * kit.GRID
 
 
-def place(parts, kit):
-    """Stack the parts with their centres on x = 0; returns each part's offset."""
+def check_floorplan(names, floorplan=FLOORPLAN, flips=FLIPPED):
+    """Fail unless the floorplan places every row of `names` once and no other row, and flips only rows that it places."""
+    placed = [name for column in floorplan for name in column]
+    strays = sorted(set(flips) - set(placed))
+    if strays:
+        raise FloorplanError(f"the floorplan flips rows that it does not place: {', '.join(strays)}")
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    unknown = sorted(set(placed) - set(names))
+    missing = sorted(set(names) - set(placed))
+    if twice or unknown or missing:
+        raise FloorplanError("the floorplan " + "; ".join(
+            text for text in (f"places {', '.join(twice)} more than once" * bool(twice),
+                              f"names rows that the sizes do not draw: {', '.join(unknown)}" * bool(unknown),
+                              f"leaves out the rows {', '.join(missing)}" * bool(missing)) if text))
+
+
+def check_overlaps(boxes):
+    """Fail where two placed rows overlap, naming them."""
+    names = sorted(boxes)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            a, b = boxes[first], boxes[second]
+            if a[0] < b[2] - 1e-9 and b[0] < a[2] - 1e-9 and a[1] < b[3] - 1e-9 and b[1] < a[3] - 1e-9:
+                raise FloorplanError(f"the rows {first} and {second} are placed on top of each other")
+
+
+def check_fit(boundary, box=BOX):
+    """Fail unless the boundary (x0, y0, x1, y1) fits the floorplan's box of width by height."""
+    width, height = boundary[2] - boundary[0], boundary[3] - boundary[1]
+    if width > box[0] + 1e-9 or height > box[1] + 1e-9:
+        raise FloorplanError(f"the floorplan does not fit its box of {box[0]:g} by {box[1]:g} um: "
+                             f"it needs {width:.2f} by {height:.2f} um")
+
+
+def stack(parts, kit):
+    """Offsets that stack the parts from y = 0 up with their centres on x = 0, and the half width of the stack."""
     y = 0.0
     offsets = []
-    for part in parts:
+    for index, part in enumerate(parts):
         x0, y0, x1, y1 = part.box
+        if index and part.well and parts[index - 1].well:
+            y += WELL_GAP - ROW_GAP
         dx, dy = _grid(-(x0 + x1) / 2, kit), _grid(y - y0, kit)
         offsets.append((dx, dy))
         y = y1 + dy + ROW_GAP
-    return offsets
+    half = max(max(abs(part.box[0] + dx), abs(part.box[2] + dx)) for part, (dx, _) in zip(parts, offsets))
+    return offsets, half
+
+
+@dataclass
+class Column:
+    """One column of the floorplan: its centre, the x of its rails and the reach of its spines from the centre."""
+
+    names: tuple
+    centre: float
+    rail: float
+    limit: float
+
+
+def columns(parts, kit, floorplan=FLOORPLAN):
+    """Each column of the floorplan placed from the left, and the offset of every part."""
+    placed, offsets = [], {}
+    left = 0.0
+    for names in floorplan:
+        found, half = stack([parts[name] for name in names], kit)
+        rail = math.ceil((half + RAIL_OUTSET) / SPINE_PITCH) * SPINE_PITCH
+        limit = rail + CHANNEL
+        centre = left + limit + SPINE_PITCH
+        placed.append(Column(tuple(names), centre, rail, limit))
+        for name, (dx, dy) in zip(names, found):
+            offsets[name] = (dx + centre, dy)
+        left = centre + limit + SPINE_PITCH
+    return placed, offsets
 
 
 class Router:
-    """Joins the pins of each net with one vertical Metal3 spine and horizontal Metal2 stubs.
+    """Joins the pins of each net in one column with one vertical Metal3 spine and horizontal Metal2 stubs.
 
     Every pin of a row lies at a height of its own, so a stub on Metal2 crosses only spines,
     which are on Metal3. Spines are kept apart by their pitch wherever their heights overlap.
+    A spine stays within `limit` of the column's centre, so that no stub reaches another column.
     """
 
-    def __init__(self, paint, kit, pins, bottom, top, limit):
+    def __init__(self, paint, kit, pins, bottom, top, limit, centre=0.0, reach=None, pull=None):
         self.paint = paint
         self.kit = kit
         self.nets = {}
         for pin in pins:
+            if pin.layer not in PIN_LAYERS:
+                raise FloorplanError(f"the pin of {pin.net} at y = {pin.y:g} um lies on no layer that the router "
+                                     f"joins ({pin.layer!r})")
             self.nets.setdefault(pin.net, []).append(pin)
         self.bottom, self.top = bottom, top
         self.limit = limit
+        self.centre = centre
+        self.reach = dict(reach or {})
+        self.pull = dict(pull or {})
         self.spines = {}
         self.taken = []
 
     def extent(self, net):
-        heights = [pin.y for pin in self.nets[net]]
-        low, high = min(heights), max(heights)
-        if net in PORTS_BELOW:
-            low = self.bottom
-        if net in PORTS_ABOVE:
-            high = self.top
-        return low, high
+        heights = [pin.y for pin in self.nets[net]] + list(self.reach.get(net, ()))
+        return min(heights), max(heights)
 
     def free(self, x, low, high, keep=SPINE_PITCH):
         for other, other_low, other_high, other_keep in self.taken:
@@ -396,7 +494,9 @@ class Router:
         for pin in self.nets[net]:
             inset = PAD / 2 if pin.layer == "Metal1" else 0.0
             total += max(0.0, pin.left + inset - x, x - pin.right + inset)
-        return total + 1e-3 * abs(x)
+        if net in self.pull:
+            total += abs(x - self.pull[net])
+        return total + 1e-3 * abs(x - self.centre)
 
     def reserve(self, net, x):
         low, high = self.extent(net)
@@ -410,38 +510,43 @@ class Router:
         steps = int(self.limit / SPINE_PITCH)
         best = None
         for step in range(-steps, steps + 1):
-            x = step * SPINE_PITCH
-            if side and x > -SPINE_PITCH / 2:
+            offset = step * SPINE_PITCH
+            x = self.centre + offset
+            if side and offset > -SPINE_PITCH / 2:
                 continue
             if not self.free(x, *self.extent(net), keep(net)):
                 continue
             cost = self.cost(net, x)
-            if other and abs(2 * x) < max(keep(net), keep(other)) - 1e-6:
+            if other and abs(2 * offset) < max(keep(net), keep(other)) - 1e-6:
                 continue
             if other in self.nets:
-                if not self.free(-x, *self.extent(other), keep(other)):
+                if not self.free(self.centre - offset, *self.extent(other), keep(other)):
                     continue
-                cost += self.cost(other, -x)
+                cost += self.cost(other, self.centre - offset)
             if best is None or cost < best[0]:
                 best = (cost, x)
         if best is None:
             raise RuntimeError(f"no free spine for {net} within {self.limit:g} um of the centre")
         self.reserve(net, best[1])
         if other in self.nets:
-            self.reserve(other, -best[1])
+            self.reserve(other, 2 * self.centre - best[1])
 
     def draw(self, net):
         paint = self.paint
         x = self.spines[net]
         low, high = self.extent(net)
+
+        # a spine of one pin and a line across columns at its height must still hold the least area of Metal3
+        short = self.kit.rule("Mn.d") / SPINE_WIDTH - (high - low + PAD)
+        if short > 0:
+            grow = math.ceil(short / 2 / self.kit.GRID) * self.kit.GRID
+            low, high = low - grow, high + grow
         paint.box("Metal3", x - SPINE_WIDTH / 2, low - PAD / 2, x + SPINE_WIDTH / 2, high + PAD / 2)
         for pin in self.nets[net]:
             self.join(pin, x)
 
     def join(self, pin, x):
         paint = self.paint
-        if pin.layer == "TopMetal2":
-            return
         if pin.layer == "Metal1":
             near = min(max(x, pin.left + PAD / 2), pin.right - PAD / 2)
             paint.via1(near, pin.y, PAD)
@@ -452,10 +557,60 @@ class Router:
         paint.via2(x, pin.y, PAD)
 
 
+class Trunks:
+    """Horizontal Metal4 lines that join the spines of one net in several columns, each at a height
+    of its own wherever their spans overlap."""
+
+    def __init__(self):
+        self.lines = {}
+        self.blocked = []
+
+    def block(self, box):
+        self.blocked.append(box)
+
+    def free(self, y, left, right, width=SPINE_WIDTH):
+        for other, (other_y, other_left, other_right) in self.lines.items():
+            if abs(y - other_y) < TRUNK_PITCH - 1e-6 and left < other_right + TRUNK_PITCH and other_left < right + TRUNK_PITCH:
+                return False
+        for x0, y0, x1, y1 in self.blocked:
+            if y - width / 2 < y1 + TRUNK_SPACE and y0 - TRUNK_SPACE < y + width / 2 and left < x1 + TRUNK_SPACE and x0 - TRUNK_SPACE < right:
+                return False
+        return True
+
+    def place(self, net, ideal, left, right, kit, low=None, high=None):
+        """The free height nearest `ideal` for a line of `net` from `left` to `right`, between `low` and `high`."""
+        for step in range(400):
+            for sign in (1, -1) if step else (1,):
+                y = _grid(ideal + sign * step * TRUNK_PITCH / 2, kit)
+                if low is not None and y < low or high is not None and y > high:
+                    continue
+                if self.free(y, left, right):
+                    self.lines[net] = (y, left, right)
+                    return y
+        raise FloorplanError(f"no free height for the Metal4 line of {net} near y = {ideal:g} um")
+
+
 def via3(paint, x, y, pad=PAD):
     paint.square("Via3", x, y, paint.kit.rule("Vn.a"))
     paint.square("Metal3", x, y, pad)
     paint.square("Metal4", x, y, pad)
+
+
+def pieces_of(pins_by_column):
+    """{net: {column: (low, high)}} of the pins of each net in each column, rails left out."""
+    pieces = {}
+    for index, pins in enumerate(pins_by_column):
+        for pin in pins:
+            if pin.net in RAILS.values():
+                continue
+            low, high = pieces.setdefault(pin.net, {}).get(index, (pin.y, pin.y))
+            pieces[pin.net][index] = (min(low, pin.y), max(high, pin.y))
+    return pieces
+
+
+def ideal_height(spans):
+    """The height of a line across pieces [(low, high)]: the middle of their common span, or of the gap between them."""
+    return (max(low for low, _ in spans) + min(high for _, high in spans)) / 2
 
 
 def layout(path=nbti_sensor.PARAMETERS):
@@ -471,110 +626,182 @@ def layout(path=nbti_sensor.PARAMETERS):
     top = drawing.create_cell("nbti_sensor")
     paint = Painter(drawing, top, kit)
 
-    # parts stacked on the centre line
+    # rows in the columns of the floorplan
     parts = elements(drawing, kit, sizes)
-    offsets = place(parts, kit)
-    pins = []
+    check_floorplan(parts)
+    frames, offsets = columns(parts, kit)
     boxes = {}
-    for part, (dx, dy) in zip(parts, offsets):
-        top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
-        x0, y0, x1, y1 = part.box
-        boxes[part.name] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-        pins += [Pin(pin.net, pin.y + dy, pin.left + dx, pin.right + dx, pin.layer) for pin in part.pins]
+    pins_by_column = []
+    for frame in frames:
+        found = []
+        for name in frame.names:
+            part, (dx, dy) = parts[name], offsets[name]
+            mirror = db.DTrans.M0 if part.flip else db.DTrans.R0
+            top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(mirror, db.DVector(dx, dy))))
+            x0, y0, x1, y1 = part.box
+            boxes[name] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+            found += [Pin(pin.net, pin.y + dy, pin.left + dx, pin.right + dx, pin.layer) for pin in part.pins]
+        pins_by_column.append(found)
+    check_overlaps(boxes)
+    stack_top = max(box[3] for box in boxes.values())
 
-    # C1 of both halves above the output stage at the top edge, turned so that the bar of A is on the left
+    # C1 of both halves above the rows of the output stage, turned so that the bar of A is on the left
+    home = next(index for index, frame in enumerate(frames) if OUTPUT_ROW in frame.names)
     c1 = cap_array.array(drawing, kit, c1_parameters(sizes), "c1_array", ring=False)
     turn = db.DTrans(db.DTrans.R270)
     extent = c1["cell"].dbbox().transformed(turn)
-    stack_top = max(box[3] for box in boxes.values())
-    centre = db.DVector(_grid(-extent.center().x, kit), _grid(stack_top - extent.top, kit))
+    outputs = [pin for pin in pins_by_column[home] if pin.net == "OUTSTR"]
+    height = sum(pin.y for pin in outputs) / len(outputs)
+    centre_y = min(max(height, extent.height() / 2), stack_top - extent.height() / 2)
+    centre = db.DVector(_grid(frames[home].centre - extent.center().x, kit), _grid(centre_y - extent.center().y, kit))
     array_trans = db.DTrans(centre) * turn
     top.insert(db.DCellInstArray(c1["cell"].cell_index(), array_trans))
     bars = {net: db.DBox(*c1["bars"][letter]).transformed(array_trans) for letter, net in (("A", "OUTSTR"), ("B", "OUTREF"))}
     sheet = db.DBox(*c1["sheet"]).transformed(array_trans)
+    placed_c1 = extent.transformed(db.DTrans(centre))
 
-    # outputs join the bars of C1 through a stack outside each bar
-    outputs = [pin for pin in pins if pin.net == "OUTSTR"]
-    height = sum(pin.y for pin in outputs) / len(outputs)
+    # outputs join the bars of C1 through a stack outside each bar, on a Metal4 line from their spines
     bar = bars["OUTSTR"]
-    stack_x = math.floor((bar.left - STACK_OUTSET) / SPINE_PITCH) * SPINE_PITCH
+    stack_offset = math.floor((bar.left - STACK_OUTSET - frames[home].centre) / kit.GRID) * kit.GRID
     stack_y = _grid(min(max(height, bar.bottom + 1.5), bar.top - 1.5), kit)
-    for net, x in (("OUTSTR", stack_x), ("OUTREF", -stack_x)):
-        pins.append(Pin(net, stack_y, x, x, "TopMetal2"))
+    stacks = {"OUTSTR": frames[home].centre + stack_offset, "OUTREF": frames[home].centre - stack_offset}
+    trunks = Trunks()
 
-    # boundary, then the spines: rails outside the rows and C1, outputs at their stacks, the rest by stub length
-    half_width = max([max(abs(box[0]), abs(box[2])) for box in boxes.values()] + [extent.width() / 2, -stack_x])
-    low = min(box[1] for box in boxes.values()) - MARGIN
-    high = max(box[3] for box in boxes.values()) + MARGIN
-    rail_x = math.ceil((half_width + RAIL_OUTSET) / SPINE_PITCH) * SPINE_PITCH
-    limit = rail_x + 2 * SPINE_PITCH + CHANNEL
-    router = Router(paint, kit, pins, low, high, limit)
-    rails = {"VDD": rail_x, "VSS": rail_x + SPINE_PITCH}
-    for x in rails.values():
-        router.taken += [(-x, low, high, SPINE_PITCH), (x, low, high, SPINE_PITCH)]
-    router.reserve("OUTSTR", stack_x)
-    router.reserve("OUTREF", -stack_x)
-    order = ["str_out", "xr", "str_in"] + sorted(net for net in router.nets if net.startswith("xstress."))
-    order += sorted(net for net in router.nets if net not in order and partner(net) is None and net not in rails)
+    # boundary with a band for the power lines below the rows
+    low = min(box[1] for box in boxes.values()) - MARGIN - BUS_BAND
+    high = max([box[3] for box in boxes.values()] + [placed_c1.top]) + MARGIN
+    left = min([frame.centre - frame.limit - SPINE_PITCH for frame in frames] + [placed_c1.left, min(stacks.values()) - STACK_HALF]) - MARGIN
+    right = max([frame.centre + frame.limit + SPINE_PITCH for frame in frames] + [placed_c1.right, max(stacks.values()) + STACK_HALF]) + MARGIN
+
+    # lines across columns, the outputs' first
+    pieces = pieces_of(pins_by_column)
+    reach = [dict() for _ in frames]
+    pull = [dict() for _ in frames]
+    # the output spines are mirrored at least QUIET_ANALOG apart, so their lines end that far apart
+    inner = QUIET_ANALOG / 2 - PAD / 2
+    for net, sign in zip(OUTPUTS, (-1, 1)):
+        end = frames[home].centre + sign * inner
+        y = trunks.place(net, stack_y, min(stacks[net], end), max(stacks[net], end), kit, stack_y, stack_y)
+        # the output's port lies on the edge nearer to its rows
+        heights = [pin.y for pin in pins_by_column[home] if pin.net == net]
+        edge = low if sum(heights) / len(heights) - low < high - sum(heights) / len(heights) else high
+        reach[home][net] = [y, edge]
+        pull[home][net] = stacks[net]
+    for x in stacks.values():
+        trunks.block((x - STACK_HALF, stack_y - STACK_HALF, x + STACK_HALF, stack_y + STACK_HALF))
+    for net in PORTS_BELOW:
+        if net in pieces and net not in OUTPUTS:
+            first = min(pieces[net], key=lambda index: pieces[net][index][0])
+            reach[first][net] = [low]
+    order = sorted((net for net in pieces if len(pieces[net]) > 1 and net not in OUTPUTS),
+                   key=lambda net: (net not in NODES_X, net))
     for net in order:
-        if net in router.spines or net in rails or len(router.nets[net]) < 2 and net not in PORTS_BELOW:
-            continue
-        router.choose(net, -1 if partner(net) else 0)
+        used = sorted(pieces[net])
+        y = trunks.place(net, ideal_height(list(pieces[net].values())),
+                         frames[used[0]].centre - frames[used[0]].limit, frames[used[-1]].centre + frames[used[-1]].limit, kit)
+        for index in used:
+            reach[index].setdefault(net, []).append(y)
+            others = [frames[other].centre for other in used if other != index]
+            pull[index][net] = sum(others) / len(others)
 
-    # rails on both sides; each rail pin crosses the cell on Metal2
-    for net, x in rails.items():
-        for side in (-x, x):
-            paint.box("Metal3", side - SPINE_WIDTH / 2, low, side + SPINE_WIDTH / 2, high)
-        for pin in router.nets[net]:
-            if pin.layer == "Metal1":
-                for near in (pin.left + PAD / 2, pin.right - PAD / 2):
-                    paint.via1(near, pin.y, PAD)
-            paint.box("Metal2", -x, pin.y - SPINE_WIDTH / 2, x, pin.y + SPINE_WIDTH / 2)
-            paint.via2(-x, pin.y, PAD)
-            paint.via2(x, pin.y, PAD)
-    for net in router.spines:
-        router.draw(net)
+    # spines of each column, by column
+    routers = []
+    for index, frame in enumerate(frames):
+        router = Router(paint, kit, pins_by_column[index], low, high, frame.limit, frame.centre, reach[index], pull[index])
+        rails = {"VDD": frame.centre - frame.rail, "VSS": frame.centre + frame.rail}
+        for x in rails.values():
+            router.taken.append((x, low, high, SPINE_PITCH))
+        nets = router.nets
+        ranked = [net for net in ("str_out", "xr", "str_in", "OUTSTR") if net in nets]
+        ranked += sorted(net for net in nets if net.startswith("xstress.") and net not in ranked)
+        ranked += sorted(net for net in nets if net not in ranked and partner(net) is None and net not in rails)
+        ranked += sorted(net for net in nets if net not in ranked and net not in rails)
+        for net in ranked:
+            if net in router.spines or net in rails:
+                continue
+            if len(nets[net]) < 2 and not router.reach.get(net):
+                continue
+            router.choose(net, -1 if partner(net) in nets else 0)
 
-    # the stacks from each output spine up to its bar
-    stack = drawing.create_cell(kit.PCELLS["via"], kit.PCELL_LIBRARY, {"b_layer": "Metal4", "t_layer": "TopMetal2"})
-    for net, x in (("OUTSTR", stack_x), ("OUTREF", -stack_x)):
-        via3(paint, x, stack_y)
-        top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(db.DVector(x, stack_y))))
+        # rails on both sides; each rail pin crosses the column on Metal2
+        for net, x in rails.items():
+            paint.box("Metal3", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+            for pin in nets.get(net, []):
+                if pin.layer == "Metal1":
+                    for near in (pin.left + PAD / 2, pin.right - PAD / 2):
+                        paint.via1(near, pin.y, PAD)
+                paint.box("Metal2", frame.centre - frame.rail, pin.y - SPINE_WIDTH / 2, frame.centre + frame.rail,
+                          pin.y + SPINE_WIDTH / 2)
+                paint.via2(x, pin.y, PAD)
+        for net in router.spines:
+            router.draw(net)
+        router.rails = rails
+        routers.append(router)
+
+    # the lines across columns with a via to each spine
+    for net, (y, _, _) in trunks.lines.items():
+        xs = [router.spines[net] for router in routers if net in router.spines]
+        if net in stacks:
+            xs.append(stacks[net])
+        paint.box("Metal4", min(xs) - PAD / 2, y - SPINE_WIDTH / 2, max(xs) + PAD / 2, y + SPINE_WIDTH / 2)
+        for router in routers:
+            if net in router.spines:
+                via3(paint, router.spines[net], y)
+        trunks.lines[net] = (y, min(xs), max(xs))
+
+    # power lines below the rows join the rails of every column
+    for net, y in (("VSS", low + BUS_BAND / 3), ("VDD", low + 2 * BUS_BAND / 3)):
+        xs = [router.rails[net] for router in routers]
+        paint.box("Metal2", min(xs) - PAD / 2, y - SPINE_WIDTH / 2, max(xs) + PAD / 2, y + SPINE_WIDTH / 2)
+        for x in xs:
+            paint.via2(x, y, PAD)
+
+    # the stacks from each output line up to its bar
+    via = drawing.create_cell(kit.PCELLS["via"], kit.PCELL_LIBRARY, {"b_layer": "Metal4", "t_layer": "TopMetal2"})
+    for net, x in stacks.items():
+        top.insert(db.DCellInstArray(via.cell_index(), db.DTrans(db.DVector(x, stack_y))))
         bar = bars[net]
         edge = bar.left if x < bar.left else bar.right
         paint.box("TopMetal2", min(x, edge), stack_y - 1.0, max(x, edge), stack_y + 1.0)
 
-    # the sheet of C1 down to the rings of the nMOS rows beneath it
+    # the sheet of C1 down to the VSS rails that pass beneath it
     taps = 0
-    for pin in sorted(router.nets["VSS"], key=lambda pin: abs(pin.y - sheet.center().y)):
-        if taps >= SHEET_TAPS or pin.layer != "Metal1" or not sheet.bottom + 1.0 < pin.y < sheet.top - 1.0:
-            continue
-        for step in range(int(sheet.left / SPINE_PITCH) + 1, int(sheet.right / SPINE_PITCH)):
-            x = step * SPINE_PITCH
-            if not (pin.left + PAD < x < pin.right - PAD) or not router.free(x, pin.y - PAD, pin.y + PAD):
+    side = math.ceil(math.sqrt(kit.rule("Mn.d")) / kit.GRID) * kit.GRID
+    rails = [router.rails["VSS"] for router in routers if sheet.left + SHEET_INSET < router.rails["VSS"] < sheet.right - SHEET_INSET]
+    heights = [_grid(sheet.bottom + SHEET_INSET + step * TRUNK_PITCH / 2, kit)
+               for step in range(int((sheet.height() - 2 * SHEET_INSET) / (TRUNK_PITCH / 2)) + 1)]
+    for x in rails:
+        placed = 0
+        for y in sorted(heights, key=lambda y: abs(y - sheet.center().y)):
+            if placed >= SHEET_TAPS or not trunks.free(y, x - side / 2, x + side / 2, side):
                 continue
-            router.taken.append((x, pin.y, pin.y, SPINE_PITCH))
-            # a lone pad on Metal3 and Metal4 must hold their least area
-            side = math.ceil(math.sqrt(kit.rule("Mn.d")) / kit.GRID) * kit.GRID
-            paint.via1(x, pin.y, PAD)
-            paint.via2(x, pin.y, PAD)
-            via3(paint, x, pin.y, side)
-            paint.square("Via4", x, pin.y, kit.rule("Vn.a"))
-            taps += 1
-            break
+            trunks.block((x - side / 2, y - side / 2, x + side / 2, y + side / 2))
+            # a lone pad on Metal4 must hold its least area
+            via3(paint, x, y, side)
+            paint.square("Via4", x, y, kit.rule("Vn.a"))
+            placed += 1
+        taps += placed
     if taps == 0:
-        raise RuntimeError("no nMOS ring lies under the sheet of C1, so its bottom plates have no tie to VSS")
+        raise RuntimeError("no VSS rail passes beneath the sheet of C1 where a via can reach it, so its bottom plates "
+                           "have no tie to VSS")
 
     # boundary with the ports as Metal3 pins on its edges, and the inner nets labelled
-    right = max(rails.values()) + MARGIN
-    paint.box("prBoundary", -right, low, right, high)
-    for net in PORTS_BELOW + PORTS_ABOVE:
-        x = -rails[net] if net in rails else router.spines[net]
-        y = low if net in PORTS_BELOW else high - PIN_LENGTH
+    boundary = (left, low, right, high)
+    check_fit(boundary)
+    paint.box("prBoundary", *boundary)
+    for net in PORTS_BELOW:
+        y = low
+        if net in RAILS.values():
+            x = routers[0].rails[net]
+        elif net in OUTPUTS:
+            x = routers[home].spines[net]
+            y = low if low in routers[home].reach[net] else high - PIN_LENGTH
+        else:
+            x = next(router.spines[net] for router in routers if low in router.reach.get(net, []))
         paint.box("Metal3.pin", x - SPINE_WIDTH / 2, y, x + SPINE_WIDTH / 2, y + PIN_LENGTH)
         paint.label("Metal3.text", net, x, y + PIN_LENGTH / 2)
     for net in INNER_LABELS:
-        x = router.spines[net]
+        router = next(router for router in routers if net in router.spines)
         y0, y1 = router.extent(net)
-        paint.label("Metal3.text", net, x, (y0 + y1) / 2)
+        paint.label("Metal3.text", net, router.spines[net], (y0 + y1) / 2)
     return drawing, top
