@@ -6,6 +6,10 @@ from tabcell import netlist as netlists, params
 
 ALLOWANCE = params.PARAMS_DIR / "nbti_wiring_allowance.toml"
 WIRING_MAP = params.PARAMS_DIR / "nbti_wiring_map.toml"
+
+# the allowance of the conversion, from the first layout at a quarter, with the map of its old nets
+FIRST_ALLOWANCE = params.PARAMS_DIR / "nbti_wiring_allowance_first.toml"
+FIRST_MAP = params.PARAMS_DIR / "nbti_wiring_map_first.toml"
 TOP = "nbti_sensor"
 RESISTOR = "rppd"
 

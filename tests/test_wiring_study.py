@@ -102,8 +102,9 @@ def test_a_capacitor_whose_ends_fall_on_one_net_is_dropped():
 
 
 def test_the_map_covers_the_sensor(sensor_netlist):
+    scale, _, _ = wiring.read_allowance(wiring.ALLOWANCE)
     pairs = wiring.allowance_pairs(sensor_netlist)
-    half = wiring.allowance_pairs(sensor_netlist, scale=0.125)
+    half = wiring.allowance_pairs(sensor_netlist, scale=scale / 2)
     assert pairs and all(farads == pytest.approx(2 * half[pair]) for pair, farads in pairs.items())
 
 
@@ -112,14 +113,18 @@ def test_a_scale_below_zero_fails_in_the_library(sensor_netlist):
         wiring.allowance(sensor_netlist, scale=-1e-9)
 
 
-def test_the_allowance_on_x_is_a_quarter_of_the_extraction(cases):
-    # the hand check of the committed table against the extraction that it was written from
+@pytest.mark.parametrize("table, excerpt, scale", [
+    (wiring.FIRST_ALLOWANCE, "magic_c_excerpt_str_out.spice", 0.25),
+    (wiring.ALLOWANCE, "magic_c_excerpt_compact_str_out.spice", 1.5),
+])
+def test_the_allowance_on_x_is_its_extraction_at_the_scale(cases, table, excerpt, scale):
+    # the hand check of each committed table against the extraction that it was written from
     extracted, _ = netlist.net_capacitance(netlist.capacitances(
-        (cases.parent / "fixtures" / "magic_c_excerpt_str_out.spice").read_text(), "nbti_sensor"), "str_out")
-    scale, pairs, _ = wiring.read_allowance(wiring.ALLOWANCE)
+        (cases.parent / "fixtures" / excerpt).read_text(), "nbti_sensor"), "str_out")
+    found, pairs, _ = wiring.read_allowance(table)
     allowance, _ = netlist.net_capacitance(pairs, "str_out")
-    assert scale == 0.25
-    assert allowance == pytest.approx(0.25 * extracted, rel=0.01)
+    assert found == scale
+    assert allowance == pytest.approx(scale * extracted, rel=0.01)
 
 
 def test_the_allowance_keeps_the_strings_and_their_inner_nets(cases, tmp_path):

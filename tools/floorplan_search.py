@@ -15,9 +15,9 @@ from tabcell.blocks import nbti_layout  # noqa: E402
 
 # Weight of one um of spine on each net, from the supply current per fF at ff_hot (uA, over 0.2) and the
 # gain change per fF at ss_cold (%, over 4) in doc/nbti_half.rst, Sensitivity by net; at least 0.1.
-WEIGHTS = {"xr": 5.0, "str_out": 4.0, "ref_out": 4.0, "xstress.pick": 1.4, "xreference.pick": 1.4,
+WEIGHTS = {"xr": 5.0, "str_out": 16.0, "ref_out": 16.0, "xstress.pick": 1.4, "xreference.pick": 1.4,
            "str_in": 1.1, "ref_in": 1.1, "xstress.xcore.drive": 1.1, "xreference.xcore.drive": 1.1,
-           "xstress.xcore.stack1": 1.1, "xreference.xcore.stack1": 1.1, "run": 0.8, "ramp": 0.5,
+           "xstress.xcore.stack1": 1.1, "xreference.xcore.stack1": 1.1, "run": 2.0, "ramp": 0.5,
            "OUTSTR": 0.5, "OUTREF": 0.5}
 FLOOR = 0.1
 

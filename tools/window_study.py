@@ -222,8 +222,8 @@ VARIANTS = {
 
 def allowance_pairs(text, scale):
     """The wiring allowance on the nets of a study netlist: the map of the sensor with the study's nets beside it."""
-    table_scale, pairs, strings = wiring.read_allowance(wiring.ALLOWANCE)
-    takes, vss = wiring.read_map(wiring.WIRING_MAP, pairs, strings)
+    table_scale, pairs, strings = wiring.read_allowance(wiring.FIRST_ALLOWANCE)
+    takes, vss = wiring.read_map(wiring.FIRST_MAP, pairs, strings)
     nets = wiring.schematic_nets(text)
     study = {net: old for net, old in STUDY_TAKES.items() if net in nets and net != old}
     vss = vss - set(study.values()) - (set(STUDY_TAKES.values()) & nets)

@@ -6,6 +6,7 @@ import hashlib
 import math
 import os
 import shlex
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -198,7 +199,25 @@ def wiring(arguments, text):
     return pairs, strings, name or "none", described or "nothing"
 
 
+def generated(parameters):
+    """The sensor's schematic netlist from a parameter file, written by the generator in its own environment
+    into a folder named by the file's content."""
+    text = parameters.read_text()
+    folder = RUNS / "netlists" / hashlib.sha1(text.encode()).hexdigest()[:8]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "nbti_sensor.toml").write_text(text)
+    output = folder / "nbti_sensor.spice"
+    interpreter = ROOT / ".venv-hdl21" / "bin" / "python"
+    result = subprocess.run([str(interpreter), "-m", "tabcell.blocks.nbti_sensor", "--parameters", str(folder / "nbti_sensor.toml"),
+                             str(output)], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise SystemExit(f"the generator refused {parameters}: {result.stderr.strip().splitlines()[-1:]}")
+    return output
+
+
 def run_bench(arguments):
+    if arguments.parameters:
+        arguments.schematic = generated(arguments.parameters)
     text = arguments.schematic.read_text()
     if arguments.as_is:
         name, described = "as_is", "as it is"
@@ -440,6 +459,7 @@ def main(argv=None):
                            help="cliff runs the gain bench also with the TEST-low time 20 % shorter and the high time kept")
     schematic.add_argument("--corner", default="tt", choices=sizing.CORNERS)
     schematic.add_argument("--schematic", "--netlist", dest="schematic", type=Path, default=SCHEMATIC)
+    schematic.add_argument("--parameters", type=Path, help="a parameter file of the sensor, whose schematic the bench runs")
     schematic.add_argument("--vdd", type=float, default=1.2)
     schematic.add_argument("add", nargs="*", help="NET=fF to VSS, or NET,NET=fF between two nets")
     source = schematic.add_mutually_exclusive_group()
@@ -449,7 +469,7 @@ def main(argv=None):
     schematic.add_argument("--table", type=Path, default=ALLOWANCE, help="the wiring allowance that --allowance adds")
     schematic.add_argument("--map", type=Path, default=WIRING_MAP, help="the nets that take the allowance of old nets")
     schematic.add_argument("--scale", type=fraction, help="with --extraction each capacitor times this; with "
-                           "--allowance the fraction of the first layout's wiring")
+                           "--allowance the fraction of the wiring of the layout that the table comes from")
     schematic.add_argument("--without", nargs="+", default=[], help="nets whose capacitors are not added")
     schematic.add_argument("--only", nargs="+", default=[], help="the nets whose capacitors alone are added")
     arguments = parser.parse_args(argv)

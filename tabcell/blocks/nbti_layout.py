@@ -74,13 +74,13 @@ BUS_BAND = 1.8
 
 # columns of the floorplan from the left, each with its rows from the bottom up
 FLOORPLAN = (
-    ("mprun", "mnrun", "mn1", "mpm", "mpi", "mni", "mntest", "mnmeas", "mnm",),
-    ("mndisch", "msource", "mp1_mp1r", "mhigh_mpmeasr", "mreset", "mn1r_mnmeasr", "mramp", "mhold",),
-    ("mresetm", "mpmeas", "mptest", "logic_nmos", "logic_pmos", "mswitch",),
+    ("mnm", "mnmeas", "mswitch", "mni", "mpi", "mpm", "mn1", "mnrun", "mprun",),
+    ("mhold", "mramp", "mreset", "mn1r_mnmeasr", "mhigh_mpmeasr", "mp1_mp1r", "msource", "mndisch",),
+    ("mresetm", "logic_pmos", "logic_nmos", "mntest", "mptest", "mpmeas",),
 )
 
 # rows drawn upside down, with their gate tracks above their devices
-FLIPPED = ("logic_pmos", "mhigh_mpmeasr", "mhold", "mn1", "mn1r_mnmeasr", "mni", "mnm", "mnmeas", "mp1_mp1r", "mpi", "mpm", "mptest", "mramp", "mreset", "msource")
+FLIPPED = ("logic_nmos", "mndisch", "mnrun", "mpmeas", "mprun", "mreset", "mswitch")
 
 # the box that the floorplan must fit, width by height in um, under the first step's 2500 um2
 BOX = (54.0, 46.0)
