@@ -275,10 +275,15 @@ The conversion was redesigned after the first layout's extraction read no gain. 
      - serious
      - The charge of a pulse now flows from the crossing of node x to the crossing of a shared replica ramp, both well inside the TEST-low time, and the design is judged with the wiring allowance (``doc/nbti_half.rst``, Conversion and Wiring allowance).
      - The K tables of ``doc/nbti_half.rst`` for the first and the present design (``tools/wiring_study.py bench --extraction`` and ``--allowance --scale K``), and the cliff runs there, which change the gain by at most 0.2 % with the allowance. After extraction of the column layout the cliff change is -13.5 to -73.0 % (``tabcell:robustness:window_cliff``).
+   * - X2
+     - The floorplan's limit of 2 fF on x counted total capacitance, but a capacitor to a net that swings against x, such as its inverter's input, costs Mpi about twice its value. Shares of the allowance also offset each other (at tt the wiring of x, n1 and d2 together gave 0.907 mV/mV, x alone 0.328), so a layout that spreads its wiring otherwise may do worse than the allowance.
+     - serious
+     - Each x is held to 2 fF of wiring with a capacitor to its inverter's input or to its detector's output DRIVE counted twice and one to the other x once. The gain row is also run with the allowance on x and the control nets alone, and the compact floorplan's own extraction at 1.5 times is the allowance now (``doc/nbti_half.rst``, Wiring allowance).
+     - ``python tools/wiring_study.py table`` prints each x so weighted beside its allowance, and ``tests/test_wiring_study.py`` holds the weighting. On the extraction of commit 1588442 str_out carries 8.03 fF and ref_out 8.29 fF so counted, against 2 fF (``tabcell:layout:compact``, ``doc/nbti_sensor.rst``, Wiring after extraction). The subset run gave 0.818 to 0.969 mV/mV with the first allowance (``doc/nbti_half.rst``, Further runs).
    * - X3
      - The wiring study left out the 101 fF on inner nodes of the resistor strings, so the allowance might miss a delay of the return or of VCASC.
      - serious
-     - ``tabcell/params/nbti_wiring_allowance.toml`` keeps the strings' segments and their inner nets, and the wiring study splits the strings of a schematic that has them. The run found only 13.8 fF on the strings' inner nets; 88.5 fF lies on floating pieces of the layout. The present design has no resistor.
+     - ``tabcell/params/nbti_wiring_allowance_first.toml`` keeps the strings' segments and their inner nets, and the wiring study splits the strings of a schematic that has them. The run found only 13.8 fF on the strings' inner nets; 88.5 fF lies on floating pieces of the layout. The present design has no resistor.
      - ``tests/test_wiring_study.py``; the comparison of the first design's schematic with all of its extraction's wiring, strings split, against the extraction at ff_hot gave 0.186 against 0.137 mV/mV, 36 % apart, from the transistors' diffusion model and not from wiring left out (``doc/nbti_half.rst``, Wiring allowance). This comparison is a listed miss.
    * - X4
      - The margin against wiring was proven at 1.2 V only, while wiring hurts most at slow, cold conditions and a low supply.
@@ -293,5 +298,5 @@ The conversion was redesigned after the first layout's extraction read no gain. 
    * - X6
      - The allowance was keyed by the first layout's net names, so a net that the redesign adds would carry no wiring in the loop.
      - serious
-     - ``tabcell/params/nbti_wiring_map.toml`` names for each new net the old net of its kind, and ``tabcell.wiring`` fails on a net that has neither an entry nor a mapping.
+     - ``tabcell/params/nbti_wiring_map_first.toml`` names for each new net the old net of its kind, and ``tabcell.wiring`` fails on a net that has neither an entry nor a mapping.
      - ``tests/test_wiring_study.py``: a net without entry or mapping fails by name, and the map covers the generated sensor.

@@ -191,3 +191,59 @@ def test_a_sensitivity_table_about_a_zero_figure_fails():
 def test_a_table_of_an_absent_extraction_fails(tmp_path, capsys):
     with pytest.raises(SystemExit, match="does not exist"):
         study.main(["table", "--after", str(tmp_path / "absent.spice")])
+
+
+@pytest.mark.parametrize("values, rising, expected", [([0.0, 0.4, 0.8], True, 1.5), ([1.2, 0.8, 0.4], False, 1.5),
+                                                      ([0.0, 0.4, 0.5], True, None)])
+def test_a_crossing_is_interpolated_in_its_sense_or_missing(values, rising, expected):
+    found = study.crossing([0.0, 1.0, 2.0], values, 0.6, rising, -1.0)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def test_a_crossing_before_the_start_is_passed_over():
+    values = [0.0, 1.0, 0.0, 1.0]
+    assert study.crossing([0.0, 1.0, 2.0, 3.0], values, 0.5, True, 1.5) == pytest.approx(2.5)
+
+
+def write_edges(path, times):
+    """A wrdata file of the edges bench where each probe steps at the times given, in ns, by {probe: [ns, ...]}."""
+    probes = ["test", "xstress_pick", "str_in", "str_out", "xstress_xcore_drive", "xr", "run"]
+    high = {"test": True, "xstress_pick": False, "str_in": True, "str_out": False, "xstress_xcore_drive": True,
+            "xr": False, "run": True}
+    rows = []
+    for step in range(0, 400):
+        t = 12.0 + step * 0.01
+        row = []
+        for probe in probes:
+            level = high[probe]
+            for edge in times.get(probe, []):
+                if t >= edge:
+                    level = not level
+            row += [f"{t * 1e-9:.6e}", "1.2" if level else "0.0"]
+        rows.append(" ".join(row))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_the_edges_of_the_first_pulse_follow_each_net(tmp_path):
+    path = tmp_path / "edges.txt"
+    write_edges(path, {"test": [12.5, 15.0], "xstress_pick": [12.8, 15.3], "str_in": [13.2], "str_out": [14.0],
+                       "xstress_xcore_drive": [14.3, 15.6], "xr": [14.6], "run": [14.9]})
+    edges = {(net, sense): at for net, sense, at in study.edges_of(path, 1.2)}
+    assert edges[("IN", "falls")] == pytest.approx(0.7, abs=0.011)
+    assert edges[("DRIVE", "rises")] == pytest.approx(3.1, abs=0.011)
+    assert edges[("TEST", "rises")] == pytest.approx(2.5, abs=0.011)
+
+
+def test_a_second_edge_that_does_not_come_is_none(tmp_path):
+    path = tmp_path / "edges.txt"
+    write_edges(path, {"test": [12.5], "xstress_pick": [12.8], "str_in": [13.2], "str_out": [14.0],
+                       "xstress_xcore_drive": [14.3], "xr": [14.6], "run": [14.9]})
+    edges = {(net, sense): at for net, sense, at in study.edges_of(path, 1.2)}
+    assert edges[("DRIVE", "rises")] is None and edges[("RUN", "falls")] == pytest.approx(2.4, abs=0.011)
+
+
+def test_a_garbled_edges_file_fails(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("1e-9 0.5 not numbers\n")
+    with pytest.raises(Exception, match="not a row of numbers"):
+        study.edges_of(path, 1.2)

@@ -13,12 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tabcell.blocks import nbti_layout  # noqa: E402
 
-# Weight of one um of spine on each net, from the supply current per fF at ff_hot (uA, over 0.2) and the
-# gain change per fF at ss_cold (%, over 4) in doc/nbti_half.rst, Sensitivity by net; at least 0.1.
-WEIGHTS = {"xr": 5.0, "str_out": 16.0, "ref_out": 16.0, "xstress.pick": 1.4, "xreference.pick": 1.4,
-           "str_in": 1.1, "ref_in": 1.1, "xstress.xcore.drive": 1.1, "xreference.xcore.drive": 1.1,
+# Weight of one um of spine on each net: node x and the replica node, whose ramps set the window, most;
+# then the nets whose wiring costs supply current per fF at ff_hot (doc/nbti_half.rst, Sensitivity by net),
+# the nets of the detector's stack, and the rest least.
+WEIGHTS = {"xr": 5.0, "str_out": 16.0, "ref_out": 16.0, "xstress.pick": 3.0, "xreference.pick": 3.0,
+           "str_in": 3.0, "ref_in": 3.0, "xstress.xcore.drive": 2.0, "xreference.xcore.drive": 2.0,
            "xstress.xcore.stack1": 1.1, "xreference.xcore.stack1": 1.1, "run": 2.0, "ramp": 0.5,
            "OUTSTR": 0.5, "OUTREF": 0.5}
+WEIGHTS.update({f"{side}.xcore.{net}": 0.5 for side in ("xstress", "xreference") for net in ("stack2", "stack3", "top", "mid", "low")})
 FLOOR = 0.1
 
 # the column that holds the output stage lies under C1, so it is kept in the middle

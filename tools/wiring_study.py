@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tabcell import netlist as netlists, sizing  # noqa: E402
+from tabcell import measure, netlist as netlists, sizing  # noqa: E402
 from tabcell.benches import gain, harness, sensor, supply, temperature, timing  # noqa: E402
 from tabcell.wiring import (ALLOWANCE, RESISTOR, TOP, WIRING_MAP, WiringError, checked, inner_nets,  # noqa: E402
                             micrometres, nets_of, read_allowance, schematic_nets, split)
@@ -237,6 +237,18 @@ def run_bench(arguments):
         netlist = folder / "schematic.spice"
         netlist.write_text(added(text, pairs, strings))
     header = sensor.header(folder, arguments.corner, vdd=arguments.vdd)
+    if arguments.bench == "edges":
+        shifted, sources = sensor.prepare(folder, netlist)
+        stop = sizing.FIRST_EDGE_NS + sizing.PERIOD_NS
+        control = sensor.shift(sources, 0) + [f"tran 10p {stop}n",
+                                               f"wrdata {EDGES_FILE} " + " ".join(f"v({probe})" for probe in
+                                                                                  dict.fromkeys(probe for _, probe, _ in EDGES))]
+        harness.run(folder, "edges", sensor.deck("the first pulse with its edges", header, shifted, sizing.LOAD_FF, control))
+        edges = edges_of(folder / EDGES_FILE, arguments.vdd)
+        print(f"{arguments.corner} at {arguments.vdd:g} V, {arguments.schematic}, {described}: the first pulse at half VDD, "
+              f"in ns after TEST falls: " + ", ".join(f"{net} {sense} {'never' if at is None else f'{at:.2f}'}"
+                                                     for net, sense, at in edges))
+        return 0
     if arguments.bench == "supply":
         shifted, _ = sensor.prepare(folder, netlist)
         harness.run(folder, "supply", supply.deck(header, shifted))
@@ -332,6 +344,42 @@ def wiring_table(arguments):
               + "; " + ", ".join(f"{one} and {other} differ by {difference_pct(sums[name][one], sums[name][other]):.1f} %"
                                  for one, other in PAIRS))
     return 0
+
+
+# the edges of the first pulse that the edges bench gives, in the order of the chain, each net with its
+# probe in the deck and the sense of the edge
+EDGES = (("TEST", "test", False), ("PICK", "xdut.xstress_pick", True), ("IN", "xdut.str_in", False),
+         ("x", "xdut.str_out", True), ("DRIVE", "xdut.xstress_xcore_drive", False), ("XR", "xdut.xr", True),
+         ("RUN", "xdut.run", False), ("TEST", "test", True), ("PICK", "xdut.xstress_pick", False),
+         ("DRIVE", "xdut.xstress_xcore_drive", True))
+EDGES_FILE = "edges.txt"
+
+
+def crossing(time, values, level, rising, start):
+    """The first time after `start` at which `values` crosses `level` upwards (`rising`) or downwards,
+    interpolated between the samples, or None where it never does."""
+    for index in range(1, len(time)):
+        if time[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            return time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+    return None
+
+
+def edges_of(path, vdd):
+    """[(net, sense, ns after TEST first falls)] of the chain in the first pulse at half VDD, each net's second
+    edge after its first, None where an edge does not come."""
+    probes = list(dict.fromkeys(probe for _, probe, _ in EDGES))
+    time, waves = measure.read_wrdata(path, [probe.replace("xdut.", "") for probe in probes])
+    start = sizing.FIRST_EDGE_NS * 1e-9
+    found, last = [], {}
+    for net, probe, rising in EDGES:
+        after = last.get(net, start - 1e-12)
+        at = None if after is None else crossing(time, waves[probe.replace("xdut.", "")], vdd / 2, rising, after)
+        found.append((net, "rises" if rising else "falls", None if at is None else (at - start) * 1e9))
+        last[net] = at
+    return found
 
 
 # ports that the benches drive from sources, where added capacitance changes nothing
@@ -455,8 +503,9 @@ def main(argv=None):
     table.add_argument("--map", type=Path, default=WIRING_MAP)
     table.add_argument("--scale", type=fraction)
     schematic = commands.add_parser("bench", help="the gain or supply bench on the schematic with capacitors added")
-    schematic.add_argument("--bench", choices=("gain", "supply", "cliff", "temperature"), default="gain",
-                           help="cliff runs the gain bench also with the TEST-low time 20 % shorter and the high time kept")
+    schematic.add_argument("--bench", choices=("gain", "supply", "cliff", "temperature", "edges"), default="gain",
+                           help="cliff runs the gain bench also with the TEST-low time 20 % shorter and the high time kept; "
+                           "edges gives the times of the first pulse's edges along the chain of the stressed half")
     schematic.add_argument("--corner", default="tt", choices=sizing.CORNERS)
     schematic.add_argument("--schematic", "--netlist", dest="schematic", type=Path, default=SCHEMATIC)
     schematic.add_argument("--parameters", type=Path, help="a parameter file of the sensor, whose schematic the bench runs")

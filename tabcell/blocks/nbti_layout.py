@@ -74,13 +74,13 @@ BUS_BAND = 1.8
 
 # columns of the floorplan from the left, each with its rows from the bottom up
 FLOORPLAN = (
-    ("mnm", "mnmeas", "mswitch", "mni", "mpi", "mpm", "mn1", "mnrun", "mprun",),
-    ("mhold", "mramp", "mreset", "mn1r_mnmeasr", "mhigh_mpmeasr", "mp1_mp1r", "msource", "mndisch",),
-    ("mresetm", "logic_pmos", "logic_nmos", "mntest", "mptest", "mpmeas",),
+    ("mnm", "mswitch", "mni", "mpi", "mpm", "mn1", "mprun", "mnrun", "mnmeas",),
+    ("mramp", "mn1r_mnmeasr", "mreset", "mhigh_mpmeasr", "mp1_mp1r", "msource", "mhold", "mndisch",),
+    ("mresetm", "logic_nmos", "logic_pmos", "mptest", "mntest", "mpmeas",),
 )
 
 # rows drawn upside down, with their gate tracks above their devices
-FLIPPED = ("logic_nmos", "mndisch", "mnrun", "mpmeas", "mprun", "mreset", "mswitch")
+FLIPPED = ("logic_pmos", "mhold", "mndisch", "mnmeas", "mnrun", "mpm", "mpmeas", "mprun", "mreset", "mswitch")
 
 # the box that the floorplan must fit, width by height in um, under the first step's 2500 um2
 BOX = (54.0, 46.0)
