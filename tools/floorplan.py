@@ -14,18 +14,19 @@ WIDTH = 400
 
 
 def parts(layout):
-    """(name, width, height) of each instance in the top cell, in um, from the bottom up."""
+    """(name, width, height) of each instance in the top cell, in um, by the centre of each from the left and
+    then from the bottom up, so that a column of rows is listed in one stretch."""
     top = layout.top_cell()
     found = []
     for instance in top.each_inst():
         box = instance.dbbox()
         name = instance.cell.name.replace("_ringed", "")
-        found.append((box.bottom, name, box.width(), box.height()))
-    return [(name, width, height) for _, name, width, height in sorted(found)]
+        found.append((round(box.center().x), box.bottom, name, box.width(), box.height()))
+    return [(name, width, height) for _, _, name, width, height in sorted(found)]
 
 
 def table(layout):
-    rows = [".. list-table:: Parts of the sensor, from the bottom of the cell up",
+    rows = [".. list-table:: Parts of the sensor, by column from the left and from the bottom up",
             "   :header-rows: 1", "", "   * - part", "     - width (um)", "     - height (um)", "     - area (um2)"]
     for name, width, height in parts(layout):
         rows += [f"   * - ``{name}``", f"     - {width:.1f}", f"     - {height:.1f}", f"     - {width * height:.0f}"]

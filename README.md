@@ -12,7 +12,7 @@ tabcell is a Python library of parameterised layout primitives for the IHP SG13G
 | cap_cmim unit array (`cap_array_test`) | drawn, DRC and LVS clean, `cap_ratio` met at all five corners after extraction |
 | NMOS guard ring with buried-layer isolation (`guard_ring_test`) | drawn, DRC and LVS clean, the isolated p-well its own net after extraction |
 | one sensor half (`nbti_half`) | schematic generator of one half with its input multiplexer, control and replica ramp; the charge of a pulse flows from the crossing of node x to that of the shared replica ramp; C1 sized by `tabcell.sizing` on the whole sensor with the wiring allowance, see `doc/nbti_half.rst` |
-| `nbti_sensor` | schematic generator of both halves with the shared replica ramp and control, the NBTI emulation and the stress-mode bias check; the column layout of the first floorplan redrawn for the present circuit, DRC and LVS clean in `signoff run`, every matched row inside a closed ring; on the schematic with the wiring allowance the gain, temperature and supply rows are met at the five corners and a 20 % shorter TEST-low time moves the gain by at most 0.2 %; after extraction the column's wiring, two and a half times the allowance and lopsided, lets the replica end the window after TEST rises, so only linearity, reset and emulation hold and the other rows stand open in `signoff/pending`; see `doc/nbti_sensor.rst` |
+| `nbti_sensor` | schematic generator of both halves with the shared replica ramp and control, the NBTI emulation and the stress-mode bias check; the compact floorplan in three columns of rows with C1 above the output stage, 52.8 by 43.9 um, DRC and LVS clean in `signoff run`, every matched row inside a closed ring; after extraction the gain, linearity, reset and emulation rows are met at the five corners, while the gain spread, temperature, valid-time and supply rows stand open in `signoff/pending`, and the compact layout's wiring at 1.5 times, which is the wiring allowance now, takes the charge of a pulse past the rise of TEST; see `doc/nbti_sensor.rst` |
 
 `signoff/pending` is the list of every open item, and `make check` prints it at the end.
 
@@ -42,9 +42,14 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
     signoff extract signoff/nbti_sensor.toml nbti_sensor   # writes the extracted netlist to build/extracted/, as make stress-bias does
     .venv/bin/python tools/wiring_study.py wiring --nets OUTSTR OUTREF   # the wiring capacitance of nets in the extraction
     .venv/bin/python tools/wiring_study.py bench --corner tt --extraction build/extracted/nbti_sensor.spice   # the gain bench on the schematic with the extraction's wiring added
-    .venv/bin/python tools/wiring_study.py bench --allowance --scale 0.25 --corner ss_cold   # the same with the wiring allowance, at a fraction K of the first layout's wiring
-    .venv/bin/python tools/wiring_study.py bench --bench cliff --allowance --corner tt   # the gain with the TEST-low time 20 % shorter; --bench supply and temperature too
-    .venv/bin/python tools/wiring_study.py allowance --scale 0.25 --schematic S --extraction E --commit C   # rewrites the allowance from the first layout (see its first lines)
+    .venv/bin/python tools/wiring_study.py bench --allowance --scale 1 --corner ss_cold   # the same with the wiring allowance, at a fraction K of the compact layout's wiring (the table holds K = 1.5)
+    .venv/bin/python tools/wiring_study.py bench --bench cliff --allowance --corner tt   # the gain with the TEST-low time 20 % shorter; --bench supply, temperature and edges too
+    .venv/bin/python tools/wiring_study.py bench --parameters FILE --allowance --corner tt   # the same for the sensor of another parameter file
+    .venv/bin/python tools/wiring_study.py sensitivity --corner ss_cold   # the gain change for 1 fF more on each net, with the allowance; --bench supply for the supply current
+    .venv/bin/python tools/wiring_study.py table --before OLD --after build/extracted/nbti_sensor.spice   # the wiring of every net beside its allowance
+    .venv/bin/python tools/wiring_hand.py --nets MEAS str_out   # the wiring of labelled nets by hand from the GDS, against the extraction
+    klayout -zz -r tools/floorplan_search.py -rd seed=2   # searches the order, column and orientation of the rows (KLAYOUT_PATH set as for make)
+    .venv/bin/python tools/wiring_study.py allowance --scale 1.5 --schematic S --extraction E --commit C   # rewrites the allowance from a layout's extraction (see its first lines)
     .venv/bin/python tools/window_study.py gate_switched_source_lean   # the screen of a variant of the window conversion (doc/nbti_half.rst, attempts 14 to 16)
     klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png   # the floorplan picture and the area of each part
     .venv/bin/python -m tabcell.sizing   # sizes C1 of the sensor with the wiring allowance and rewrites its report
