@@ -102,17 +102,17 @@ The charge of one pulse flows through msource while DRIVE is low. DRIVE falls wh
 
     Q = I(msource) * (t(XR) - t(x))
 
-An aged mpi delays the crossing of x by about the fraction of its drive current that the shift takes, and the stressed half collects less charge. Because the window is no longer than the ramp, that delay is a large part of it, and the charge per pulse changes by 6.9 to 10.0 % for 40 mV at the seven conditions of the sizing (the column dQ/Q of ``doc/nbti_half_sizing.rst``). The gain is
+An aged mpi delays the crossing of x by about the fraction of its drive current that the shift takes, and the stressed half collects less charge. Because the window is no longer than the ramp, that delay is a large part of it, and the charge per pulse changes by 6.9 to 10.0 % for 40 mV at the seven conditions of the sizing with the first allowance (the column dQ/Q of ``doc/nbti_half_sizing.rst`` of commit 116298d). The gain is
 
     gain = 7 * I(msource) * dt(x) / (C1 + Cload) / 40 mV
 
 which does not depend on when the window ends. Three properties follow, each of which the first conversion lacked (Margin against wiring, and attempts 1 to 13).
 
 - Each pulse's charge is complete inside its TEST-low time. XR crosses well before TEST rises, so TEST and PICK end nothing, and a shorter TEST-low time changes the gain by at most 0.2 % (Cliff runs).
-- The window tracks the ramp. XR ramps through a current source of the inverter's kind into the gate of the same detector, so the window scales with the x ramp over process, temperature and supply, and the charge per pulse lies between 7.7 and 10.5 fC at the seven conditions of the sizing (``doc/nbti_half_sizing.rst``).
+- The window tracks the ramp. XR ramps through a current source of the inverter's kind into the gate of the same detector, so the window scales with the x ramp over process, temperature and supply, and the charge per pulse lies between 7.7 and 10.5 fC at the seven conditions of the sizing with the first allowance (``doc/nbti_half_sizing.rst`` of commit 116298d). With the compact allowance it lies between 1.0 fC at ss and 125 C and 10.4 fC at ff at -40 C, since the rise of TEST then ends the window (Compact allowance).
 - A delay common to both halves moves both ends of the window of both halves, and the difference of their outputs does not see it. Wiring on TEST, PICK, RUN or the logic lengthens or shortens the window and so the outputs, but not the gain, as long as the window stays open.
 
-The drawn capacitance of node x is the gate of mp1, 0.30 by 1.00 um, with that of mn1, 0.60 by 0.13 um: 6.5 fF by the oxide capacitance of the kit's PSP cards (``tabcell.kits.sg13g2.gate_capacitance``), 3.5 times the 1.8 fF of the allowance on ``str_out`` (Margin against wiring). mp1 is long so that its crowbar current while x ramps is small, and that length is what makes its gate the drawn share. The replica node carries the same detector gate, so wiring on x and on XR scales the two ramps alike.
+The drawn capacitance of node x is the gate of mp1, 0.30 by 1.00 um, with that of mn1, 0.60 by 0.13 um: 6.5 fF by the oxide capacitance of the kit's PSP cards (``tabcell.kits.sg13g2.gate_capacitance``), 3.5 times the 1.8 fF of the first allowance on ``str_out`` (Margin against wiring). mp1 is long so that its crowbar current while x ramps is small, and that length is what makes its gate the drawn share. The replica node carries the same detector gate, so wiring on x and on XR scales the two ramps alike.
 
 Operation
 ---------
@@ -121,7 +121,7 @@ While MEAS is low, the multiplexer passes STRESS to the stressed inverter, mpm h
 
 When MEAS rises, MEASB falls and puts the gates of mramp at VSS, and LIFT rises. Each falling edge of TEST raises PICK, the NAND2 of TEST and MEAS, and the multiplexer pulls IN low one gate later. mpi then charges node x, and mswitch of the reference half lets mramp charge XR. x crosses the detector's threshold first and DRIVE falls, so msource passes its current into C1 through mhold. XR crosses next, RUN falls and DRIVE rises, which ends the pulse. When TEST rises, mhold turns off at once, PICK falls, IN rises one gate later, and mni and mreset discharge x and XR for the next pulse.
 
-After the seventh pulse TEST stays high, so mhold and msource are off and OUT keeps its charge while MEAS stays high, for at most 2 us. At ff_hot OUT rises about 9 mV over the 2 us through the leakage of msource and mhold, alike in both halves (``doc/nbti_half_sizing.rst``, Hold). When MEAS falls, LIFT falls and mndisch resets C1.
+After the seventh pulse TEST stays high, so mhold and msource are off and OUT keeps its charge while MEAS stays high, for at most 2 us. At ff_hot OUT rises about 9 mV over the 2 us through the leakage of msource and mhold, alike in both halves, in the sizing with the first allowance (``doc/nbti_half_sizing.rst`` of commit 116298d, Hold). When MEAS falls, LIFT falls and mndisch resets C1.
 
 The charge depends only weakly on TEST timing. The sizing report gives the gain at 5 % shorter and longer TEST-low time.
 
@@ -142,9 +142,11 @@ No branch stacks more than one saturation voltage and one switch (Supply window)
 Wiring allowance
 ----------------
 
-The design is judged on the schematic with a wiring allowance added, the extraction of the first layout (commit 66dd453) at a quarter, because that layout's 719 fF of wiring took every row that depends on the charge from the schematic's figures to a gain near zero (the plan, Margin against wiring, and design review X1). ``tabcell/params/nbti_wiring_allowance.toml`` is the table, generated by ``python tools/wiring_study.py allowance --scale 0.25`` with the command and the commit in its first lines. Each capacitor stays between its two nets. The table also holds the segments of R1 and of the bias resistor of the first design with the capacitance of their inner nets, so that the old schematic is simulated with its strings split. ``tabcell/params/nbti_wiring_map.toml``, written by hand beside it, names for each net of the present schematic that the first layout lacks the old net of its kind whose allowance it takes, and sends to VSS the capacitance of the old nets that nothing takes. The first net that stands for an old net takes its capacitors to their other nets, and a further one gets the old net's whole capacitance to VSS, so that no coupling is counted twice. ``tabcell.wiring`` reads both and fails, by name, on a net that has neither an entry nor a mapping. The allowance puts 151.8 fF on the present schematic.
+The design is judged on the schematic with a wiring allowance added. Since commit fd32f80 the allowance is the compact floorplan's own extraction (commit 80357c8) at 1.5 times, as the plan asks once that floorplan is drawn: ``tabcell/params/nbti_wiring_allowance.toml``, 386.5 fF on the present schematic, generated by ``python tools/wiring_study.py allowance --scale 1.5`` with the command and the commit in its first lines. Every net of the present schematic has entries of its own, so its map, ``tabcell/params/nbti_wiring_map.toml``, is empty. ``tests/test_wiring_study.py`` holds the table's capacitance on str_out against 1.5 times the extraction's capacitors on str_out, which ``tests/fixtures/magic_c_excerpt_compact_str_out.spice`` keeps, within 1 %. Compact allowance below gives the design's figures with it.
 
-``python tools/wiring_study.py bench --allowance --scale K --corner C`` runs the gain bench with the allowance scaled to the fraction K of the first layout's wiring, and ``--extraction FILE --scale K`` with the capacitors of an extraction, the resistor strings split. Gains in mV/mV, the worse of the two loads:
+The conversion was designed against the first allowance, the extraction of the first layout (commit 66dd453) at a quarter, because that layout's 719 fF of wiring took every row that depends on the charge from the schematic's figures to a gain near zero (the plan, Margin against wiring, and design review X1). ``tabcell/params/nbti_wiring_allowance_first.toml`` is that table, generated by ``python tools/wiring_study.py allowance --scale 0.25`` with the command and the commit in its first lines. Each capacitor stays between its two nets. The table also holds the segments of R1 and of the bias resistor of the first design with the capacitance of their inner nets, so that the old schematic is simulated with its strings split. ``tabcell/params/nbti_wiring_map_first.toml``, written by hand beside it, names for each net of the present schematic that the first layout lacks the old net of its kind whose allowance it takes, and sends to VSS the capacitance of the old nets that nothing takes. The first net that stands for an old net takes its capacitors to their other nets, and a further one gets the old net's whole capacitance to VSS, so that no coupling is counted twice. ``tabcell.wiring`` reads a table and its map and fails, by name, on a net that has neither an entry nor a mapping. The first allowance puts 151.8 fF on the present schematic. Runs of commits before fd32f80 used it by default; a later run names it with ``--table tabcell/params/nbti_wiring_allowance_first.toml --map tabcell/params/nbti_wiring_map_first.toml``, and ``tools/window_study.py`` always uses it.
+
+``python tools/wiring_study.py bench --allowance --scale K --corner C`` runs the gain bench with the allowance scaled to the fraction K of the wiring of the layout that the table comes from, which for the runs below is the first allowance and the first layout, and ``--extraction FILE --scale K`` with the capacitors of an extraction, the resistor strings split. Gains in mV/mV, the worse of the two loads:
 
 .. list-table:: First design, schematic of commit 66dd453 with its extraction, strings split (``--extraction``)
    :header-rows: 1
@@ -174,7 +176,7 @@ The design is judged on the schematic with a wiring allowance added, the extract
      - 0.497
      - 0.186
 
-.. list-table:: Present design with the allowance (``--allowance``), on commit 116298d
+.. list-table:: Present design with the first allowance (``--allowance``), on commit 116298d
    :header-rows: 1
 
    * - K (total wiring)
@@ -206,7 +208,7 @@ Splitting the strings raised the first design's gain by 5 to 7 % against the tab
 
 The schematic of the first design with all of its extraction's wiring added and the strings split reads 0.186 mV/mV at ff_hot, against 0.137 on the extraction itself (``bench --netlist EXTRACTION --as-is``), 36 % apart where 10 % was asked. The difference is not wiring: the schematic's transistors use the kit's default ``pre_layout=1``, which adds estimated diffusion capacitance, while Magic writes ``pre_layout=0`` with the drawn areas. The same schematic with every transistor at ``pre_layout=0`` reads 0.112. The first design sits on a cliff at K = 1, where such device detail moves the gain by tens of percent. The comparison stays a listed miss.
 
-.. list-table:: Further runs of the present design with the allowance at K = 0.25, on commit fd5dac6
+.. list-table:: Further runs of the present design with the first allowance at K = 0.25, on commit fd5dac6
    :header-rows: 1
 
    * - run
@@ -236,12 +238,283 @@ The schematic of the first design with all of its extraction's wiring added and 
 
 At ss_cold with K = 0.5 the gain at 85 C rises to 1.15 mV/mV against 0.93 at -40 C, so the temperature change there is 23.6 %. The cause was not separated by a run. A gain that rises with more wiring points to the end of the window coming near the rise of TEST, which K = 1 reaches at every corner. The supply current with the allowance meets the row at 1.2 V at every corner, but not at ff_hot and 1.26 V (26.06 uA against 25). Both aims stay open in ``signoff/pending``.
 
+Sensitivity by net
+------------------
+
+Before the compact floorplan was drawn, each net of both halves and each shared net was given 1 fF more to VSS on the schematic with the first allowance, one net a run, to tell the floorplan which nets must be short. The ports that the benches drive from sources (VDD, VSS, MEAS, TEST and STRESS) are left out, since a capacitor on them changes nothing. The gain table was made at ss_cold, where wiring hurts most, and the supply table at ff_hot, where the supply row is tightest. Both ran on the schematic of commit 0afaf13, which the floorplan work did not change, with the working copy of the tool that was then committed in a19fe14::
+
+    python tools/wiring_study.py sensitivity --corner ss_cold --table tabcell/params/nbti_wiring_allowance_first.toml --map tabcell/params/nbti_wiring_map_first.toml
+    python tools/wiring_study.py sensitivity --bench supply --corner ff_hot --table tabcell/params/nbti_wiring_allowance_first.toml --map tabcell/params/nbti_wiring_map_first.toml
+
+With the first allowance alone the gain at ss_cold is 0.8903 mV/mV, the worse of the two loads, with a zero-shift Vdiff of -1.645 mV, and the supply current at ff_hot is 24.53 uA. Each row below gives the gain with 1 fF more on the net, its change, and the change of the zero-shift Vdiff of the same load, largest change of the gain first.
+
+.. list-table:: Gain at ss_cold for 1 fF more on each net
+   :header-rows: 1
+
+   * - net
+     - gain (mV/mV)
+     - gain change per fF (%)
+     - zero-shift Vdiff change per fF (mV)
+   * - ``str_out``
+     - 1.0342
+     - +16.16
+     - +52.233
+   * - ``xr``
+     - 0.8705
+     - -2.22
+     - -0.127
+   * - ``xstress_xcore_drive``
+     - 0.9046
+     - +1.61
+     - +20.867
+   * - ``ref_out``
+     - 0.9018
+     - +1.29
+     - -52.297
+   * - ``xstress_xcore_stack1``
+     - 0.8970
+     - +0.75
+     - -3.193
+   * - ``str_in``
+     - 0.8965
+     - +0.70
+     - +12.430
+   * - ``OUTSTR``
+     - 0.8843
+     - -0.68
+     - +3.194
+   * - ``xreference_pick``
+     - 0.8867
+     - -0.41
+     - -12.317
+   * - ``ref_in``
+     - 0.8869
+     - -0.38
+     - -12.351
+   * - ``xreference_xcore_drive``
+     - 0.8889
+     - -0.16
+     - -20.788
+   * - ``xstress_pick``
+     - 0.8914
+     - +0.12
+     - +12.306
+   * - ``xstress_xmux_xnand_test_stack``
+     - 0.8893
+     - -0.11
+     - -0.340
+   * - ``xstress_xmux_xnand_out_stack``
+     - 0.8912
+     - +0.10
+     - +0.134
+   * - ``run``
+     - 0.8895
+     - -0.10
+     - -0.012
+   * - ``ramp``
+     - 0.8895
+     - -0.09
+     - +0.026
+   * - ``xstress_xcore_stack2``
+     - 0.8896
+     - -0.08
+     - -0.313
+   * - ``xstress_xcore_mid``
+     - 0.8896
+     - -0.08
+     - -0.027
+   * - ``lift``
+     - 0.8898
+     - -0.05
+     - +0.004
+   * - ``xstress_xmux_pick_stress``
+     - 0.8899
+     - -0.05
+     - -0.104
+   * - ``xreference_xcore_stack3``
+     - 0.8899
+     - -0.04
+     - -0.206
+   * - ``OUTREF``
+     - 0.8907
+     - +0.04
+     - -3.178
+   * - ``xreference_xcore_mid``
+     - 0.8900
+     - -0.04
+     - +0.030
+   * - ``xreplica_foot``
+     - 0.8900
+     - -0.03
+     - +0.001
+   * - ``xreference_xmux_xnand_out_stack``
+     - 0.8900
+     - -0.03
+     - -0.135
+   * - ``xstress_xcore_low``
+     - 0.8900
+     - -0.03
+     - -0.002
+   * - ``xreference_xcore_top``
+     - 0.8900
+     - -0.03
+     - +0.032
+   * - ``xreference_xmux_xnand_test_stack``
+     - 0.8900
+     - -0.03
+     - +0.371
+   * - ``xstress_xmux_xnand_stress_stack``
+     - 0.8901
+     - -0.03
+     - +0.000
+   * - ``measb``
+     - 0.8901
+     - -0.03
+     - -0.002
+   * - ``xreference_xcore_stack1``
+     - 0.8901
+     - -0.02
+     - +3.114
+   * - ``xreference_xmux_pick_stress``
+     - 0.8901
+     - -0.02
+     - +0.097
+   * - ``xreference_xcore_stack2``
+     - 0.8901
+     - -0.02
+     - +0.279
+   * - ``xreference_xcore_low``
+     - 0.8901
+     - -0.02
+     - +0.003
+   * - ``xstress_xcore_top``
+     - 0.8901
+     - -0.02
+     - -0.023
+   * - ``xstress_xcore_stack3``
+     - 0.8904
+     - +0.02
+     - +0.184
+   * - ``xreference_xmux_xnand_stress_stack``
+     - 0.8902
+     - -0.01
+     - -0.004
+
+Node x of the stressed half sets the gain: 1 fF more on ``str_out`` raises it by 16 %, about the share of 1 fF in the 6.5 fF of drawn capacitance on x, since the delay that the shift causes grows with the capacitance that mpi charges. The same fF moves the zero-shift Vdiff by 52 mV, so a difference of 0.1 fF between the two x is an offset of 5 mV. The replica node lowers the gain by 2.2 % per fF, and DRIVE of the stressed half, its input and the stack under mn1 move it by 0.7 to 1.6 %. The nets of the reference half move the offset about as much as those of the stressed half and the gain much less (1.3 % per fF on ``ref_out``), and every other net moves the gain by less than 0.5 % per fF.
+
+.. list-table:: Supply current at ff_hot for 1 fF more on each net, the twelve largest changes
+   :header-rows: 1
+
+   * - net
+     - supply current (uA)
+     - change per fF (%)
+     - change per fF (uA)
+   * - ``xr``
+     - 25.410
+     - +3.58
+     - +0.878
+   * - ``xreference_pick``
+     - 24.813
+     - +1.14
+     - +0.280
+   * - ``ref_in``
+     - 24.753
+     - +0.90
+     - +0.221
+   * - ``xstress_pick``
+     - 24.747
+     - +0.88
+     - +0.215
+   * - ``xreference_xcore_stack1``
+     - 24.724
+     - +0.78
+     - +0.192
+   * - ``str_in``
+     - 24.722
+     - +0.77
+     - +0.189
+   * - ``xstress_xcore_stack1``
+     - 24.718
+     - +0.76
+     - +0.186
+   * - ``run``
+     - 24.693
+     - +0.65
+     - +0.161
+   * - ``xstress_xcore_drive``
+     - 24.673
+     - +0.57
+     - +0.141
+   * - ``xreference_xcore_drive``
+     - 24.672
+     - +0.57
+     - +0.140
+   * - ``ramp``
+     - 24.616
+     - +0.34
+     - +0.083
+   * - ``xreference_xmux_pick_stress``
+     - 24.570
+     - +0.15
+     - +0.038
+
+The other nets of the table change the supply current by less than 0.03 uA per fF. The replica node costs 0.88 uA per fF: a slower replica ramp lengthens the window of both halves, and with it the current of msource and the crossing current of the replica's detector. PICK, the inputs, the stacks under mn1, RUN and DRIVE cost 0.14 to 0.28 uA per fF each, about the charge of a full swing in every pulse. Node x costs nothing, since its slope sets the start of the window but not its length. The floorplan search weights the nets by these two tables (Layout of ``doc/nbti_sensor.rst``).
+
+The tables were checked once against the runs of the conversion with the allowance on x alone. With the first allowance on ``str_out`` and ``ref_out`` alone (``bench --allowance --corner ss_cold --only str_out ref_out`` with ``--table`` and ``--map`` of the first allowance, 3.0 fF) the gain at ss_cold is 1.0922 mV/mV against 0.8925 on the bare schematic (``bench --corner ss_cold``), a change of 0.1997 mV/mV. The allowance on x is 1.833 fF on ``str_out`` and 1.907 fF on ``ref_out``, of which 0.695 fF lies between the two x. Without that capacitor, whose two ends swing together, the per-fF figures of the table predict 0.1439 mV/mV per fF times 1.138 fF plus 0.0115 times 1.212 fF, 0.178 mV/mV, so the run and the prediction lie a factor of 1.12 apart, inside the factor of 1.5 that was asked. Taking x's allowance away from the whole allowance (``--without str_out ref_out``) lowers the gain by only 0.0833 mV/mV, a factor of 2.1 below the same prediction: with the whole allowance on, the gain rises faster with more capacitance on x than it falls with less.
+
+Compact allowance
+-----------------
+
+With the compact allowance the present design does not hold its rows. ``python tools/wiring_study.py bench --allowance --scale K --corner C`` now scales the allowance to the fraction K of the compact floorplan's wiring, so that K = 1 puts the extraction's wiring on the schematic and K = 1.5 is the allowance. Gains in mV/mV, the worse of the two loads, on commit fd32f80:
+
+.. list-table:: Present design with the compact allowance
+   :header-rows: 1
+
+   * - K (total wiring)
+     - 0
+     - 0.5 (128.8 fF)
+     - 1 (257.6 fF)
+     - 1.5 (386.5 fF)
+   * - ss_cold
+     - 0.893
+     - 0.803
+     - 0.929
+     - 0.507
+   * - tt
+     - 0.853
+     - 0.740
+     - 0.832
+     - 0.662
+   * - ff_hot
+     - 0.774
+     - 0.654
+     - 0.630
+     - 0.416
+
+.. list-table:: Runs with the compact allowance, on commit fd32f80
+   :header-rows: 1
+
+   * - run
+     - command
+     - figures
+   * - the cliff run
+     - ``bench --bench cliff --allowance --corner C --vdd V``
+     - the gain changes by -90.1 % at ss_cold, -138.0 % at ss_cold and 1.14 V (from 0.150 mV/mV), -123.5 % at ss and 125 C (from 0.086 mV/mV), -76.8 % at tt, -42.5 % at ff_hot, -76.2 % at sf and -77.0 % at fs
+   * - the temperature bench
+     - ``bench --allowance --bench temperature --corner C``
+     - 92.9 % at tt, 198.4 % at ss_cold, 57.2 % at ff_hot, 95.9 % at sf, 90.5 % at fs
+   * - the supply bench
+     - ``bench --allowance --bench supply --corner C``
+     - 45.32 uA at tt, 44.31 at ss_cold, 45.04 at ff_hot, 45.62 at sf, 44.96 at fs
+
+With half as much wiring again as the compact floorplan draws, the rise of TEST ends most of the charge at every condition, and the gain row fails at ff_hot, at ss_cold and 1.14 V and at ss and 125 C. Between K = 1 and K = 1.5 the design leaves the window that the conversion was built on. The edges bench of the wiring study shows why (``doc/nbti_sensor.rst``, Results after layout): the logic gates, the detector's stack and the replica's detector are of minimum size, and the compact floorplan's wiring on the inputs, on DRIVE and on RUN delays every step of the chain. Attempts 17 and 18 are the first steps towards a design that holds with this allowance. The sizing report, ``doc/nbti_half_sizing.rst``, is written with it and still chooses 6 units of C1. Its gains, taken from OUTSTR alone with the reference half unshifted, read 0.902 to 1.363 mV/mV at the five corners, well above the gain bench's 0.416 to 0.667 with the same allowance; the two measures agreed within 25 % with the first allowance and were not reconciled with this one, and ``tests/test_sensor_benches.py`` lists the comparison at tt as a miss.
+
 Cliff runs
 ----------
 
 ``python tools/wiring_study.py bench --bench cliff --allowance --corner C --vdd V`` runs the gain bench under the bench stimulus and again with the TEST-low time shortened by 20 %, to 2.0 ns at half VDD, with the TEST-high time kept at 2.5 ns, and prints the change of the gain. ``tests/test_sensor_benches.py`` measures the shortened stimulus in the waveform of its deck: low for 2.0 ns and high for 2.5 ns at half VDD. The timing bench of ``signoff/nbti_sensor.toml`` prints the same change of the two-point gain as ``cliff_gain_change_pct`` at every corner.
 
-.. list-table:: Cliff runs with the allowance, on commit 116298d
+.. list-table:: Cliff runs with the first allowance, on commit 116298d
    :header-rows: 1
 
    * - condition
@@ -335,8 +608,14 @@ Attempts 1 to 13 are of the first conversion, in which the charge of a pulse cam
    * - 16
      - msource switched at its gate by the detector, under mhold on TEST, so that no node between the source and OUT keeps charge after the window: ``gate_switched_source``, with a buffered NAND4 on the replica node, and ``gate_switched_source_lean``, with a NAND2 detector of a wider nMOS on the replica node, a weaker mramp (0.30 by 1.50 um) and a narrower detector stack, with the code of commit 116298d. The lean variant is the committed circuit, moved into the generator with mswitch and mreset in both halves for equal input loads, and sized by ``python -m tabcell.sizing`` on commit 116298d, which chose 6 units of C1
      - 0.772 mV/mV at its worst with 28.2 uA, then 0.785 with 24.9 uA for the lean variant. The committed sensor with the allowance reaches 0.741 to 0.890 mV/mV at the five corners and 0.812 and 0.819 at the crossings, 8.5 to 11.8 % over temperature, 23.4 to 24.5 uA at 1.2 V, and a cliff change of at most 0.2 % (Wiring allowance and Cliff runs). After the column layout's extraction its rows that depend on the charge fail (``doc/nbti_sensor.rst``, Results after layout).
+   * - 17
+     - The window with the compact allowance (Compact allowance): a faster replica ramp, mramp 0.30 by 1.20 um (``doc/attempts/attempt17_mramp_1.20.toml``), and less drawn capacitance on x and on the replica node, mp1 and mp1r 0.30 by 0.60 um (``doc/attempts/attempt17_mp1_0.60.toml``). Each parameter file was run with ``python tools/wiring_study.py bench --parameters FILE --bench cliff --allowance --corner C`` at the five corners and with ``--bench supply`` at ff_hot, with the allowance of commit fd32f80, C1 at 6 units
+     - The committed sizes change by -42.5 to -90.1 % in the cliff run (Compact allowance). With the faster replica, XR crossed before node x at ff_hot and the gain there fell to 0.087 mV/mV, while the other corners still changed by -59 to -92 %, at 41.7 uA. The shorter mp1 raised the gain at ff_hot to 0.590 mV/mV but changed by -43 to -84 %, at 47.9 uA. The ramps themselves are not what arrives late.
+   * - 18
+     - The gates that drive the chain, with the same commands: the logic's pMOS and nMOS 0.60 um wide (``doc/attempts/attempt18_logic.toml``); with them the detector's stack wider, mn1 1.20 um and mnrun, mntest and mnmeas 0.90 um (``doc/attempts/attempt18_logic_stack.toml``); and with both mramp 0.30 by 1.30 um (``doc/attempts/attempt18_logic_stack_mramp_1.30.toml``). ``python tools/wiring_study.py bench --bench edges --allowance --corner ss_cold``, with ``--parameters`` for the variant, gave the times of the chain
+     - The wider logic brought ff_hot to -7.4 % but left -46 to -58 % at the other corners, at 48.0 uA. With the wider stack too the cliff change is -17.3 to -20.8 % at all five corners, with gains of 0.739 to 0.860 mV/mV, at 53.2 uA. The faster replica on top raised the gains to 0.657 to 1.193 mV/mV but the change to -27.6 to -42.0 %. At ss_cold the input falls at 0.38 ns against 0.67 ns for the committed sizes and DRIVE at 1.68 against 2.16 ns, but RUN still falls 0.61 ns after XR crosses half VDD, at 2.55 ns, after TEST rises at 2.51 ns. None was kept: each variant costs 3 to 8 uA more at ff_hot against a supply row that the committed sizes already miss after extraction, and RUN, which the widened mnrun loads more, ends the window late. A design that holds with this allowance needs a faster chain, RUN above all, at less current.
 
 Where the design stands
 -----------------------
 
-On the schematic with the wiring allowance the present conversion meets the gain, temperature and supply rows at the five corners (the sizing report gives its linearity with the allowance too), the gain row also at ss_cold and 1.14 V and at ss and 125 C with more than 10 % of margin, and the gain row at K = 0.5. The cliff runs move the gain by at most 0.2 %. Two aims of the conversion stay short: the temperature row at K = 0.5 at ss_cold (23.6 %) and the supply current at ff_hot and 1.26 V (26.06 uA). The column layout that draws it misses every row that depends on the charge after extraction, because its wiring is larger than the allowance and differs between the halves (``doc/nbti_sensor.rst``, Results after layout), which the compact floorplan is to repair. On the bare schematic the valid-time and reset rows are met (``signoff sim ... --schematic``), and the gain spread at tt is 3.02 %. Every open item is in ``signoff/pending``.
+On the schematic with the first allowance the present conversion meets the gain, temperature and supply rows at the five corners, the gain row also at ss_cold and 1.14 V and at ss and 125 C with more than 10 % of margin, and the gain row at K = 0.5, and the cliff runs move the gain by at most 0.2 %. The compact floorplan (``doc/nbti_sensor.rst``, Layout) meets the gain, linearity, reset and emulation rows after extraction at the five corners and the gain row at the crossings, with 16 % of margin at ff_hot. Its extraction misses the spread (6.13 % at tt), the temperature row at ss_cold, ff_hot and sf (25.9 % at worst), the valid time at ss_cold (415 ns) and the supply current (36.0 uA), because the logic and detector gates of minimum size are slow with its wiring and the rise of TEST ends part of the charge at ss_cold and tt. With that extraction at 1.5 times, the allowance now, the design fails its rows at every condition (Compact allowance); attempts 17 and 18 show that the chain, and RUN above all, must get faster without more supply current. On the bare schematic the valid-time and reset rows are met (``signoff sim ... --schematic``), and the gain spread at tt is 3.02 %. Every open item is in ``signoff/pending``.

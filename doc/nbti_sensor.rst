@@ -132,7 +132,7 @@ In stress mode no pMOS of the measured path may sit under stress except the stre
      - the MEAS inverter
      - it switches only when a measurement starts or ends
 
-Every pMOS that must rest has its gate at VDD in stress mode, or its gate and source both at VDD: node x, the replica node, DRIVE and RUN are held high, TEST and MEASB are high, and the reference input is high. ``make check`` runs the check at the five corners of the limits file on the schematic and on the netlist that signoff extracts from the layout (``make stress-bias``), where each pMOS finger is judged as the schematic device with the same gate net and the same two diffusion nets in either order. On commit fd5dac6 the worst device that must rest sits at 0.001 V on the extraction and 0.000 V on the schematic at every corner, against the limit of 0.60 V. In the hold, which the check does not solve, mp1 and mptest of both halves and mp1r have their gates at VSS (``tabcell:robustness:hold_stress``).
+Every pMOS that must rest has its gate at VDD in stress mode, or its gate and source both at VDD: node x, the replica node, DRIVE and RUN are held high, TEST and MEASB are high, and the reference input is high. ``make check`` runs the check at the five corners of the limits file on the schematic and on the netlist that signoff extracts from the layout (``make stress-bias``), where each pMOS finger is judged as the schematic device with the same gate net and the same two diffusion nets in either order. On the compact floorplan of commit 80357c8 the worst device that must rest sits at 0.001 V on the extraction and 0.000 V on the schematic at every corner, against the limit of 0.60 V. In the hold, which the check does not solve, mp1 and mptest of both halves and mp1r have their gates at VSS (``tabcell:robustness:hold_stress``).
 
 Benches
 -------
@@ -189,16 +189,40 @@ The gain is the least-squares slope of Vdiff over 0, 10, 20, 30 and 40 mV, and t
 
     signoff sim signoff/nbti_sensor.toml timing --schematic --corner tt
 
-The halve_c1 fault, ``tests/faults/halve_c1.patch``, cuts C1 of each half from 6 units to 3. The C1 array draws each half in whole columns, so it takes only even counts, and the patched build stops at the layout's check. signoff counts that as no catch, and the fault stays open in ``signoff/pending``.
+The halve_c1 fault, ``tests/faults/halve_c1.patch``, cuts C1 of each half from 6 units to 3. The C1 array draws each half in whole columns, so it takes only even counts, and the patched build stops at the layout's check. A unit of half the area, 2.12 um on a side, was tried in its place on a working copy; the array refuses it too, since its top plate is then too narrow for the TopVia2 of the column lines. signoff counts the refused build as no catch, and the fault stays open in ``signoff/pending``.
 
 Layout
 ------
 
-``make build/gds/nbti_sensor.gds`` draws the sensor with ``klayout -zz -r tools/draw.py`` from the kit's PCells, through ``tabcell/blocks/nbti_layout.py``. This is the column of the first layout (issue 17) with the rows of the present circuit. The compact floorplan that the plan asks for is not drawn yet (``tabcell:layout:compact``).
+``make build/gds/nbti_sensor.gds`` draws the sensor with ``klayout -zz -r tools/draw.py`` from the kit's PCells, through ``tabcell/blocks/nbti_layout.py``. The floorplan is two-dimensional: the rows stand in three columns, and C1 lies above the middle one. ``doc/nbti_sensor_floorplan.png`` is the picture that ``klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png`` draws, and the same command prints the size of each part.
 
-Each pair of like devices of the two halves is one matched row in its own closed guard ring, with a dummy finger at both ends, A B for a one-finger device and A B B A for an even count, the stressed half A. mp1r of the replica sits in the middle of the row of mp1, so that the three detectors on node x and on the replica node are drawn alike. The logic gates of the multiplexers and of the control, and the remaining devices of the replica, are unmatched rows of one size each. From the bottom up, the column holds the control and multiplexer rows, the rows of the inverter under test with mswitch and mreset, which share its input, the replica's rows, the detector rows from that of mp1 and mp1r, and the output stage. C1 of both halves is one cap_cmim array above the output stage, 6 units of each half in the columns A B B A in 3 rows with a ring of dummy units. Each net has one Metal3 spine with Metal2 stubs to its pins. The spines of node x and of the replica node keep 2.4 um from any other spine, and those of DRIVE and of the outputs 1.8 um. The rails run outside C1, which is wider than the rows. The cell is 38.0 by 181.4 um, 6892 um2, which signoff gives as its area figure and ``tools/floorplan.py`` as its bounding box. ``doc/nbti_sensor_floorplan.png`` is the picture that ``klayout -zz -r tools/floorplan.py -rd gds=build/gds/nbti_sensor.gds -rd output=doc/nbti_sensor_floorplan.png`` draws.
+.. image:: nbti_sensor_floorplan.png
 
-``signoff run signoff/nbti_sensor.toml`` on commit fd5dac6 passes DRC with the kit's KLayout deck, LVS against ``build/netlist/nbti_sensor.spice`` and the extraction. ``make check-rings`` passes with 18 matched cells, each inside a closed ring. The layout faults are patches in ``tests/faults/`` that signoff applies to a copy of the project.
+Each pair of like devices of the two halves is one matched row in its own closed guard ring, with a dummy finger at both ends, A B for a one-finger device and A B B A for an even count, the stressed half A. mp1r of the replica sits in the middle of the row of mp1, so that the three detectors on node x and on the replica node are drawn alike. The gates of both multiplexers and of the control are one row of pMOS and one of nMOS, the stressed half's gates on the left, the reference half's mirrored on the right and the control between them. The remaining devices of the replica are rows of one size each. A track of a pair of nets lies at one height with each net over its own half, and a track of a shared net spans only the units that it joins, so that the replica node lies over mp1r alone in the row of mp1.
+
+``FLOORPLAN`` in ``tabcell/blocks/nbti_layout.py`` names the rows of each column from the bottom up, and ``FLIPPED`` the rows drawn upside down, with their gate tracks above their devices. The generator fails, naming the rows, on a floorplan that leaves a row out, names one twice or names one that the sizes do not draw, on two rows placed on top of each other, and on a cell larger than its box of 54 by 46 um.
+
+.. list-table:: Columns of the floorplan of commit 80357c8, each from the bottom up
+   :header-rows: 1
+
+   * - column
+     - rows
+   * - left
+     - mnm, mswitch, mni, mpi, mpm, mn1, mprun, mnrun, mnmeas
+   * - middle, under C1
+     - mramp, mn1r and mnmeasr, mreset, mhigh and mpmeasr, mp1 and mp1r, msource, mhold, mndisch
+   * - right
+     - mresetm, the logic's nMOS, the logic's pMOS, mptest, mntest, mpmeas
+
+Each net of a column is joined by one vertical Metal3 spine over the span of its own pins, with Metal2 stubs to them, and the spines stay within their column. A net with pins in more than one column has one spine in each and a horizontal Metal4 line at a height of its own that joins them. Each column has VDD on Metal3 at its left and VSS at its right, and two Metal2 lines below the rows join the rails of all columns. The spines of node x and of the replica node keep 1.2 um from any other spine, those of DRIVE and of the outputs 1.2 um, and the others 0.6 um.
+
+C1 of both halves is one cap_cmim array, 6 units of each half in the columns A B B A in 3 rows with a ring of dummy units, turned so that the bar of A lies on the left. It sits above the middle column with its centre over the column's centre, so that the lines of OUTSTR and OUTREF to the stacks outside their bars mirror each other. Its Metal5 sheet reaches VSS through a Via3 and a Via4 on the VSS rails that pass beneath it. The outputs' ports lie on the edge nearer to the output stage, the other ports on the lower edge.
+
+The order, column and orientation of the rows come from ``tools/floorplan_search.py``, a search by annealing that runs under KLayout (``klayout -zz -r tools/floorplan_search.py -rd steps=200000 -rd seed=S``, with KLAYOUT_PATH set as for ``make``). It scores a floorplan by the length of each net's spines and lines, weighted by the net's cost in the sensitivity tables of ``doc/nbti_half.rst``, keeps every column under 40 um and the output stage in the middle, and prints the ``FLOORPLAN`` and ``FLIPPED`` that it found. It is a search outside CI. Floorplan attempts below gives the attempts that led to the present floorplan.
+
+The cell is 52.8 by 43.95 um, 2320.6 um2, which signoff gives as its area figure. The bounding box read from the GDS with KLayout gives the same 52.80 by 43.95 um, 2320.56 um2. Its rows take about 970 um2 of it.
+
+``signoff run signoff/nbti_sensor.toml`` on commit 80357c8 passes DRC with the kit's KLayout deck, LVS against ``build/netlist/nbti_sensor.spice`` and the extraction. ``make check-rings`` passes with 18 matched cells, each inside a closed ring. The layout faults are patches in ``tests/faults/`` that signoff applies to a copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -206,13 +230,13 @@ Each pair of like devices of the two halves is one matched row in its own closed
    * - fault
      - patch changes
      - must fail
-     - run on commit fd5dac6
+     - run on commit 80357c8
    * - open_integrator_via
-     - leaves out the via stack from OUTSTR up to the bar of its C1
+     - leaves out the via stack from the Metal4 line of OUTSTR up to the bar of its C1
      - lvs
      - caught
    * - narrow_spacing
-     - adds a Metal1 tab that comes within M1.b less 10 nm of the ring above, the rule read from the kit module
+     - adds a Metal1 tab from the ring of the lowest row of the left column that comes within M1.b less 10 nm of the ring above, the rule read from the kit module
      - drc
      - caught
    * - drop_guard_ring
@@ -220,138 +244,381 @@ Each pair of like devices of the two halves is one matched row in its own closed
      - the closed-ring check, ``make check-rings``
      - caught: mpi_matched is not inside a closed, contacted tap ring
    * - short_outputs_lvs
-     - draws a Metal3 bridge between the pins of OUTSTR and OUTREF at the upper edge
+     - draws a Metal3 bridge between the pins of OUTSTR and OUTREF at the edge of the cell
      - lvs
      - caught
    * - short_outputs_gain
      - the same patch
      - the gain row, on the extraction of the patched layout at every corner
-     - not judged: the gain row fails without the fault
+     - not judged: signoff refuses to extract a cell whose ports OUTSTR and OUTREF are shorted, so the gain row gets no value; ``short_outputs_lvs`` catches the bridge
 
-Wiring after extraction
------------------------
+Floorplan attempts
+------------------
 
-The extraction of commit fd5dac6 carries 373.1 fF of wiring between nets of the schematic, against 151.8 fF of allowance. The table gives the wiring of the nets that switch with every pulse or set the charge, summed from the extraction's capacitors between nets of the schematic, beside the allowance on the same net, in fF. Both come from ``tabcell.netlist.capacitances`` and ``tabcell.wiring.allowance_pairs``; no committed command prints this table yet.
+Each attempt below was drawn by the generator of its commit, or of a working copy where none is named, extracted with ``signoff extract signoff/nbti_sensor.toml nbti_sensor`` and summed with ``python tools/wiring_study.py table`` (wiring between nets of the schematic, and each x with the nets against it counted twice). The rows after extraction come from ``signoff run signoff/nbti_sensor.toml`` where one was made, and otherwise from ``signoff sim signoff/nbti_sensor.toml gain supply timing --corner C`` at ss_cold, tt and ff_hot. Areas are signoff's figure, the bounding box.
 
 .. list-table::
    :header-rows: 1
 
-   * - net
-     - extraction
-     - allowance
-   * - str_out
-     - 9.4
-     - 1.8
-   * - ref_out
-     - 9.5
-     - 1.9
-   * - str_in
-     - 8.7
-     - 1.8
-   * - ref_in
-     - 7.9
-     - 1.8
-   * - xstress_pick
-     - 33.2
-     - 1.6
-   * - xreference_pick
-     - 22.8
-     - 1.6
-   * - xstress_xcore_drive
-     - 11.0
-     - 1.1
-   * - xreference_xcore_drive
-     - 10.9
-     - 1.2
-   * - xr
-     - 10.7
-     - 1.8
-   * - run
-     - 26.1
-     - 12.1
-   * - ramp
-     - 4.1
-     - 3.0
-   * - OUTSTR
-     - 16.8
-     - 5.6
-   * - OUTREF
-     - 15.4
-     - 6.0
-   * - MEAS
-     - 41.6
-     - 11.6
-   * - measb
-     - 49.3
-     - 24.1
-   * - lift
-     - 50.6
-     - 20.0
-   * - TEST
-     - 21.9
-     - 12.3
+   * - attempt
+     - floorplan
+     - area, wiring
+     - figures after extraction
+   * - 1
+     - Three columns: the logic with mnm, mni, mpm and mpi; the output stage, the pMOS detector, mn1 and mp1 under C1; the nMOS detector, mreset, mswitch and the replica. Every track of a shared net spanned its whole row. A working copy.
+     - 50.0 by 47.1 um, 2357 um2; 285.1 fF, str_out 9.52 fF and ref_out 9.42 fF counted as above, the replica node 9.9 fF
+     - gain 1.223 (ss_cold), 0.979 (tt) and 0.622 mV/mV (ff_hot); supply 39.7 to 40.2 uA. Without the replica's nets (``bench --bench supply --extraction E --without run xr ramp``) the supply at ff_hot fell by 10.8 uA, without PICK or the inputs by 6.7 uA each.
+   * - 2
+     - The node x chain with the replica; the output stage and the detector under C1; the logic with mswitch, mreset and mresetm. A working copy.
+     - 51.2 by 50.9 um, 2607 um2; 275.7 fF, the replica node 17.4 fF, since mreset lay beside the logic
+     - not run
+   * - 3
+     - The nMOS detector with the node x rows; the replica, mp1 and the output stage under C1; the logic with the pMOS detector. A shared net's track spans only the units that it joins, so the replica node lies over mp1r alone in the row of mp1, and rows stand 0.4 um apart, 0.65 um between two NWells. A working copy.
+     - 52.8 by 45.6 um, 2405 um2; 270.1 fF, str_out 9.54 fF, the replica node 5.9 fF
+     - sign-off: gain 0.324 (ff_hot) to 0.877 mV/mV, spread 17.3 %, temperature 90.2 to 176.3 %, valid time up to 1693 ns, supply 38.1 to 38.7 uA
+   * - 4
+     - Found by ``klayout -zz -r tools/floorplan_search.py -rd steps=200000 -rd seed=1`` from attempt 3, with node x weighted 4 and the replica node 5 (commit a19fe14)
+     - 52.8 by 43.8 um, 2313 um2; 264.9 fF, str_out 8.12 fF, the replica node 5.8 fF, stack2 and stack3 of each half 11 to 15 fF on lines across columns
+     - sign-off: gain 0.532 to 1.000 mV/mV, spread 4.88 %, temperature 28.4 to 67.6 %, valid time 51 to 1254 ns, supply 39.1 to 39.5 uA; the cliff change -52.1 % at ss_cold
+   * - 5
+     - The same search with node x weighted 8 (commit 1588442; 16 gave the same floorplan)
+     - 52.8 by 43.9 um, 2321 um2; 266.6 fF, str_out 8.03 fF, PICK 11.6 and 8.3 fF
+     - sign-off: gain 0.545 to 0.864 mV/mV, spread 6.74 %, temperature 17.4 to 35.3 %, valid time 149 to 1189 ns, supply 36.0 to 36.5 uA; the cliff change -32.6 % at ss_cold
+   * - 6
+     - The same search started from attempt 5 with the inputs and PICK weighted 3 and DRIVE 2, by their cost in supply current, and the stacks 0.5 (``-rd seed=2``, commit 80357c8)
+     - 52.8 by 43.9 um, 2321 um2; 257.6 fF, str_out 7.90 fF, ref_out 8.27 fF
+     - sign-off: gain 0.580 to 0.840 mV/mV, spread 6.13 %, temperature 11.6 to 25.9 %, valid time 35 to 415 ns, supply 35.6 to 36.0 uA; the zero-shift Vdiff 4 to 8 mV against 23 to 47 mV in attempt 5
 
-The extraction carries two and a half times the allowance, and it is lopsided between the halves. PICK runs from the multiplexers at the foot of the column to the detector rows in its middle, beside the other half's spine, and carries 33.2 fF in the stressed half against 22.8 fF in the reference. RUN runs from the replica's rows to the detector rows of both halves with 26.2 fF. These nets are the layout's, not the circuit's: a floorplan that places each half's detector beside its multiplexer, and the replica between the detectors, would shorten both (``tabcell:layout:compact``).
+Wiring after extraction
+-----------------------
+
+The table gives the wiring of every net of the schematic, the capacitors of the extraction between nets of the schematic summed on each net, beside its share of the conversion's allowance, the first layout's extraction at a quarter (``doc/nbti_half.rst``, Wiring allowance). It is printed by::
+
+    python tools/wiring_study.py table --table tabcell/params/nbti_wiring_allowance_first.toml --map tabcell/params/nbti_wiring_map_first.toml --before COLUMN --after COMPACT
+
+where COLUMN is the extraction of the column layout, rebuilt in a worktree of commit 0afaf13 with ``signoff extract signoff/nbti_sensor.toml nbti_sensor``, and COMPACT that of commit 80357c8. A capacitor between two nets counts on both.
+
+.. list-table:: Wiring of each net in fF, the first allowance beside the extraction of the column layout (commit 0afaf13) and of the compact floorplan (commit 80357c8)
+   :header-rows: 1
+
+   * - net
+     - allowance (fF)
+     - before (fF)
+     - after (fF)
+     - within the allowance
+   * - ``MEAS``
+     - 11.62
+     - 41.55
+     - 35.39
+     - no
+   * - ``OUTREF``
+     - 6.04
+     - 15.44
+     - 15.61
+     - no
+   * - ``OUTSTR``
+     - 5.64
+     - 16.81
+     - 17.87
+     - no
+   * - ``STRESS``
+     - 2.79
+     - 5.82
+     - 6.23
+     - no
+   * - ``TEST``
+     - 12.25
+     - 21.89
+     - 17.19
+     - no
+   * - ``lift``
+     - 20.01
+     - 50.61
+     - 12.10
+     - yes
+   * - ``measb``
+     - 24.10
+     - 49.31
+     - 22.17
+     - yes
+   * - ``ramp``
+     - 2.95
+     - 4.10
+     - 2.38
+     - yes
+   * - ``ref_in``
+     - 1.78
+     - 7.88
+     - 16.34
+     - no
+   * - ``ref_out``
+     - 1.91
+     - 9.54
+     - 7.84
+     - no
+   * - ``run``
+     - 12.08
+     - 26.15
+     - 11.60
+     - yes
+   * - ``str_in``
+     - 1.76
+     - 8.67
+     - 15.35
+     - no
+   * - ``str_out``
+     - 1.83
+     - 9.40
+     - 7.43
+     - no
+   * - ``xr``
+     - 1.83
+     - 10.66
+     - 5.82
+     - no
+   * - ``xreference_pick``
+     - 1.55
+     - 22.84
+     - 8.10
+     - no
+   * - ``xreference_xcore_drive``
+     - 1.18
+     - 10.93
+     - 13.81
+     - no
+   * - ``xreference_xcore_low``
+     - 0.90
+     - 4.38
+     - 6.38
+     - no
+   * - ``xreference_xcore_mid``
+     - 0.90
+     - 2.68
+     - 3.46
+     - no
+   * - ``xreference_xcore_stack1``
+     - 0.90
+     - 1.84
+     - 2.90
+     - no
+   * - ``xreference_xcore_stack2``
+     - 0.90
+     - 1.88
+     - 9.24
+     - no
+   * - ``xreference_xcore_stack3``
+     - 0.90
+     - 1.55
+     - 12.57
+     - no
+   * - ``xreference_xcore_top``
+     - 3.42
+     - 1.68
+     - 2.55
+     - yes
+   * - ``xreference_xmux_pick_stress``
+     - 1.38
+     - 3.35
+     - 4.65
+     - no
+   * - ``xreference_xmux_xnand_out_stack``
+     - 0.18
+     - 0.72
+     - 1.06
+     - no
+   * - ``xreference_xmux_xnand_stress_stack``
+     - 0.20
+     - 0.79
+     - 0.83
+     - no
+   * - ``xreference_xmux_xnand_test_stack``
+     - 0.19
+     - 0.73
+     - 0.55
+     - no
+   * - ``xreplica_foot``
+     - 0.88
+     - 1.23
+     - 1.32
+     - no
+   * - ``xstress_pick``
+     - 1.55
+     - 33.23
+     - 9.02
+     - no
+   * - ``xstress_xcore_drive``
+     - 1.09
+     - 10.95
+     - 14.37
+     - no
+   * - ``xstress_xcore_low``
+     - 0.81
+     - 4.11
+     - 6.11
+     - no
+   * - ``xstress_xcore_mid``
+     - 0.81
+     - 2.79
+     - 2.35
+     - no
+   * - ``xstress_xcore_stack1``
+     - 0.81
+     - 1.84
+     - 1.99
+     - no
+   * - ``xstress_xcore_stack2``
+     - 0.81
+     - 1.87
+     - 7.35
+     - no
+   * - ``xstress_xcore_stack3``
+     - 0.81
+     - 1.56
+     - 10.29
+     - no
+   * - ``xstress_xcore_top``
+     - 2.95
+     - 1.69
+     - 2.12
+     - yes
+   * - ``xstress_xmux_pick_stress``
+     - 1.38
+     - 3.35
+     - 6.38
+     - no
+   * - ``xstress_xmux_xnand_out_stack``
+     - 0.18
+     - 0.72
+     - 1.09
+     - no
+   * - ``xstress_xmux_xnand_stress_stack``
+     - 0.20
+     - 0.80
+     - 0.91
+     - no
+   * - ``xstress_xmux_xnand_test_stack``
+     - 0.19
+     - 0.74
+     - 0.60
+     - no
+
+The compact floorplan carries 257.6 fF between nets of the schematic, against 373.1 fF in the column and 151.8 fF of the first allowance. Six of the 39 nets lie within their share: LIFT, MEASB, RAMP, RUN and the source of msource in each half. The nets that fell most are PICK (33.2 to 9.0 fF in the stressed half), the replica node (10.7 to 5.8 fF), RUN (26.2 to 11.6 fF), MEAS, MEASB and LIFT. The inputs rose from 8.7 to 15.4 fF, since the logic lies in the right column and the inverters under test in the left, and the stacks of the detector rose to 7 to 13 fF, since mntest lies in another column than mnrun and mnmeas.
+
+Node x carries 7.43 fF in the stressed half and 7.84 fF in the reference, of which 3.27 fF lies between the two x. With a capacitor to its inverter's input or to its DRIVE counted twice and one to the other x once (design review X2), str_out carries 7.90 fF and ref_out 8.27 fF, against 2 fF, and the two differ by 5.2 % against 5 %. OUTSTR and OUTREF carry 17.87 and 15.61 fF and differ by 12.7 % against 5 %. Their lines and spines mirror each other; the difference is OUTSTR's larger capacitance to VSS (9.82 against 7.85 fF), and it stayed when the left and right columns were swapped on a working copy (attempt 5's floorplan gave 17.56 against 15.09 fF swapped and 17.37 against 15.26 fF as drawn). It comes from the array itself: with 6 units a half the columns are A B B A, so both columns next to the dummy ring are A's.
+
+The wiring of one control net and of one x was checked once by hand with ``python tools/wiring_hand.py --nets MEAS str_out`` on the GDS and extraction of commit 80357c8. The tool reads the area and perimeter of each wiring layer of the labelled net from the GDS and multiplies them by the coefficients of the kit's Magic extraction style (``ihp-sg13g2-extract.tech``, nominal variant): area to the substrate where no other shape lies below, perimeter to the substrate except where an edge faces another net within 1 um, each overlap with another net's shape above or below, and each facing edge by the style's sidewall coefficient over the distance. Poly counts over field only. It fails when a net lies more than 30 % from its extracted wiring.
+
+.. list-table:: Wiring by hand against the extraction, commit 80357c8
+   :header-rows: 1
+
+   * - net
+     - layers of the net
+     - by hand (fF)
+     - extracted (fF)
+     - difference
+   * - ``MEAS``
+     - poly 2.71 um2 and 42.2 um, Metal1 5.13 um2 and 63.8 um, Metal2 16.75 um2 and 117.1 um, Metal3 26.06 um2 and 175.5 um, Metal4 8.01 um2 and 54.0 um
+     - 30.32
+     - 35.39
+     - -14.3 %
+   * - ``str_out``
+     - poly 0.88 um2 and 7.9 um, Metal1 0.95 um2 and 12.1 um, Metal2 1.78 um2 and 14.8 um, Metal3 3.76 um2 and 26.3 um, Metal4 4.41 um2 and 30.0 um
+     - 6.06
+     - 7.43
+     - -18.4 %
+
+The gate area on the nets, 1.01 um2 on MEAS and 0.38 um2 on str_out, and the 0.31 um2 of drain diffusion on str_out are carried by the devices and not by the wiring. The same count with the substrate terms alone gave about 40 % of the extraction, so most of each net's wiring is to its neighbours. OUTSTR by the same tool reads 73 % below its extraction, since it leaves out the layers of the cap_cmim array, on which most of OUTSTR's capacitance to VSS lies.
 
 Results after layout
 --------------------
 
-``signoff run signoff/nbti_sensor.toml`` on commit fd5dac6 gives the rows below on the extracted netlist, each at the five corners of the limits file, with the figures of the schematic with the wiring allowance beside them (``doc/nbti_half.rst``, Wiring allowance). The run took about 4 minutes on eight cores, which it shared with the sizing.
+``signoff run signoff/nbti_sensor.toml`` on commit 80357c8 gives the rows below on the extracted netlist, each at the five corners of the limits file. The run took about 4 minutes for the rows on eight cores, which it shared with other runs.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - extracted, tt, ss_cold, ff_hot, sf, fs
-     - schematic with the allowance
+     - tt, ss_cold, ff_hot, sf, fs
      - met after extraction
    * - gain
      - at least 0.5 mV/mV
-     - 0.394, 0.187, 0.266, 0.425, 0.355
-     - 0.834, 0.890, 0.741, 0.827, 0.841
-     - no
+     - 0.744, 0.840, 0.580, 0.758, 0.734
+     - yes
    * - linearity
      - at most 10 % of span
-     - 1.20, 4.78, 0.62, 1.11, 1.76
-     - 
+     - 1.32, 1.63, 0.51, 1.30, 1.39
      - yes
    * - gain_spread
      - at most 5 %, 40 samples at tt
-     - 31.4 %
-     - 3.02 % on the schematic without the allowance
+     - 6.13 %
      - no
    * - gain_temperature
      - at most 15 %
-     - 124.4, 210.5, 111.9, 119.7, 135.0
-     - 10.2, 8.9, 9.7, 8.5, 11.8
-     - no
+     - 13.5, 25.9, 18.4, 16.9, 11.6
+     - at tt and fs
    * - valid_time
      - at most 100 ns
-     - 38.4, 36.0, 1973.5, 35.9, 1399.5
-     - 
-     - no
+     - 40.4, 415.2, 35.0, 35.4, 87.2
+     - not at ss_cold
    * - supply_current
      - at most 25 uA
-     - 45.0, 43.6, 46.2, 45.5, 44.5
-     - 23.72, 23.52, 24.53, 24.11, 23.37
+     - 35.80, 36.02, 35.67, 36.03, 35.56
      - no
    * - reset
      - at most 0.5 mV
-     - 0.005, 0.003, 0.024, 0.005, 0.005
-     - 
+     - 0.018, 0.014, 0.042, 0.018, 0.018
      - yes
    * - emulation
      - at most 0.4 mV
      - 0.000, 0.000, 0.000, 0.000, 0.000
-     - 
      - yes
 
-The stretch rows: the stress power is 0.27 to 0.35 uW against 1 uW, met; the resolution 1.90 to 3.89 mV against 0.5 mV and the area 6892 um2 against 400 um2, missed. The offset-sensitivity comparison reads 8.3 at tt, against the 16 of the recovery-sensor paper.
+The stretch rows: the stress power is 0.44 to 0.53 uW against 1 uW, met; the resolution 1.33 to 1.79 mV against 0.5 mV and the area 2320.6 um2 against 400 um2, missed. The offset-sensitivity comparison reads 8.3 at tt, against the 16 of the recovery-sensor paper.
 
-The timing bench on the same extraction (``signoff sim signoff/nbti_sensor.toml timing``) gives a zero-shift Vdiff of 99 to 200 mV and a change of the two-point gain of -13.5 % (ff_hot) to -73.0 % (fs) under the 20 % shorter TEST-low time. On the extraction the replica therefore ends the window after TEST rises at every corner, and the charge is set by TEST again, as in the first design. The schematic with the allowance changes by at most 0.2 % in the same run. The loss after layout comes from wiring that is larger than the allowance and differs between the halves, which the compact floorplan is to remove.
+The gain was also run on the extraction at the crossings, outside CI, with ``python tools/wiring_study.py bench --netlist EXTRACTION --as-is --corner C --vdd V`` on the extraction of commit 80357c8: 0.633 mV/mV at ss and 125 C, 0.703 at ff and -40 C, 0.836 at tt and 1.08 V, 0.635 at tt and 1.32 V, with 0.841 at ss_cold and 0.580 at ff_hot as in the sign-off. The gain row holds at each.
 
-In the hold at ff_hot, OUTSTR rises faster than OUTREF on the extraction: Vdiff moves by -25 to -42 mV over the 2 us in the 5 samples of the printed hold row, against at most 0.35 mV at tt. Which device leaks the difference was not separated. On the schematic OUTSTR rises 8.6 mV over the hold at ff_hot through the off msource and mhold, which ``tests/test_sensor_checks.py`` holds against the operating-point leakage into OUT within a factor of 1.5.
+The timing bench on the same extraction (``signoff sim signoff/nbti_sensor.toml timing --corner C``) gives a zero-shift Vdiff of 8.0 mV at ss_cold, 4.2 mV at tt and 5.4 mV at ff_hot, and a change of the two-point gain under the 20 % shorter TEST-low time of -25.3 % at ss_cold, -11.6 % at tt and +1.9 % at ff_hot. At ss_cold and tt the rise of TEST still ends part of the charge after layout, so the gain there moves with the TEST timing and with temperature. The edges bench of the wiring study gives the times at which the nets of the stressed half's chain cross half VDD in the first pulse, in ns after TEST falls (``python tools/wiring_study.py bench --bench edges --corner ss_cold``, with ``--netlist EXTRACTION --as-is`` for the extraction and with ``--allowance`` and the first allowance's ``--table`` and ``--map`` for the schematic):
+
+.. list-table:: Edges of the first pulse at ss_cold, in ns after TEST falls
+   :header-rows: 1
+
+   * - netlist
+     - IN falls
+     - x rises
+     - DRIVE falls
+     - XR rises
+     - RUN falls
+     - DRIVE rises
+   * - schematic
+     - 0.14
+     - 0.53
+     - 0.73
+     - 0.87
+     - 1.06
+     - 1.19
+   * - schematic with the first allowance
+     - 0.19
+     - 0.68
+     - 0.92
+     - 1.13
+     - 1.51
+     - 1.71
+   * - extraction of commit 80357c8
+     - 0.47
+     - 1.19
+     - 1.59
+     - 1.74
+     - 2.18
+     - 2.51
+
+TEST rises at 2.51 ns. On the extraction DRIVE returns high just as TEST rises and mhold turns off, so the window that the replica should end is ended by TEST. Each step of the chain is later than with the first allowance: the input by 0.28 ns, DRIVE's fall and RUN's fall by 0.67 ns each, and DRIVE's rise by 0.80 ns. The multiplexer's NAND2, the detector's stack of four nMOS and the replica's detector are of minimum size and now drive 15 to 16 fF on each input, 14 fF on each DRIVE and 11.6 fF on RUN, against 1.1 to 12 fF in the first allowance. At tt the same chain ends 0.23 ns before TEST rises, and at ff_hot 0.52 ns before.
+
+The supply current is 35.6 to 36.0 uA, against 23.4 to 24.5 uA on the schematic with the first allowance. By the sensitivity tables of ``doc/nbti_half.rst`` each fF on PICK, the inputs, DRIVE, RUN or the stack under mn1 costs about 0.2 uA at ff_hot and each fF on the replica node 0.9 uA. The compact floorplan carries about 70 fF more than the first allowance on the first group and 4 fF more on the replica node, which by the tables would add about 17 uA; the extraction adds 11.2 uA at ff_hot, since much of that wiring lies between nets that swing together, such as the two inputs and the two DRIVE nets. The supply row is out of reach of the floorplan alone.
+
+The valid time at ss_cold is 415 ns: over the 2 us hold OUTSTR rises by about 1 mV more than OUTREF (``hold_vdiff_mv`` 1.03 mV). On attempt 4's floorplan, in the first mismatch sample at tt, OUTSTR rose like a decaying charge and not a steady leak, 1.0 mV in the first 10 ns after the pulses and 0.3 mV between 100 and 200 ns, while the outputs stood 95 mV apart; the device that passes the charge was not separated. The valid time is met at the other four corners.
+
+The mismatch bench gives a spread of 6.13 % at tt over 40 samples, against 3.02 % on the schematic without wiring. Its cause was not separated by a run; the cliff change at tt shows that part of the charge there is set by the rise of TEST and so by each sample's logic delays.
 
 First conversion
 ----------------

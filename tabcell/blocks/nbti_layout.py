@@ -39,9 +39,9 @@ OUTPUTS = ("OUTSTR", "OUTREF")
 INNER_LABELS = ("str_in", "str_out", "ref_in", "ref_out")
 
 # The charge of each half is set by the time between the crossing of its node x and that of
-# the replica node XR, both of which ramp slowly, so their spines keep furthest from every
-# other spine. The detector output, whose edge ends the charge, and the integrator keep a
-# smaller distance.
+# the replica node XR, both of which ramp slowly, so their spines keep an empty track to every
+# other spine, as do the detector output, whose edge ends the charge, and the integrator. A
+# wider distance did not fit the compact columns.
 QUIET_X = 1.2
 QUIET_ANALOG = 1.2
 NODES_X = {"str_out", "ref_out", "xr"}
