@@ -86,7 +86,7 @@ def test_a_net_just_past_its_limit_fails(tmp_path, cases, share, code):
     path = tmp_path / "line.gds"
     draw(path, 0.3)
     shapes, _ = hand.geometry(path, ["one"], KIT)
-    estimate = hand.estimate(shapes["one"], hand.coefficients(hand.TECH.read_text()))
+    estimate = hand.estimate(shapes["one"], hand.coefficients(hand.tech_path().read_text()))
     extraction = tmp_path / "extracted.spice"
     extraction.write_text(f".subckt nbti_sensor one VSS\nC1 one VSS {estimate * share:.9g}f\n.ends nbti_sensor\n")
     assert hand.main(["--gds", str(path), "--extraction", str(extraction), "--nets", "one"]) == code

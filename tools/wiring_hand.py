@@ -1,7 +1,6 @@
 """Wiring capacitance of a labelled net by hand: the area and perimeter of each of its layers in the GDS times
 the kit's coefficients for Magic, against the capacitors that the extraction puts on the net."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,8 +9,6 @@ sys.path.insert(0, str(ROOT))
 
 from tabcell import kits, netlist as netlists  # noqa: E402
 from tabcell.wiring import TOP  # noqa: E402
-
-TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 
 # Magic's type of each layer whose wiring is counted, and the layers that join them
 COUNTED = {"GatPoly": "allpoly", "Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3", "Metal4": "allm4"}
@@ -30,6 +27,14 @@ SIDE_REACH = 1.0
 
 class HandError(ValueError):
     pass
+
+
+def tech_path():
+    """The kit's extraction style for Magic, under PDK_ROOT."""
+    try:
+        return kits.load("ihp-sg13g2").root() / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    except RuntimeError as error:
+        raise HandError(f"the kit's extraction style can't be found: {error}") from None
 
 
 def coefficients(text):
@@ -163,10 +168,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python tools/wiring_hand.py")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / "nbti_sensor.gds")
     parser.add_argument("--extraction", type=Path, default=ROOT / "build" / "extracted" / "nbti_sensor.spice")
-    parser.add_argument("--tech", type=Path, default=TECH)
+    parser.add_argument("--tech", type=Path, help="the extraction style, by default the kit's")
     parser.add_argument("--nets", nargs="+", default=["MEAS", "str_out"])
     arguments = parser.parse_args(argv)
     try:
+        arguments.tech = arguments.tech or tech_path()
         for path in (arguments.gds, arguments.extraction, arguments.tech):
             if not path.exists():
                 raise HandError(f"{path} does not exist")

@@ -524,21 +524,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.command == "wiring":
         return report(arguments)
-    if arguments.command == "table":
+    handlers = {"table": wiring_table, "sensitivity": sensitivity, "allowance": lambda found: write_allowance(found, argv)}
+    if arguments.command in handlers:
         try:
-            return wiring_table(arguments)
-        except WiringError as error:
-            print(f"wiring_study: {error}", file=sys.stderr)
-            return 1
-    if arguments.command == "sensitivity":
-        try:
-            return sensitivity(arguments)
-        except WiringError as error:
-            print(f"wiring_study: {error}", file=sys.stderr)
-            return 1
-    if arguments.command == "allowance":
-        try:
-            return write_allowance(arguments, argv)
+            return handlers[arguments.command](arguments)
         except WiringError as error:
             print(f"wiring_study: {error}", file=sys.stderr)
             return 1
