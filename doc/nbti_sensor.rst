@@ -504,7 +504,7 @@ where COLUMN is the extraction of the column layout, rebuilt in a worktree of co
 
 The compact floorplan carries 257.6 fF between nets of the schematic, against 373.1 fF in the column and 151.8 fF of the first allowance. Six of the 39 nets lie within their share: LIFT, MEASB, RAMP, RUN and the source of msource in each half. The nets that fell most are PICK (33.2 to 9.0 fF in the stressed half), the replica node (10.7 to 5.8 fF), RUN (26.2 to 11.6 fF), MEAS, MEASB and LIFT. The inputs rose from 8.7 to 15.4 fF, since the logic lies in the right column and the inverters under test in the left, and the stacks of the detector rose to 7 to 13 fF, since mntest lies in another column than mnrun and mnmeas.
 
-Node x carries 7.43 fF in the stressed half and 7.84 fF in the reference, of which 3.27 fF lies between the two x. With a capacitor to its inverter's input or to its DRIVE counted twice and one to the other x once (design review X2), str_out carries 7.90 fF and ref_out 8.27 fF, against 2 fF, and the two differ by 5.2 % against 5 %. OUTSTR and OUTREF carry 17.87 and 15.61 fF and differ by 12.7 % against 5 %. Their lines and spines mirror each other; the difference is OUTSTR's larger capacitance to VSS (9.82 against 7.85 fF), and it stayed when the left and right columns were swapped on a working copy (attempt 5's floorplan gave 17.56 against 15.09 fF swapped and 17.37 against 15.26 fF as drawn). It comes from the array itself: with 6 units a half the columns are A B B A, so both columns next to the dummy ring are A's.
+Node x carries 7.43 fF in the stressed half and 7.84 fF in the reference, of which 3.27 fF lies between the two x. With a capacitor to its inverter's input or to its DRIVE counted twice and one to the other x once (design review X2), str_out carries 7.90 fF and ref_out 8.27 fF, against 2 fF, and the two differ by 5.2 % against 5 %. OUTSTR and OUTREF carry 17.87 and 15.61 fF and differ by 12.7 % against 5 %. Their lines and spines mirror each other; the difference is OUTSTR's larger capacitance to VSS (9.82 against 7.85 fF), and it stayed when the left and right columns were swapped on a working copy (attempt 5's floorplan gave 17.56 against 15.09 fF swapped and 17.37 against 15.26 fF as drawn). The swap points to the array itself, where with 6 units a half the columns are A B B A and both columns next to the dummy ring are A's; no run of the array alone separated it.
 
 The wiring of one control net and of one x was checked once by hand with ``python tools/wiring_hand.py --nets MEAS str_out`` on the GDS and extraction of commit 80357c8. The tool reads the area and perimeter of each wiring layer of the labelled net from the GDS and multiplies them by the coefficients of the kit's Magic extraction style (``ihp-sg13g2-extract.tech``, nominal variant): area to the substrate where no other shape lies below, perimeter to the substrate except where an edge faces another net within 1 um, each overlap with another net's shape above or below, and each facing edge by the style's sidewall coefficient over the distance. Poly counts over field only. It fails when a net lies more than 30 % from its extracted wiring.
 
