@@ -502,7 +502,7 @@ where COLUMN is the extraction of the column layout, rebuilt in a worktree of co
      - 0.60
      - no
 
-The compact floorplan carries 257.6 fF between nets of the schematic, against 373.1 fF in the column and 151.8 fF of the first allowance. Six of the 39 nets lie within their share: LIFT, MEASB, RAMP, RUN and the source of msource in each half. The nets that fell most are PICK (33.2 to 9.0 fF in the stressed half), the replica node (10.7 to 5.8 fF), RUN (26.2 to 11.6 fF), MEAS, MEASB and LIFT. The inputs rose from 8.7 to 15.4 fF, since the logic lies in the right column and the inverters under test in the left, and the stacks of the detector rose to 7 to 13 fF, since mntest lies in another column than mnrun and mnmeas.
+The compact floorplan carries 257.6 fF between nets of the schematic, the same figure that signoff's extraction check prints as its wiring (257.64 fF), against 373.1 fF in the column and 151.8 fF of the first allowance. Six of the 39 nets lie within their share: LIFT, MEASB, RAMP, RUN and the source of msource in each half. The nets that fell most are PICK (33.2 to 9.0 fF in the stressed half), the replica node (10.7 to 5.8 fF), RUN (26.2 to 11.6 fF), MEAS, MEASB and LIFT. The inputs rose from 8.7 to 15.4 fF, since the logic lies in the right column and the inverters under test in the left, and the stacks of the detector rose to 7 to 13 fF, since mntest lies in another column than mnrun and mnmeas.
 
 Node x carries 7.43 fF in the stressed half and 7.84 fF in the reference, of which 3.27 fF lies between the two x. With a capacitor to its inverter's input or to its DRIVE counted twice and one to the other x once (design review X2), str_out carries 7.90 fF and ref_out 8.27 fF, against 2 fF, and the two differ by 5.2 % against 5 %. OUTSTR and OUTREF carry 17.87 and 15.61 fF and differ by 12.7 % against 5 %. Their lines and spines mirror each other; the difference is OUTSTR's larger capacitance to VSS (9.82 against 7.85 fF), and it stayed when the left and right columns were swapped on a working copy (attempt 5's floorplan gave 17.56 against 15.09 fF swapped and 17.37 against 15.26 fF as drawn). The swap points to the array itself, where with 6 units a half the columns are A B B A and both columns next to the dummy ring are A's; no run of the array alone separated it.
 
@@ -612,7 +612,7 @@ The timing bench on the same extraction (``signoff sim signoff/nbti_sensor.toml 
      - 2.18
      - 2.51
 
-TEST rises at 2.51 ns. On the extraction DRIVE returns high just as TEST rises and mhold turns off, so the window that the replica should end is ended by TEST. Each step of the chain is later than with the first allowance: the input by 0.28 ns, DRIVE's fall and RUN's fall by 0.67 ns each, and DRIVE's rise by 0.80 ns. The multiplexer's NAND2, the detector's stack of four nMOS and the replica's detector are of minimum size and now drive 15 to 16 fF on each input, 14 fF on each DRIVE and 11.6 fF on RUN, against 1.1 to 12 fF in the first allowance. At tt the same chain ends 0.23 ns before TEST rises, and at ff_hot 0.52 ns before.
+The bench reads each time from the waveform it writes. It was compared once with ngspice's own ``meas tran ... when v(NET)=0.6`` lines added to a copy of its deck on the extraction at ss_cold: 0.468 ns for the input, 1.193 for x, 2.179 for RUN and 2.511 for DRIVE's rise, each within 0.01 ns of the table. TEST rises at 2.51 ns. On the extraction DRIVE returns high just as TEST rises and mhold turns off, so the window that the replica should end is ended by TEST. Each step of the chain is later than with the first allowance: the input by 0.28 ns, DRIVE's fall and RUN's fall by 0.67 ns each, and DRIVE's rise by 0.80 ns. The multiplexer's NAND2, the detector's stack of four nMOS and the replica's detector are of minimum size and now drive 15 to 16 fF on each input, 14 fF on each DRIVE and 11.6 fF on RUN, against 1.1 to 12 fF in the first allowance. At tt the same chain ends 0.23 ns before TEST rises, and at ff_hot 0.52 ns before.
 
 The supply current is 35.6 to 36.0 uA, against 23.4 to 24.5 uA on the schematic with the first allowance. By the sensitivity tables of ``doc/nbti_half.rst`` each fF on PICK, the inputs, DRIVE, RUN or the stack under mn1 costs about 0.2 uA at ff_hot and each fF on the replica node 0.9 uA. The compact floorplan carries about 70 fF more than the first allowance on the first group and 4 fF more on the replica node, which by the tables would add about 17 uA; the extraction adds 11.2 uA at ff_hot, since much of that wiring lies between nets that swing together, such as the two inputs and the two DRIVE nets. The supply row is out of reach of the floorplan alone.
 
