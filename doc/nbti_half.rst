@@ -458,7 +458,7 @@ Node x of the stressed half sets the gain: 1 fF more on ``str_out`` raises it by
      - +0.15
      - +0.038
 
-The other nets of the table change the supply current by less than 0.03 uA per fF. The replica node costs 0.88 uA per fF: a slower replica ramp lengthens the window of both halves, and with it the current of msource and the crossing current of the replica's detector. PICK, the inputs, the stacks under mn1, RUN and DRIVE cost 0.14 to 0.28 uA per fF each, about the charge of a full swing in every pulse. Node x costs nothing, since its slope sets the start of the window but not its length. The supply table was compared once with the extraction of floorplan attempt 1 (``doc/nbti_sensor.rst``), a working copy: taking the 35.8 fF on the two PICK nets out of it (``bench --bench supply --extraction E --without xstress_pick xreference_pick`` at ff_hot) lowered the supply current by 6.65 uA, where the table's 0.215 and 0.280 uA per fF predict 8.9 uA, a factor of 1.34 apart. The floorplan search weights the nets by these two tables (Layout of ``doc/nbti_sensor.rst``).
+The other nets of the table change the supply current by less than 0.03 uA per fF. The replica node costs 0.88 uA per fF: a slower replica ramp lengthens the window of both halves, and with it the current of msource and the crossing current of the replica's detector. PICK, the inputs, the stacks under mn1, RUN and DRIVE cost 0.14 to 0.28 uA per fF each, about the charge of a full swing in every pulse. Node x costs nothing, since its slope sets the start of the window but not its length. The supply table was compared once with the extraction of floorplan attempt 1 (``doc/nbti_sensor.rst``), a working copy: taking the 35.8 fF on the two PICK nets out of it (``bench --bench supply --extraction E --without xstress_pick xreference_pick`` at ff_hot) lowered the supply current by 6.65 uA, where the table's 0.215 and 0.280 uA per fF predict 8.8 uA, a factor of 1.32 apart. The floorplan search weights the nets by these two tables (Layout of ``doc/nbti_sensor.rst``).
 
 The tables were checked once against the runs of the conversion with the allowance on x alone. With the first allowance on ``str_out`` and ``ref_out`` alone (``bench --allowance --corner ss_cold --only str_out ref_out`` with ``--table`` and ``--map`` of the first allowance, 3.0 fF) the gain at ss_cold is 1.0922 mV/mV against 0.8925 on the bare schematic (``bench --corner ss_cold``), a change of 0.1997 mV/mV. The allowance on x is 1.833 fF on ``str_out`` and 1.907 fF on ``ref_out``, of which 0.695 fF lies between the two x. Without that capacitor, whose two ends swing together, the per-fF figures of the table predict 0.1439 mV/mV per fF times 1.138 fF plus 0.0115 times 1.212 fF, 0.178 mV/mV, so the run and the prediction lie a factor of 1.12 apart, inside the factor of 1.5 that was asked. Taking x's allowance away from the whole allowance (``--without str_out ref_out``) lowers the gain by only 0.0833 mV/mV, a factor of 2.1 below the same prediction: with the whole allowance on, the gain rises faster with more capacitance on x than it falls with less.
 
