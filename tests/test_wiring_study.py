@@ -247,3 +247,8 @@ def test_a_garbled_edges_file_fails(tmp_path):
     path.write_text("1e-9 0.5 not numbers\n")
     with pytest.raises(Exception, match="not a row of numbers"):
         study.edges_of(path, 1.2)
+
+
+@pytest.mark.parametrize("wiring, allowance, answer", [(1.8301, 1.83, "no"), (1.83, 1.83, "yes"), (1.8299, 1.83, "yes")])
+def test_a_net_just_past_its_allowance_is_not_within_it(wiring, allowance, answer):
+    assert study.within(wiring, allowance) == answer

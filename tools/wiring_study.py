@@ -307,6 +307,11 @@ def difference_pct(first, second):
     return abs(first - second) / larger * 100
 
 
+def within(wiring, allowance):
+    """Whether a net's wiring stays within its allowance, in words for the table."""
+    return "yes" if wiring <= allowance + 1e-9 else "no"
+
+
 def wiring_table(arguments):
     text = arguments.schematic.read_text()
     allowance_pairs, strings = wiring_allowance(text, None, arguments.table, arguments.map)
@@ -336,7 +341,7 @@ def wiring_table(arguments):
         print(f"   * - {net}")
         for name in columns:
             print(f"     - {sums[name][net]:.2f}")
-        print(f"     - {'yes' if sums[last][net] <= sums['allowance'][net] + 1e-9 else 'no'}")
+        print(f"     - {within(sums[last][net], sums['allowance'][net])}")
     print()
     for name, pairs in columns.items():
         print(f"{name}: {sum(pairs.values()):.1f} fF between nets of the schematic; "
