@@ -234,7 +234,7 @@ The sensor's layout must hold the three cases below. They come from the plan's l
 After extraction
 ----------------
 
-Every row of the sensor is judged on the netlist that signoff extracts from the layout with Magic. The two cases below must hold there, and each names the test or run that covers it.
+Every row of the sensor is judged on the netlist that signoff extracts from the layout with Magic. The cases below must hold there, and each names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,11 @@ Every row of the sensor is judged on the netlist that signoff extracts from the 
      - serious
      - The planted fault ``tests/faults/short_outputs.patch`` draws that bridge in the layout generator. It has two ``[[fault]]`` entries in ``signoff/nbti_sensor.toml``.
      - LVS must fail ``short_outputs_lvs``, and the gain row, run at every corner on the extraction of the patched layout, must fail ``short_outputs_gain``. The first is caught on commit 797cef9. The second can catch nothing while the extracted gain fails without it, so it stands in ``signoff/pending``. On the patched layout signoff refuses to extract the cell, since two of its ports are one net, so the gain row gets no value there rather than a gain of zero (``doc/nbti_sensor.rst``, Checks of the layout).
+   * - P3
+     - After extraction TEST's rise ends part of the charge at ss_cold and tt, and with unloaded outputs the valid time fails also at ff_hot and fs.
+     - serious
+     - ``doc/nbti_sensor.rst``, Operation, states the TEST-low time to hold.
+     - ``signoff/pending``, valid_time and window_cliff.
 
 Sixth review
 ------------

@@ -108,7 +108,7 @@ An aged mpi delays the crossing of x by about the fraction of its drive current 
 
 which does not depend on when the window ends. Three properties follow, each of which the first conversion lacked (Margin against wiring, and attempts 1 to 13).
 
-- Each pulse's charge is complete inside its TEST-low time. XR crosses well before TEST rises, so TEST and PICK end nothing, and a shorter TEST-low time changes the gain by at most 0.2 % (Cliff runs).
+- On the schematic with the first allowance XR crosses well before TEST rises, and a shorter TEST-low time changes the gain by at most 0.2 % (Cliff runs). On the extraction the rise of TEST ends part of the charge at ss_cold and tt (``doc/nbti_sensor.rst``, Operation).
 - The window tracks the ramp. XR ramps through a current source of the inverter's kind into the gate of the same detector, so the window scales with the x ramp over process, temperature and supply, and the charge per pulse lies between 7.7 and 10.5 fC at the seven conditions of the sizing with the first allowance (``doc/nbti_half_sizing.rst`` of commit 116298d). With the compact allowance it lies between 1.0 fC at ss and 125 C and 10.4 fC at ff at -40 C, since the rise of TEST then ends the window (Compact allowance).
 - A delay common to both halves moves both ends of the window of both halves, and the difference of their outputs does not see it. Wiring on TEST, PICK, RUN or the logic lengthens or shortens the window and so the outputs, but not the gain, as long as the window stays open.
 
@@ -123,7 +123,7 @@ When MEAS rises, MEASB falls and puts the gates of mramp at VSS, and LIFT rises.
 
 After the seventh pulse TEST stays high, so mhold and msource are off and OUT keeps its charge while MEAS stays high, for at most 2 us. At ff_hot OUT rises about 9 mV over the 2 us through the leakage of msource and mhold, alike in both halves, in the sizing with the first allowance (``doc/nbti_half_sizing.rst`` of commit 116298d, Hold). When MEAS falls, LIFT falls and mndisch resets C1.
 
-The charge depends only weakly on TEST timing. The sizing report gives the gain at 5 % shorter and longer TEST-low time.
+On the extraction the charge at ss_cold and tt moves with the TEST-low time (``doc/nbti_sensor.rst``, Operation). The sizing report gives the gain at 5 % shorter and longer TEST-low time.
 
 Sizing
 ------

@@ -89,7 +89,7 @@ Operation
 
 In stress mode MEAS is low. The stressed inverter follows STRESS, the reference inverter's input is high, Mpm holds both inverter outputs high and mhigh the replica node, the detectors hold DRIVE and RUN high, and Mndisch holds both C1 at VSS through LIFT.
 
-A measurement starts when MEAS rises, which removes the stress. TEST stays high for at least 2 ns and then gives seven pulses at 200 MHz with 50 % duty. Both multiplexers pass TEST, so both inverters and the replica start from the same falling input edge. In each pulse, msource of a half charges its C1 from the crossing of its node x until the replica's crossing, and each packet is complete well before TEST rises. After the seventh pulse TEST stays high, mhold and msource are off, and the outputs hold their value until MEAS falls, for at most 2 us. When MEAS falls, C1 is reset.
+A measurement starts when MEAS rises, which removes the stress. TEST stays high for at least 2 ns and then gives seven pulses at 200 MHz with 50 % duty. Both multiplexers pass TEST, so both inverters and the replica start from the same falling input edge. In each pulse, msource of a half charges its C1 from the crossing of its node x until the replica's crossing. On the extraction the rise of TEST ends part of the charge at ss_cold and tt, so the gain and the zero-shift Vdiff move with the TEST-low time and edge. TEST must give the bench's low time of 2.5 ns at half VDD in every read, since a low time 5 % shorter from a kit buffer fails the gain row at ss and 125 C. After the seventh pulse TEST stays high, mhold and msource are off, and the outputs hold their value until MEAS falls, for at most 2 us. When MEAS falls, C1 is reset.
 
 A fresh sensor reads an offset of either sign from mismatch. The reading is the change of Vdiff from a value stored when the sensor was fresh, at the same temperature.
 
@@ -560,7 +560,7 @@ Results after layout
    * - valid_time
      - at most 100 ns
      - 40.4, 415.2, 35.0, 35.4, 87.2
-     - not at ss_cold
+     - not at ss_cold; with no load, not at ff_hot and fs either
    * - supply_current
      - at most 25 uA
      - 35.80, 36.02, 35.67, 36.03, 35.56
@@ -616,7 +616,7 @@ The bench reads each time from the waveform it writes. It was compared once with
 
 The supply current is 35.6 to 36.0 uA, against 23.4 to 24.5 uA on the schematic with the first allowance. By the sensitivity tables of ``doc/nbti_half.rst`` each fF on PICK, the inputs, DRIVE, RUN or the stack under mn1 costs about 0.2 uA at ff_hot and each fF on the replica node 0.9 uA. The compact floorplan carries about 70 fF more than the first allowance on the first group and 4 fF more on the replica node, which by the tables would add about 17 uA; the extraction adds 11.2 uA at ff_hot, since much of that wiring lies between nets that swing together, such as the two inputs and the two DRIVE nets. The supply row is out of reach of the floorplan alone.
 
-The valid time at ss_cold is 415 ns: over the 2 us hold OUTSTR rises by about 1 mV more than OUTREF (``hold_vdiff_mv`` 1.03 mV). On attempt 4's floorplan, in the first mismatch sample at tt, OUTSTR rose like a decaying charge and not a steady leak, 1.0 mV in the first 10 ns after the pulses and 0.3 mV between 100 and 200 ns, while the outputs stood 95 mV apart; the device that passes the charge was not separated. The valid time is met at the other four corners.
+The valid time at ss_cold is 415 ns: over the 2 us hold OUTSTR rises by about 1 mV more than OUTREF (``hold_vdiff_mv`` 1.03 mV). On attempt 4's floorplan, in the first mismatch sample at tt, OUTSTR rose like a decaying charge and not a steady leak, 1.0 mV in the first 10 ns after the pulses and 0.3 mV between 100 and 200 ns, while the outputs stood 95 mV apart; the device that passes the charge was not separated. With 50 fF on each output the valid time is met at the other four corners; with no load on the outputs it fails at ff_hot and fs too.
 
 The mismatch bench gives a spread of 6.13 % at tt over 40 samples, against 3.02 % on the schematic without wiring. Its cause was not separated by a run; the cliff change at tt shows that part of the charge there is set by the rise of TEST and so by each sample's logic delays.
 
